@@ -1,0 +1,45 @@
+# almeye build and benches
+
+PYTHON ?= python3
+CORNER ?= tt
+CELLS := rx_odt ctle strongarm offset_dac pi clkbuf_trim rx_retime rx_demux2 \
+         tx_clkdiv tx_retime2 tx_mux4 pod_leg
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists lane corners pi driver test signoff pending \
+        cal model scan wireload datasheet cal-sweep clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch tools/netlist.py $(wildcard xschem/symbols/*.sym) $(wildcard xschem/*.sym)
+	$(PYTHON) tools/netlist.py $*
+
+lane: netlists
+	CORNER=$(CORNER) $(PYTHON) benches/lane.py
+
+corners: netlists
+	for corner in tt ss ff; do CORNER=$$corner $(PYTHON) benches/lane.py || exit 1; done
+
+pi: netlists
+	CORNER=$(CORNER) $(PYTHON) benches/pi.py
+
+driver: netlists
+	CORNER=$(CORNER) $(PYTHON) benches/driver.py
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/almeye.toml
+
+pending:
+	@cat signoff/pending
+
+# targets of the specification that are not built yet
+cal model scan wireload datasheet cal-sweep:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

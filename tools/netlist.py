@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Leaf netlists with estimated wire loads."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLIES = re.compile(r"^(0|gnd|vss\w*|vdd\w*)$", re.I)
+CLOCK = re.compile(r"(^|_)(clk|ck|ph)", re.I)
+
+# ports that carry a clock without saying so in their name
+CLOCK_PORTS = {"pi": {"out"}, "clkbuf_trim": {"out"}}
+
+
+def run_xschem(cell, folder):
+    home = Path(os.environ.get("HOME") or "/tmp")
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem/xschemrc"),
+               "--tcl", "set lvs_netlist 1; set undo_type memory", "-o", str(folder), str(ROOT / f"xschem/{cell}.sch")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    raw = folder / f"{cell}.spice"
+    if done.returncode != 0 or not raw.exists():
+        sys.exit(f"netlist: xschem failed on {cell} (exit {done.returncode}): {done.stderr.strip()[:400]}")
+    text = raw.read_text()
+    if "IS MISSING" in text or "IS MISSING" in done.stderr:
+        sys.exit(f"netlist: {cell} uses a symbol that xschem can't find")
+    return text
+
+
+def device_nodes(words):
+    """The nodes of one element line."""
+    name = words[0].upper()
+    plain = [word for word in words[1:] if "=" not in word and not word.startswith("{")]
+    if name[0] == "N":
+        return plain[:4]
+    if name[0] in "RC":
+        return plain[:2]
+    if name[0] == "X":
+        return plain[:-1]
+    sys.exit(f"netlist: no rule for the element {words[0]}")
+
+
+def with_wire_loads(cell, text):
+    lines = text.replace("\n+", " ").split("\n")
+    head = next((line for line in lines if line.lower().startswith(".subckt")), None)
+    if head is None:
+        sys.exit(f"netlist: {cell} has no .subckt line (is lvs_netlist set?)")
+    ports = head.split()[2:]
+    directions = dict(re.findall(r"(\S+):([IOB])", next((l for l in lines if l.startswith("*.PININFO")), "")))
+    nets = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].upper() in "NRCX" and not line.startswith("*"):
+            nets += device_nodes(words)
+    loaded = [net for net in dict.fromkeys(nets)
+              if not SUPPLIES.match(net) and not (net in ports and directions.get(net) == "I")]
+    if missing := [port for port in ports if port not in nets]:
+        sys.exit(f"netlist: {cell} leaves the ports {missing} unconnected")
+    cards = []
+    for index, net in enumerate(loaded):
+        clock = CLOCK.search(net) or net in CLOCK_PORTS.get(cell, ())
+        value = "1f" if clock else "0.15f"
+        cards.append(f"Cw{index} {net} 0 {{cap_scale * wire_scale * {value} }}")
+    body = [line for line in lines if line and not line.startswith("**")]
+    end = max(i for i, line in enumerate(body) if line.lower().startswith(".ends"))
+    header = [f"* {cell}: netlisted from xschem/{cell}.sch by tools/netlist.py, with wire loads; do not edit"]
+    return "\n".join(header + body[:end] + ["* wire loads"] + cards + body[end:]) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default=str(ROOT / "build/netlist"))
+    args = parser.parse_args()
+    out = Path(args.out)
+    (out / "raw").mkdir(parents=True, exist_ok=True)
+    for cell in args.cells:
+        text = with_wire_loads(cell, run_xschem(cell, out / "raw"))
+        (out / f"{cell}.spice").write_text(text)
+        print(f"netlist: {cell} ({text.count(chr(10) + 'N')} transistors)")
+
+
+if __name__ == "__main__":
+    main()
