@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model l=20n nfin=@nfin"
-lvs_format="@name @pinlist @model l=20n nfin=@nfin"
+format="@name @pinlist @model l=20n nfin=@nfin asej=\{ @nfin * 9.18e-16 \} adej=\{ @nfin * 9.18e-16 \} psej=\{ 2 * ( @nfin * 27e-9 + 34e-9 ) \} pdej=\{ 2 * ( @nfin * 27e-9 + 34e-9 ) \}"
+lvs_format="@name @pinlist @model l=20n nfin=@nfin asej=\{ @nfin * 9.18e-16 \} adej=\{ @nfin * 9.18e-16 \} psej=\{ 2 * ( @nfin * 27e-9 + 34e-9 ) \} pdej=\{ 2 * ( @nfin * 27e-9 + 34e-9 ) \}"
 template="name=N1 model=nmos_lvt nfin=2"}
 V {}
 S {}

@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""Clock buffer trim bench"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from almeye import ngspice  # noqa: E402
+
+FOLDER = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/run_clkbuf_{ngspice.corner_name()}")
+PERIOD = 250e-12
+EDGE = 15e-12
+CODES = range(64)
+MIDDLE = 32
+CYCLES = 3
+
+
+def fail(message):
+    sys.exit(f"clkbuf: {message}")
+
+
+def has_cell(path, cell, depth=0):
+    """Whether a netlist file, or a file it includes, defines the subcircuit."""
+    path = Path(path)
+    if depth > 2 or not path.exists():
+        return False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            return True
+        if words and words[0].lower() == ".include" and has_cell(words[1].strip('"'), cell, depth + 1):
+            return True
+    return False
+
+
+def slicer_load(clock, index, cells, supply="vdd"):
+    """One StrongARM clock with its inputs held at 0.45 V, or 3 fF while the slicer is not built."""
+    if has_cell(cells, "strongarm"):
+        return f"Xslicer{index} held held {clock} sxp{index} sxn{index} sq{index} sqb{index} {supply} vss strongarm\n"
+    return f"Cslicer{index} {clock} 0 {{cap_scale * 3f}}\n"
+
+
+def trim_bits(code):
+    return " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(5, -1, -1))
+
+
+def deck(header, cells):
+    vdd = ngspice.corner_value("vdd")
+    lines = [f"clkbuf_trim at every code, corner {ngspice.corner_name()}",
+             f".include {header}", f".include {cells}", ".param wire_scale=1", ".option method=gear",
+             "", "* supplies, the mid-scale buffer apart for its power",
+             f"Vdd vdd 0 {vdd}", f"Vmiddle vdd_middle 0 {vdd}", "Vss vss 0 0", "Vheld held 0 0.45",
+             "", "* clock through 200 ohm for each buffer",
+             f"Vclock source 0 pulse(0 {vdd} {PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"]
+    for code in CODES:
+        supply = "vdd_middle" if code == MIDDLE else "vdd"
+        lines += [f"Rin{code} source in{code} 200",
+                  f"X{code} in{code} {trim_bits(code)} out{code} {supply} vss clkbuf_trim",
+                  slicer_load(f"out{code}", code, cells).rstrip(),
+                  f"Cretime{code} out{code} 0 {{cap_scale * 1f}}"]
+    # Start from zero with uic because the operating point of the slicer's latch fails to converge
+    # with the buffer on its clock. The first cycle is left out of every measure.
+    lines += ["", "* waveforms and power",
+              f".tran 0.5p {PERIOD * (CYCLES + 0.5)} 0 1p uic",
+              ".control", "run",
+              f"meas tran middle_current avg i(Vmiddle) from={PERIOD * 1.5} to={PERIOD * (CYCLES - 0.5)}",
+              "wrdata clkbuf.txt " + " ".join(f"v(in{c}) v(out{c})" for c in CODES),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level in one direction, by linear interpolation."""
+    above = values > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def delay_and_duty(time, clock_in, clock_out, level, start):
+    """Delay from the input to the output rising edge, and the output duty cycle, after start."""
+    ins = crossings(time, clock_in, level)
+    rises = crossings(time, clock_out, level)
+    falls = crossings(time, clock_out, level, rising=False)
+    ins, rises, falls = ins[ins > start], rises[rises > start], falls[falls > start]
+    if len(ins) < 1 or len(rises) < 2:
+        raise ValueError("too few clock edges after the start")
+    first = rises[rises > ins[0]]
+    later_falls = falls[falls > first[0]] if len(first) else []
+    if len(first) < 2 or len(later_falls) < 1:
+        raise ValueError("no output rise and fall after the input edge")
+    period = first[1] - first[0]
+    return first[0] - ins[0], (later_falls[0] - first[0]) / period
+
+
+def trim_figures(delays):
+    """Span about mid-scale, largest step and reversals of the delay against code."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (64,) or not np.all(np.isfinite(delays)):
+        raise ValueError("need one finite delay for each of the 64 codes")
+    steps = np.diff(delays)
+    return {"trim_span_neg_ps": (delays[MIDDLE] - delays[0]) * 1e12,
+            "trim_span_pos_ps": (delays[-1] - delays[MIDDLE]) * 1e12,
+            "trim_step_max_ps": np.max(np.abs(steps)) * 1e12,
+            "trim_nonmonotonic": int(np.sum(steps < 0))}
+
+
+def main():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    header = ngspice.header(FOLDER)
+    names = ["clkbuf_trim"]
+    if not os.environ.get("SIGNOFF_NETLIST") and (ngspice.ROOT / "build/netlist/strongarm.spice").exists():
+        names.append("strongarm")
+    try:
+        cells = ngspice.netlist(FOLDER, names)
+    except ngspice.SimulationError as error:
+        fail(str(error))
+    vdd = ngspice.corner_value("vdd")
+    print(f"clkbuf: corner {ngspice.corner_name()}, 64 codes in one deck", flush=True)
+
+    # run every code at once
+    try:
+        log, cpu = ngspice.run(deck(header, cells), FOLDER, "clkbuf")
+    except ngspice.SimulationError as error:
+        fail(str(error))
+    values = ngspice.measures(log)
+    if "middle_current" not in values:
+        fail(f"run clkbuf in {FOLDER}: no power measure in the log")
+    waves = ngspice.read_wrdata(FOLDER / "clkbuf.txt", [f"{kind}{c}" for c in CODES for kind in ("in", "out")])
+
+    # measure delay and duty per code
+    delays, duties = [], []
+    for code in CODES:
+        time, clock_in = waves[f"in{code}"]
+        try:
+            delay, duty = delay_and_duty(time, clock_in, waves[f"out{code}"][1], vdd / 2, PERIOD * 1.5)
+        except ValueError as error:
+            fail(f"run clkbuf in {FOLDER}, code {code}: {error}")
+        delays.append(delay)
+        duties.append(duty)
+    print(f"clkbuf: delay {delays[0] * 1e12:.2f} ps at code 0, {delays[MIDDLE] * 1e12:.2f} ps at {MIDDLE}, "
+          f"{delays[-1] * 1e12:.2f} ps at 63", flush=True)
+
+    # report
+    figures = trim_figures(delays)
+    worst_duty = max(duties, key=lambda duty: abs(duty - 0.5))
+    figures["duty_pct"] = duties[MIDDLE] * 100
+    figures["duty_worst_pct"] = worst_duty * 100
+    figures["clkbuf_power_uw"] = -values["middle_current"] * vdd * 1e6
+    figures["cpu_seconds"] = cpu
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+if __name__ == "__main__":
+    main()
