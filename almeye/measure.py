@@ -186,6 +186,16 @@ def find_latency(time, volts, ui, bits, threshold=0.0, earliest=None, latest=Non
     return float(candidates[int(np.argmax(scores))])
 
 
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level upwards (rising) or downwards, by linear interpolation."""
+    time, values = _waveform(time, values, "waveform")
+    level = _number(level, "level")
+    above = values > level
+    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def energy_pj_per_bit(time, current, volts, start, stop, bit_rate):
     """Mean power that a supply delivers over [start, stop], per bit, in pJ.
 

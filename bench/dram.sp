@@ -10,7 +10,7 @@ C1 pad vss 150f
 
 * Write termination, 40 ohm to vddq
 .subckt dram_load pad vddq vss
-R1 pad vddq 40
+R1 vddq pad 40
 C1 pad vss 150f
 .ends
 

@@ -129,7 +129,10 @@ def main():
     values = ngspice.measures(log)
     if "middle_current" not in values:
         fail(f"run clkbuf in {FOLDER}: no power measure in the log")
-    waves = ngspice.read_wrdata(FOLDER / "clkbuf.txt", [f"{kind}{c}" for c in CODES for kind in ("in", "out")])
+    try:
+        waves = ngspice.read_wrdata(FOLDER / "clkbuf.txt", [f"{kind}{c}" for c in CODES for kind in ("in", "out")])
+    except (ngspice.SimulationError, ValueError) as error:
+        fail(f"run clkbuf in {FOLDER}: {error}")
 
     # measure delay and duty per code
     delays, duties = [], []

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from almeye import ngspice  # noqa: E402
+from almeye import measure, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "spice/pod_driver.sp"
@@ -51,11 +51,11 @@ def impedance_at_half(pad, supply, current, pull_up):
 
 def crossing(time_points, values, level, start, rising):
     """First time after start at which values cross level in the given direction."""
-    signed = values - level if rising else level - values
-    for index in np.flatnonzero((time_points[1:] > start) & (signed[:-1] < 0) & (signed[1:] >= 0)):
-        t0, t1 = time_points[index], time_points[index + 1]
-        return t0 + (t1 - t0) * -signed[index] / (signed[index + 1] - signed[index])
-    raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {start * 1e12:.1f} ps")
+    found = measure.crossings(time_points, values, level, rising)
+    found = found[found > start]
+    if found.size == 0:
+        raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {start * 1e12:.1f} ps")
+    return float(found[0])
 
 
 def edge_times(time_points, values, bits, unit_interval, low, high):

@@ -3,7 +3,6 @@
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -120,7 +119,7 @@ def slice_instance():
     data = " ".join(f"data{k}" for k in range(7, -1, -1))
     writes = " ".join(f"d{k}" for k in range(7, -1, -1))
     return (f"xdq dq vref odt_en cal_en tx_en rx_rst tx_rst {phases}\n+ {codes}\n"
-            f"+ drv3 drv2 drv1 drv0 {writes} {data}\n+ clk2g clk2g_tx clk_core vdd_rx vdd_tx vddq 0 dq_slice\n")
+            f"+ drv3 drv2 drv1 drv0 {writes} {data}\n+ clk2g clk2g_tx clk_core vdd_rx vdd_tx vddq_io 0 dq_slice\n")
 
 
 def common_cards(folder, vdd, vddq, pi_code, drv_code, mode):
@@ -128,7 +127,7 @@ def common_cards(folder, vdd, vddq, pi_code, drv_code, mode):
     lines = [f"* almeye lane, {mode}", includes(folder)]
 
     # supplies, phases and reference
-    lines.append(supply_cards({"vdd_rx": vdd, "vdd_tx": vdd, "vddq": vddq}))
+    lines.append(supply_cards({"vdd_rx": vdd, "vdd_tx": vdd, "vddq_io": vddq}))
     lines.append(sources.phases(PHASES, vdd, delay=PHASE_START))
     lines.append(sources.vref("vref", vddq).replace(f"DC {sources.volts(sources.VREF_RATIO * vddq)}",
                                                     power_up(sources.VREF_RATIO * vddq)))
@@ -155,8 +154,8 @@ def aggressor_cards(folder, vddq, count, far_side):
         driven, quiet = (f"agg{index}_far", f"agg{index}_near") if far_side else (f"agg{index}_near", f"agg{index}_far")
         lines.append(sources.data_source(f"agg{index}", f"agg{index}_data", bits, UI, DATA_START, 0.0, vddq,
                                          SOURCE_RESISTANCE, folder=folder))
-        lines.append(f"xagg{index} agg{index}_data {driven} vddq 0 dram_driver")
-        lines.append(f"xaggload{index} {quiet} vddq 0 dram_load")
+        lines.append(f"xagg{index} agg{index}_data {driven} vddq_io 0 dram_driver")
+        lines.append(f"xaggload{index} {quiet} vddq_io 0 dram_load")
     return "\n".join(lines) + "\n"
 
 
@@ -185,21 +184,13 @@ def read_table(path, count):
     return data[keep]
 
 
-def crossings(time, volts, level, rising=True):
-    """Times at which volts crosses level in one direction, by linear interpolation."""
-    above = volts > level
-    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
-    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def read_run(folder, name, vdd, vddq, pi_code, drv_code, stop):
     count = int(np.ceil(stop / UI)) + 8
     sent = prbs7(count)
     lines = common_cards(folder, vdd, vddq, pi_code, drv_code, "read")
     lines.append(sources.data_source("dram", "dram_data", sent, UI, DATA_START, 0.0, vddq, SOURCE_RESISTANCE,
                                      folder=folder))
-    lines.append("xdram dram_data far vddq 0 dram_driver")
+    lines.append("xdram dram_data far vddq_io 0 dram_driver")
     lines.append(aggressor_cards(folder, vddq, count, far_side=True))
     lines.append(static_cards({f"d{k}": 0.0 for k in range(8)}))
     deck = transient(lines, SAVED_READ, stop, f"{name}.dat")
@@ -226,7 +217,7 @@ def sampling_error(time, columns, latency, centre, vdd):
     """Mean time of the slices' clock edges after the eye centre, wrapped to within half a UI."""
     errors = []
     for n in range(SLICES):
-        edges = crossings(time, columns[f"xdq.xrx.clk{n}"], vdd / 2)
+        edges = measure.crossings(time, columns[f"xdq.xrx.clk{n}"], vdd / 2)
         edges = edges[edges > SETTLED]
         if edges.size == 0:
             raise LaneError(f"slice {n} clock has no edge after {SETTLED} s")
@@ -237,7 +228,7 @@ def sampling_error(time, columns, latency, centre, vdd):
 
 def received_bits(time, columns, vdd):
     """Demux words taken just after the rising edges of clk2g, oldest bit (data0) first."""
-    edges = crossings(time, columns["clk2g"], vdd / 2) + WORD_SAMPLE
+    edges = measure.crossings(time, columns["clk2g"], vdd / 2) + WORD_SAMPLE
     edges = edges[(edges > SETTLED) & (edges < time[-1])]
     if edges.size < 8:
         raise LaneError(f"clk2g has {edges.size} rising edges after {SETTLED} s")
@@ -250,20 +241,20 @@ def front_end_centre(folder, vdd, vddq, drv_code):
     count = int(np.ceil(FRONT_END_STOP / UI)) + 8
     sent = prbs7(count)
     lines = [f"* almeye lane, front end", includes(folder)]
-    lines.append(supply_cards({"vdd_rx": vdd, "vdd_tx": vdd, "vddq": vddq}))
+    lines.append(supply_cards({"vdd_rx": vdd, "vdd_tx": vdd, "vddq_io": vddq}))
     lines.append(sources.vref("vref", vddq).replace(f"DC {sources.volts(sources.VREF_RATIO * vddq)}",
                                                     power_up(sources.VREF_RATIO * vddq)))
     lines.append(static_cards({"odt_en": vdd, "cal_en": 0.0, "tx_en": 0.0, "serial": 0.0, "idle_clk": 0.0,
                                **{f"drv{bit}": level for bit, level in zip(range(3, -1, -1), bits_of(drv_code, 4))}}))
-    lines += ["cesd_vddq dq vddq {cap_scale * 100f}", "cesd_vss dq 0 {cap_scale * 100f}",
-              "xodt dq odt_en vddq 0 rx_odt", "xctle dq vref cal_en outp outn vdd_rx 0 ctle",
+    lines += ["cesd_vddq vddq_io dq {cap_scale * 100f}", "cesd_vss dq 0 {cap_scale * 100f}",
+              "xodt dq odt_en vddq_io 0 rx_odt", "xctle dq vref cal_en outp outn vdd_rx 0 ctle",
               *(f"xsa{n} outp outn idle_clk xp{n} xn{n} q{n} qb{n} vdd_rx 0 strongarm" for n in range(SLICES)),
               *(f"xdac{n} xp{n} xn{n} 0 0 0 0 0 0 vdd_rx 0 offset_dac" for n in range(SLICES)),
-              "xdrv serial drv3 drv2 drv1 drv0 tx_en dq vdd_tx vddq 0 pod_driver",
+              "xdrv serial drv3 drv2 drv1 drv0 tx_en dq vdd_tx vddq_io 0 pod_driver",
               "xch dq far agg1_near agg1_far agg2_near agg2_far channel"]
     lines.append(sources.data_source("dram", "dram_data", sent, UI, DATA_START, 0.0, vddq, SOURCE_RESISTANCE,
                                      folder=folder))
-    lines.append("xdram dram_data far vddq 0 dram_driver")
+    lines.append("xdram dram_data far vddq_io 0 dram_driver")
     lines.append(aggressor_cards(folder, vddq, count, far_side=True))
     deck = transient(lines, ["outp", "outn"], FRONT_END_STOP, "front_end.dat", currents=())
     log, cpu = ngspice.run(deck, folder, "front_end")
@@ -287,7 +278,7 @@ def slice_edge(folder, vdd):
     deck = transient(lines, ["clk0"], CLOCK_STOP, "slice_clock.dat", currents=())
     log, cpu = ngspice.run(deck, folder, "slice_clock")
     data = read_table(folder / "slice_clock.dat", 1)
-    edges = crossings(data[:, 0], data[:, 1], vdd / 2)
+    edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2)
     edges = edges[edges > CLOCK_STOP - 2 * CYCLE]
     if edges.size == 0:
         raise LaneError("the slice clock run shows no rising edge")
@@ -303,7 +294,7 @@ def clkdiv_edges(folder, vdd):
     deck = transient(lines, ["clk2g_tx"], RESET_END + 3e-9, "clkdiv.dat", currents=())
     log, cpu = ngspice.run(deck, folder, "clkdiv")
     data = read_table(folder / "clkdiv.dat", 1)
-    edges = crossings(data[:, 0], data[:, 1], vdd / 2)
+    edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2)
     edges = edges[edges > RESET_END + 1e-9]
     if edges.size < 2 or not np.allclose(np.diff(edges), WORD, atol=2e-12):
         raise LaneError(f"clk2g_tx from the write clock run is not a 2 GHz clock: {edges}")
@@ -323,7 +314,7 @@ def write_run(folder, vdd, vddq, pi_code, drv_code, first_edge, stop):
         lane_bits = [sent[8 * word + k] for word in range(words)]
         lines.append(sources.data_source(f"wd{k}", f"d{k}", lane_bits, WORD, launch, 0.0, vdd, SOURCE_RESISTANCE,
                                          folder=folder))
-    lines.append("xload far vddq 0 dram_load")
+    lines.append("xload far vddq_io 0 dram_load")
     lines.append(aggressor_cards(folder, vddq, count, far_side=False))
     deck = transient(lines, SAVED_WRITE, stop, "write.dat")
     log, cpu = ngspice.run(deck, folder, "write")
@@ -336,8 +327,10 @@ def write_check(time, far, sent, vddq):
     level = far - sources.VREF_RATIO * vddq
     usable = min(len(sent), int((time[-1] - DATA_START) / UI) - 40)
     latency = measure.find_latency(time, level, UI, sent[:usable], earliest=RESET_END, latest=RESET_END + 3e-9)
-    first = int(np.ceil((SETTLED + 0.5e-9 - latency) / UI))
+    first = max(0, int(np.ceil((SETTLED + 0.5e-9 - latency) / UI)))
     last = min(len(sent), int((time[-1] - latency) / UI) - 1)
+    if last - first < measure.MINIMUM_BITS:
+        raise LaneError(f"only {last - first} bits reach the far end after {SETTLED + 0.5e-9} s")
     found = measure.eye(time, level, UI, sent[first:last], latency + first * UI)
     if np.isnan(found.centre):
         centre = found.phase

@@ -209,7 +209,10 @@ def main():
     if "pi_current" not in values:
         fail(f"run pi_walk in {FOLDER}: no power measure in the log")
     power = -values["pi_current"] * vdd
-    waves = ngspice.read_wrdata(FOLDER / "pi_walk.txt", ["ph0", "pi_out", "clk"])
+    try:
+        waves = ngspice.read_wrdata(FOLDER / "pi_walk.txt", ["ph0", "pi_out", "clk"])
+    except (ngspice.SimulationError, ValueError) as error:
+        fail(f"run pi_walk in {FOLDER}: {error}")
     time, reference_wave = waves["ph0"]
     try:
         delays, highs = held_delays(time, reference_wave, waves["pi_out"][1], waves["clk"][1], vdd / 2)

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from almeye import ngspice  # noqa: E402
 
-FOLDER = Path("/tmp/run_strongarm")
+FOLDER = Path(os.environ.get("SLICER_FOLDER", "/tmp/run_strongarm"))
 PERIOD = 250e-12
 EDGE = 100e-12
 COMMON = float(os.environ.get("SLICER_COMMON_MODE", "0.45"))
@@ -18,6 +18,11 @@ SIGNED_CODES = [0, 1, -1, 2, -2, 3, -3, 4, -4, 7, -7, 8, -8, 15, -15, 16, -16, 3
 if os.environ.get("SLICER_ALL_CODES"):
     SIGNED_CODES = list(range(-31, 32))
 SEARCH_STEPS = [40e-3 / 2 ** k for k in range(12)]
+
+# released bit checks as (bit, code before, code after), bits 4 and 0 on each side
+RELEASES = [(4, 16, 0), (0, 1, 0), (4, -17, -1), (0, -3, -2)]
+RELEASE_TIME = 150e-12
+RELEASE_WAIT = 1e-9
 
 
 def fail(message):
@@ -32,7 +37,7 @@ def deck_head(title, code="vss vss vss vss vss vss"):
 .param wire_scale=1
 .option method=gear
 
-* The DAC's stacked decode nodes float when both devices are off, and at ff the operating point then fails.
+* The DAC's plates float while both their switches are open, and at ff the operating point then fails.
 * One gigaohm to ground on every node fixes it and moves nothing within a cycle.
 .option rshunt=1e9
 
@@ -219,22 +224,44 @@ def code_nets(signed):
     return " ".join([sign] + ["vdd" if magnitude >> bit & 1 else "vss" for bit in range(4, -1, -1)])
 
 
-def offset(signed):
+def offset(signed, release=None, held=False):
     """Threshold at one DAC code, by a binary search of one decision a cycle.
 
     A bench integrator moves the input by a halving step after each decision, down after a one and up after a
     zero, so one transient holds the whole search. The input moves while q is held and settles before the next edge.
+    With release = (bit, code before), the run starts at the code before and drops that bit through 200 ohm
+    early in the run, and the search begins after the wait. With held as well, the bit stays at 0 from the start
+    and the search keeps the same timing.
     """
     vdd = ngspice.corner_value("vdd")
+    delay = 0.0
+    code = code_nets(signed)
+    name = f"code_{signed:+d}"
+    release_text = ""
+    measure = ""
+    if release is not None:
+        bit, before = release
+        delay = RELEASE_WAIT + 2 * PERIOD
+        nets = code_nets(before).split()
+        nets[5 - bit] = "releasedbit"
+        code = " ".join(nets)
+        name = f"{'held' if held else 'release'}_{before:+d}_to_{signed:+d}"
+        side = "n" if signed < 0 else "p"
+        release_text = f"""
+* drop the code bit through 200 ohm while the search waits
+Vrelease releasesource 0 {"dc 0" if held else f"pwl(0 {vdd} {RELEASE_TIME:.6g} {vdd} {RELEASE_TIME + 15e-12:.6g} 0)"}
+Rrelease releasesource releasedbit 200
+"""
+        measure = f"meas tran gate find v(x2.gate_{side}{bit}) at={RELEASE_TIME + RELEASE_WAIT:.6g}\n"
     window = [0.0, 0.0]
     for k, step in enumerate(SEARCH_STEPS, 1):
-        start = EDGE + k * PERIOD + 140e-12
+        start = delay + EDGE + k * PERIOD + 140e-12
         rate = step / 40e-12
         window += [start, 0.0, start + 4e-12, rate, start + 40e-12, rate, start + 44e-12, 0.0]
-    stop = EDGE + (len(SEARCH_STEPS) + 1) * PERIOD + 200e-12
-    folder = FOLDER / f"code_{signed:+d}"
+    stop = delay + EDGE + (len(SEARCH_STEPS) + 1) * PERIOD + 200e-12
+    folder = FOLDER / name
     points = " ".join(f"{value:.6g}" for value in window)
-    deck = deck_head(f"slicer offset at code {signed:+d}", code_nets(signed)) + f"""
+    deck = deck_head(f"slicer offset at {name}", code) + release_text + f"""
 * binary search of the threshold
 Vwindow window 0 pwl({points})
 Bsearch 0 search i = -1e-12 * v(window) * tanh(30 * (v(q) - {vdd / 2}))
@@ -249,7 +276,7 @@ Rinn nsource inn 200
 .control
 run
 meas tran threshold find v(search) at={stop - 10e-12:.6g}
-.endc
+{measure}.endc
 """
 
     # retry once with a finer step, because at ff the clock edges can stall gear at 1.5 ps
@@ -262,8 +289,22 @@ meas tran threshold find v(search) at={stop - 10e-12:.6g}
         log, _ = ngspice.run(deck.replace("STEP", "1p"), folder, "offset")
     found = ngspice.measures(log)
     if "threshold" not in found:
-        fail(f"run code_{signed:+d}: no threshold in the log")
+        fail(f"run {name}: no threshold in the log")
+    if release is not None:
+        if "gate" not in found:
+            fail(f"run {name}: no switch gate voltage in the log")
+        return found["threshold"] * 1e3, found["gate"] * 1e3
     return found["threshold"] * 1e3
+
+
+def released(check):
+    bit, before, after = check
+    return offset(after, (bit, before))
+
+
+def held(check):
+    bit, before, after = check
+    return offset(after, (bit, before), held=True)
 
 
 def dac_figures(offsets):
@@ -307,12 +348,27 @@ def main():
         print(f"running offset search at codes {' '.join(f'{c:+d}' for c in SIGNED_CODES)}", flush=True)
         with ThreadPoolExecutor(2) as pool:
             offsets = dict(zip(SIGNED_CODES, pool.map(offset, SIGNED_CODES)))
+
+        # drop one bit of a selected code during the run
+        print("running released bit checks", flush=True)
+        with ThreadPoolExecutor(2) as pool:
+            releases = list(pool.map(released, RELEASES))
+
+            # compare with the bit held at 0 in the same timing, because at ff the search moves by two steps
+            # when it starts 1.5 ns later
+            references = list(pool.map(held, RELEASES))
     except ngspice.SimulationError as error:
         fail(str(error))
 
     for code in SIGNED_CODES:
         print(f"code {code:+3d}: threshold {offsets[code]:+8.3f} mV")
     range_positive, range_negative, lsb_max, reversals = dac_figures(offsets)
+    release_error = 0.0
+    for (bit, before, after), (threshold, gate), (reference, _) in zip(RELEASES, releases, references):
+        error = threshold - reference
+        release_error = max(release_error, abs(error))
+        print(f"bit {bit} released, code {before:+3d} to {after:+3d}: gate {gate:+7.1f} mV, "
+              f"threshold {threshold:+8.3f} mV, {error:+.3f} mV from code {after:+d} set at the start")
 
     # report the figures
     print(f"resolve_ps = {resolve_ps:.2f}")
@@ -330,6 +386,9 @@ def main():
     print(f"dac_range_neg_mv = {range_negative:.3f}")
     print(f"dac_lsb_max_mv = {lsb_max:.3f}")
     print(f"dac_nonmonotonic = {reversals}")
+    print(f"dac_gate_released_mv = {max(abs(gate) for _, gate in releases):.2f}")
+    print(f"dac_release_offset_error_mv = {release_error:.3f}")
+    print(f"dac_search_step_mv = {SEARCH_STEPS[-1] * 1e3:.3f}")
     ended = os.times()
     print(f"cpu_s = {ended.children_user - started.children_user + ended.children_system - started.children_system:.1f}")
 

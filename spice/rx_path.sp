@@ -4,21 +4,21 @@
 + gray1_5 gray1_4 gray1_3 gray1_2 gray1_1 gray1_0 trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 dac1_5 dac1_4 dac1_3 dac1_2 dac1_1 dac1_0
 + gray2_5 gray2_4 gray2_3 gray2_2 gray2_1 gray2_0 trim2_5 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 dac2_5 dac2_4 dac2_3 dac2_2 dac2_1 dac2_0
 + gray3_5 gray3_4 gray3_3 gray3_2 gray3_1 gray3_0 trim3_5 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 dac3_5 dac3_4 dac3_3 dac3_2 dac3_1 dac3_0
-+ data7 data6 data5 data4 data3 data2 data1 data0 clk2g vdd vddq vss
++ data7 data6 data5 data4 data3 data2 data1 data0 clk2g vdd_rx vddq_io vss
 
 * termination and equaliser
-xodt dq odt_en vddq vss rx_odt
-xctle dq vref cal_en outp outn vdd vss ctle
+xodt dq odt_en vddq_io vss rx_odt
+xctle dq vref cal_en outp outn vdd_rx vss ctle
 
 * four interleaved slices, slice n sampling at PI code c + 16n
-xs0 outp outn ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 gray0_5 gray0_4 gray0_3 gray0_2 gray0_1 gray0_0 trim0_5 trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 dac0_5 dac0_4 dac0_3 dac0_2 dac0_1 dac0_0 clk0 d0 db0 vdd vss rx_slice
-xs1 outp outn ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 gray1_5 gray1_4 gray1_3 gray1_2 gray1_1 gray1_0 trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 dac1_5 dac1_4 dac1_3 dac1_2 dac1_1 dac1_0 clk1 d1 db1 vdd vss rx_slice
-xs2 outp outn ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 gray2_5 gray2_4 gray2_3 gray2_2 gray2_1 gray2_0 trim2_5 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 dac2_5 dac2_4 dac2_3 dac2_2 dac2_1 dac2_0 clk2 d2 db2 vdd vss rx_slice
-xs3 outp outn ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 gray3_5 gray3_4 gray3_3 gray3_2 gray3_1 gray3_0 trim3_5 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 dac3_5 dac3_4 dac3_3 dac3_2 dac3_1 dac3_0 clk3 d3 db3 vdd vss rx_slice
+xs0 outp outn ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 gray0_5 gray0_4 gray0_3 gray0_2 gray0_1 gray0_0 trim0_5 trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 dac0_5 dac0_4 dac0_3 dac0_2 dac0_1 dac0_0 clk0 d0 db0 vdd_rx vss rx_slice
+xs1 outp outn ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 gray1_5 gray1_4 gray1_3 gray1_2 gray1_1 gray1_0 trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 dac1_5 dac1_4 dac1_3 dac1_2 dac1_1 dac1_0 clk1 d1 db1 vdd_rx vss rx_slice
+xs2 outp outn ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 gray2_5 gray2_4 gray2_3 gray2_2 gray2_1 gray2_0 trim2_5 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 dac2_5 dac2_4 dac2_3 dac2_2 dac2_1 dac2_0 clk2 d2 db2 vdd_rx vss rx_slice
+xs3 outp outn ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 gray3_5 gray3_4 gray3_3 gray3_2 gray3_1 gray3_0 trim3_5 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 dac3_5 dac3_4 dac3_3 dac3_2 dac3_1 dac3_0 clk3 d3 db3 vdd_rx vss rx_slice
 
 * slice n retimed by the clock of slice n+3
-xret d3 d2 d1 d0 clk3 clk2 clk1 clk0 r3 r2 r1 r0 vdd vss rx_retime
+xret d3 d2 d1 d0 clk3 clk2 clk1 clk0 r3 r2 r1 r0 vdd_rx vss rx_retime
 
 * 1:2 demux to 2 GHz
-xdmx r3 r2 r1 r0 clk0 rx_rst data7 data6 data5 data4 data3 data2 data1 data0 clk2g vdd vss rx_demux2
+xdmx r3 r2 r1 r0 clk0 rx_rst data7 data6 data5 data4 data3 data2 data1 data0 clk2g vdd_rx vss rx_demux2
 .ends rx_path

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from almeye.measure import align  # noqa: E402
+from almeye.measure import align, crossings  # noqa: E402
 from almeye.ngspice import SimulationError, run  # noqa: E402
 from almeye.patterns import prbs7  # noqa: E402
 
@@ -128,12 +128,6 @@ def test_crosstalk(folder):
     assert 1.5 < near_end < 5
     assert -6 < far_end < -2
     assert data[:, 3].min() > -0.1 * data[:, 3].max()
-
-
-def crossings(time, volts, level, rising=True):
-    above = volts > level
-    edges = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
-    return time[edges] + (level - volts[edges]) / (volts[edges + 1] - volts[edges]) * (time[edges + 1] - time[edges])
 
 
 def test_bench_sources(folder):

@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = re.compile(r"^(0|gnd|vss\w*|vdd\w*)$", re.I)
+PARAMETERS = {"vdd", "vddq", "res_scale", "cap_scale", "wire_scale"}
 CLOCK = re.compile(r"(^|_)(clk|ck|ph)", re.I)
 
 # ports that carry a clock without saying so in their name
@@ -44,13 +45,48 @@ def device_nodes(words):
     sys.exit(f"netlist: no rule for the element {words[0]}")
 
 
+def parameter_nodes(lines, names):
+    """Two-terminal elements whose second node is named like a parameter.
+
+    ngspice reads such a node as an expression and leaves a floating net named {NAME} in its place."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[0][0].upper() in "RCL" and words[2].lower() in names:
+            found.append(words[0])
+    return found
+
+
+def long_instances(lines, names, longest=300):
+    """Subcircuit calls longer than ngspice reads safely that name a net like a parameter.
+
+    On a call of about 400 characters or more, ngspice turns such a net into an expression, a floating {NAME}."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].upper() == "X" and len(line) > longest and names & {word.lower() for word in words}:
+            found.append(words[0])
+    return found
+
+
 def with_wire_loads(cell, text):
     lines = text.replace("\n+", " ").split("\n")
+    if clashes := parameter_nodes(lines, PARAMETERS):
+        sys.exit(f"netlist: {cell} has {', '.join(clashes)} with a parameter's name as second node; swap its nodes")
     head = next((line for line in lines if line.lower().startswith(".subckt")), None)
     if head is None:
         sys.exit(f"netlist: {cell} has no .subckt line (is lvs_netlist set?)")
     ports = head.split()[2:]
-    directions = dict(re.findall(r"(\S+):([IOB])", next((l for l in lines if l.startswith("*.PININFO")), "")))
+    info = " ".join(re.findall(r"(?m)^\*(?:\.PININFO|\+)(.*)$", text))
+    directions = {}
+    for name, direction in re.findall(r"(\S+):([IOB])", info):
+        bus = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)
+        if bus:
+            high, low = int(bus[2]), int(bus[3])
+            step = -1 if high >= low else 1
+            directions |= {f"{bus[1]}[{bit}]": direction for bit in range(high, low + step, step)}
+        else:
+            directions[name] = direction
     nets = []
     for line in lines:
         words = line.split()

@@ -1,6 +1,6 @@
 # Clock path design notes
 
-These notes record the interpolator and clock buffer designs that did not work, why they failed, and what replaced them. Read them before you resize pi or clkbuf_trim.
+These notes record the interpolator and clock buffer designs that did not work, why they failed, and what replaced them. Read them before you resize pi or clkbuf_trim or change their benches.
 
 ## NMOS switches with a 0.1 fF unit load
 
@@ -8,7 +8,7 @@ The first clkbuf_trim had a 2-fin first stage and binary capacitors of 0.1 fF to
 
 The same design moved the output duty cycle from 50.1% at code 0 to 57.9% at code 63. An NMOS switch conducts poorly near VDD, so the rising edge of the middle node sees less of the load than the falling edge, and the output's rising edge moves more than its falling edge.
 
-The switches are now transmission gates, which load both edges alike. Their fins are binary (1 to 32), so the switch parasitics scale with the bit. Each capacitor is 0.4 fF times 2^k less the 0.15 fF wire estimate of its own net. The first stage has 15 PMOS and 13 NMOS fins, which sets the step and centres the duty cycle.
+The switches are now transmission gates, which load both edges alike. Their fins are binary (1 to 32), so the switch parasitics scale with the bit. Each capacitor is 0.6 fF times 2^k less the 0.15 fF wire estimate of its own net. The first stage has 22 PMOS and 19 NMOS fins, which sets the step and centres the duty cycle.
 
 ## Large capacitors behind small switches
 
@@ -16,16 +16,20 @@ With 0.5 fF units and switches of 1, 1, 1, 2, 4 and 8 fins, bit 5 (16 fF behind 
 
 ## Wire estimate and the 31 to 32 step
 
-Even with binary switches the step from code 31 to 32 was -0.7 ps at tt, because each of the six load nets carries the same 0.15 fF wire estimate, which adds five times to code 31 and once to code 32. The capacitors are therefore reduced by the wire estimate. Note that `make wireload` doubles the wire loads and so brings back part of that error. The step from 31 to 32 is then about 0.6 fF smaller than nominal, which is close to one step, so expect that step to be small or slightly negative in that run.
+Even with binary switches the step from code 31 to 32 was -0.7 ps at tt, because each of the six load nets carries the same 0.15 fF wire estimate, which adds five times to code 31 and once to code 32. The capacitors are therefore reduced by the wire estimate. With 0.4 fF units that was enough at nominal wire loads, but with doubled wire loads (`wire_scale` 2) the step from 31 to 32 was -0.26 ps and the step from 47 to 48 was -0.04 ps at tt. With 0.6 fF units every step stays positive with doubled wire loads, the smallest being 0.16 ps at tt.
 
 ## Operating point with the slicer on the clock
 
 The operating point of a deck with clkbuf_trim driving the clock of a strongarm does not converge (ngspice ends with a time step too small at the buffer input), although each block alone has one. The block benches of the clock path start with `uic` and leave the first cycle out of every measure.
 
-## First edge after a code step
+## Slow weights after a code step
 
-The first output edge after a code step can be up to 3.3 ps away from its static position when it comes within about 190 ps of the step (code 16 at tt). The next edge is within 0.3 ps of a code held still. The pi bench therefore reads each code's delay from an edge at least 133 ps after its step and compares one code with a code held still for three periods. At 112 ps the INL rose from 3.7 to 5.1 degrees and the static check showed 2.3 ps.
+With 1-fin decoder gates, unit 1 changed over 112 ps after the step from code 15 to 16 at tt, because its weight waits for the sector parity (two XOR stages) and then a 4-input NOR. An interpolator edge inside that time was up to 3.3 ps away from its static position. The first pi bench read each code's delay from an output edge at least 133 ps after the step, which at ss still caught edges that the interpolator had formed before the weights settled, and showed 2 reversals and an INL of 7.8 degrees that codes held still do not have. The parity and weight gates now have 2 fins (92 ps at tt, 119 ps at ss), and the bench reads each code from an output edge whose interpolator edge comes at least 150 ps after the step. In the link the code changes at most once per 2 ns, so the settling time only matters to the bench.
 
 ## Hold time of the code walk
 
-With each code held for 362 ps and the delay read from 112 ps after the step, one code had no output edge in its window, because the window was shorter than one period and one step. The window must be longer than 250 ps plus a step. The walk now holds each code for 388 ps.
+With each code held for 362 ps and the delay read from 112 ps after the step, one code had no output edge in its window, because the window was shorter than one period and one step. The window must be longer than 250 ps plus a step. The walk now holds each code for 390 ps.
+
+## Time step of the code walk
+
+The code walk failed with a time step too small at a phase input, with Gear integration and a 5 ps step limit at tt and a 4 ps limit at ff. Trapezoidal integration with a 4 ps limit ran at all three corners, and Gear with a 3 ps limit also ran at ff but cost 12% more CPU time, which the bench's budget does not allow.

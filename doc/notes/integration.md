@@ -1,0 +1,19 @@
+# Lane integration notes
+
+These notes record what failed when the blocks were first joined into the lane, why, and what replaced it.
+
+## A supply net named like a parameter floated
+
+The first lane read ran with the termination off and the write driver's pre-driver unpowered, and still read its PRBS without error, because the unterminated pad swung from rail to rail. The expanded netlist (`listing e`) showed the VDDQ net inside the slice as `{vddq}`, a floating node. ngspice turns a net into an expression when it carries the name of a parameter (`vddq` is a corner parameter) and stands on a subcircuit call longer than about 400 characters. The call of dq_slice, with its 72 code nets, is that long. The upper levels now name their supplies `vdd_rx`, `vdd_tx` and `vddq_io`, and a test fails on any long call or two-terminal element that names a net like a parameter. Check the pad levels of any new lane deck before you read its bit errors.
+
+## The lane had no operating point
+
+Newton from zero overflows in the kit's models, and the whole lane found no operating point even with gmin and source stepping. The lane's decks start from zero instead (`uic`), with every supply, VREF and static code rising over the first 100 ps and the resets held until 1 ns, which is also how the circuit powers up.
+
+## A supply without resistance stopped the time step
+
+With ideal supplies the front-end deck stopped at 3.9 ns with a time step too small at the write supply's branch. Each supply now has 50 milliohm in series, which is small against every load and lets the solver settle the supply current.
+
+## The first lane cost 100 CPU seconds per ns
+
+Every BSIM-CMG instance is evaluated at every Newton iteration, about 9 us each, and the first blocks had about 2,700 transistors, so a 1 ps step cost about 75 ms. The timing cells moved to single-phase flip-flops, the driver's gating moved to its groups, and the DAC decode and the interpolator were redrawn for fewer devices. The time step limit went from 0.5 ps to 2 ps with trapezoidal integration, which moved the front-end eye by under 3% against a 0.5 ps run.
