@@ -5,6 +5,7 @@ import sys
 
 from sheet import Sheet, clocked_inverter, inverter, pass_gate
 
+
 # gates
 
 def flop_rise(sheet, d, clock, out, name, reset=None, reset_b=None, in_fins=1, out_fins=2):

@@ -37,14 +37,14 @@ class Sheet:
         self.labels += 1
         self.items.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
 
-    def fet(self, kind, drain, gate, source, fins=1, model=None):
+    def fet(self, kind, drain, gate, source, fins=1, flavour="lvt"):
         column = self.columns[kind]
         self.columns[kind] += 1
         x = 80 + PITCH * column
         y = self.top + (200 if kind == "p" else 400)
         self.devices += 1
-        symbol, flavour, bulk = ("pfet7", "pmos_lvt", "vdd") if kind == "p" else ("nfet7", "nmos_lvt", "vss")
-        self.items.append(f"C {{{symbol}.sym}} {x} {y} 0 0 {{name=N{self.devices} model={model or flavour} nfin={fins}}}")
+        symbol, model, bulk = ("pfet7", "pmos", "vdd") if kind == "p" else ("nfet7", "nmos", "vss")
+        self.items.append(f"C {{{symbol}.sym}} {x} {y} 0 0 {{name=N{self.devices} model={model}_{flavour} nfin={fins}}}")
         self.label(x + 20, y - 30, drain)
         self.label(x - 20, y, gate)
         self.label(x + 20, y + 30, source)
@@ -70,9 +70,9 @@ class Sheet:
 
 # gates
 
-def inverter(sheet, a, y, fins=1):
-    sheet.fet("p", y, a, "vdd", fins)
-    sheet.fet("n", y, a, "vss", fins)
+def inverter(sheet, a, y, fins=1, flavour="lvt"):
+    sheet.fet("p", y, a, "vdd", fins, flavour)
+    sheet.fet("n", y, a, "vss", fins, flavour)
 
 
 def nor2(sheet, a, b, y, fins=1):
@@ -82,12 +82,12 @@ def nor2(sheet, a, b, y, fins=1):
     sheet.fet("n", y, b, "vss", fins)
 
 
-def clocked_inverter(sheet, a, y, n_gate, p_gate, name):
+def clocked_inverter(sheet, a, y, n_gate, p_gate, name, fins=1, flavour="lvt"):
     """C2MOS stage, open while n_gate is high and p_gate is low."""
-    sheet.fet("p", f"{name}_up", a, "vdd")
-    sheet.fet("p", y, p_gate, f"{name}_up")
-    sheet.fet("n", y, n_gate, f"{name}_down")
-    sheet.fet("n", f"{name}_down", a, "vss")
+    sheet.fet("p", f"{name}_up", a, "vdd", fins, flavour)
+    sheet.fet("p", y, p_gate, f"{name}_up", fins, flavour)
+    sheet.fet("n", y, n_gate, f"{name}_down", fins, flavour)
+    sheet.fet("n", f"{name}_down", a, "vss", fins, flavour)
 
 
 def pass_gate(sheet, a, y, n_gate, p_gate, fins=1):

@@ -33,3 +33,27 @@ With each code held for 362 ps and the delay read from 112 ps after the step, on
 ## Time step of the code walk
 
 The code walk failed with a time step too small at a phase input, with Gear integration and a 5 ps step limit at tt and a 4 ps limit at ff. Trapezoidal integration with a 4 ps limit ran at all three corners, and Gear with a 3 ps limit also ran at ff but cost 12% more CPU time, which the bench's budget does not allow.
+
+## Interpolator of 130 transistors
+
+The interpolator now has 130 transistors in place of 256, because every BSIM-CMG device costs the same simulation time whatever its size and the lane holds four interpolators. tools/draw_pi.py draws xschem/pi.sch. Pass-gate trees pick the even and odd phases, and each is buffered by a 2-fin inverter with a slew capacitor. A third buffered phase, ph_half, is ph_odd while gray2 is high and ph_even otherwise. Units 1 to 3 take ph_odd or ph_half and units 5 to 7 take ph_even or ph_half, by selects decoded from gray[1:0] alone. Unit 4 always takes ph_half and unit 8 takes ph_odd in odd sectors. One code step still moves exactly one unit, and the decoder with the Gray complements needs 34 transistors. The sections above on decoder settling describe the earlier 256-transistor decoder.
+
+## Unit inputs chosen by pass gates
+
+In the first cut each unit was an inverter behind a pass-gate 2:1 mux, and ph_half was a passive node behind one 4-fin pass gate. At tt the INL was 10.3 degrees with one reversal and a largest step of 2.6 codes. The steps were about 1.5 ps in the first half of each sector and 6 to 7 ps in the second half. ph_half carried up to seven unit inputs and its 1 fF clock-wire estimate through the pass gate, so it lagged the phases driven directly, and each unit's input load moved from one phase to the other with the code. Tristate unit pairs now put a fixed load on each phase, and ph_half has its own driver and slew capacitor.
+
+## A single inverter as the middle unit
+
+Unit 4 is a single inverter because a tristate pair would take the count past 130. With tristate units of 1 fin, unit 4 as one rvt fin weighed about 2.2 units, and the middle step of every sector was 8.6 to 9.2 ps at tt. With tristate units of 2 fins the middle step is about 4.9 ps at tt.
+
+## The ph_half tap on the tree outputs
+
+The tap that feeds ph_half hangs on even_in or odd_in, depending on gray2, and delays whichever phase it loads. With 2-fin tree pass gates and a 2-fin tap, the steps at ss were about 2.7 ps in the first half of each sector and up to 7.1 ps in the second, the INL was 6.1 degrees and the largest step of the code walk was 2.03 codes. A 4-fin tap made it worse (8.7 degrees at ss). The tree pass gates now have 4 fins and the tap 1 fin, which gives 3.9 degrees at ss.
+
+## Slower phase edges
+
+Slew capacitors of 3.5 fF on ph_even and ph_odd and 1.8 fF on ph_half, in place of 2.5 fF and 0.8 fF, gave an INL of 5.7 degrees and a largest step of 2.07 codes at ss, because ph_half then fell 4.5 ps after ph_even there. At ff the INL improved only from 5.6 to 5.1 degrees. The capacitors stay at 2.5 fF and 0.8 fF.
+
+## Select gates of 1 fin
+
+Each fine select drives two units, one that moves and one that changes between two nodes carrying the same phase. While a select and its complement are both high, both units lack their pull-up. With 1-fin select gates, a code step that came during an interpolator edge moved the output by 1.92 codes at ss. With 2-fin select gates the largest move at ss is 1.56 codes.
