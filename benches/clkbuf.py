@@ -108,6 +108,10 @@ def trim_figures(delays):
             "trim_nonmonotonic": int(np.sum(steps < 0))}
 
 
+def worst_duty(duties):
+    return max(duties, key=lambda duty: abs(duty - 0.5))
+
+
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     header = ngspice.header(FOLDER)
@@ -149,9 +153,8 @@ def main():
 
     # report
     figures = trim_figures(delays)
-    worst_duty = max(duties, key=lambda duty: abs(duty - 0.5))
     figures["duty_pct"] = duties[MIDDLE] * 100
-    figures["duty_worst_pct"] = worst_duty * 100
+    figures["duty_worst_pct"] = worst_duty(duties) * 100
     figures["clkbuf_power_uw"] = -values["middle_current"] * vdd * 1e6
     figures["cpu_seconds"] = cpu
     for key, value in figures.items():

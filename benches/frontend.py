@@ -61,6 +61,28 @@ def gain_spread_db(level, differential, centre, span, reference_level=None):
     return worst
 
 
+def gain_spreads(level, differential, vref):
+    """Gain spread over the whole sweep and over each half, both halves against the gain at vref."""
+    values = {"ctle_gain_spread_db": gain_spread_db(level, differential, vref, SWEEP_SPAN)}
+    below = level <= vref + SWEEP_STEP
+    above = level >= vref - SWEEP_STEP
+    values["ctle_gain_spread_low_db"] = gain_spread_db(level[below], differential[below], vref - SWEEP_SPAN / 2,
+                                                       SWEEP_SPAN / 2, vref)
+    values["ctle_gain_spread_high_db"] = gain_spread_db(level[above], differential[above], vref + SWEEP_SPAN / 2,
+                                                        SWEEP_SPAN / 2, vref)
+    return values
+
+
+def kickback(time_points, differential, run):
+    """Largest move of the slicer inputs at the later sampling instants, and their level before any clock, in V."""
+    quiet = np.interp(KICK_START, time_points, differential)
+    instants = [KICK_START + EDGE / 2 + step * CLOCK_PERIOD / SLICERS for step in range(SLICERS, SLICERS * KICK_CYCLES)]
+    kicks = [abs(np.interp(instant, time_points, differential) - quiet) for instant in instants]
+    if quiet <= 0:
+        raise BenchError(f"run {run} has {quiet * 1e3:.2f} mV at the slicer inputs for a positive input")
+    return max(kicks), quiet
+
+
 def figure(found, name, run):
     if name not in found or not math.isfinite(found[name]):
         raise BenchError(f"run {run} printed no {name}")
@@ -161,13 +183,7 @@ wrdata {waveform} differential v(dq)
     values = {key: figure(found, key, name) for key in keys}
     sweep = ngspice.read_wrdata(waveform, ["differential", "dq"])
     level, differential = sweep["dq"][1], sweep["differential"][1]
-    values["ctle_gain_spread_db"] = gain_spread_db(level, differential, vref, SWEEP_SPAN)
-    below = level <= vref + SWEEP_STEP
-    above = level >= vref - SWEEP_STEP
-    values["ctle_gain_spread_low_db"] = gain_spread_db(level[below], differential[below], vref - SWEEP_SPAN / 2,
-                                                       SWEEP_SPAN / 2, vref)
-    values["ctle_gain_spread_high_db"] = gain_spread_db(level[above], differential[above], vref + SWEEP_SPAN / 2,
-                                                        SWEEP_SPAN / 2, vref)
+    values.update(gain_spreads(level, differential, vref))
     return values, cpu
 
 
@@ -243,12 +259,8 @@ wrdata {waveform} differential
 """
     _, cpu = ngspice.run(deck, folder, name)
     time_points, differential = ngspice.read_wrdata(waveform, ["differential"])["differential"]
-    quiet = np.interp(KICK_START, time_points, differential)
-    instants = [KICK_START + EDGE / 2 + step * CLOCK_PERIOD / SLICERS for step in range(SLICERS, SLICERS * KICK_CYCLES)]
-    kicks = [abs(np.interp(instant, time_points, differential) - quiet) for instant in instants]
-    if quiet <= 0:
-        raise BenchError(f"run {name} has {quiet * 1e3:.2f} mV at the slicer inputs for a positive input")
-    return {"ctle_kickback_mv": 1e3 * max(kicks), "kick_input_mv": 1e3 * quiet}, cpu
+    kick, quiet = kickback(time_points, differential, name)
+    return {"ctle_kickback_mv": 1e3 * kick, "kick_input_mv": 1e3 * quiet}, cpu
 
 
 def main():

@@ -76,6 +76,41 @@ def separations(edges, changes):
     return min(setup), min(hold)
 
 
+def last_passing(good, offsets, what):
+    """Offset of the last captured bit before the first miss of a sweep."""
+    if not good[0] or good.all():
+        raise BenchError(f"requirement: {what} did not find the failing edge")
+    return offsets[np.nonzero(~good)[0][0] - 1]
+
+
+def window_margins(opens, closes, changes, after):
+    """Distance of each lane change after a time from the mux windows, negative inside a window."""
+    ends = np.array([closes[closes > start][0] for start in opens if np.any(closes > start)])
+    starts = opens[:len(ends)]
+    margins = []
+    for change in changes:
+        if change < after:
+            continue
+        inside = (starts <= change) & (change <= ends)
+        if inside.any():
+            margins.append(-min(change - starts[inside][0], ends[inside][0] - change))
+        else:
+            margins.append(min(np.min(np.abs(starts - change)), np.min(np.abs(ends - change))))
+    return margins
+
+
+def divided_clock(time, value, supply, name):
+    """Edges of clk2g after START, and its delay from the second clk0 edge after reset."""
+    rises = crossings(time, value, supply / 2, rising=True)
+    falls = crossings(time, value, supply / 2, rising=False)
+    rises, falls = rises[rises > START], falls[falls > START]
+    if not len(rises) or not np.allclose(np.diff(rises), 2 * PERIOD, atol=2e-12):
+        raise BenchError(f"{name}: clk2g is not clk0 divided by two")
+    if not START + 2 * PERIOD < rises[0] < START + 3 * PERIOD:
+        raise BenchError(f"{name}: clk2g first rose at {rises[0] * 1e12:.0f} ps, not on the second clk0 edge after reset")
+    return rises, falls, rises[0] - START - 2 * PERIOD
+
+
 def header(folder):
     # The latches' operating point diverges at the cold corner, so every run starts from zero (uic) with a small gmin
     return (f"* serdes timing\n.include {ngspice.header(folder)}\n.include {ngspice.netlist(folder, CELLS)}\n"
@@ -117,9 +152,7 @@ def run_requirement(folder, supply, cycles=24, step=2.5e-12):
         worst = []
         for n in slices:
             good = level_at(waves, f"q{n}", edges[n] + 150e-12, supply) == values
-            if not good[0] or good.all():
-                raise BenchError(f"requirement: the {kind} sweep on slice {n} did not find the failing edge")
-            worst.append(offsets[np.nonzero(~good)[0][0] - 1] + shift)
+            worst.append(last_passing(good, offsets, f"the {kind} sweep on slice {n}") + shift)
         result[f"flop_{kind}_ps"] = max(worst) * 1e12
     result["cpu_s"] = cpu
     return result
@@ -197,15 +230,8 @@ def run_receive(folder, name, rng, cycles, supply):
     figures["retime_scan_bits"] = int(np.count_nonzero(shifts[:, :-1]))
 
     # check the divided clock from the reset on
-    time, value = waves["clk2g"]
-    rises = crossings(time, value, supply / 2, rising=True)
-    falls = crossings(time, value, supply / 2, rising=False)
-    rises, falls = rises[rises > START], falls[falls > START]
-    if not len(rises) or not np.allclose(np.diff(rises), 2 * PERIOD, atol=2e-12):
-        raise BenchError(f"{name}: clk2g is not clk0 divided by two")
-    if not START + 2 * PERIOD < rises[0] < START + 3 * PERIOD:
-        raise BenchError(f"{name}: clk2g first rose at {rises[0] * 1e12:.0f} ps, not on the second clk0 edge after reset")
-    figures["clk2g_delay_ps"] = (rises[0] - START - 2 * PERIOD) * 1e12
+    rises, falls, delay = divided_clock(*waves["clk2g"], supply, name)
+    figures["clk2g_delay_ps"] = delay * 1e12
 
     # check the words on the rising edge of clk2g
     serial = bits.T.reshape(-1)
@@ -354,18 +380,8 @@ def run_transmit(folder, rng, word_count, supply):
     # measure each lane against its mux window
     margins = []
     for n in range(4):
-        opens = ph[2 * n]
-        closes = ph[(2 * n + 2) % 8]
-        ends = np.array([closes[closes > start][0] for start in opens if np.any(closes > start)])
-        starts = opens[:len(ends)]
-        for change in crossings(*waves[f"q{n}"], supply / 2):
-            if change < first + 2 * PERIOD:
-                continue
-            inside = (starts <= change) & (change <= ends)
-            if inside.any():
-                margins.append(-min(change - starts[inside][0], ends[inside][0] - change))
-            else:
-                margins.append(min(np.min(np.abs(starts - change)), np.min(np.abs(ends - change))))
+        changes = crossings(*waves[f"q{n}"], supply / 2)
+        margins += window_margins(ph[2 * n], ph[(2 * n + 2) % 8], changes, first + 2 * PERIOD)
     if not margins:
         raise BenchError("transmit: no lane transition to measure")
     figures["txmux_window_margin_ps_min"] = min(margins) * 1e12

@@ -115,6 +115,11 @@ wrdata {folder}/resolve.dat v(clk) v(q) v(inp) v(psource) v(inn) v(nsource)
 """
     ngspice.run(deck, folder, "resolve")
     waves = ngspice.read_wrdata(folder / "resolve.dat", ["clk", "q", "inp", "psource", "inn", "nsource"])
+    return resolve_figures(waves, differences, vdd)
+
+
+def resolve_figures(waves, differences, vdd):
+    """Slowest q delay after the first cycle in ps, and the kickback on the inputs in mV."""
     time, clock = waves["clk"]
     q = waves["q"][1]
     edges = []

@@ -78,7 +78,7 @@ def main():
                 "units 5 to 7 take ph_even when their select is high, else ph_half, unit 4 always ph_half",
                 f"{UNIT_FINS} fin tristate pairs: a fixed load on each phase whatever the code, one eighth of the current each",
                 f"unit 4 is one {MIDDLE_FLAVOUR} inverter of 1 fin, the weakest single device, near the weight of a {UNIT_FINS} fin stack",
-                "the middle step of each sector is about 4.9 ps at tt")
+                "the middle step of each sector is about 4.7 ps at tt")
     units = [(1, "ph_half", "ph_odd", "any", "any_b"), (2, "ph_half", "ph_odd", "gray[1]", "gray1_b"),
              (3, "ph_half", "ph_odd", "last", "last_b"), (5, "ph_half", "ph_even", "last", "last_b"),
              (6, "ph_half", "ph_even", "gray[1]", "gray1_b"), (7, "ph_half", "ph_even", "any", "any_b"),
@@ -89,9 +89,10 @@ def main():
     inverter(sheet, "ph_half", "ph_mix", 1, MIDDLE_FLAVOUR)
 
     # buffer the output
-    sheet.group("output buffer", "2 and 4 fins: sharpen ph_mix and drive one clkbuf_trim input")
+    sheet.group("output buffer", "2 fins up and 3 down: the rising out edge comes earlier, which centres the slicer clock duty",
+                "(45.6% at tt with 2 and 2, 54.5% at ss with 2 and 4)", "4 fins: drive one clkbuf_trim input")
     sheet.fet("p", "ph_sharp", "ph_mix", "vdd", 2)
-    sheet.fet("n", "ph_sharp", "ph_mix", "vss", 4)
+    sheet.fet("n", "ph_sharp", "ph_mix", "vss", 3)
     inverter(sheet, "ph_sharp", "out", 4)
     sheet.write()
 

@@ -57,3 +57,7 @@ Slew capacitors of 3.5 fF on ph_even and ph_odd and 1.8 fF on ph_half, in place 
 ## Select gates of 1 fin
 
 Each fine select drives two units, one that moves and one that changes between two nodes carrying the same phase. While a select and its complement are both high, both units lack their pull-up. With 1-fin select gates, a code step that came during an interpolator edge moved the output by 1.92 codes at ss. With 2-fin select gates the largest move at ss is 1.56 codes.
+
+## Slicer clock duty behind the new interpolator
+
+With equal fins in the first output inverter of the 130-transistor interpolator, the slicer clock in the pi bench was high for only 45.6% of the cycle at tt, 45.7% at ss and 46.3% at ff, against 48.3% at tt behind the earlier interpolator. The high time also changes by about 3 points across the codes. An NMOS of 3 fins against a PMOS of 2 in that inverter brings the rising edge of out earlier. With an NMOS of 4 fins the duty reached 54.5% at ss, too close to the 55% limit.

@@ -35,6 +35,6 @@ The first series resistor (31 ohm) was sized from the PMOS resistance measured w
 
 The switch resistance rises to about 11 ohm at ss while the resistor rises by 15%, so the termination reaches 49.3 ohm at ss (+23%) and 33.1 ohm at ff (-17%). The typical value meets 40 ohm +/- 10%. The eye budget assumes +/-15% for the termination. With these values the DC eye centre at the pad sits 17 mV below VREF at ss and 17 mV above it at ff. Through the CTLE's DC gain that is about 15 mV and 18 mV at the slicer input, against 12 mV and 15 mV in the budget.
 
-## Junction capacitance is absent from the netlists
+## Junction capacitance was absent from the netlists
 
-The FinFET symbols pass no junction areas or perimeters (asej, adej, psej, pdej), so BSIM-CMG computes zero source and drain junction capacitance. The bench prints the junction capacitance of one pair device and one tail device from the operating point (`@n.xctle.n1[cjst]` and `[cjdt]`), and both are zero. Given areas, the same model card returns a non-zero junction capacitance, so the capacitance is missing only because the symbols leave the areas out. Until the symbols pass junction areas, the peaking and the output bandwidth of the CTLE are optimistic.
+The first FinFET symbols passed no junction areas or perimeters (asej, adej, psej, pdej), so BSIM-CMG computed zero source and drain junction capacitance, and the bench's operating point showed zero for the pair and tail devices. The symbols now give every device one fin pitch by one contacted diffusion length a fin. The bench prints 5.5 fF of junction on a pair device and 16 fF on a tail device at tt, and the figures above were taken again with them: 5.0 dB of peaking, -0.35 dB of DC gain and 0.99 mW at tt.
