@@ -196,6 +196,12 @@ def crossings(time, values, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def crossings_either_way(time, values, level):
+    """Times at which values cross level in either direction, in order."""
+    both = np.concatenate([crossings(time, values, level, rising=rising) for rising in (True, False)])
+    return np.sort(both)
+
+
 def energy_pj_per_bit(time, current, volts, start, stop, bit_rate):
     """Mean power that a supply delivers over [start, stop], per bit, in pJ.
 

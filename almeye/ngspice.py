@@ -112,7 +112,13 @@ def read_wrdata(path, names):
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise SimulationError(f"waveform file {path} is missing or empty")
-    data = np.loadtxt(path)
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise SimulationError(f"waveform file {path} can't be parsed: {error}") from None
     if data.ndim != 2 or data.shape[1] != 2 * len(names):
         raise SimulationError(f"waveform file {path} has {data.shape} columns, not {2 * len(names)}")
+
+    # drop the repeated time points that ngspice writes at breakpoints
+    data = data[np.concatenate([[True], np.diff(data[:, 0]) > 0])]
     return {name: (data[:, 2 * i], data[:, 2 * i + 1]) for i, name in enumerate(names)}

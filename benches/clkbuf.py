@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from almeye import ngspice  # noqa: E402
+from almeye.measure import crossings  # noqa: E402
 
 FOLDER = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/run_clkbuf_{ngspice.corner_name()}")
 PERIOD = 250e-12
@@ -44,6 +45,8 @@ def slicer_load(clock, index, cells, supply="vdd"):
 
 
 def trim_bits(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 63:
+        raise ValueError(f"trim code must be an integer from 0 to 63, not {code!r}")
     return " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(5, -1, -1))
 
 
@@ -72,14 +75,6 @@ def deck(header, cells):
     return "\n".join(lines) + "\n"
 
 
-def crossings(time, values, level, rising=True):
-    """Times at which values cross level in one direction, by linear interpolation."""
-    above = values > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def delay_and_duty(time, clock_in, clock_out, level, start):
     """Delay from the input to the output rising edge, and the output duty cycle, after start."""
     ins = crossings(time, clock_in, level)
@@ -97,7 +92,10 @@ def delay_and_duty(time, clock_in, clock_out, level, start):
 
 
 def trim_figures(delays):
-    """Span about mid-scale, largest step and reversals of the delay against code."""
+    """Span about mid-scale, largest step, and steps that go backwards or stay flat, of the delay against code.
+
+    Only a step that goes backwards counts as nonmonotonic. A flat step is reported on its own.
+    """
     delays = np.asarray(delays, dtype=float)
     if delays.shape != (64,) or not np.all(np.isfinite(delays)):
         raise ValueError("need one finite delay for each of the 64 codes")
@@ -105,11 +103,15 @@ def trim_figures(delays):
     return {"trim_span_neg_ps": (delays[MIDDLE] - delays[0]) * 1e12,
             "trim_span_pos_ps": (delays[-1] - delays[MIDDLE]) * 1e12,
             "trim_step_max_ps": np.max(np.abs(steps)) * 1e12,
-            "trim_nonmonotonic": int(np.sum(steps < 0))}
+            "trim_nonmonotonic": int(np.sum(steps < 0)),
+            "trim_flat_steps": int(np.sum(steps == 0))}
 
 
 def worst_duty(duties):
-    return max(duties, key=lambda duty: abs(duty - 0.5))
+    duties = np.asarray(duties, dtype=float)
+    if duties.ndim != 1 or duties.size == 0 or not np.all(np.isfinite(duties)):
+        raise ValueError("need one or more finite duty cycles")
+    return float(duties[np.argmax(np.abs(duties - 0.5))])
 
 
 def main():

@@ -40,6 +40,14 @@ def gain_spread_db(level, differential, centre, span, reference_level=None):
     reference_level = centre if reference_level is None else reference_level
     level = np.asarray(level, float)
     differential = np.asarray(differential, float)
+    if level.ndim != 1 or differential.shape != level.shape:
+        raise ValueError(f"the output has shape {differential.shape}, the sweep {level.shape}")
+
+    # Reject a garbled sweep, because interpolation over NaN or unordered levels returns a spread anyway
+    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(differential))):
+        raise BenchError("the sweep or the output holds NaN or infinite values")
+    if np.any(np.diff(level) <= 0):
+        raise BenchError("the sweep levels are not strictly increasing")
     if level.size < 5 or not (level.min() <= min(centre - span, reference_level)
                               and level.max() >= max(centre + span, reference_level)):
         raise BenchError(f"the sweep {level.min():.3f} to {level.max():.3f} V misses {centre:.3f} +/- {span:.3f} V")
@@ -64,8 +72,10 @@ def gain_spread_db(level, differential, centre, span, reference_level=None):
 def gain_spreads(level, differential, vref):
     """Gain spread over the whole sweep and over each half, both halves against the gain at vref."""
     values = {"ctle_gain_spread_db": gain_spread_db(level, differential, vref, SWEEP_SPAN)}
-    below = level <= vref + SWEEP_STEP
-    above = level >= vref - SWEEP_STEP
+
+    # Keep the points one step past vref, which float rounding can put just outside an exact bound
+    below = level <= vref + 1.5 * SWEEP_STEP
+    above = level >= vref - 1.5 * SWEEP_STEP
     values["ctle_gain_spread_low_db"] = gain_spread_db(level[below], differential[below], vref - SWEEP_SPAN / 2,
                                                        SWEEP_SPAN / 2, vref)
     values["ctle_gain_spread_high_db"] = gain_spread_db(level[above], differential[above], vref + SWEEP_SPAN / 2,
@@ -75,8 +85,23 @@ def gain_spreads(level, differential, vref):
 
 def kickback(time_points, differential, run):
     """Largest move of the slicer inputs at the later sampling instants, and their level before any clock, in V."""
-    quiet = np.interp(KICK_START, time_points, differential)
+    time_points = np.asarray(time_points, float)
+    differential = np.asarray(differential, float)
     instants = [KICK_START + EDGE / 2 + step * CLOCK_PERIOD / SLICERS for step in range(SLICERS, SLICERS * KICK_CYCLES)]
+
+    # Check the waveform, because interpolation holds its last sample past the end and passes NaN on
+    if time_points.ndim != 1 or differential.shape != time_points.shape or time_points.size < 2:
+        raise BenchError(f"run {run} has a waveform of shape {differential.shape} on a time axis of "
+                         f"{time_points.shape}")
+    if not (np.all(np.isfinite(time_points)) and np.all(np.isfinite(differential))):
+        raise BenchError(f"run {run} has NaN or infinite values in its waveform")
+    if np.any(np.diff(time_points) <= 0):
+        raise BenchError(f"run {run} has a time axis that is not strictly increasing")
+    if time_points[0] > KICK_START or time_points[-1] < instants[-1]:
+        raise BenchError(f"run {run} covers {time_points[0] * 1e12:.1f} to {time_points[-1] * 1e12:.1f} ps, "
+                         f"the sampling instants need {KICK_START * 1e12:.1f} to {instants[-1] * 1e12:.1f} ps")
+
+    quiet = np.interp(KICK_START, time_points, differential)
     kicks = [abs(np.interp(instant, time_points, differential) - quiet) for instant in instants]
     if quiet <= 0:
         raise BenchError(f"run {run} has {quiet * 1e3:.2f} mV at the slicer inputs for a positive input")

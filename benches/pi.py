@@ -10,7 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from almeye import ngspice  # noqa: E402
-from clkbuf import crossings, slicer_load  # noqa: E402
+from almeye.measure import crossings  # noqa: E402
+from almeye.patterns import gray  # noqa: E402
+from clkbuf import slicer_load  # noqa: E402
 
 FOLDER = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/run_pi")
 PERIOD = 250e-12
@@ -41,11 +43,9 @@ def fail(message):
     sys.exit(f"pi: {message}")
 
 
-def gray(code):
-    return code ^ (code >> 1)
-
-
 def bit_levels(code, vdd):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise ValueError(f"code must be an integer from 0 to {CODES - 1}, not {code!r}")
     return [vdd if gray(code) >> bit & 1 else 0.0 for bit in range(6)]
 
 
@@ -113,7 +113,10 @@ def walk_stop():
 
 
 def linearity(delays):
-    """Reversals, largest step in codes, and INL in degrees after removing the best-fit line."""
+    """Reversals, flat steps, largest step in codes, and INL in degrees after removing the best-fit line.
+
+    Only a step that goes backwards counts as nonmonotonic. A flat step is reported on its own.
+    """
     delays = np.asarray(delays, dtype=float)
     if delays.shape != (CODES,) or not np.all(np.isfinite(delays)):
         raise ValueError(f"need one finite delay for each of the {CODES} codes")
@@ -121,7 +124,8 @@ def linearity(delays):
     codes = np.arange(CODES)
     slope, offset = np.polyfit(codes, delays, 1)
     error = delays - (slope * codes + offset)
-    return {"nonmonotonic_steps": int(np.sum(steps <= 0)),
+    return {"nonmonotonic_steps": int(np.sum(steps < 0)),
+            "flat_steps": int(np.sum(steps == 0)),
             "static_step_max_codes": float(np.max(np.abs(steps)) / CODE_STEP),
             "inl_deg": float(np.max(np.abs(error)) / PERIOD * 360),
             "gain_ps_per_code": float(slope * 1e12)}

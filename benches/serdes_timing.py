@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from almeye import ngspice  # noqa: E402
+from almeye import measure, ngspice  # noqa: E402
 
 PERIOD = 250e-12
 UI = PERIOD / 4
@@ -47,13 +47,10 @@ def pwl_source(name, node, crossings, levels, supply, initial):
 
 
 def crossings(time, value, level, rising=None):
-    """Times at which value crosses level, linearly interpolated."""
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if rising is not None:
-        index = index[above[index + 1] == rising]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    """Times at which value crosses level, in either direction unless rising is given."""
+    if rising is None:
+        return measure.crossings_either_way(time, value, level)
+    return measure.crossings(time, value, level, rising=rising)
 
 
 def level_at(waves, name, when, supply):
@@ -63,6 +60,11 @@ def level_at(waves, name, when, supply):
 
 def separations(edges, changes):
     """Setup (edge minus last change) and hold (next change minus edge) of one signal against its edges."""
+    edges = np.asarray(edges, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    for name, times in (("edges", edges), ("changes", changes)):
+        if not np.all(np.isfinite(times)) or np.any(np.diff(times) < 0):
+            raise BenchError(f"the {name} hold NaN or are out of order")
     setup, hold = [], []
     for edge in edges:
         before = changes[changes < edge]

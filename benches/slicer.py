@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from almeye import ngspice  # noqa: E402
+from almeye import measure, ngspice  # noqa: E402
 
 FOLDER = Path(os.environ.get("SLICER_FOLDER", "/tmp/run_strongarm"))
 PERIOD = 250e-12
@@ -89,15 +89,12 @@ def stepped_inputs(differences):
 
 def crossing(time, value, level, start, rising=None):
     """First time after start at which value crosses level, or None."""
-    index = np.nonzero(time >= start)[0]
-    t, v = time[index], value[index] - level
-    for i in range(len(v) - 1):
-        if v[i] == v[i + 1] or np.sign(v[i]) == np.sign(v[i + 1]):
-            continue
-        if rising is not None and (v[i + 1] > v[i]) != rising:
-            continue
-        return t[i] + (t[i + 1] - t[i]) * v[i] / (v[i] - v[i + 1])
-    return None
+    if rising is None:
+        found = measure.crossings_either_way(time, value, level)
+    else:
+        found = measure.crossings(time, value, level, rising=rising)
+    later = found[found >= start]
+    return float(later[0]) if len(later) else None
 
 
 def resolve_and_kickback():
@@ -224,6 +221,8 @@ print capacitance
 
 
 def code_nets(signed):
+    if isinstance(signed, bool) or not isinstance(signed, (int, np.integer)) or not -31 <= signed <= 31:
+        raise ValueError(f"DAC code must be an integer from -31 to 31, not {signed!r}")
     sign = "vdd" if signed < 0 else "vss"
     magnitude = abs(signed)
     return " ".join([sign] + ["vdd" if magnitude >> bit & 1 else "vss" for bit in range(4, -1, -1)])
@@ -314,6 +313,9 @@ def held(check):
 
 def dac_figures(offsets):
     """Range, largest step per code and reversals between neighbouring measured codes."""
+    bad = [code for code, threshold in offsets.items() if not np.isfinite(threshold)]
+    if bad:
+        raise ValueError(f"no finite threshold at codes {bad}")
     zero = offsets[0]
     positive = sorted(code for code in offsets if code >= 0)
     negative = sorted((code for code in offsets if code <= 0), reverse=True)
@@ -362,12 +364,15 @@ def main():
             # compare with the bit held at 0 in the same timing, because at ff the search moves by two steps
             # when it starts 1.5 ns later
             references = list(pool.map(held, RELEASES))
-    except ngspice.SimulationError as error:
+    except (ngspice.SimulationError, ValueError) as error:
         fail(str(error))
 
     for code in SIGNED_CODES:
         print(f"code {code:+3d}: threshold {offsets[code]:+8.3f} mV")
-    range_positive, range_negative, lsb_max, reversals = dac_figures(offsets)
+    try:
+        range_positive, range_negative, lsb_max, reversals = dac_figures(offsets)
+    except ValueError as error:
+        fail(f"offset search: {error}")
     release_error = 0.0
     for (bit, before, after), (threshold, gate), (reference, _) in zip(RELEASES, releases, references):
         error = threshold - reference

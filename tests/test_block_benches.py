@@ -85,6 +85,24 @@ def test_gain_spread_takes_the_worse_side_in_either_order(curvature):
     assert halves["ctle_gain_spread_high_db"] == pytest.approx(high, rel=0.01)
 
 
+@pytest.mark.parametrize("rounding", [1e-9, -1e-9])
+def test_gain_spreads_keep_the_points_one_step_past_vref(rounding):
+    print(f"halves of a parabola with {rounding * 1e9:+.0f} nV of rounding on the points one step from vref")
+    differential = (SWEEP - VREF) + (SWEEP - VREF) ** 2
+    level = SWEEP.copy()
+    next_up = int(np.argmin(np.abs(SWEEP - (VREF + frontend.SWEEP_STEP))))
+    next_down = int(np.argmin(np.abs(SWEEP - (VREF - frontend.SWEEP_STEP))))
+    level[next_up] += rounding
+    level[next_down] -= rounding
+    halves = frontend.gain_spreads(level, differential, VREF)
+
+    # Expect each half to end one point past vref on the other side
+    low = frontend.gain_spread_db(level[:next_up + 1], differential[:next_up + 1], VREF - SPAN / 2, SPAN / 2, VREF)
+    high = frontend.gain_spread_db(level[next_down:], differential[next_down:], VREF + SPAN / 2, SPAN / 2, VREF)
+    assert halves["ctle_gain_spread_low_db"] == pytest.approx(low, rel=1e-12)
+    assert halves["ctle_gain_spread_high_db"] == pytest.approx(high, rel=1e-12)
+
+
 def test_gain_spread_reads_a_halt_in_gain_as_infinite():
     differential = (SWEEP - VREF) - 10 * (SWEEP - VREF) ** 3
     assert frontend.gain_spread_db(SWEEP, differential, VREF, SPAN) == math.inf
@@ -109,8 +127,6 @@ def test_gain_spread_rejects_nan_in_the_sweep_level():
         frontend.gain_spread_db(level, SWEEP - VREF, VREF, SPAN)
 
 
-@pytest.mark.xfail(strict=True, reason="gain_spread_db passes over NaN in the differential output and returns "
-                                        "a finite spread")
 def test_gain_spread_rejects_nan_in_the_output():
     differential = (SWEEP - VREF) + (SWEEP - VREF) ** 2
     differential[20] = np.nan
@@ -118,8 +134,6 @@ def test_gain_spread_rejects_nan_in_the_output():
         frontend.gain_spread_db(SWEEP, differential, VREF, SPAN)
 
 
-@pytest.mark.xfail(strict=True, reason="gain_spread_db returns a spread of 0 dB for a sweep whose levels are "
-                                        "out of order")
 def test_gain_spread_rejects_an_unordered_sweep():
     order = np.arange(SWEEP.size)
     order[[10, 140]] = order[[140, 10]]
@@ -166,8 +180,6 @@ def test_kickback_needs_a_positive_input():
         frontend.kickback(time, differential, "kickback")
 
 
-@pytest.mark.xfail(strict=True, reason="kickback holds the last sample of a waveform that ends before the last "
-                                        "sampling instant and returns a number")
 def test_kickback_rejects_a_truncated_waveform():
     time, differential = kick_wave([(6, 1e-3)])
     short = time < 500e-12
@@ -175,7 +187,6 @@ def test_kickback_rejects_a_truncated_waveform():
         frontend.kickback(time[short], differential[short], "kickback")
 
 
-@pytest.mark.xfail(strict=True, reason="kickback passes over NaN at the sampling instants and returns a finite kick")
 def test_kickback_rejects_nan():
     time, differential = kick_wave([(6, 1e-3)])
     differential[time > 600e-12] = np.nan
@@ -197,7 +208,6 @@ def test_slicer_crossing_direction_and_start():
     assert slicer.crossing(time, wave, 2 * VDD, 0.0) is None
 
 
-@pytest.mark.xfail(strict=True, reason="slicer.crossing returns NaN for a waveform that holds NaN")
 def test_slicer_crossing_rejects_nan():
     time = np.linspace(0, 1e-9, 2001)
     wave = clock(time, 250e-12, 100e-12)
@@ -229,7 +239,6 @@ def test_code_nets_sign_then_magnitude_msb_first():
     assert slicer.code_nets(-31) == "vdd vdd vdd vdd vdd vdd"
 
 
-@pytest.mark.xfail(strict=True, reason="code_nets wraps a magnitude above 31 onto a smaller code without an error")
 def test_code_nets_rejects_a_code_out_of_range():
     for code in (32, -40):
         with pytest.raises(ValueError):
@@ -292,8 +301,6 @@ def test_dac_figures_need_the_end_codes():
             slicer.dac_figures(offsets)
 
 
-@pytest.mark.xfail(strict=True, reason="dac_figures passes over a NaN threshold and returns finite figures with "
-                                        "no reversal")
 def test_dac_figures_reject_nan():
     offsets = dac()
     offsets[3] = math.nan
@@ -407,7 +414,6 @@ def test_trim_bits_msb_first():
     assert clkbuf.trim_bits(0b101100) == "vdd vss vdd vdd vss vss"
 
 
-@pytest.mark.xfail(strict=True, reason="trim_bits wraps a code outside 0 to 63 onto another code without an error")
 def test_trim_bits_rejects_a_code_out_of_range():
     for code in (64, -1):
         with pytest.raises(ValueError):
@@ -424,7 +430,6 @@ def test_clkbuf_crossings_known_times():
     assert clkbuf.crossings(time, wave, 0.9 * VDD)[0] == pytest.approx(44e-12, abs=1e-15)
 
 
-@pytest.mark.xfail(strict=True, reason="clkbuf.crossings passes over NaN samples and returns crossing times")
 def test_clkbuf_crossings_reject_nan():
     time = np.linspace(0, 1e-9, 4001)
     wave = clock(time, 250e-12, 40e-12)
@@ -466,8 +471,6 @@ def test_delay_and_duty_need_edges_after_the_start():
         clkbuf.delay_and_duty(time, np.full_like(time, VDD), clock_out, VDD / 2, clkbuf.PERIOD * 1.5)
 
 
-@pytest.mark.xfail(strict=True, reason="delay_and_duty drops the NaN crossings of a garbled output and returns "
-                                        "a delay and duty cycle")
 def test_delay_and_duty_reject_nan():
     time, clock_in, clock_out = buffer_waves(37e-12, 0.45 * clkbuf.PERIOD)
     clock_out[(time > 520e-12) & (time < 530e-12)] = np.nan
@@ -492,13 +495,25 @@ def test_trim_figures_take_the_largest_step_anywhere(code):
     assert clkbuf.trim_figures(delays)["trim_step_max_ps"] == pytest.approx(2.5)
 
 
+# A step that goes backwards is nonmonotonic, a flat step is not and is counted on its own
 @pytest.mark.parametrize("code", [5, 40])
 def test_trim_figures_count_a_reversal(code):
     delays = 20e-12 + 1e-12 * np.arange(64)
     delays[code:] -= 3e-12
     figures = clkbuf.trim_figures(delays)
     assert figures["trim_nonmonotonic"] == 1
+    assert figures["trim_flat_steps"] == 0
     assert figures["trim_step_max_ps"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("code", [5, 40])
+def test_trim_figures_count_a_flat_step_apart(code):
+    delays = 20e-12 + 1e-12 * np.arange(64)
+    delays[code:] -= 1e-12
+    delays[code] = delays[code - 1]
+    figures = clkbuf.trim_figures(delays)
+    assert figures["trim_nonmonotonic"] == 0
+    assert figures["trim_flat_steps"] == 1
 
 
 def test_trim_figures_of_an_inverted_trim():
@@ -522,7 +537,6 @@ def test_worst_duty_in_either_order(duties, worst):
     assert clkbuf.worst_duty(duties) == worst
 
 
-@pytest.mark.xfail(strict=True, reason="worst_duty passes over a NaN duty cycle unless it comes first")
 def test_worst_duty_rejects_nan():
     with pytest.raises(ValueError):
         clkbuf.worst_duty([0.5, math.nan, 0.52])
@@ -549,7 +563,6 @@ def test_serdes_crossings_both_directions():
     assert np.allclose(serdes_timing.crossings(time, wave, VDD / 2, rising=False)[:2], [150e-12, 400e-12], atol=1e-15)
 
 
-@pytest.mark.xfail(strict=True, reason="serdes_timing.crossings passes over NaN samples and returns crossing times")
 def test_serdes_crossings_reject_nan():
     time = np.linspace(0, 1e-9, 4001)
     wave = clock(time, 250e-12, 40e-12)
@@ -595,7 +608,6 @@ def test_separations_need_changes_on_both_sides():
         serdes_timing.separations(np.array([]), np.array([50e-12, 150e-12]))
 
 
-@pytest.mark.xfail(strict=True, reason="separations accepts changes out of order or NaN and returns margins")
 @pytest.mark.parametrize("changes", [[50e-12, 120e-12, 90e-12, 300e-12], [50e-12, np.nan, 120e-12, 300e-12]])
 def test_separations_reject_garbled_changes(changes):
     with pytest.raises((serdes_timing.BenchError, ValueError)):
@@ -668,7 +680,6 @@ def test_pi_gray_and_bit_levels():
     assert pi.bit_levels(2, VDD) == [VDD, VDD, 0, 0, 0, 0]
 
 
-@pytest.mark.xfail(strict=True, reason="pi.bit_levels drives a code above 63 as another code without an error")
 def test_pi_bit_levels_reject_a_code_out_of_range():
     with pytest.raises(ValueError):
         pi.bit_levels(64, VDD)
@@ -679,6 +690,7 @@ def test_pi_bit_levels_reject_a_code_out_of_range():
 def test_linearity_of_an_ideal_interpolator():
     figures = pi.linearity(40e-12 + pi.CODE_STEP * np.arange(pi.CODES))
     assert figures["nonmonotonic_steps"] == 0
+    assert figures["flat_steps"] == 0
     assert figures["static_step_max_codes"] == pytest.approx(1.0)
     assert figures["inl_deg"] == pytest.approx(0.0, abs=1e-6)
     assert figures["gain_ps_per_code"] == pytest.approx(3.90625)
@@ -702,15 +714,18 @@ def test_linearity_takes_the_largest_step_anywhere(code):
     assert pi.linearity(delays)["static_step_max_codes"] == pytest.approx(2.0)
 
 
+# A step that goes backwards is nonmonotonic, a flat step is not and is counted on its own
 @pytest.mark.parametrize("code", [7, 50])
-def test_linearity_counts_reversed_and_flat_steps(code):
+def test_linearity_counts_reversed_steps_and_flat_steps_apart(code):
     delays = 40e-12 + pi.CODE_STEP * np.arange(pi.CODES)
     delays[code:] -= 1.5 * pi.CODE_STEP
-    assert pi.linearity(delays)["nonmonotonic_steps"] == 1
+    figures = pi.linearity(delays)
+    assert (figures["nonmonotonic_steps"], figures["flat_steps"]) == (1, 0)
     delays = 40e-12 + pi.CODE_STEP * np.arange(pi.CODES)
     delays[code:] -= pi.CODE_STEP
     delays[code] = delays[code - 1]
-    assert pi.linearity(delays)["nonmonotonic_steps"] == 1
+    figures = pi.linearity(delays)
+    assert (figures["nonmonotonic_steps"], figures["flat_steps"]) == (0, 1)
 
 
 def test_linearity_of_an_inverted_interpolator():

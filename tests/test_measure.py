@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from almeye.measure import _longest_open_run, align, energy_pj_per_bit, eye, find_latency  # noqa: E402
+from almeye.measure import (_longest_open_run, align, crossings, crossings_either_way,  # noqa: E402
+                            energy_pj_per_bit, eye, find_latency)
 from almeye.patterns import gray, gray_to_binary, prbs7, prbs7_state, prbs15  # noqa: E402
 
 CASES = ROOT / "tests/cases"
@@ -262,6 +263,40 @@ def test_find_latency_rejects_a_short_waveform():
         find_latency(time, np.zeros(100), UI, prbs7(127))
     with pytest.raises(ValueError):
         find_latency(time, np.full(100, np.nan), UI, prbs7(32))
+
+
+# Crossings
+
+def test_crossings_of_a_triangle():
+    print("crossings of a triangle from 0 to 1 V and back, each 100 ps")
+    time = np.linspace(0, 400e-12, 401)
+    values = np.interp(time, [0, 100e-12, 200e-12, 300e-12, 400e-12], [0, 1, 0, 1, 0])
+    assert crossings(time, values, 0.25) == pytest.approx([25e-12, 225e-12], abs=1e-18)
+    assert crossings(time, values, 0.25, rising=False) == pytest.approx([175e-12, 375e-12], abs=1e-18)
+    assert crossings(time, values, 1.5).size == 0
+
+
+def test_crossings_either_way_in_order():
+    time = np.linspace(0, 400e-12, 401)
+    values = np.interp(time, [0, 100e-12, 200e-12, 300e-12, 400e-12], [0, 1, 0, 1, 0])
+    found = crossings_either_way(time, values, 0.25)
+    assert found == pytest.approx([25e-12, 175e-12, 225e-12, 375e-12], abs=1e-18)
+    assert crossings_either_way(time, values, -0.5).size == 0
+
+
+def test_crossings_reject_bad_input():
+    time = np.linspace(0, 400e-12, 401)
+    values = np.interp(time, [0, 200e-12, 400e-12], [0, 1, 0])
+    garbled = values.copy()
+    garbled[150] = np.nan
+    backwards = time.copy()
+    backwards[[10, 11]] = backwards[[11, 10]]
+    for function in (crossings, crossings_either_way):
+        for bad_time, bad_values in ((time, garbled), (backwards, values), (time, values[:-1]), (time[:1], values[:1])):
+            with pytest.raises(ValueError):
+                function(bad_time, bad_values, 0.5)
+        with pytest.raises(ValueError):
+            function(time, values, np.nan)
 
 
 # Energy
