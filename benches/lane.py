@@ -36,7 +36,7 @@ WRITE_LAUNCH = 60e-12
 WORD_SAMPLE = 40e-12
 FRONT_END_STOP = 5.0e-9
 CLOCK_STOP = 1.5e-9
-READ_STOP = 10.5e-9
+READ_STOP = 10.1e-9
 WRITE_STOP = 10.6e-9
 
 # codes until calibration exists

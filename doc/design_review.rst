@@ -54,14 +54,14 @@ covers a finding yet, the entry says so and gives the reason, and the item stand
      - A binary PI code step from 31 to 32 passes through 0 or 63 and adds or drops a clock edge.
      - medium
      - The PI takes Gray code, the logic steps it one code at a time, and the dividers reset synchronously.
-     - ``benches/pi.py`` steps the code through every sector boundary and counts output edges (figures
-       ``edges_missing`` and ``edges_extra``). The logic assertion is not built.
+     - The sign-off bench ``pi`` steps the code through all 64 codes and every sector boundary and counts output
+       edges (figures ``edges_missing`` and ``edges_extra``, 0 at every corner). The logic assertion is not built.
    * - R8
      - Slice 1 resolves at about 150 ps at ss and had 28 ps of late margin at its retiming clock.
      - medium
      - Slice n is retimed by clock n+3, about 190 ps after its own edge.
-     - ``benches/serdes_timing.py`` at tt, ss and ff, with the slicer outputs moved by +/-31 ps. A lane run at ss
-       with a per-slice eye scan is not run.
+     - The sign-off bench ``timing`` at tt, ss and ff, with the slicer outputs moved by +/-31 ps (rows
+       retime_setup_scan and retime_hold_scan). A lane run at ss with a per-slice eye scan is not run.
    * - R9
      - Half-scale DAC capacitance delays one slice's aperture by about 1.4 ps, which the clock pins do not show.
      - medium
@@ -103,7 +103,9 @@ covers a finding yet, the entry says so and gives the reason, and the item stand
      - medium
      - The PI move ends on a direction reversal and keeps the better code, and the trim is sized for 6 ps plus
        half the largest PI step.
-     - ``benches/pi.py`` prints the largest step. The logic is not built.
+     - The sign-off bench ``pi`` prints the largest one-code step, at most 1.74 codes (ff), so half a step is at
+       most 3.4 ps and the trim needs 9.4 ps a side. ``benches/clkbuf.py`` gives -10.0/+9.4 ps at ff, which just
+       covers it. The logic is not built.
    * - S4
      - Slices placed symmetrically about a crossing of the wrong slope vote to a tie, and phase search never
        ends.
@@ -122,5 +124,6 @@ covers a finding yet, the entry says so and gives the reason, and the item stand
      - medium
      - Slices 1 and 2 pass a latch that is open while clock 0 is low, every slice is captured on both edges of the
        divided clock, and the bit order is assigned to match.
-     - ``benches/serdes_timing.py`` reports the demux's setup and hold margins for every slice at tt, ss and ff,
-       and the lane's read run checks the bit order.
+     - The sign-off bench ``timing`` (``benches/serdes_timing.py``) holds the demux's setup and hold margins for
+       every slice at tt, ss and ff (rows demux_setup and demux_hold), the planted fault demux_slice1_race takes
+       slice 1 ahead of its latch and must fail the row serdes_bits, and the lane's read run checks the bit order.

@@ -19,7 +19,31 @@ almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and tr
 
 Every figure below is from ngspice on the schematic netlists (no layout exists), with junction areas and estimated wire loads. Nothing here comes from the link model, which is not built yet. The lane at typical ran PRBS7 through the pad and the bench channel in both directions. A short transient proves no low error rate, so each error count is given with the number of bits compared.
 
-RESULTS_TABLE
+The figures were printed by the sign-off benches on the schematic netlists at each corner (`signoff run signoff/almeye.toml`, spec check, on the tree of this commit). The lane rows use the codes set by rule (see below), not codes from training.
+
+| Row of the specification | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| PRBS7 read, errors in bits compared | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | lane |
+| PRBS7 write, errors in bits compared | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | lane |
+| Eye height at the slicer inputs | at least 60 mV at ss | 272 mV | 250 mV | 259 mV | lane |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.88 UI | 0.84 UI | 0.83 UI | lane |
+| Receiver energy, termination excluded | at most 0.8 pJ/bit at tt | 0.110 pJ/bit | 0.092 | 0.135 | lane |
+| Write driver pull-down at its code | 32 to 48 ohm | 40.7 (code 10) | 39.1 (code 13) | 41.3 (code 8) | driver |
+| Write driver pull-up at its code | 32 to 48 ohm | 40.7 | 38.8 | 41.6 | driver |
+| Interpolator steps that go backwards | 0 of 64 | 0 | 0 | 0 | pi |
+| Interpolator INL | at most 15 deg (stretch 8) | 3.7 deg | 3.3 deg | 5.6 deg | pi |
+| Offset after trim, trim range | 6 mV, +/-36 mV | not built | | | mismatch |
+| Skew after trim, trim range | 2 ps, +/-6 ps | not built | | | mismatch |
+| Training from reset | 20 us, model | not built | | | model |
+| Model against transistors | 20% | not built | | | lane |
+
+The project's own rows hold the retiming and demux timing at every corner (bench `timing`): the worst demux hold margin is 65.8 ps at ss, the worst demux setup margin 71.8 ps at ff, the retiming margins with a slice moved by 8 PI codes at least 65 ps, and no bit error through the retiming, demux and write serializer.
+
+Other block figures come from the block benches, which are not sign-off benches. At tt the CTLE peaks by 5.0 dB at 8 GHz with -0.35 dB of DC gain at 0.99 mW, the termination is 40.3 ohm, the cal switch is at most 165 ohm (243.5 ohm at ss), and the offset DAC spans +/-46.5 mV in steps of at most 1.8 mV (`benches/frontend.py`, `benches/slicer.py`). The clock trim spans -14.9/+13.7 ps at tt and -10.0/+9.4 ps at ff in steps of at most 0.8 ps (`benches/clkbuf.py`).
+
+![Slicer-input eye at tt](doc/read_eye.png) ![Write eye at the DRAM pad, tt](doc/write_eye.png) ![Channel loss](doc/channel_loss.png)
+
+The plots are drawn by `tools/plots.py` from the tt lane run of the sign-off and from an ac run of the channel.
 
 The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each.
 
@@ -37,7 +61,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run takes about LANE_MINUTES CPU minutes at one corner and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make signoff` runs the whole sign-off, as CI does.
+`make lane` builds the leaf netlists from the schematics first. A lane run takes 14 to 15 CPU minutes at one corner, which is over the 12 minutes planned for it (see `signoff/pending`), and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make signoff` runs the whole sign-off, as CI does.
 
 ## Codes until calibration exists
 
