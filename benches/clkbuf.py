@@ -117,11 +117,8 @@ def worst_duty(duties):
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     header = ngspice.header(FOLDER)
-    names = ["clkbuf_trim"]
-    if not os.environ.get("SIGNOFF_NETLIST") and (ngspice.ROOT / "build/netlist/strongarm.spice").exists():
-        names.append("strongarm")
     try:
-        cells = ngspice.netlist(FOLDER, names)
+        cells = ngspice.netlist(FOLDER, ["clkbuf_trim", "strongarm"])
     except ngspice.SimulationError as error:
         fail(str(error))
     vdd = ngspice.corner_value("vdd")

@@ -27,16 +27,18 @@ PERIOD_BITS = 127
 
 # the bench's timing
 POWER_UP = 100e-12
-MAX_STEP = 2e-12
+MAX_STEP = 3e-12
 PHASE_START = 200e-12
-RESET_END = 1.0e-9
+RESET_END = 0.7e-9
 DATA_START = 0.3e-9
-SETTLED = 2.0e-9
+SETTLED = 1.5e-9
+READ_SETTLED = RESET_END + 1.1e-9
+WRITE_SETTLED = RESET_END + 1.8e-9
 WRITE_LAUNCH = 60e-12
 WORD_SAMPLE = 40e-12
 FRONT_END_STOP = 5.0e-9
 CLOCK_STOP = 1.5e-9
-READ_STOP = 10.1e-9
+READ_STOP = 9.8e-9
 WRITE_STOP = 10.6e-9
 
 # codes until calibration exists
@@ -108,7 +110,7 @@ def includes(folder):
     lines += [f'.include "{ROOT / "spice" / name}"' for name in UPPER_LEVELS]
     lines += [f'.include "{ROOT / "bench" / name}"' for name in BENCH_PARTS]
     wire_scale = os.environ.get("WIRE_SCALE", "1")
-    lines += [f".param wire_scale={wire_scale}", ".option method=trap reltol=1e-3 klu"]
+    lines += [f".param wire_scale={wire_scale}", ".option method=trap reltol=2e-3 klu"]
     return "\n".join(lines) + "\n"
 
 
@@ -229,9 +231,9 @@ def sampling_error(time, columns, latency, centre, vdd):
 def received_bits(time, columns, vdd):
     """Demux words taken just after the rising edges of clk2g, oldest bit (data0) first."""
     edges = measure.crossings(time, columns["clk2g"], vdd / 2) + WORD_SAMPLE
-    edges = edges[(edges > SETTLED) & (edges < time[-1])]
+    edges = edges[(edges > READ_SETTLED) & (edges < time[-1])]
     if edges.size < 8:
-        raise LaneError(f"clk2g has {edges.size} rising edges after {SETTLED} s")
+        raise LaneError(f"clk2g has {edges.size} rising edges after {READ_SETTLED} s")
     words = np.array([np.interp(edges, time, columns[f"data{k}"]) > vdd / 2 for k in range(8)]).T
     return words.astype(np.int8).reshape(-1)
 
@@ -327,10 +329,10 @@ def write_check(time, far, sent, vddq):
     level = far - sources.VREF_RATIO * vddq
     usable = min(len(sent), int((time[-1] - DATA_START) / UI) - 40)
     latency = measure.find_latency(time, level, UI, sent[:usable], earliest=RESET_END, latest=RESET_END + 3e-9)
-    first = max(0, int(np.ceil((SETTLED + 0.5e-9 - latency) / UI)))
+    first = max(0, int(np.ceil((WRITE_SETTLED - latency) / UI)))
     last = min(len(sent), int((time[-1] - latency) / UI) - 1)
     if last - first < measure.MINIMUM_BITS:
-        raise LaneError(f"only {last - first} bits reach the far end after {SETTLED + 0.5e-9} s")
+        raise LaneError(f"only {last - first} bits reach the far end after {WRITE_SETTLED} s")
     found = measure.eye(time, level, UI, sent[first:last], latency + first * UI)
     if np.isnan(found.centre):
         centre = found.phase

@@ -165,33 +165,38 @@ meas tran supply_current avg i(Vdd) from={start:.6g} to={start + 4 * PERIOD:.6g}
     return -found["supply_current"] * vdd * 1e6
 
 
+def capacitance_ff(deck, name, source, node):
+    """Capacitance at node from a 1 GHz ac run of deck, driven by source."""
+    deck += f"""\
+.control
+ac lin 1 1e9 1e9
+let capacitance = imag(-i({source}) / v({node})) / (2 * pi * 1e9)
+print capacitance
+.endc
+"""
+    log, _ = ngspice.run(deck, FOLDER / name, "cap")
+    found = ngspice.measures(log)
+    if "capacitance" not in found:
+        fail(f"run {name}: no capacitance in the log")
+    return found["capacitance"] * 1e15
+
+
 def input_capacitance():
     """Capacitance into inp at 1 GHz, precharged and resolved."""
     vdd = ngspice.corner_value("vdd")
     results = []
     for phase, clock in (("precharge", 0.0), ("evaluate", vdd)):
-        folder = FOLDER / f"cap_{phase}"
         deck = deck_head(f"slicer input capacitance {phase}").replace(
             f"pulse(0 {vdd} {EDGE}", f"dc {clock} pulse({clock} {clock} {EDGE}") + f"""
 Vinp psource 0 dc {COMMON + 5e-3} ac 1
 Rinp psource inp 200
 Vinn nsource 0 dc {COMMON - 5e-3}
 Rinn nsource inn 200
-.control
-ac lin 1 1e9 1e9
-let capacitance = imag(-i(Vinp) / v(inp)) / (2 * pi * 1e9)
-print capacitance
-.endc
 """
-        log, _ = ngspice.run(deck, folder, "cap")
-        found = ngspice.measures(log)
-        if "capacitance" not in found:
-            fail(f"run cap_{phase}: no capacitance in the log")
-        results.append(found["capacitance"] * 1e15)
+        results.append(capacitance_ff(deck, f"cap_{phase}", "Vinp", "inp"))
 
     # measure the clock pin with the clock buffer taken out
     for phase, clock in (("precharge", 0.0), ("evaluate", vdd)):
-        folder = FOLDER / f"clock_cap_{phase}"
         deck = f"""slicer clock capacitance {phase}
 .include {HEADER}
 .include {CELLS}
@@ -206,17 +211,8 @@ Vinn inn 0 dc {COMMON - 5e-3}
 X1 inp inn clk xp xn q qb vdd vss strongarm
 X2 xp xn vss vss vss vss vss vss vdd vss offset_dac
 .nodeset v(q)=0 v(qb)={vdd}
-.control
-ac lin 1 1e9 1e9
-let capacitance = imag(-i(Vck) / v(clk)) / (2 * pi * 1e9)
-print capacitance
-.endc
 """
-        log, _ = ngspice.run(deck, folder, "cap")
-        found = ngspice.measures(log)
-        if "capacitance" not in found:
-            fail(f"run clock_cap_{phase}: no capacitance in the log")
-        results.append(found["capacitance"] * 1e15)
+        results.append(capacitance_ff(deck, f"clock_cap_{phase}", "Vck", "clk"))
     return results
 
 

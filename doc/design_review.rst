@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of almeye was reviewed before design work by reviewers who had no part in it and who were given only the
-requirements and the plan. Each finding below was shown with a failing case. A second review of the plan added the
-cases S1 to S6. The table gives the case, its severity, the fix, and the test or run that covers it. Where nothing
-covers a finding yet, the entry says so and gives the reason, and the item stands in ``signoff/pending``.
+The plan of almeye was reviewed before design work, from the requirements and the plan alone, by working concrete
+cases through it. Each finding below was shown with a failing case. A second review of the plan added the cases S1 to
+S6. The table gives the case, its severity, the fix, and the test or run that covers it. Where nothing covers a finding
+yet, the entry says so and gives the reason, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -83,7 +83,7 @@ def write_eye(folder, out, vddq):
     sent = prbs7(int(np.ceil(lane.WRITE_STOP / UI)) + 8)
     usable = int((time[-1] - lane.DATA_START) / UI) - 40
     latency = measure.find_latency(time, far, UI, sent[:usable], earliest=lane.RESET_END, latest=lane.RESET_END + 3e-9)
-    first = int(np.ceil((lane.SETTLED + 0.5e-9 - latency) / UI))
+    first = int(np.ceil((lane.WRITE_SETTLED - latency) / UI))
     last = int((time[-1] - latency) / UI) - 2
     found = measure.eye(time, far, UI, sent[first:last], latency + first * UI)
     offsets, traces = fold(time, far, latency, first, last)

@@ -19,14 +19,14 @@ almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and tr
 
 Every figure below is from ngspice on the schematic netlists (no layout exists), with junction areas and estimated wire loads. Nothing here comes from the link model, which is not built yet. The lane at typical ran PRBS7 through the pad and the bench channel in both directions. A short transient proves no low error rate, so each error count is given with the number of bits compared.
 
-The figures were printed by the sign-off benches on the schematic netlists at each corner (`signoff run signoff/almeye.toml`, spec check, on the tree of this commit). The lane rows use the codes set by rule (see below), not codes from training.
+The figures were printed by the sign-off benches on the schematic netlists at each corner, on the tree of this commit: the lane by `make lane CORNER=tt` (and ss, ff), the other benches by `signoff run signoff/almeye.toml`. The lane rows use the codes set by rule (see below), not codes from training.
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | PRBS7 read, errors in bits compared | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | lane |
 | PRBS7 write, errors in bits compared | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | lane |
-| Eye height at the slicer inputs | at least 60 mV at ss | 272 mV | 250 mV | 259 mV | lane |
-| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.88 UI | 0.84 UI | 0.83 UI | lane |
+| Eye height at the slicer inputs | at least 60 mV at ss | 272 mV | 248 mV | 257 mV | lane |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.89 UI | 0.85 UI | 0.82 UI | lane |
 | Receiver energy, termination excluded | at most 0.8 pJ/bit at tt | 0.110 pJ/bit | 0.092 | 0.135 | lane |
 | Write driver pull-down at its code | 32 to 48 ohm | 40.7 (code 10) | 39.1 (code 13) | 41.3 (code 8) | driver |
 | Write driver pull-up at its code | 32 to 48 ohm | 40.7 | 38.8 | 41.6 | driver |
@@ -61,7 +61,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run takes 14 to 15 CPU minutes at one corner, which is over the 12 minutes planned for it (see `signoff/pending`), and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make signoff` runs the whole sign-off, as CI does.
+`make lane` builds the leaf netlists from the schematics first. A lane run takes 10 to 11.5 CPU minutes at one corner (603, 639 and 672 s at ss, tt and ff), and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make signoff` runs the whole sign-off, as CI does.
 
 ## Codes until calibration exists
 
@@ -87,7 +87,7 @@ Mismatch is off in the lane.
 | Pad | 200 fF of ESD as two ideal capacitors, 100 fF to VDDQ and 100 fF to VSS |
 | Channel | the project's own coupled RLGC ladders (`bench/channel.sp`): controller package, 50 mm trace and DRAM package, with skin and dielectric branches, 6.0 dB of loss at 8 GHz, and two aggressor lines. No standard's channel is used or claimed |
 | Sources | clock phases, data and codes through 200 ohm with 15 ps edges; supplies behind 50 milliohm, rising at power-up |
-| Transient | trapezoidal integration with a 2 ps step limit, started from zero with the supplies rising over 100 ps |
+| Transient | trapezoidal integration with a 3 ps step limit and a relative tolerance of 2e-3, started from zero with the supplies rising over 100 ps and the resets released at 0.7 ns |
 
 ngspice's devices are noiseless in transient, so no error rate is inferred from these runs.
 
