@@ -43,7 +43,7 @@ Other block figures come from the block benches, which are not sign-off benches.
 
 ![Slicer-input eye at tt](doc/read_eye.png) ![Write eye at the DRAM pad, tt](doc/write_eye.png) ![Channel loss](doc/channel_loss.png)
 
-The plots are drawn by `tools/plots.py` from the tt lane run of the sign-off and from an ac run of the channel.
+The plots are drawn by `tools/plots.py` from a tt lane run (`make lane CORNER=tt`) and from an ac run of the channel.
 
 The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each.
 

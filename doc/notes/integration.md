@@ -16,7 +16,7 @@ With ideal supplies the front-end deck stopped at 3.9 ns with a time step too sm
 
 ## The first lane cost 100 CPU seconds per ns
 
-Every BSIM-CMG instance is evaluated at every Newton iteration, about 9 us each, and the first blocks had about 2,700 transistors, so a 1 ps step cost about 75 ms. The timing cells moved to single-phase flip-flops, the driver's gating moved to its groups, and the DAC decode and the interpolator were redrawn for fewer devices. The time step limit went from 0.5 ps to 2 ps with trapezoidal integration, which moved the front-end eye by under 3% against a 0.5 ps run. With 1,483 transistors the lane still took 820 to 905 CPU seconds a corner, so the step limit went to 3 ps with a relative tolerance of 2e-3, and the resets and the read window start 0.3 and 0.5 ns earlier. At tt that moved the front-end eye from 275.0 to 270.6 mV and the slicer-input eye from 272.0 to 271.6 mV.
+Every BSIM-CMG instance is evaluated at every Newton iteration, about 9 us each, and the first blocks had about 2,700 transistors, so a 1 ps step cost about 75 ms. The timing cells moved to single-phase flip-flops, the driver's gating moved to its groups, and the DAC decode and the interpolator were redrawn for fewer devices. The time step limit went from 0.5 ps to 2 ps with trapezoidal integration, which moved the front-end eye by under 3% against a 0.5 ps run. With 1,483 transistors the lane still took 820 to 905 CPU seconds a corner, so the step limit went to 3 ps with a relative tolerance of 2e-3, and the resets and the read window start 0.3 and 0.5 ns earlier. At tt that moved the front-end eye from 275.0 to 270.6 mV and the slicer-input eye from 272.0 to 271.6 mV, and the lane now takes 603 to 672 CPU seconds a corner.
 
 ## The write check began before the write data
 
