@@ -7,6 +7,8 @@ import time
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/almeye.limits.toml"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error|"
@@ -105,10 +107,13 @@ def measures(log):
     return found
 
 
+def increasing_times(data):
+    """Rows of a waveform table less the repeated time points that ngspice writes at breakpoints."""
+    return data[np.concatenate([[True], np.diff(data[:, 0]) > 0])]
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file (time, value pairs) as {name: (time, value)}."""
-    import numpy as np
-
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise SimulationError(f"waveform file {path} is missing or empty")
@@ -118,7 +123,5 @@ def read_wrdata(path, names):
         raise SimulationError(f"waveform file {path} can't be parsed: {error}") from None
     if data.ndim != 2 or data.shape[1] != 2 * len(names):
         raise SimulationError(f"waveform file {path} has {data.shape} columns, not {2 * len(names)}")
-
-    # drop the repeated time points that ngspice writes at breakpoints
-    data = data[np.concatenate([[True], np.diff(data[:, 0]) > 0])]
+    data = increasing_times(data)
     return {name: (data[:, 2 * i], data[:, 2 * i + 1]) for i, name in enumerate(names)}

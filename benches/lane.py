@@ -69,9 +69,11 @@ def code_levels(pi_code, drv_code, vdd):
         for kind, value in (("gray", gray(code)), ("trim", TRIM_MID), ("dac", DAC_MID)):
             for bit, level in zip(range(5, -1, -1), bits_of(value, 6)):
                 levels[f"{kind}{slice_index}_{bit}"] = level * vdd
-    for bit, level in zip(range(3, -1, -1), bits_of(drv_code, 4)):
-        levels[f"drv{bit}"] = level * vdd
-    return levels
+    return levels | drive_levels(drv_code, vdd)
+
+
+def drive_levels(drv_code, vdd):
+    return {f"drv{bit}": level * vdd for bit, level in zip(range(3, -1, -1), bits_of(drv_code, 4))}
 
 
 def power_up(level):
@@ -92,6 +94,16 @@ def reset_card(name, node, vdd):
     rise = sources.ramp(sources.EDGE)
     points = [(0.0, 0.0), (POWER_UP, vdd), (RESET_END - rise / 2, vdd), (RESET_END + rise / 2, 0.0)]
     return sources.pwl_card(name, node, points, SOURCE_RESISTANCE)
+
+
+def vref_card(vddq):
+    """The bench's VREF, rising with the supplies."""
+    level = sources.VREF_RATIO * vddq
+    card = sources.vref("vref", vddq)
+    still = f"DC {sources.volts(level)}"
+    if still not in card:
+        raise LaneError(f"the VREF card has no '{still}' to ramp: {card}")
+    return card.replace(still, power_up(level))
 
 
 def supply_cards(supplies):
@@ -131,8 +143,7 @@ def common_cards(folder, vdd, vddq, pi_code, drv_code, mode):
     # supplies, phases and reference
     lines.append(supply_cards({"vdd_rx": vdd, "vdd_tx": vdd, "vddq_io": vddq}))
     lines.append(sources.phases(PHASES, vdd, delay=PHASE_START))
-    lines.append(sources.vref("vref", vddq).replace(f"DC {sources.volts(sources.VREF_RATIO * vddq)}",
-                                                    power_up(sources.VREF_RATIO * vddq)))
+    lines.append(vref_card(vddq))
 
     # mode and resets
     enables = {"odt_en": vdd if read else 0.0, "cal_en": 0.0, "tx_en": 0.0 if read else vdd}
@@ -180,10 +191,7 @@ def read_table(path, count):
         raise LaneError(f"waveform file {path} can't be parsed: {error}") from None
     if data.ndim != 2 or data.shape[1] != count + 1 or data.shape[0] < 100:
         raise LaneError(f"waveform file {path} holds {data.shape}, not {count + 1} columns of a transient")
-
-    # drop the repeated time points that ngspice writes at breakpoints
-    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
-    return data[keep]
+    return ngspice.increasing_times(data)
 
 
 def read_run(folder, name, vdd, vddq, pi_code, drv_code, stop):
@@ -244,10 +252,9 @@ def front_end_centre(folder, vdd, vddq, drv_code):
     sent = prbs7(count)
     lines = [f"* almeye lane, front end", includes(folder)]
     lines.append(supply_cards({"vdd_rx": vdd, "vdd_tx": vdd, "vddq_io": vddq}))
-    lines.append(sources.vref("vref", vddq).replace(f"DC {sources.volts(sources.VREF_RATIO * vddq)}",
-                                                    power_up(sources.VREF_RATIO * vddq)))
+    lines.append(vref_card(vddq))
     lines.append(static_cards({"odt_en": vdd, "cal_en": 0.0, "tx_en": 0.0, "serial": 0.0, "idle_clk": 0.0,
-                               **{f"drv{bit}": level for bit, level in zip(range(3, -1, -1), bits_of(drv_code, 4))}}))
+                               **drive_levels(drv_code, vdd)}))
     lines += ["cesd_vddq vddq_io dq {cap_scale * 100f}", "cesd_vss dq 0 {cap_scale * 100f}",
               "xodt dq odt_en vddq_io 0 rx_odt", "xctle dq vref cal_en outp outn vdd_rx 0 ctle",
               *(f"xsa{n} outp outn idle_clk xp{n} xn{n} q{n} qb{n} vdd_rx 0 strongarm" for n in range(SLICES)),

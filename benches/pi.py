@@ -188,6 +188,15 @@ def count_edges(time, reference, output, level, delays):
     return max(needed - found, 0), max(found - needed, 0), largest, found, needed
 
 
+def simulate(deck, name):
+    """(measures, CPU seconds) of one deck, or a failure that names the run."""
+    try:
+        log, used = ngspice.run(deck, FOLDER, name)
+    except ngspice.SimulationError as error:
+        fail(str(error))
+    return ngspice.measures(log), used
+
+
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     header = ngspice.header(FOLDER)
@@ -201,12 +210,8 @@ def main():
     # walk the code through every boundary
     print(f"pi: corner {ngspice.corner_name()}, code walk of {len(WALK)} steps every {WALK_INTERVAL * 1e12:.0f} ps",
           flush=True)
-    try:
-        log, used = ngspice.run(walk_deck(header, cells, vdd), FOLDER, "pi_walk")
-    except ngspice.SimulationError as error:
-        fail(str(error))
+    values, used = simulate(walk_deck(header, cells, vdd), "pi_walk")
     cpu += used
-    values = ngspice.measures(log)
     if "pi_current" not in values:
         fail(f"run pi_walk in {FOLDER}: no power measure in the log")
     power = -values["pi_current"] * vdd
@@ -226,12 +231,8 @@ def main():
 
     # check held codes against codes that never moved
     print(f"pi: static codes {STATIC_CHECKS}", flush=True)
-    try:
-        log, used = ngspice.run(static_deck(header, cells, vdd), FOLDER, "pi_static")
-    except ngspice.SimulationError as error:
-        fail(str(error))
+    values, used = simulate(static_deck(header, cells, vdd), "pi_static")
     cpu += used
-    values = ngspice.measures(log)
     missing = [code for code in STATIC_CHECKS if f"phase_in_{code}" not in values or f"clock_out_{code}" not in values]
     if missing:
         fail(f"run pi_static in {FOLDER}: no output edge measured at codes {missing}")

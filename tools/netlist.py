@@ -48,7 +48,8 @@ def device_nodes(words):
 def parameter_nodes(lines, names):
     """Two-terminal elements whose second node is named like a parameter.
 
-    ngspice reads such a node as an expression and leaves a floating net named {NAME} in its place."""
+    The first floating {vddq} net showed up on such a line, although its cause proved to be the long call that
+    long_instances finds. The check stays as a precaution, since ngspice reads a value from that place."""
     found = []
     for line in lines:
         words = line.split()
