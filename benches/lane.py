@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT), str(ROOT / "bench"), str(ROOT / "benches")]
+sys.path[:0] = [str(ROOT), str(ROOT / "offchip"), str(ROOT / "benches")]
 
 import driver  # noqa: E402
 import sources  # noqa: E402
@@ -120,7 +120,7 @@ def includes(folder):
     cells = ngspice.netlist(folder)
     lines = [f'.include "{header}"', f'.include "{cells}"']
     lines += [f'.include "{ROOT / "spice" / name}"' for name in UPPER_LEVELS]
-    lines += [f'.include "{ROOT / "bench" / name}"' for name in BENCH_PARTS]
+    lines += [f'.include "{ROOT / "offchip" / name}"' for name in BENCH_PARTS]
     wire_scale = os.environ.get("WIRE_SCALE", "1")
     lines += [f".param wire_scale={wire_scale}", ".option method=trap reltol=2e-3 klu"]
     return "\n".join(lines) + "\n"

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT), str(ROOT / "bench"), str(ROOT / "benches")]
+sys.path[:0] = [str(ROOT), str(ROOT / "offchip"), str(ROOT / "benches")]
 
 import driver  # noqa: E402
 import lane  # noqa: E402

@@ -13,10 +13,10 @@ from almeye.measure import align, crossings  # noqa: E402
 from almeye.ngspice import SimulationError, run  # noqa: E402
 from almeye.patterns import prbs7  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "offchip"))
 from sources import aggressor_patterns, data_source, phases, vref  # noqa: E402
 
-CHANNEL = ROOT / "bench/channel.sp"
+CHANNEL = ROOT / "offchip/channel.sp"
 TERMINATION = 40.0
 FREQUENCY_STEP = 50e6
 FREQUENCY_POINTS = 2000

@@ -10,13 +10,13 @@ from netlist import PARAMETERS, long_instances, parameter_nodes  # noqa: E402
 
 
 def test_no_supply_named_like_a_parameter_in_second_place():
-    for path in [*ROOT.glob("spice/*.sp"), *ROOT.glob("bench/*.sp")]:
+    for path in [*ROOT.glob("spice/*.sp"), *ROOT.glob("offchip/*.sp")]:
         lines = path.read_text().replace("\n+", " ").split("\n")
         assert parameter_nodes(lines, PARAMETERS) == [], path.name
 
 
 def test_no_long_call_names_a_parameter():
-    for path in [*ROOT.glob("spice/*.sp"), *ROOT.glob("bench/*.sp")]:
+    for path in [*ROOT.glob("spice/*.sp"), *ROOT.glob("offchip/*.sp")]:
         lines = path.read_text().replace("\n+", " ").split("\n")
         assert long_instances(lines, PARAMETERS) == [], path.name
 

@@ -85,7 +85,7 @@ Mismatch is off in the lane.
 | R and C | ideal elements scaled by the corner parameters `res_scale` and `cap_scale`, because the kit has none |
 | Wire loads | 0.15 fF on every net that a leaf drives and 1 fF on every clock net, scaled by `cap_scale` and by the parameter `wire_scale` (1, or 2 for `make wireload`), added when the netlists are built |
 | Pad | 200 fF of ESD as two ideal capacitors, 100 fF to VDDQ and 100 fF to VSS |
-| Channel | the project's own coupled RLGC ladders (`bench/channel.sp`): controller package, 50 mm trace and DRAM package, with skin and dielectric branches, 6.0 dB of loss at 8 GHz, and two aggressor lines. No standard's channel is used or claimed |
+| Channel | the project's own coupled RLGC ladders (`offchip/channel.sp`): controller package, 50 mm trace and DRAM package, with skin and dielectric branches, 6.0 dB of loss at 8 GHz, and two aggressor lines. No standard's channel is used or claimed |
 | Sources | clock phases, data and codes through 200 ohm with 15 ps edges; supplies behind 50 milliohm, rising at power-up |
 | Transient | trapezoidal integration with a 3 ps step limit and a relative tolerance of 2e-3, started from zero with the supplies rising over 100 ps and the resets released at 0.7 ns |
 
@@ -128,7 +128,7 @@ The received bits leave rx_demux2 with data[0] as the earliest bit. The write bi
 |---|---|
 | `xschem/` | leaf schematics and the project's symbols |
 | `spice/` | the levels above the leaves |
-| `bench/` | bench parts that are not IP: channel, DRAM driver and load, sources |
+| `offchip/` | models of what lies outside the IP, for the benches: channel, DRAM driver and load, sources |
 | `benches/` | the lane and block benches, each a script that writes and runs ngspice decks |
 | `almeye/` | measurements (alignment, eye, energy) and patterns |
 | `tools/` | the netlist build, the schematic generators and the plots |
