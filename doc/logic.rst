@@ -25,39 +25,40 @@ still while the outside reset is asserted. Its release is synchronised to ``clk_
 the DQ's 1:4 stage and FIFO write pointer through a reset synchroniser on that DQ's ``rx_clk`` (asynchronous assertion,
 because the demux clock stops while its divider is held). ``tx_rst[dq]`` is high from reset and is released two core
 cycles after the core reset. It resets only the slices' write retiming and the 4:1 stage, never tx_clkdiv, so the core
-can never stop its own clock.
+can never stop its own clock (review case S1). The 4:1 stage resets asynchronously, so ``tx_data`` is defined while
+``tx_clk`` stands still.
 
 Ports
 -----
 
 Codes are packed buses, DQ-major, then slice, then bit, so a bench reads all codes of a byte in one access.
 
-=======================  =====  =====  ==========================================================================
-Port                     Dir    Width  Function
-=======================  =====  =====  ==========================================================================
-clk_core                 in     1      core clock
-rst_n                    in     1      outside reset, active low, asynchronous
-psel, penable, pwrite    in     1      APB on clk_core
-paddr                    in     12     byte address, word aligned
-pwdata / prdata          in/out 32     APB data
-pready / pslverr         out    1      always ready; pslverr on an unmapped address
-rx_clk                   in     8      each DQ's clk2g
-rx_data                  in     64     DQ ``dq`` bits ``8*dq+k`` = rx_demux2 ``data[k]``, data[0] earliest
-tx_clk                   in     1      clk2g_tx
-tx_data                  out    64     DQ ``dq`` bits ``8*dq+k`` = tx_retime2 ``d[k]``, d[0] first on the pin
-pi_gray                  out    192    ``(dq*4+slice)*6 +: 6``, Gray code of each slice's interpolator
-trim_code                out    192    same layout, clkbuf_trim code, 32 is mid-scale, higher is later
-dac_code                 out    192    same layout, offset_dac code, bit 5 sign (0 raises the threshold), 4:0 magnitude
-drv_code                 out    32     ``dq*4 +: 4``, driver code
-odt_en, cal_en, tx_en    out    8      per DQ mode controls
-rx_rst, tx_rst           out    8      per DQ resets
-pattern_sel              out    3      pattern requested from the DRAM (table below)
-pattern_req              out    1      request, four-phase with pattern_ack
-pattern_ack              in     1      the DRAM drives pattern_sel on every DQ; asynchronous, synchronised inside
-rd_word / rd_valid       out    256/1  received word of each DQ, ``dq*32 +: 32``, bit 0 earliest, after training
-wr_word                  in     256    word to write, same layout; taken every core cycle in write mode
-train_done, train_flag   out    1      training ended with no flag, or with one
-=======================  =====  =====  ==========================================================================
+=======================  ======  ======  ==========================================================================
+Port                     Dir     Width   Function
+=======================  ======  ======  ==========================================================================
+clk_core                 in      1       core clock
+rst_n                    in      1       outside reset, active low, asynchronous
+psel, penable, pwrite    in      1       APB on clk_core
+paddr                    in      12      byte address, word aligned
+pwdata / prdata          in/out  32      APB data
+pready / pslverr         out     1       always ready; pslverr on an unmapped address
+rx_clk                   in      8       each DQ's clk2g
+rx_data                  in      64      DQ ``dq`` bits ``8*dq+k`` = rx_demux2 ``data[k]``, data[0] earliest
+tx_clk                   in      1       clk2g_tx
+tx_data                  out     64      DQ ``dq`` bits ``8*dq+k`` = tx_retime2 ``d[k]``, d[0] first on the pin
+pi_gray                  out     192     ``(dq*4+slice)*6 +: 6``, Gray code of each slice's interpolator
+trim_code                out     192     same layout, clkbuf_trim code, 32 is mid-scale, higher is later
+dac_code                 out     192     same layout, offset_dac code, bit 5 sign (0 raises the threshold), 4:0 magnitude
+drv_code                 out     32      ``dq*4 +: 4``, driver code
+odt_en, cal_en, tx_en    out     8       per DQ mode controls
+rx_rst, tx_rst           out     8       per DQ resets
+pattern_sel              out     3       pattern requested from the DRAM (table below)
+pattern_req              out     1       request, four-phase with pattern_ack
+pattern_ack              in      1       the DRAM drives pattern_sel on every DQ; asynchronous, synchronised inside
+rd_word / rd_valid       out     256/1   received word of each DQ, ``dq*32 +: 32``, bit 0 earliest, after training
+wr_word                  in      256     word to write, same layout; taken every core cycle in write mode
+train_done, train_flag   out     1       training ended with no flag, or with one
+=======================  ======  ======  ==========================================================================
 
 Patterns of the DRAM:
 
@@ -91,14 +92,17 @@ at a bit slip of 0 to 31, and a delay of 0 to 3 words. Bit ``i`` of the aligned 
 ``(i + slip + 1) mod 4``, because rx_demux2 delivers slice 1 as ``data[0]``. The per-slice error counts and the eye scan
 use this map.
 
-The write side takes ``wr_word`` (or the PRBS generator's word) every core cycle and sends it as four 8-bit words on
-``tx_clk``, bit 0 first. The 4:1 stage finds the core cycle's boundary from a toggle flip-flop on ``clk_core`` that it
-samples on ``tx_clk``. Both clocks come from one divider, so the sampling point is fixed by design and is checked by
+The write side takes ``wr_word`` (or the PRBS generator's word, the same on every DQ) every core cycle and sends it as
+four 8-bit words on ``tx_clk``, bit 0 first. ``CTRL.write`` sets write mode (``tx_en`` high). The 4:1 stage finds
+the core cycle's boundary from a toggle flip-flop on ``clk_core`` that it samples on ``tx_clk``. Both clocks come from one divider, so the sampling point is fixed by design and is checked by
 the flow's timing.
 
-Each DQ has a PRBS7 and a PRBS15 generator and a self-synchronising checker for each. The checker predicts every bit
-from the received bits themselves (``b[k] = b[k-6] ^ b[k-7]`` for PRBS7), so it needs no lock. An error is counted
-against the slice that decided the bit. Its counters saturate at 16 bits.
+The byte has one PRBS7 and PRBS15 generator for writes, and each DQ has a checker. Until it locks, the checker
+predicts every bit from the received bits themselves (``b[k] = b[k-6] ^ b[k-7]`` for PRBS7). Such a prediction counts
+one wrong bit three times (at ``k``, ``k+6`` and ``k+7``, against three different slices), so after three error-free
+words the checker seeds a reference generator from the received bits and then counts each wrong bit once, against the
+slice that decided it. A word with more than eight errors (more than one slice can make) means the reference has
+slipped, so the checker falls back to self-synchronising prediction and locks again. Its counters saturate at 16 bits.
 
 Training
 --------
@@ -108,20 +112,23 @@ each step in parallel with their own counters, and a step ends for the byte when
 runs out of its count or time limit ends training with ``train_flag`` and writes the step, the DQ and the slice into
 ``FLAG``. The codes are then held. ``train_done`` is set only when every step ended without a flag.
 
-Each measurement waits ``settle`` core cycles after a code change (default 16, which covers the latency from slicer to
-aligned word) and then counts over a window of words. A slice contributes eight decisions to a 32-bit word.
+Every measurement waits until the interpolator codes have reached their targets, then waits ``settle`` core cycles
+(default 16, which covers the latency from slicer to counter of at least five words) and only then counts over a window
+of words. Because the wait belongs to every measurement, it also follows every pattern change and every change of
+``cal_en`` or ``odt_en``, so no count or vote ever includes words of the old pattern or mode. A slice contributes eight
+decisions to a 32-bit word.
 
 =======================  =========  ======================================================================
 Register field           Default    Use
 =======================  =========  ======================================================================
 settle                   16         core cycles after a code change
-count_words              16         words counted for a decision in steps 1, 4 and 5 (a PRBS7 period a slice)
+count_words              16         words counted for a decision in steps 1 and 4 and the eye scan (a PRBS7 period a slice)
 vote_words               4          words counted for an early-late vote in steps 2 and 3
 cal_settle               100        core cycles with cal_en set before step 1 counts (200 ns)
 offset_track_max         8          tracking moves in step 1 before the offset time-out
 coarse_max               80         common PI moves in step 2, more than two UI and a wrong-slope crossing
 trim_max                 40         trim moves of one slice in step 3
-trim_per_pi              8          trim codes that equal one PI code, for the re-centring of step 3
+trim_per_pi              11         trim codes in about one PI code, which sets the window of step 3's re-centring
 centre_max               8          common PI moves while re-centring the trims
 pattern_timeout          512        core cycles to wait for pattern_ack
 check_words              256        error-free PRBS7 words that step 6 needs
@@ -152,77 +159,243 @@ Step 2, coarse phase (CLK1010, then CLK0101)
    for odd ``n``, and the opposite under CLK0101. The DQ's four PI codes move together by one Gray code a move, later
    when the summed vote over ``vote_words`` is early and earlier when it is late. A change of the summed vote from
    early to late while moving later, or from late to early while moving earlier, is a stable crossing and ends the
-   search. A crossing of the wrong slope drives the codes away, so it can never end the search. A tied vote before any
-   reversal moves later, so a tie at a wrong-slope crossing cannot hold the search (review case S4). The code found with
-   CLK1010 is ``c_a``, the search is repeated from it with CLK0101 to ``c_b``, and the codes walk to
-   ``(c_a + c_b) / 2``, which cancels the difference of rising and falling crossings. More than ``coarse_max`` moves end
-   training with flag COARSE (DQ).
+   search. Of the two codes around the reversal, the one whose summed vote lies closer to zero is kept. A tie reached
+   by a move is a crossing and ends the search at that code, because slices spread about a right-slope crossing (for
+   example with skews of -5, -3, +3 and +5 ps) tie over several codes. Only a tie at the very first vote moves later,
+   so a tie at a wrong-slope crossing cannot hold the search (review case S4), and a crossing of the wrong slope drives
+   the codes away, so it can never end the search. The code found with CLK1010 is ``c_a``, the search is repeated from
+   it with CLK0101 to ``c_b``, and the codes walk to ``c_a + (c_b - c_a) / 2``, which cancels the difference of rising
+   and falling crossings. More than ``coarse_max`` moves in one search end training with flag COARSE (DQ).
 
-Step 3, skew (CLK1010)
+Step 3, skew (CLK1010, then CLK0101)
    Each slice's trim moves by one code with its own vote over ``vote_words`` and ends on a reversal, keeping the code
-   whose count lay closer to half. More than ``trim_max`` moves, or a trim at 0 or 63 still pushed outward, end
-   training with flag SKEW (DQ, slice). The mean trim ``m`` (codes from 32) is then brought near mid-scale: while
-   ``|m| > trim_per_pi / 2``, the common PI code moves one code toward it and every trim moves ``trim_per_pi`` codes
-   the other way, so the sampling instants stay where they were. The move ends on a direction reversal of ``m`` and
-   keeps the better code, so a crossing that falls midway in a PI step cannot make it alternate (review case S3). The
-   trims then run once more from where they are. More than ``centre_max`` moves end training with flag SKEW (DQ).
+   whose vote lay closer to zero. A tie reached by a move ends the slice's search as in step 2. More than ``trim_max``
+   moves, or a trim at 0 or 63 still pushed outward, end training with flag SKEW (DQ, slice).
+
+   The mean trim ``m`` (codes from 32) is then brought near mid-scale by measurement, not by arithmetic, because one
+   PI code equals a different number of trim codes at every corner. While ``|m| > trim_per_pi / 2``, the common PI
+   code moves one code toward ``m`` and the trims run again under CLK1010. The moves end on a reversal of the sign of
+   ``m``, and the better of the last two positions (PI code and trims) is kept, so a crossing that falls midway in a PI
+   step cannot make it alternate (review case S3). More than ``centre_max`` moves end training with flag SKEW (DQ,
+   slice 7).
+
+   Under CLK1010 slices 0 and 2 trim to rising crossings and slices 1 and 3 to falling ones, so a difference between
+   rising and falling crossings would become skew between even and odd slices. The trims therefore run once more
+   under CLK0101, with every slice's assumed slope inverted, starting from the CLK1010 codes, and each slice keeps the
+   mean of its two codes (rounded down).
 
 Step 4, phase centring (PRBS7)
    Every slice now samples at a data crossing. Each DQ checks that the common code ``c_x + 8`` (half a UI later) gives
    no PRBS7 error over ``count_words``, else tries ``c_x - 8``, else ends training with flag CENTRE (DQ). It then finds
-   the left edge of the error-free window by bisection between ``c_x`` and that code, and the right edge between that
-   code and ``c_x + 24``, and walks to the centre. Each probe walks the codes there one Gray code a core cycle, waits
+   the left edge of the error-free window by bisection between the crossing 8 codes before that code and the code, and
+   the right edge between the code and the crossing 8 codes after it, and walks to the centre (rounded down). The
+   crossings are bounds that are never probed. The right bound must be the next crossing and not a code beyond it,
+   because the self-synchronising checker also passes a phase that is a whole UI late. Each probe walks the codes there one Gray code a core cycle, waits
    ``settle`` and counts errors over ``count_words``. The DAC codes are not touched (review R1).
 
 Step 5, word alignment (MARKER)
-   Each DQ captures two consecutive aligned words over one frame and finds the bit slip at which the marker word
-   appears, and the word (0 to 3) of a byte-wide frame counter in which it appears. The delay of each DQ is then set so
-   that the marker lands in word 0 of the frame on all eight DQ. A DQ that sees no marker within four frames ends
-   training with flag ALIGN (DQ). Unequal DQ delays of several UI and FIFO positions that differ by whole words end
-   aligned (review case S2).
+   Each DQ tries one bit slip a frame (four words) and compares the aligned word with the marker, so the search needs
+   only one comparator a DQ. It notes the slip and the word (0 to 3) of a byte-wide frame counter in which the marker
+   appears. The byte then delays every DQ to the latest marker, taken the short way round the frame, and the delay of
+   DQ ``dq`` is ``latest - word[dq]`` (mod 4). Delaying all DQ to word 0 instead would pull two DQ that see the marker in
+   neighbouring words across a frame boundary four words apart. A DQ that has not seen the marker after every slip has
+   been tried twice (64 frames) ends training with flag ALIGN (DQ). Unequal DQ delays of several UI and FIFO positions
+   that differ by whole words end aligned (review case S2).
 
 Step 6, check (PRBS7)
    Each DQ counts PRBS7 errors over ``check_words`` words. A DQ with errors tries again up to ``check_retries`` times,
    then ends training with flag CHECK (DQ, the slice with most errors). After the check, the sequencer asks for HIZ,
    training is done and ``rd_valid`` rises.
 
-Every step also has ``step_timeout``, which ends training with the flag of that step. Every wait for the DRAM ends in
-flag PATTERN after ``pattern_timeout``. The PI codes change by one Gray code at most once a core cycle, so a code step
+Every step also has ``step_timeout``, which ends training with the flag of that step, DQ 15 and slice 7. Every wait
+for the DRAM ends in flag PATTERN after ``pattern_timeout``. The PI codes change by one Gray code at most once a core cycle, so a code step
 never passes through a distant code (review R7). The bench asserts that one Gray bit changes a step.
 
 Flags
 -----
 
-``FLAG`` holds ``step`` (1 OFFSET, 2 COARSE, 3 SKEW, 4 CENTRE, 5 ALIGN, 6 CHECK, 7 PATTERN, 8 TIMEOUT), ``dq`` (0 to 7,
-15 for the byte) and ``slice`` (0 to 3, 7 for all).
+``FLAG`` holds ``step`` (1 OFFSET, 2 COARSE, 3 SKEW, 4 CENTRE, 5 ALIGN, 6 CHECK, 7 PATTERN), ``dq`` (0 to 7, 15 for
+the byte) and ``slice`` (0 to 3, 7 for all).
 
 Eye scan
 --------
 
-One eye-scan engine serves the byte for ``make scan``. After training, it moves one slice of one DQ by a PI offset of
--8 to +8 codes, one Gray code a core cycle, and its DAC code over a range from the trained code, and counts that slice's
-PRBS7 errors over ``count_words`` at each point. The result of each point is read from ``SCAN_RESULT``. The other
-slices keep their trained codes, and the engine restores the slice's codes when it ends.
+One eye-scan engine serves the byte for ``make scan``. A write of ``SCAN_CTRL`` with bit 0 set, while no training
+runs, measures one point: the engine moves one slice of one DQ by a PI offset of -8 to +8 codes, one Gray code a core
+cycle, and its DAC code by an offset from the trained code (clamped at -31 and +31), waits ``settle`` and counts that
+slice's PRBS7 errors (PRBS15 with ``CTRL.prbs15``) over ``count_words``. The DRAM must send that pattern. The result is
+read from ``SCAN_RESULT``, whose bit 16 rises when the point is done. The other slices keep their trained codes, and the
+slice's codes walk back when the point ends.
 
 Registers
 ---------
 
-=======  ================  =============================================================================
-Address  Name              Fields
-=======  ================  =============================================================================
-0x000    CTRL              0 start (self-clearing), 1 auto (1), 2 write PRBS (0), 3 PRBS15 (0)
-0x004    STATUS            0 busy, 1 done, 2 flag, 7:4 step now running, 15:8 FIFO error per DQ
-0x008    FLAG              3:0 step, 7:4 dq, 10:8 slice
-0x00C    TIMING            7:0 settle, 15:8 count_words, 23:16 vote_words
-0x010    CAL               9:0 cal_settle, 19:16 offset_track_max
-0x014    LIMITS            7:0 coarse_max, 15:8 trim_max, 19:16 trim_per_pi, 27:24 centre_max
-0x018    WAITS             15:0 pattern_timeout, 31:16 step_timeout
-0x01C    CHECK             15:0 check_words, 19:16 check_retries
-0x020    DRV               3:0 driver code of every DQ (10)
-0x024    SCAN_CTRL         0 start, 3:1 dq, 5:4 slice, 12:8 PI offset (signed), 20:16 DAC offset (signed)
-0x028    SCAN_RESULT       15:0 errors at the last point, 16 point done
-0x030    TRAIN_TIME        core cycles from reset release to the end of training
-0x100    CODES[dq][slice]  ``0x100 + 16 dq + 4 slice``: 5:0 binary PI, 13:8 trim, 21:16 DAC
-0x200    ERRORS[dq][slice] ``0x200 + 16 dq + 4 slice``: 15:0 error count of that slice
-0x300    ALIGN[dq]         ``0x300 + 4 dq``: 4:0 bit slip, 9:8 word delay
-=======  ================  =============================================================================
+=======  ===================  ===============================================================================
+Address  Name                 Fields
+=======  ===================  ===============================================================================
+0x000    CTRL                 0 start (self-clearing), 1 auto (1), 2 write PRBS (0), 3 PRBS15 (0), 4 write (0)
+0x004    STATUS               0 busy, 1 done, 2 flag, 7:4 step now running, 15:8 FIFO error per DQ
+0x008    FLAG                 3:0 step, 7:4 dq, 10:8 slice
+0x00C    TIMING               7:0 settle, 15:8 count_words, 23:16 vote_words
+0x010    CAL                  9:0 cal_settle, 19:16 offset_track_max
+0x014    LIMITS               7:0 coarse_max, 15:8 trim_max, 20:16 trim_per_pi, 27:24 centre_max
+0x018    WAITS                15:0 pattern_timeout, 31:16 step_timeout
+0x01C    CHECK                15:0 check_words, 19:16 check_retries
+0x020    DRV                  3:0 driver code of every DQ (10)
+0x024    SCAN_CTRL            0 start, 3:1 dq, 5:4 slice, 12:8 PI offset (signed), 20:16 DAC offset (signed)
+0x028    SCAN_RESULT          15:0 errors at the last point, 16 point done
+0x030    TRAIN_TIME           core cycles from reset release to the end of training
+0x100    CODES[dq][slice]     ``0x100 + 16 dq + 4 slice``: 5:0 binary PI, 13:8 trim, 21:16 DAC
+0x200    ERRORS[dq][slice]    ``0x200 + 16 dq + 4 slice``: 15:0 error count of that slice
+0x300    ALIGN[dq]            ``0x300 + 4 dq``: 4:0 bit slip, 9:8 word delay
+=======  ===================  ===============================================================================
+
+Testbench
+---------
+
+The testbench in ``logic_tb/`` trains the RTL on the link model with cocotb and Icarus. It drives ``clk_core``,
+``tx_clk`` and one receive clock from cocotb and gives each DQ's receive clock its own lag of 30 ps. It calls the model
+once per 2 GHz receive cycle for each DQ and reads the packed code buses once per core cycle. Its DRAM answers the
+pattern handshake and drives the requested pattern on every DQ, launched in the same UI. The model takes its
+parameters from ``tests/cases/model_params_tt.json`` when that file exists, and from the model's ideal parameters
+otherwise. The bench fails when neither can be loaded.
+
+Run the sign-off bench ``logic`` with ``python3 benches/logic.py``. It runs the cases in two simulations at a time,
+prints the figures of each case (training time, codes, flag and trace of steps) and ends with ``failures``, ``cases``,
+``timeout_flagged`` and ``reset_unknowns``. A case that misses stays in the list and counts in ``failures``. To train
+once from a parameters file, call ``train(params_path, folder, seed)`` from ``logic_tb.train``. It returns the flag,
+the training time (only when no flag was raised), the codes and the trace. ``python3 logic_tb/scan.py --dq 2 --slice
+1`` trains the byte and prints that slice's eye map, errors against PI and DAC code offsets.
+
+A training case passes when it ends with no flag within the specification's 20 us and every check below holds.
+
+* No PI code changes by more than one Gray bit in a core cycle (review R7). Every case checks this.
+* The DAC codes at the end equal the codes at the end of step 1 (review R1).
+* The ``CODES`` registers equal the code outputs.
+* PRBS15 user words that the DRAM sends after training come back equal on all eight DQ and in the order sent, so
+  every DQ's word belongs to the same UI (review case S2).
+* At the trained codes, the model's worst slice offset is at most 6 mV and its skew at most 2 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Case
+     - Setting
+     - Ends with
+   * - nominal
+     - No extra offset, skew or delay. After training, four eye-scan points of DQ 2 slice 1, and PRBS7 written while a scan point moves a read code (review R5)
+     - no flag
+   * - random_seed2, random_seed3
+     - Slice offsets of -30 to +30 mV and skews of -5 to +5 ps, drawn with numpy's default_rng seeded 2 and 3
+     - no flag
+   * - unequal_delays
+     - DQ delays of 0 to 375 ps, and one and two words more on DQ 3 and DQ 6 (review case S2)
+     - no flag
+   * - pi_step_sweep
+     - DQ ``k`` delayed by ``0.5 k`` ps (review case S3)
+     - no flag
+   * - start_phase_sweep
+     - DQ ``k`` delayed by ``15.625 k`` ps, and DQ 3 with skews of -5, -3, +3 and +5 ps (review case S4)
+     - no flag
+   * - recentre_forced
+     - Offsets and skews of seed 4, and ``trim_per_pi`` written to 2, so the re-centring of step 3 must move
+     - no flag, and a common PI move in step 3
+   * - lagging_fall
+     - The model's falling response delayed by 3 ps against the rising one, so rising and falling crossings lie
+       3 ps apart and only the trims under both clock patterns keep even and odd slices together
+     - no flag
+   * - offset_beyond_range
+     - DQ 5 slice 2 offset by 1.2 times the DAC's reach (review R2)
+     - step=OFFSET dq=5 slice=2
+   * - step_timeout
+     - ``step_timeout`` written to 100
+     - step=OFFSET dq=15 slice=7
+   * - pattern_never_comes
+     - A DRAM that never raises ``pattern_ack`` (review case S5)
+     - step=PATTERN dq=15 slice=7
+   * - reset (Icarus)
+     - ``rst_n`` low with every clock still
+     - no x or z on any of the 1103 output bits
+
+The eye-scan points of the nominal case must give no error at the trained codes, errors at +8 and -8 PI codes, none
+on the three slices left at their codes, and the trained codes back afterwards. The written PRBS7 must hold the PRBS7
+recurrence on every DQ, with the same bits on all eight.
+
+Results
+-------
+
+The figures below were printed by ``python3 benches/logic.py`` on the link model with its ideal parameters (clean
+edges of 200 mV, a DAC of 1.5 mV a code, a trim of 0.5 ps a code), because no parameter file from block runs existed
+when it ran. They come from the model, not from the schematic. The run took 245 CPU s (127 s wall on two cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 12 30
+
+   * - Case
+     - Training (us)
+     - Offset (mV)
+     - Skew (ps)
+     - Flag
+   * - nominal
+     - 3.372
+     - 0.00
+     - 0.50
+     - none
+   * - random_seed2
+     - 3.860
+     - 0.84
+     - 0.50
+     - none
+   * - random_seed3
+     - 3.772
+     - 0.89
+     - 0.63
+     - none
+   * - unequal_delays
+     - 4.032
+     - 0.00
+     - 0.50
+     - none
+   * - pi_step_sweep
+     - 3.532
+     - 0.00
+     - 0.50
+     - none
+   * - start_phase_sweep
+     - 4.348
+     - 0.00
+     - 0.50
+     - none
+   * - recentre_forced
+     - 4.372
+     - 0.68
+     - 0.59
+     - none
+   * - lagging_fall
+     - 3.964
+     - 0.00
+     - 0.50
+     - none
+   * - offset_beyond_range
+     - 
+     - 
+     - 
+     - step=OFFSET dq=5 slice=2
+   * - step_timeout
+     - 
+     - 
+     - 
+     - step=OFFSET dq=15 slice=7
+   * - pattern_never_comes
+     - 
+     - 
+     - 
+     - step=PATTERN dq=15 slice=7
+
+Offset and skew are the worst slice of the byte at the trained codes, from the model's thresholds and sampling
+instants. No PI code changed by more than one Gray bit in any case, the Icarus reset test found no unknown bit among
+the 1103 output bits, and the eye scan of the nominal case counted 0 errors at the trained codes and 29 and 26 errors
+in 128 decisions at +8 and -8 PI codes. The skew of 0.5 ps is one trim code of the ideal parameters. In the case lagging_fall, a copy of the RTL that keeps
+only the trims found under CLK1010 ended at 3.5 ps of skew, which shows why the trims also run under CLK0101.

@@ -1,0 +1,357 @@
+"""cocotb harness: the byte logic trained on the link model"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from logic_tb.codes import DQS, SLICES, TRACE_NAMES, bit_shift, flag_text, gray_steps, slice_codes  # noqa: E402
+from logic_tb.dram import Dram  # noqa: E402
+
+CORE_PS = 2000
+RX_PS = 500
+UI_PS = 62.5
+
+
+def load_model(case):
+    """Parameters and one Link per DQ for a case."""
+    from model.link import Codes, Link
+    from model.params import Parameters
+
+    params = Parameters.ideal() if case["params"] == "ideal" else Parameters.load(case["params"])
+    links = [Link(params, seed=case["seed"] * 100 + dq, delay_ps=case["delay_ps"][dq],
+                  offset_mv=case["offset_mv"][dq], skew_ps=case["skew_ps"][dq]) for dq in range(DQS)]
+    return params, links, Codes
+
+
+def value(signal):
+    """Unsigned value of a signal, which fails on any x or z bit."""
+    level = signal.value
+    return int(level.to_unsigned()) if hasattr(level, "to_unsigned") else int(level)
+
+
+class Bench:
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.params, self.links, self.Codes = load_model(case)
+        self.shift = bit_shift(type(self.links[0]).SLICE_OF_BIT)
+        self.previous_bits = [np.zeros(8, dtype=np.int8) for _ in range(DQS)]
+        self.dram = Dram(answers=case.get("dram_answers", True))
+        self.codes = None
+        self.model_codes = None
+        self.cal_en = [False] * DQS
+        self.gray = None
+        self.gray_violations = 0
+        self.core_cycles = 0
+        self.release_ps = None
+        self.trace = []
+        self.step_now = None
+        self.offset_codes = None
+        self.pi_at_step = {}
+        self.pi_moved = {}
+        self.ended = False
+
+    # stimulus
+    def set_codes(self):
+        dut = self.dut
+        self.codes = slice_codes(value(dut.pi_gray), value(dut.trim_code), value(dut.dac_code), value(dut.drv_code))
+        self.model_codes = [self.Codes(pi=c["pi"], trim=c["trim"], dac=c["dac"]) for c in self.codes]
+        cal = value(dut.cal_en)
+        self.cal_en = [bool((cal >> dq) & 1) for dq in range(DQS)]
+
+    async def receive(self):
+        """Call the model once per 2 GHz receive cycle per DQ."""
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.rx_clock)
+            if self.model_codes is None:
+                continue
+            sent = self.dram.launch()
+            ordered = np.empty(8 * DQS, dtype=np.uint8)
+            for dq in range(DQS):
+                bits = self.links[dq].step(sent, self.model_codes[dq], self.cal_en[dq])
+                if self.shift:
+                    ordered[8 * dq:8 * dq + 8 - self.shift] = self.previous_bits[dq][self.shift:]
+                    ordered[8 * dq + 8 - self.shift:8 * dq + 8] = bits[:self.shift]
+                    self.previous_bits[dq] = bits
+                else:
+                    ordered[8 * dq:8 * dq + 8] = bits
+            dut.rx_data.value = int.from_bytes(np.packbits(ordered, bitorder="little").tobytes(), "little")
+
+    async def core(self):
+        """Read the codes once per core cycle, answer the pattern handshake and follow the steps."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_core)
+            await ReadOnly()
+            self.core_cycles += 1
+            gray = value(dut.pi_gray)
+            if self.gray is not None and gray_steps(self.gray, gray) > 1:
+                self.gray_violations += 1
+            self.gray = gray
+            self.set_codes()
+            step = value(dut.byte_logic.step_now)
+            if step != self.step_now:
+                if self.step_now == 1:
+                    self.offset_codes = [list(c["dac"]) for c in self.codes]
+                self.pi_at_step[TRACE_NAMES.get(step, f"step{step}")] = [c["pi"][0] for c in self.codes]
+                self.trace.append((round(self.now_us(), 4), TRACE_NAMES.get(step, f"step{step}")))
+                self.step_now = step
+
+            # note every DQ whose common PI code moves within a step
+            name = TRACE_NAMES.get(step, f"step{step}")
+            moved = [dq for dq in range(DQS) if self.codes[dq]["pi"][0] != self.pi_at_step[name][dq]]
+            if moved:
+                self.pi_moved[name] = sorted(set(self.pi_moved.get(name, [])) | set(moved))
+            if value(dut.train_done) or value(dut.train_flag):
+                self.ended = True
+            req, sel = value(dut.pattern_req), value(dut.pattern_sel)
+            await FallingEdge(dut.clk_core)
+            dut.pattern_ack.value = self.dram.handshake(req, sel)
+
+    def now_us(self):
+        return (cocotb.utils.get_sim_time("ps") - self.release_ps) * 1e-6
+
+    # register access
+    async def apb_read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk_core)
+        dut.psel.value, dut.penable.value, dut.pwrite.value, dut.paddr.value = 1, 0, 0, address
+        await FallingEdge(dut.clk_core)
+        dut.penable.value = 1
+        await RisingEdge(dut.clk_core)
+        await ReadOnly()
+        data, error = value(dut.prdata), value(dut.pslverr)
+        await FallingEdge(dut.clk_core)
+        dut.psel.value, dut.penable.value = 0, 0
+        if error:
+            raise RuntimeError(f"APB read of {address:#05x} returned pslverr")
+        return data
+
+    async def apb_write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_core)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 1
+        dut.paddr.value, dut.pwdata.value = address, data
+        await FallingEdge(dut.clk_core)
+        dut.penable.value = 1
+        await RisingEdge(dut.clk_core)
+        await ReadOnly()
+        error = value(dut.pslverr)
+        await FallingEdge(dut.clk_core)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+        if error:
+            raise RuntimeError(f"APB write of {address:#05x} returned pslverr")
+
+    async def scan_point(self, dq, slice_index, pi_offset, dac_offset, limit=400):
+        """Errors of one eye-scan point, read from SCAN_RESULT."""
+        control = 1 | (dq << 1) | (slice_index << 4) | ((pi_offset & 0x1F) << 8) | ((dac_offset & 0x1F) << 16)
+        await self.apb_write(0x024, control)
+        for _ in range(limit):
+            result = await self.apb_read(0x028)
+            if result >> 16 & 1:
+                return result & 0xFFFF
+        raise RuntimeError(f"eye-scan point ({pi_offset}, {dac_offset}) did not end within {limit} reads")
+
+    async def scan_check(self, dq=2, slice_index=1):
+        """Errors of one slice at its trained codes and half a UI to each side, with PRBS7 from the DRAM, and
+        whether the codes came back."""
+        from logic_tb.dram import PRBS7
+
+        trained = self.gray
+        self.dram.pattern = PRBS7
+        points, others = {}, {}
+        for pi_offset, dac_offset in ((0, 0), (8, 0), (-8, 0), (0, 15)):
+            points[f"{pi_offset},{dac_offset}"] = await self.scan_point(dq, slice_index, pi_offset, dac_offset)
+
+            # the slices left at their codes must count no error of the moved one
+            others[f"{pi_offset},{dac_offset}"] = [await self.apb_read(0x200 + 16 * dq + 4 * n)
+                                                   for n in range(SLICES) if n != slice_index]
+        for _ in range(20):
+            await RisingEdge(self.dut.clk_core)
+        await ReadOnly()
+        restored = value(self.dut.pi_gray) == trained
+        await FallingEdge(self.dut.clk_core)
+        return {"dq": dq, "slice": slice_index, "errors": points, "other_slices": others, "restored": restored}
+
+    async def eye_map(self, dq, slice_index, pi_offsets, dac_offsets):
+        """Errors of one slice at every PI and DAC offset from its trained codes, with PRBS7 from the DRAM."""
+        from logic_tb.dram import PRBS7
+
+        self.dram.pattern = PRBS7
+        rows = []
+        for dac_offset in dac_offsets:
+            rows.append([await self.scan_point(dq, slice_index, pi_offset, dac_offset) for pi_offset in pi_offsets])
+            self.dut._log.info(f"eye map: DAC offset {dac_offset:+d} done")
+        return {"dq": dq, "slice": slice_index, "pi_offsets": list(pi_offsets), "dac_offsets": list(dac_offsets),
+                "errors": rows, "words": 16}
+
+    async def collect_write(self, bits, cycles):
+        """Append each DQ's tx_data bits, bit 0 first, for a number of tx_clk cycles."""
+        for _ in range(cycles):
+            await FallingEdge(self.dut.tx_clk)
+            bus = value(self.dut.tx_data)
+            for dq in range(DQS):
+                bits[dq].extend((bus >> (8 * dq + k)) & 1 for k in range(8))
+
+    async def write_check(self, dq=4, slice_index=0):
+        """Write PRBS7 while an eye-scan point moves one read PI code, and check every DQ's write bits."""
+        await self.apb_write(0x000, (1 << 4) | (1 << 2) | (1 << 1))
+        for _ in range(8):
+            await RisingEdge(self.dut.clk_core)
+        bits = [[] for _ in range(DQS)]
+        collector = cocotb.start_soon(self.collect_write(bits, 320))
+        scanned = await self.scan_point(dq, slice_index, 8, 0)
+        await collector
+        await self.apb_write(0x000, 1 << 1)
+        tx_en = value(self.dut.tx_en)
+        errors = [sum(b[k] != b[k - 6] ^ b[k - 7] for k in range(7, len(b))) for b in bits]
+        return {"bits": len(bits[0]), "errors": errors, "same_on_every_dq": all(b == bits[0] for b in bits),
+                "ones": sum(bits[0]), "scan_errors": scanned, "tx_en_after": tx_en}
+
+    # checks after training
+    async def data_check(self, words=64):
+        """Send PRBS15 user words and check that every DQ returns the same word, in the order sent."""
+        dut = self.dut
+        self.dram.data = True
+        for _ in range(48):
+            await RisingEdge(dut.clk_core)
+        first_index = self.dram.ui // 32 - 200
+        lookup = {self.dram.data_word(index): index for index in range(max(first_index, 0), self.dram.ui // 32)}
+        misses, expected = 0, None
+        for _ in range(words):
+            await RisingEdge(dut.clk_core)
+            await ReadOnly()
+            if not value(dut.rd_valid):
+                misses += 1
+                continue
+            bus = value(dut.rd_word)
+            received = [(bus >> (32 * dq)) & 0xFFFFFFFF for dq in range(DQS)]
+            if expected is None:
+                expected = lookup.get(received[0])
+                if expected is None:
+                    misses += 1
+                    continue
+            want = self.dram.data_word(expected)
+            misses += sum(word != want for word in received)
+            expected += 1
+        self.dram.data = False
+        return {"words": words, "misses": int(misses), "locked": expected is not None}
+
+    def residuals(self):
+        """Offset (mV) and skew (ps) of every slice at the trained codes, from the model."""
+        offsets, skews = [], []
+        for dq, link in enumerate(self.links):
+            codes = self.model_codes[dq]
+            thresholds = [self.params.threshold(n, codes.dac[n]) * 1e3 + self.case["offset_mv"][dq][n]
+                          for n in range(SLICES)]
+            instants = link.sampling_instants(codes, 0) * 1e12
+            relative = [((instants[n] - instants[0] - n * UI_PS) + 125) % 250 - 125 for n in range(SLICES)]
+            offsets.append(max(abs(t) for t in thresholds))
+            skews.append(max(relative) - min(relative))
+        return offsets, skews
+
+
+async def train_one(dut, case, rx_ready):
+    """Reset the logic with clk_core still, train it on fresh links and write the case's result."""
+    bench = Bench(dut, case)
+    result = {"name": case["name"], "flag": None, "training_us": None, "codes": [], "trace": bench.trace}
+
+    # hold clk_core still in reset
+    dut.rst_n.value = 0
+    dut.clk_core.value = 0
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "rx_data", "wr_word", "pattern_ack"):
+        getattr(dut, name).value = 0
+    if not rx_ready:
+        cocotb.start_soon(Clock(dut.rx_clock, RX_PS, unit="ps").start(start_high=False))
+        await Timer(10125, unit="ps")
+        cocotb.start_soon(Clock(dut.tx_clk, RX_PS, unit="ps").start(start_high=False))
+        await Timer(9875, unit="ps")
+    else:
+        await Timer(20000, unit="ps")
+
+    # release the reset, then start the core clock
+    dut.rst_n.value = 1
+    bench.release_ps = cocotb.utils.get_sim_time("ps")
+    await Timer(1000, unit="ps")
+    tasks = [cocotb.start_soon(Clock(dut.clk_core, CORE_PS, unit="ps").start(start_high=False)),
+             cocotb.start_soon(bench.core()), cocotb.start_soon(bench.receive())]
+
+    # register settings of the case, written while step 1 waits for the line
+    for address, data in case.get("registers", {}).items():
+        await bench.apb_write(int(address, 0), data)
+
+    # train, limited by a count of core cycles
+    limit = case.get("max_core_cycles", 20000)
+    while not bench.ended and bench.core_cycles < limit:
+        await RisingEdge(dut.clk_core)
+    end_us = bench.now_us()
+    await FallingEdge(dut.clk_core)
+    if not bench.ended:
+        result["flag"] = f"bench: training did not end within {limit} core cycles"
+    else:
+        flag = await bench.apb_read(0x008)
+        train_time = await bench.apb_read(0x030)
+        result["train_time_cycles"] = train_time
+        if value(dut.train_flag):
+            result["flag"] = flag_text(flag)
+        elif not value(dut.train_done):
+            result["flag"] = "bench: training ended with neither done nor flag"
+        result["training_us"] = end_us
+
+    # codes from the outputs and from the register map
+    result["codes"] = bench.codes
+    register_codes = []
+    for dq in range(DQS):
+        for n in range(SLICES):
+            word = await bench.apb_read(0x100 + 16 * dq + 4 * n)
+            register_codes.append((word & 0x3F, (word >> 8) & 0x3F, (word >> 16) & 0x3F))
+    result["register_codes_match"] = all(
+        register_codes[SLICES * dq + n] == (c["pi"][n], c["trim"][n], c["dac"][n])
+        for dq, c in enumerate(bench.codes) for n in range(SLICES))
+    result["align"] = [await bench.apb_read(0x300 + 4 * dq) for dq in range(DQS)]
+
+    # R1 and R7
+    result["offset_codes"] = bench.offset_codes
+    result["dac_kept"] = bench.offset_codes is not None and \
+        all(bench.offset_codes[dq] == bench.codes[dq]["dac"] for dq in range(DQS))
+    result["gray_violations"] = bench.gray_violations
+    result["requests"] = bench.dram.requests
+    result["pi_at_step"] = bench.pi_at_step
+    result["pi_moved"] = bench.pi_moved
+    if result["flag"] is None:
+        result["data"] = await bench.data_check()
+        offsets, skews = bench.residuals()
+        result["offset_after_mv"] = offsets
+        result["skew_after_ps"] = skews
+        if case.get("scan"):
+            result["scan"] = await bench.scan_check()
+        if case.get("write"):
+            result["write"] = await bench.write_check()
+        if case.get("eye_map"):
+            result["eye_map"] = await bench.eye_map(**case["eye_map"])
+    Path(case["result"]).write_text(json.dumps(result, indent=1) + "\n")
+
+    await FallingEdge(dut.clk_core)
+    for task in tasks:
+        task.cancel()
+
+
+@cocotb.test()
+async def train_cases(dut):
+    """Every case of the list in ALMEYE_CASES, one after another in one simulation."""
+    paths = json.loads(os.environ["ALMEYE_CASES"])
+    for index, path in enumerate(paths):
+        case = json.loads(Path(path).read_text())
+        dut._log.info(f"case {case['name']}")
+        await train_one(dut, case, rx_ready=index > 0)

@@ -1,0 +1,212 @@
+"""Tests of the logic bench's Python parts."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import logic  # noqa: E402
+from almeye.patterns import gray  # noqa: E402
+from logic_tb.codes import (bit_shift, figure_lines, flag_text, gray_decode, gray_steps, slice_codes,  # noqa: E402
+                            unpack)
+from logic_tb.dram import (CLK0101, CLK1010, HIZ, MARKER, MARKER_WORD, PRBS7, PRBS15, Dram,  # noqa: E402
+                           bits_word)
+
+# first 24 bits of x^7 + x^6 + 1 from the all-ones state
+PRBS7_START = [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 1, 0, 1, 0, 0, 0]
+
+
+def launched(dram, cycles):
+    return np.concatenate([dram.launch() for _ in range(cycles)])
+
+
+def test_dram_prbs7_matches_known_bits_and_recurrence():
+    dram = Dram(latency=1)
+    dram.pattern = PRBS7
+    bits = launched(dram, 40)
+    assert bits[:24].tolist() == PRBS7_START
+    assert all(bits[k] == bits[k - 6] ^ bits[k - 7] for k in range(7, bits.size))
+    assert bits[:127].sum() == 64
+    assert bits[127:254].tolist() == bits[:127].tolist()
+
+
+def test_dram_prbs15_recurrence():
+    dram = Dram(latency=1)
+    dram.pattern = PRBS15
+    bits = launched(dram, 20)
+    assert all(bits[k] == bits[k - 14] ^ bits[k - 15] for k in range(15, bits.size))
+
+
+def test_dram_clock_patterns_and_marker():
+    dram = Dram(latency=1)
+    dram.pattern = CLK1010
+    assert dram.launch().tolist() == [1, 0, 1, 0, 1, 0, 1, 0]
+    dram.pattern = CLK0101
+    assert dram.launch().tolist() == [0, 1, 0, 1, 0, 1, 0, 1]
+    dram = Dram(latency=1)
+    dram.pattern = MARKER
+    frame = launched(dram, 20)
+    assert bits_word(frame[:32]) == MARKER_WORD
+    assert frame[32:128].sum() == 0
+    assert bits_word(frame[128:160]) == MARKER_WORD
+    dram.pattern = HIZ
+    assert dram.launch() is None
+
+
+def test_marker_word_bit_zero_first():
+    assert bits_word([1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1]) == 0xC5D3
+
+
+def test_handshake_is_four_phase():
+    dram = Dram(latency=3)
+    acks = [dram.handshake(1, PRBS7) for _ in range(4)]
+    assert acks == [0, 0, 1, 1]
+    assert dram.pattern == PRBS7
+    acks = [dram.handshake(0, PRBS7) for _ in range(4)]
+    assert acks == [1, 1, 0, 0]
+    assert dram.pattern == PRBS7
+
+
+def test_silent_dram_never_acknowledges():
+    dram = Dram(latency=1, answers=False)
+    assert not any(dram.handshake(1, CLK1010) for _ in range(20))
+    assert dram.pattern == HIZ
+
+
+def test_dram_refuses_unknown_pattern():
+    dram = Dram(latency=1)
+    with pytest.raises(ValueError):
+        dram.handshake(1, 7)
+
+
+def test_data_words_follow_the_ui():
+    dram = Dram(latency=1)
+    dram.data = True
+    bits = launched(dram, 8)
+    assert bits_word(bits[32:64]) == dram.data_word(1)
+    assert dram.data_word(1) != dram.data_word(2)
+
+
+def test_gray_decode_known_codes():
+    assert [gray_decode(code) for code in (0b000000, 0b000001, 0b000011, 0b000010)] == [0, 1, 2, 3]
+    assert gray_decode(0b010000) == 31
+    assert gray_decode(0b110000) == 32
+    assert gray_decode(0b100000) == 63
+    assert [gray_decode(gray(code)) for code in range(64)] == list(range(64))
+
+
+@pytest.mark.parametrize("garbled", [-1, 2.0, None, True])
+def test_gray_decode_refuses_garbled_input(garbled):
+    with pytest.raises(ValueError):
+        gray_decode(garbled)
+
+
+def test_gray_steps_takes_the_worst_field_in_either_order():
+    one_bit, two_bits = gray(5) ^ gray(6), gray(31) ^ gray(33)
+    assert bin(one_bit).count("1") == 1 and bin(two_bits).count("1") == 2
+    assert gray_steps(0, one_bit | two_bits << 30) == 2
+    assert gray_steps(0, two_bits | one_bit << 30) == 2
+    assert gray_steps(0, one_bit << 186) == 1
+    assert gray_steps(123, 123) == 0
+
+
+def test_unpack_and_slice_codes():
+    pi = sum(gray((16 * n + dq) % 64) << (6 * (4 * dq + n)) for dq in range(8) for n in range(4))
+    trim = sum(32 << (6 * k) for k in range(32))
+    dac = 0x25 << (6 * 31)
+    drv = sum(10 << (4 * dq) for dq in range(8))
+    codes = slice_codes(pi, trim, dac, drv)
+    assert codes[3]["pi"] == [3, 19, 35, 51]
+    assert codes[7]["dac"] == [0, 0, 0, 0x25]
+    assert codes[0]["trim"] == [32] * 4
+    assert codes[5]["drv"] == 10
+    with pytest.raises(ValueError):
+        unpack(1 << 192, 6, 32)
+    with pytest.raises(ValueError):
+        unpack(-1, 6, 32)
+
+
+def test_flag_text():
+    assert flag_text(0x251) == "step=OFFSET dq=5 slice=2"
+    assert flag_text(0x7F7) == "step=PATTERN dq=15 slice=7"
+    with pytest.raises(ValueError):
+        flag_text(0x250)
+
+
+def test_bit_shift_of_model_orders():
+    assert bit_shift((0, 1, 2, 3, 0, 1, 2, 3)) == 1
+    assert bit_shift((1, 2, 3, 0, 1, 2, 3, 0)) == 0
+    assert bit_shift((3, 0, 1, 2, 3, 0, 1, 2)) == 2
+    with pytest.raises(ValueError):
+        bit_shift((0, 0, 1, 1, 2, 2, 3, 3))
+
+
+def planted(flag, training_us=2.5):
+    codes = [{"pi": [0, 16, 32, 48], "trim": [32] * 4, "dac": [0] * 4, "drv": 10}] * 8
+    return {"flag": flag, "training_us": training_us, "codes": codes}
+
+
+def test_training_time_is_printed_only_without_a_flag():
+    lines = figure_lines("case", planted("step=OFFSET dq=5 slice=2"))
+    assert "case.flag = step=OFFSET dq=5 slice=2" in lines
+    assert not any("training_us" in line for line in lines)
+    lines = figure_lines("case", planted(None))
+    assert "case.training_us = 2.500" in lines
+    assert "case.flag = none" in lines
+
+
+def clean_result(**changes):
+    result = dict(planted(None), gray_violations=0, register_codes_match=True, dac_kept=True,
+                  data={"words": 64, "misses": 0, "locked": True}, offset_after_mv=[0.5] * 8,
+                  skew_after_ps=[0.5] * 8, trace=[])
+    result.update(changes)
+    return result
+
+
+def test_judge_passes_a_clean_training_and_misses_a_planted_flag():
+    case = logic.zero_case("nominal", "ideal")
+    assert logic.judge(case, clean_result()) == []
+    assert logic.judge(case, clean_result(flag="step=SKEW dq=1 slice=3"))
+    flagged = clean_result(flag="step=SKEW dq=1 slice=3")
+    for name in ("data", "offset_after_mv", "skew_after_ps"):
+        del flagged[name]
+    assert logic.judge(case, flagged)
+    assert logic.judge(case, clean_result(gray_violations=1))
+    assert logic.judge(case, clean_result(dac_kept=False))
+    assert logic.judge(case, clean_result(training_us=20.5))
+    assert logic.judge(case, {"name": "nominal", "error": "simulation failed"})
+
+
+@pytest.mark.parametrize("position", [0, 7])
+def test_judge_takes_the_worst_dq(position):
+    case = logic.zero_case("nominal", "ideal")
+    offsets = [0.5] * 8
+    offsets[position] = 6.5
+    assert logic.judge(case, clean_result(offset_after_mv=offsets))
+    skews = [0.5] * 8
+    skews[7 - position] = 2.2
+    assert logic.judge(case, clean_result(skew_after_ps=skews))
+
+
+def test_judge_wants_the_expected_flag():
+    case = dict(logic.zero_case("offset_beyond_range", "ideal"), expect="step=OFFSET dq=5 slice=2")
+    assert logic.judge(case, clean_result(flag="step=OFFSET dq=5 slice=2")) == []
+    assert logic.judge(case, clean_result(flag="step=OFFSET dq=5 slice=1"))
+    assert logic.judge(case, clean_result())
+
+
+def test_eye_map_lines_and_a_short_row():
+    from logic_tb.scan import map_lines
+
+    eye_map = {"pi_offsets": [-1, 0, 1], "dac_offsets": [-8, 0], "errors": [[12, 0, 3], [30, 0, 0]]}
+    lines = map_lines(eye_map)
+    assert lines[0].split()[-3:] == ["-1", "+0", "+1"]
+    assert lines[1].split() == ["-8", "12", "0", "3"]
+    assert lines[2].split() == ["+0", "30", "0", "0"]
+    eye_map["errors"][1] = [30, 0]
+    with pytest.raises(ValueError):
+        map_lines(eye_map)
