@@ -37,11 +37,20 @@ def has_cell(path, cell, depth=0):
     return False
 
 
-def slicer_load(clock, index, cells, supply="vdd"):
-    """One StrongARM clock with its inputs held at 0.45 V, or 3 fF while the slicer is not built."""
-    if has_cell(cells, "strongarm"):
-        return f"Xslicer{index} held held {clock} sxp{index} sxn{index} sq{index} sqb{index} {supply} vss strongarm\n"
-    return f"Cslicer{index} {clock} 0 {{cap_scale * 3f}}\n"
+def clock_loads(clocks, cells, supply="vdd"):
+    """The slice's own load on each clock: a StrongARM with its inputs held at 0.45 V, and one clock pin of
+    rx_retime. Only clk[1] to clk[3] of rx_retime are used, because they carry the dummy loads that match
+    rx_demux2 on clk0, so each pin is a whole slice clock load."""
+    missing = [cell for cell in ("strongarm", "rx_retime") if not has_cell(cells, cell)]
+    if missing:
+        raise ValueError(f"no {' or '.join(missing)} in {cells} for the clock load")
+    lines = [f"Xslicer{index} held held {clock} sxp{index} sxn{index} sq{index} sqb{index} {supply} vss strongarm"
+             for index, clock in enumerate(clocks)]
+    for group in range(0, len(clocks), 3):
+        pins = (list(clocks[group:group + 3]) + ["vss", "vss"])[:3]
+        outputs = " ".join(f"rq{group // 3}_{bit}" for bit in range(3, -1, -1))
+        lines.append(f"Xretime{group // 3} vss vss vss vss {pins[2]} {pins[1]} {pins[0]} vss {outputs} {supply} vss rx_retime")
+    return "\n".join(lines) + "\n"
 
 
 def trim_bits(code):
@@ -61,9 +70,8 @@ def deck(header, cells):
     for code in CODES:
         supply = "vdd_middle" if code == MIDDLE else "vdd"
         lines += [f"Rin{code} source in{code} 200",
-                  f"X{code} in{code} {trim_bits(code)} out{code} {supply} vss clkbuf_trim",
-                  slicer_load(f"out{code}", code, cells).rstrip(),
-                  f"Cretime{code} out{code} 0 {{cap_scale * 1f}}"]
+                  f"X{code} in{code} {trim_bits(code)} out{code} {supply} vss clkbuf_trim"]
+    lines += ["", "* the slice's clock load on every output", clock_loads([f"out{code}" for code in CODES], cells).rstrip()]
     # Start from zero with uic because the operating point of the slicer's latch fails to converge
     # with the buffer on its clock. The first cycle is left out of every measure.
     lines += ["", "* waveforms and power",
@@ -73,6 +81,35 @@ def deck(header, cells):
               "wrdata clkbuf.txt " + " ".join(f"v(in{c}) v(out{c})" for c in CODES),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def slice_clocks_deck(header, cells):
+    """The four slice clocks of rx_path at mid-scale trim, each from its own phase, with the real loads:
+    slicers, rx_retime on all four clocks and rx_demux2 on clk0."""
+    vdd = ngspice.corner_value("vdd")
+    lines = [f"four slice clocks with their loads, corner {ngspice.corner_name()}",
+             f".include {header}", f".include {cells}", ".param wire_scale=1", ".option method=gear",
+             "", "* supplies", f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vheld held 0 0.45"]
+    for n in range(4):
+        lines += [f"Vph{n} source{n} 0 pulse(0 {vdd} {PERIOD / 2 + n * PERIOD / 4} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+                  f"Rin{n} source{n} in{n} 200", f"X{n} in{n} {trim_bits(MIDDLE)} clk{n} vdd vss clkbuf_trim",
+                  f"Xslicer{n} held held clk{n} sxp{n} sxn{n} sq{n} sqb{n} vdd vss strongarm"]
+    data = " ".join(f"data{k}" for k in range(7, -1, -1))
+    lines += ["", "* retiming on every clock, the demux on clk0 with the logic's clock root on clk2g",
+              "Xretime vss vss vss vss clk3 clk2 clk1 clk0 q3 q2 q1 q0 vdd vss rx_retime",
+              f"Xdemux q3 q2 q1 q0 clk0 vss {data} clk2g vdd vss rx_demux2",
+              "Croot clk2g 0 {cap_scale * 7.44f}",
+              "", f".tran 0.5p {PERIOD * (CYCLES + 1.5)} 0 1p uic", ".control", "run",
+              "wrdata slice_clocks.txt " + " ".join(f"v(in{n}) v(clk{n})" for n in range(4)), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_skew(delays):
+    """Largest difference between the delays of the slice clocks."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise ValueError("need two or more finite clock delays")
+    return float(np.max(delays) - np.min(delays))
 
 
 def delay_and_duty(time, clock_in, clock_out, level, start):
@@ -118,7 +155,7 @@ def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     header = ngspice.header(FOLDER)
     try:
-        cells = ngspice.netlist(FOLDER, ["clkbuf_trim", "strongarm"])
+        cells = ngspice.netlist(FOLDER, ["clkbuf_trim", "strongarm", "rx_retime", "rx_demux2"])
     except ngspice.SimulationError as error:
         fail(str(error))
     vdd = ngspice.corner_value("vdd")
@@ -127,7 +164,7 @@ def main():
     # run every code at once
     try:
         log, cpu = ngspice.run(deck(header, cells), FOLDER, "clkbuf")
-    except ngspice.SimulationError as error:
+    except (ngspice.SimulationError, ValueError) as error:
         fail(str(error))
     values = ngspice.measures(log)
     if "middle_current" not in values:
@@ -150,8 +187,24 @@ def main():
     print(f"clkbuf: delay {delays[0] * 1e12:.2f} ps at code 0, {delays[MIDDLE] * 1e12:.2f} ps at {MIDDLE}, "
           f"{delays[-1] * 1e12:.2f} ps at 63", flush=True)
 
+    # compare the four slice clocks under their own loads
+    for cell in ("rx_demux2",):
+        if not has_cell(cells, cell):
+            fail(f"no {cell} in {cells} for the slice clocks")
+    try:
+        _, used = ngspice.run(slice_clocks_deck(header, cells), FOLDER, "slice_clocks")
+        waves = ngspice.read_wrdata(FOLDER / "slice_clocks.txt", [f"{kind}{n}" for n in range(4) for kind in ("in", "clk")])
+        slice_delays = [delay_and_duty(waves[f"in{n}"][0], waves[f"in{n}"][1], waves[f"clk{n}"][1], vdd / 2, PERIOD * 1.5)[0]
+                        for n in range(4)]
+    except (ngspice.SimulationError, ValueError) as error:
+        fail(f"run slice_clocks in {FOLDER}: {error}")
+    cpu += used
+    print("clkbuf: slice clock delays " + ", ".join(f"{delay * 1e12:.2f}" for delay in slice_delays) + " ps", flush=True)
+
     # report
     figures = trim_figures(delays)
+    figures["slice_clock_skew_ps"] = clock_skew(slice_delays) * 1e12
+    figures["clk0_after_others_ps"] = (slice_delays[0] - np.mean(slice_delays[1:])) * 1e12
     figures["duty_pct"] = duties[MIDDLE] * 100
     figures["duty_worst_pct"] = worst_duty(duties) * 100
     figures["clkbuf_power_uw"] = -values["middle_current"] * vdd * 1e6

@@ -77,13 +77,13 @@ def edge_times(time_points, values, bits, unit_interval, low, high):
 
 def logic_guesses(instance, data, code, tx_en, vdd, vddq, pad):
     """Node sets at the logic state of one driver instance."""
-    guesses = {"d1": vdd * (1 - data), "d2": vddq * data, "d3": vddq * (1 - data), "dleg": vddq * data}
+    guesses = {"xpre.d1": vdd * (1 - data), "xpre.d2": vddq * data, "xpre.d3": vddq * (1 - data), "xpre.dleg": vddq * data}
     for bit in range(4):
         enabled = (code >> bit & 1) * tx_en
         up, down = data * enabled, (1 - data) * enabled
-        guesses |= {f"en{bit}b": vdd * (1 - enabled), f"en{bit}": vdd * enabled, f"en{bit}x": 0,
+        guesses |= {f"xpre.en{bit}b": vdd * (1 - enabled), f"xpre.en{bit}": vdd * enabled, f"xpre.en{bit}x": 0,
                     f"pu_b{bit}": vddq * (1 - up), f"pd{bit}": vddq * down,
-                    f"stack_up{bit}": 0, f"stack_down{bit}": vddq * enabled}
+                    f"xpre.stack_up{bit}": 0, f"xpre.stack_down{bit}": vddq * enabled}
         for leg in range(1 << bit):
             guesses |= {f"xleg{bit}_{leg}.{net}": value for net, value in [
                 ("pull_up", pad + 0.8 * (vddq - pad) * up), ("pull_down", pad * (1 - 0.67 * down))]}
@@ -186,7 +186,7 @@ def closest_code(folder):
     folder = Path(folder) / "driver"
     folder.mkdir(parents=True, exist_ok=True)
     vdd, vddq = ngspice.corner_value("vdd"), ngspice.corner_value("vddq")
-    header, cells = ngspice.header(folder), ngspice.netlist(folder, ["pod_leg"])
+    header, cells = ngspice.header(folder), ngspice.netlist(folder, ["pod_predriver", "pod_leg"])
     pulldown, _, cpu = sweep_codes(folder, header, cells, vdd, vddq)
     return nearest_code(pulldown), cpu
 
@@ -197,7 +197,7 @@ def main():
     corner = ngspice.corner_name()
     vdd, vddq = ngspice.corner_value("vdd"), ngspice.corner_value("vddq")
     header = ngspice.header(folder)
-    cells = ngspice.netlist(folder, ["pod_leg"])
+    cells = ngspice.netlist(folder, ["pod_predriver", "pod_leg"])
     print(f"driver: corner {corner}, vdd {vdd} V, vddq {vddq} V, in {folder}", flush=True)
 
     # sweep the pad around vddq/2 at every code

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "offchip"), str(ROOT / "benches")]
 
 import driver  # noqa: E402
+import serdes_timing  # noqa: E402
 import sources  # noqa: E402
 from almeye import measure, ngspice  # noqa: E402
 from almeye.patterns import gray, prbs7  # noqa: E402
@@ -30,6 +31,7 @@ POWER_UP = 100e-12
 MAX_STEP = 3e-12
 PHASE_START = 200e-12
 RESET_END = 0.7e-9
+PHY_RESET_END = RESET_END - CYCLE / 2
 DATA_START = 0.3e-9
 SETTLED = 1.5e-9
 READ_SETTLED = RESET_END + 1.1e-9
@@ -89,11 +91,20 @@ def static_cards(levels):
     return "\n".join(lines) + "\n"
 
 
-def reset_card(name, node, vdd):
-    """A reset held high from power-up, released at RESET_END with a real edge."""
+def reset_card(name, node, vdd, end=RESET_END):
+    """A reset held high from power-up, released at end with a real edge."""
     rise = sources.ramp(sources.EDGE)
-    points = [(0.0, 0.0), (POWER_UP, vdd), (RESET_END - rise / 2, vdd), (RESET_END + rise / 2, 0.0)]
+    points = [(0.0, 0.0), (POWER_UP, vdd), (end - rise / 2, vdd), (end + rise / 2, 0.0)]
     return sources.pwl_card(name, node, points, SOURCE_RESISTANCE)
+
+
+def byte_write_clock(vdd):
+    """The byte's tx_clkdiv on the outside reset, loaded by its trees to the eight slices and the core.
+
+    The outside reset is released half a cycle away from a ph0 edge, so that every run of the lane
+    sees the same first clk2g_tx edge."""
+    return (reset_card("phy_rst", "phy_rst", vdd, PHY_RESET_END)
+            + "xdiv ph0 phy_rst clk2g_tx clk_core vdd_tx 0 tx_clkdiv\n")
 
 
 def vref_card(vddq):
@@ -136,7 +147,7 @@ def slice_instance():
             f"+ drv3 drv2 drv1 drv0 {writes} {data}\n+ clk2g clk2g_tx clk_core vdd_rx vdd_tx vddq_io 0 dq_slice\n")
 
 
-def common_cards(folder, vdd, vddq, pi_code, drv_code, mode):
+def common_cards(folder, vdd, vddq, pi_code, drv_code, mode, write_release):
     read = mode == "read"
     lines = [f"* almeye lane, {mode}", includes(folder)]
 
@@ -149,7 +160,12 @@ def common_cards(folder, vdd, vddq, pi_code, drv_code, mode):
     enables = {"odt_en": vdd if read else 0.0, "cal_en": 0.0, "tx_en": 0.0 if read else vdd}
     lines.append(static_cards(enables))
     lines.append(reset_card("rx_rst", "rx_rst", vdd))
-    lines.append(reset_card("tx_rst", "tx_rst", vdd))
+    lines.append(reset_card("tx_rst", "tx_rst", vdd, write_release))
+
+    # the byte's write clock and the loads of the byte's clock trees
+    lines.append(byte_write_clock(vdd))
+    lines.append(serdes_timing.write_trees(1))
+    lines.append(serdes_timing.receive_root())
 
     # register codes
     lines.append(static_cards(code_levels(pi_code, drv_code, vdd)))
@@ -194,10 +210,10 @@ def read_table(path, count):
     return ngspice.increasing_times(data)
 
 
-def read_run(folder, name, vdd, vddq, pi_code, drv_code, stop):
+def read_run(folder, name, vdd, vddq, pi_code, drv_code, stop, write_release):
     count = int(np.ceil(stop / UI)) + 8
     sent = prbs7(count)
-    lines = common_cards(folder, vdd, vddq, pi_code, drv_code, "read")
+    lines = common_cards(folder, vdd, vddq, pi_code, drv_code, "read", write_release)
     lines.append(sources.data_source("dram", "dram_data", sent, UI, DATA_START, 0.0, vddq, SOURCE_RESISTANCE,
                                      folder=folder))
     lines.append("xdram dram_data far vddq_io 0 dram_driver")
@@ -283,7 +299,8 @@ def slice_edge(folder, vdd):
              sources.phases(PHASES, vdd, delay=PHASE_START), static_cards(levels),
              static_cards({"inp": 0.45 * vdd, "inn": 0.45 * vdd}),
              f"xs0 inp inn {' '.join(reversed(PHASES))} {codes} clk0 q0 qb0 vdd_rx 0 rx_slice",
-             "Cretime clk0 0 {cap_scale * 1f}"]
+             "* the rest of the slice's clock load, on clk[1] of rx_retime, whose dummy matches rx_demux2",
+             "xretime 0 0 0 0 0 0 clk0 0 rq3 rq2 rq1 rq0 vdd_rx 0 rx_retime"]
     deck = transient(lines, ["clk0"], CLOCK_STOP, "slice_clock.dat", currents=())
     log, cpu = ngspice.run(deck, folder, "slice_clock")
     data = read_table(folder / "slice_clock.dat", 1)
@@ -295,16 +312,14 @@ def slice_edge(folder, vdd):
 
 
 def clkdiv_edges(folder, vdd):
-    """Rising edges of clk2g_tx after reset, from a run of the write clock chain alone."""
-    lines = ["* almeye lane, write clock", includes(folder), supply_cards({"vdd": vdd}),
-             sources.phases(PHASES, vdd, delay=PHASE_START), reset_card("tx_rst", "tx_rst", vdd),
-             "xdiv ph0 tx_rst clk2g_tx clk_core vdd 0 tx_clkdiv", "Cload2g clk2g_tx 0 {cap_scale * 8f}",
-             "Cloadcore clk_core 0 {cap_scale * 4f}"]
+    """The first rising edge of clk2g_tx after the outside reset, from a run of the byte's write clock alone."""
+    lines = ["* almeye lane, write clock", includes(folder), supply_cards({"vdd_tx": vdd}),
+             sources.phases(PHASES, vdd, delay=PHASE_START), byte_write_clock(vdd), serdes_timing.write_trees(0)]
     deck = transient(lines, ["clk2g_tx"], RESET_END + 3e-9, "clkdiv.dat", currents=())
     log, cpu = ngspice.run(deck, folder, "clkdiv")
     data = read_table(folder / "clkdiv.dat", 1)
     edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2)
-    edges = edges[edges > RESET_END + 1e-9]
+    edges = edges[edges > PHY_RESET_END]
     if edges.size < 2 or not np.allclose(np.diff(edges), WORD, atol=2e-12):
         raise LaneError(f"clk2g_tx from the write clock run is not a 2 GHz clock: {edges}")
     return edges[0], cpu
@@ -318,7 +333,7 @@ def write_run(folder, vdd, vddq, pi_code, drv_code, first_edge, stop):
     edge = first_edge - WORD * np.floor((first_edge - RESET_END) / WORD)
     words = int((stop - edge) / WORD)
     launch = edge + WRITE_LAUNCH
-    lines = common_cards(folder, vdd, vddq, pi_code, drv_code, "write")
+    lines = common_cards(folder, vdd, vddq, pi_code, drv_code, "write", first_edge + WRITE_LAUNCH)
     for k in range(8):
         lane_bits = [sent[8 * word + k] for word in range(words)]
         lines.append(sources.data_source(f"wd{k}", f"d{k}", lane_bits, WORD, launch, 0.0, vdd, SOURCE_RESISTANCE,
@@ -375,8 +390,13 @@ def main():
           f"{centre * 1e12:.1f} ps in the UI; slice 0 edge at code 0 at {edge * 1e12:.1f} ps; pi code {pi_code}",
           flush=True)
 
+    # write clock edges, from which the core releases tx_rst with its data
+    first_edge, used = clkdiv_edges(folder, vdd)
+    cpu += used
+
     # read
-    sent, time_axis, columns, used = read_run(folder, "read", vdd, vddq, pi_code, drv_code, READ_STOP)
+    sent, time_axis, columns, used = read_run(folder, "read", vdd, vddq, pi_code, drv_code, READ_STOP,
+                                              first_edge + WRITE_LAUNCH)
     cpu += used
     found, latency, first, last = slicer_eye(time_axis, columns, sent, vdd)
     error, spread = sampling_error(time_axis, columns, latency, found.centre, vdd)
@@ -388,8 +408,6 @@ def main():
           flush=True)
 
     # write
-    first_edge, used = clkdiv_edges(folder, vdd)
-    cpu += used
     sent, time_axis, far, used = write_run(folder, vdd, vddq, pi_code, drv_code, first_edge, WRITE_STOP)
     cpu += used
     write_bits, write_errors, write_eye = write_check(time_axis, far, sent, vddq)

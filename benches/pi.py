@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from almeye import ngspice  # noqa: E402
 from almeye.measure import crossings  # noqa: E402
 from almeye.patterns import gray  # noqa: E402
-from clkbuf import slicer_load  # noqa: E402
+from clkbuf import clock_loads  # noqa: E402
 
 FOLDER = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/run_pi")
 PERIOD = 250e-12
@@ -36,7 +36,11 @@ WALK_START = 3 * PERIOD
 WALK_INTERVAL = 390e-12
 SETTLED = 150e-12
 LATE = 20e-12
-WALK = list(range(1, CODES)) + [0]
+
+# Cross every sector boundary three times, forward, back and forward again. Steps come 140 ps later
+# in the clock cycle each time, so each boundary is crossed at three phase offsets.
+WALK = [step for code in [*range(1, CODES), 0]
+        for step in ([code, (code - 1) % CODES, code] if code % 8 == 0 else [code])]
 
 
 def fail(message):
@@ -60,10 +64,10 @@ def common(title, header, cells, vdd):
                   f"Rph{k} phase_source{k} ph{k} 200"]
     phases = " ".join(f"ph{k}" for k in range(7, -1, -1))
     codes = " ".join(f"gray{bit}" for bit in range(5, -1, -1))
-    lines += ["", "* interpolator, its clock buffer and the slicer clock",
+    lines += ["", "* interpolator, its clock buffer and the slice's clock load",
               f"Xpi {phases} {codes} pi_out vdd_pi vss pi",
               f"Xbuffer pi_out {TRIM_MIDDLE} clk vdd vss clkbuf_trim",
-              slicer_load("clk", 0, cells).rstrip(), "Cretime clk 0 {cap_scale * 1f}"]
+              clock_loads(["clk"], cells).rstrip()]
     for bit in range(6):
         lines.append(f"Rgray{bit} gray_source{bit} gray{bit} 200")
     return lines
@@ -135,7 +139,8 @@ def held_delays(time, reference, interpolated, output, level):
     """Delay and high time of the last settled output edge of every held code of the walk, by code.
 
     An output edge counts for a code when the interpolator's own edge that caused it comes at least
-    SETTLED after the code's step and no later than LATE after the next step.
+    SETTLED after the code's step and no later than LATE after the next step. A code held again on a
+    boundary crossing keeps the delay of its first hold.
     """
     reference_edges = crossings(time, reference, level)
     sources = crossings(time, interpolated, level)
@@ -145,7 +150,11 @@ def held_delays(time, reference, interpolated, output, level):
     holds += [(code, WALK_START + step * WALK_INTERVAL + SETTLED, WALK_START + (step + 1) * WALK_INTERVAL + LATE)
               for step, code in enumerate(WALK[:-1])]
     delays, highs = np.zeros(CODES), np.zeros(CODES)
+    measured = set()
     for code, start, stop in holds:
+        if code in measured:
+            continue
+        measured.add(code)
         settled = sources[(sources > start) & (sources < stop)]
         if len(settled) == 0:
             raise ValueError(f"no settled interpolator edge while code {code} is held")
@@ -201,7 +210,7 @@ def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     header = ngspice.header(FOLDER)
     try:
-        cells = ngspice.netlist(FOLDER, ["pi", "clkbuf_trim", "strongarm"])
+        cells = ngspice.netlist(FOLDER, ["pi", "clkbuf_trim", "strongarm", "rx_retime"])
     except ngspice.SimulationError as error:
         fail(str(error))
     vdd = ngspice.corner_value("vdd")
@@ -210,7 +219,11 @@ def main():
     # walk the code through every boundary
     print(f"pi: corner {ngspice.corner_name()}, code walk of {len(WALK)} steps every {WALK_INTERVAL * 1e12:.0f} ps",
           flush=True)
-    values, used = simulate(walk_deck(header, cells, vdd), "pi_walk")
+    try:
+        walk = walk_deck(header, cells, vdd)
+    except ValueError as error:
+        fail(str(error))
+    values, used = simulate(walk, "pi_walk")
     cpu += used
     if "pi_current" not in values:
         fail(f"run pi_walk in {FOLDER}: no power measure in the log")

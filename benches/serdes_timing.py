@@ -19,6 +19,11 @@ START = 750e-12
 RESET_RELEASE = START - PERIOD / 2
 SEED = 7
 SCAN_SHIFT = 31e-12
+
+# A trim moves a clock by up to 6 ps plus half the largest interpolator step, under 10 ps.
+TRIM_SHIFT = 10e-12
+BYTE_SKEW = 10e-12
+WORD = 2 * PERIOD
 FOLDER = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("RUN_FOLDER", "/tmp/run_timing"))
 
 
@@ -26,9 +31,9 @@ class BenchError(RuntimeError):
     pass
 
 
-def phase_source(name, node, phase, supply):
+def phase_source(name, node, phase, supply, shift=0.0):
     """A 4 GHz bench phase through the source impedance, first rising crossing at START - 2 cycles."""
-    first = START - 2 * PERIOD + phase * PERIOD / 8
+    first = START - 2 * PERIOD + phase * PERIOD / 8 + shift
     return (f"V{name} {name}_ideal 0 PULSE(0 {supply} {first - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
             f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})\nR{name} {name}_ideal {node} {SOURCE_OHMS}\n")
 
@@ -113,6 +118,52 @@ def divided_clock(time, value, supply, name):
     return rises, falls, rises[0] - START - 2 * PERIOD
 
 
+def best_lag(time, first, second, level, largest, step=0.5e-12):
+    """Delay of the second waveform against the first, by the smallest mean difference of their logic levels."""
+    time = np.asarray(time, dtype=float)
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if not (time.shape == first.shape == second.shape) or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise BenchError("the waveforms for the lag differ in length or have no rising time axis")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise BenchError("the waveforms for the lag hold NaN")
+    if time[-1] - time[0] < 3 * largest:
+        raise BenchError("the waveforms are too short for the lag range")
+    grid = np.arange(time[0] + largest, time[-1] - largest, step)
+    reference = np.interp(grid, time, first) > level
+    if reference.all() or not reference.any():
+        raise BenchError("the first waveform never moves")
+    lags = np.arange(-largest, largest + step / 2, step)
+    mismatch = [np.mean(reference != (np.interp(grid + lag, time, second) > level)) for lag in lags]
+    return float(lags[int(np.argmin(mismatch))])
+
+
+# Byte clock trees, estimated. A tx_retime2 clock pin is 6 fins, about 0.4 fF, behind a 1 fF stub, and the
+# balanced route across the byte about 20 fF. The core's clock root is a BUFx12f_ASAP7_75t_L, whose input
+# is 2.44 fF in the flow platform's asap7sc7p5t_INVBUF_LVT_TT_nldm_220122 Liberty. The receive logic's root
+# is the same buffer, with about 5 fF of route to rx_demux2.
+TREE_ROUTE = "20f"
+WRITE_PIN = 0.4e-15
+ROOT_BUFFER = "2.44f"
+RECEIVE_ROUTE = "5f"
+
+
+def write_trees(slices):
+    """Loads of clk2g_tx and clk_core for the slices of the byte not in the deck, with route and stubs."""
+    return ("* byte clock trees, estimated\n"
+            f"Cwrite_route clk2g_tx 0 {{cap_scale * wire_scale * {TREE_ROUTE}}}\n"
+            "Cwrite_stubs clk2g_tx 0 {cap_scale * wire_scale * 8f}\n"
+            f"Cwrite_pins clk2g_tx 0 {(8 - slices) * WRITE_PIN:.3e}\n"
+            f"Ccore_route clk_core 0 {{cap_scale * wire_scale * {TREE_ROUTE}}}\n"
+            "Ccore_stubs clk_core 0 {cap_scale * wire_scale * 8f}\n"
+            f"Ccore_root clk_core 0 {ROOT_BUFFER}\n")
+
+
+def receive_root():
+    """Load of clk2g: the receive logic's clock root and its route."""
+    return (f"Croot clk2g 0 {ROOT_BUFFER}\n"
+            f"Croot_route clk2g 0 {{cap_scale * wire_scale * {RECEIVE_ROUTE}}}\n")
+
+
 def header(folder):
     # The latches' operating point diverges at the cold corner, so every run starts from zero (uic) with a small gmin
     return (f"* serdes timing\n.include {ngspice.header(folder)}\n.include {ngspice.netlist(folder, CELLS)}\n"
@@ -162,11 +213,11 @@ def run_requirement(folder, supply, cycles=24, step=2.5e-12):
 
 # receive path
 
-def receive_deck(folder, bits, delays, cycles, supply):
+def receive_deck(folder, bits, delays, cycles, supply, moves):
     deck = header(folder)
     deck += "Vvdd_load vdd_load 0 {vdd}\nVvdd_retime vdd_retime 0 {vdd}\nVvdd_demux vdd_demux 0 {vdd}\n"
     for n in range(4):
-        deck += phase_source(f"clk{n}", f"clk{n}", 2 * n, supply)
+        deck += phase_source(f"clk{n}", f"clk{n}", 2 * n, supply, moves.get(n, 0.0))
 
     # launch each slice like a slicer latch after its own clock
     for n in range(4):
@@ -182,8 +233,7 @@ def receive_deck(folder, bits, delays, cycles, supply):
     for k in range(8):
         deck += f"Nlp{k} load{k} data{k} vdd_load vdd_load pmos_lvt l=20n nfin=2\n"
         deck += f"Nln{k} load{k} data{k} 0 0 nmos_lvt l=20n nfin=2\nClo{k} load{k} 0 {{cap_scale * 1f}}\n"
-    deck += "Nlcp clk_root clk2g vdd_load vdd_load pmos_lvt l=20n nfin=4\nNlcn clk_root clk2g 0 0 nmos_lvt l=20n nfin=4\n"
-    deck += "Clr clk_root 0 {cap_scale * 2f}\n"
+    deck += receive_root()
     saved = "clk0 clk1 clk2 clk3 d0 d1 d2 d3 q0 q1 q2 q3 xdemux.q1_held xdemux.q2_held clk2g "
     saved += " ".join(f"data{k}" for k in range(8))
     stop = START + cycles * PERIOD + PERIOD
@@ -195,11 +245,20 @@ def receive_deck(folder, bits, delays, cycles, supply):
     return deck, saved.split()
 
 
-def run_receive(folder, name, rng, cycles, supply):
+def run_receive(folder, name, rng, cycles, supply, moves=None):
+    """One receive run. Without moves a third of the launches are moved by an eye scan. With moves, the
+    clocks named in it are moved instead, each slice's launches with its own clock, and every margin of
+    the run counts as a scanned one."""
     bits = rng.integers(0, 2, size=(4, cycles))
-    shifts = rng.choice([-SCAN_SHIFT, 0.0, SCAN_SHIFT], size=(4, cycles))
-    delays = rng.uniform(40e-12, 80e-12, size=(4, cycles)) + shifts
-    deck, names = receive_deck(folder, bits, delays, cycles, supply)
+    delays = rng.uniform(40e-12, 80e-12, size=(4, cycles))
+    if moves:
+        shifts = np.array([[moves.get(n, 0.0)] * cycles for n in range(4)])
+        scanned = np.ones((4, cycles), dtype=bool)
+    else:
+        shifts = rng.choice([-SCAN_SHIFT, 0.0, SCAN_SHIFT], size=(4, cycles))
+        scanned = shifts != 0
+    delays = delays + shifts
+    deck, names = receive_deck(folder, bits, delays, cycles, supply, moves or {})
     log, cpu = ngspice.run(deck, folder, name)
     waves = ngspice.read_wrdata(folder / "receive.txt", names)
     waves = {name.replace("xdemux.", ""): wave for name, wave in zip(names, waves.values())}
@@ -219,17 +278,18 @@ def run_receive(folder, name, rng, cycles, supply):
                 raise BenchError(f"{name}: d{n} moved at {change * 1e12:.1f} ps, away from every launch")
             capture = edges[edges > change][0]
             release = edges[edges < change][-1]
-            margins["setup"][bool(shifts[n][k])].append(capture - change)
-            margins["hold"][bool(shifts[n][k])].append(change - release)
-        when = launches[:-1] - delays[n][:-1] + 3 * UI + 0.6 * PERIOD
+            margins["setup"][bool(scanned[n][k])].append(capture - change)
+            margins["hold"][bool(scanned[n][k])].append(change - release)
+        when = START + np.arange(cycles - 1) * PERIOD + n * UI + 3 * UI + 0.6 * PERIOD
         errors += int(np.sum(level_at(waves, f"q{n}", when, supply) != bits[n][: cycles - 1]))
     for kind in ("setup", "hold"):
-        for scanned, label in ((False, "retime"), (True, "retime_scan")):
-            if not margins[kind][scanned]:
+        for moved, label in ((False, "retime"), (True, "retime_scan")):
+            if margins[kind][moved]:
+                figures[f"{label}_{kind}_ps_min"] = min(margins[kind][moved]) * 1e12
+            elif moved or not moves:
                 raise BenchError(f"{name}: no {label} {kind} transition")
-            figures[f"{label}_{kind}_ps_min"] = min(margins[kind][scanned]) * 1e12
     figures["retime_bits"] = 4 * (cycles - 1)
-    figures["retime_scan_bits"] = int(np.count_nonzero(shifts[:, :-1]))
+    figures["retime_scan_bits"] = int(np.count_nonzero(scanned[:, :-1]))
 
     # check the divided clock from the reset on
     rises, falls, delay = divided_clock(*waves["clk2g"], supply, name)
@@ -277,48 +337,71 @@ def run_receive(folder, name, rng, cycles, supply):
 
 # transmit path
 
-def transmit_deck(folder, launches, words, supply, stop, probe=False):
+# Slice b of the byte runs on phases BYTE_SKEW later than slice a. The byte's one tx_clkdiv runs on slice a's ph0,
+# and the outside reset is released between the two slices' ph0 edges.
+TX_RESET_RELEASE = START - PERIOD + BYTE_SKEW / 2
+SLICES = {"a": 0.0, "b": BYTE_SKEW}
+
+
+def transmit_deck(folder, launches, words, supply, stop):
     deck = header(folder)
-    deck += "Vvdd_load vdd_load 0 {vdd}\nVvdd_clkdiv vdd_clkdiv 0 {vdd}\nVvdd_retime2 vdd_retime2 0 {vdd}\nVvdd_mux4 vdd_mux4 0 {vdd}\n"
-    for k in (0, 2, 4, 6):
-        deck += phase_source(f"ph{k}", f"ph{k}", k, supply)
-    deck += pwl_source("rst", "rst", [RESET_RELEASE], [0], supply, 1)
+    deck += "Vvdd_clkdiv vdd_clkdiv 0 {vdd}\nVvdd_retime2 vdd_retime2 0 {vdd}\nVvdd_mux4 vdd_mux4 0 {vdd}\nVvdd_byte vdd_byte 0 {vdd}\n"
+    for slice_, shift in SLICES.items():
+        for k in (0, 2, 4, 6):
+            deck += phase_source(f"ph{k}{slice_}", f"ph{k}{slice_}", k, supply, shift)
+    deck += pwl_source("rst", "rst", [TX_RESET_RELEASE], [0], supply, 1)
+
+    # the core launches its data and its own reset of the retiming 60 ps after clk2g_tx
+    release = launches[0] if len(launches) else stop
+    deck += pwl_source("txrst", "tx_rst", [release], [0], supply, 1)
     for i in range(8):
         deck += pwl_source(f"d{i}", f"d{i}", launches, [word[i] for word in words], supply, 0)
     data = " ".join(f"d{i}" for i in range(7, -1, -1))
-    deck += "Xclkdiv ph0 rst clk2g_tx clk_core vdd_clkdiv 0 tx_clkdiv\n"
-    saved = "ph0 clk2g_tx clk_core"
-    if probe:
-        # stand in for the clock pin of tx_retime2
-        deck += "Nlrp retime_pin clk2g_tx vdd_load vdd_load pmos_lvt l=20n nfin=3\nNlrn retime_pin clk2g_tx 0 0 nmos_lvt l=20n nfin=3\n"
-        deck += "Clp retime_pin 0 {cap_scale * 1f}\n"
-    else:
-        deck += f"Xretime2 {data} clk2g_tx ph0 ph2 ph4 ph6 q3 q2 q1 q0 vdd_retime2 0 tx_retime2\n"
-        deck += "Xmux4 q3 q2 q1 q0 ph0 ph2 ph4 ph6 out vdd_mux4 0 tx_mux4\n"
-        deck += "Cpredriver out 0 {cap_scale * 5f}\n"
-        saved = "ph0 ph2 ph4 ph6 clk2g_tx clk_core q0 q1 q2 q3 out xretime2.capture_clk " + " ".join(f"d{i}" for i in range(8))
-
-    # load the clocks with clock roots and the output with the pre-driver
-    deck += "Nlcp core_root clk_core vdd_load vdd_load pmos_lvt l=20n nfin=4\nNlcn core_root clk_core 0 0 nmos_lvt l=20n nfin=4\n"
-    deck += "Nlwp write_root clk2g_tx vdd_load vdd_load pmos_lvt l=20n nfin=4\nNlwn write_root clk2g_tx 0 0 nmos_lvt l=20n nfin=4\n"
-
-    # Load the stand-in clock roots too, because a bare inverter output collapses the time step at ff
-    deck += "Clc core_root 0 {cap_scale * 2f}\nClw write_root 0 {cap_scale * 2f}\n"
+    deck += "Xclkdiv ph0a rst clk2g_tx clk_core vdd_clkdiv 0 tx_clkdiv\n"
+    deck += write_trees(len(SLICES))
+    saved = ["clk2g_tx", "clk_core", "xretime2a.capture_clk", "xretime2b.capture_clk", *(f"d{i}" for i in range(8))]
+    for slice_ in SLICES:
+        phases = " ".join(f"ph{k}{slice_}" for k in (0, 2, 4, 6))
+        lanes = " ".join(f"q{n}{slice_}" for n in range(3, -1, -1))
+        supply_a, supply_b = ("vdd_retime2", "vdd_mux4") if slice_ == "a" else ("vdd_byte", "vdd_byte")
+        deck += f"Xretime2{slice_} {data} clk2g_tx tx_rst {phases} {lanes} {supply_a} 0 tx_retime2\n"
+        deck += f"Xmux4{slice_} {lanes} {phases} out{slice_} {supply_b} 0 tx_mux4\n"
+        deck += f"Cpredriver{slice_} out{slice_} 0 {{cap_scale * 5f}}\n"
+        saved += [f"ph{k}{slice_}" for k in (0, 2, 4, 6)] + [f"q{n}{slice_}" for n in range(4)] + [f"out{slice_}"]
     deck += f".tran 2p {stop:.4e} uic\n.control\nrun\n"
     power_from, power_to = START + 4 * PERIOD, START + 12 * PERIOD
     if stop > power_to:
         for block in ("clkdiv", "retime2", "mux4"):
             deck += f"meas tran {block}_current avg i(Vvdd_{block}) from={power_from:.4e} to={power_to:.4e}\n"
-    deck += f"wrdata {folder}/transmit.txt {' '.join(f'v({s})' for s in saved.split())}\n.endc\n.end\n"
-    return deck, saved.split()
+    deck += f"wrdata {folder}/transmit.txt {' '.join(f'v({name})' for name in saved)}\n.endc\n.end\n"
+    return deck, saved
+
+
+def serial_errors(waves, slice_, words, word_edge, first, supply):
+    """Bit errors of one slice's serial output at the centre of each UI, and its median mux delay."""
+    out_time, out_value = waves[f"out{slice_}"]
+    window_starts = np.sort(np.concatenate([crossings(*waves[f"ph{k}{slice_}"], supply / 2, rising=True) for k in (0, 2, 4, 6)]))
+    out_changes = crossings(out_time, out_value, supply / 2)
+    delays = [change - window_starts[window_starts <= change][-1] for change in out_changes
+              if change > first + 2 * PERIOD and np.any(window_starts <= change)]
+    if len(delays) < len(words):
+        raise BenchError(f"transmit: out{slice_} hardly moved")
+    mux_delay = float(np.median(delays))
+    errors = 0
+    for k, word in enumerate(words):
+        for i in range(8):
+            centre = word_edge + 2 * PERIOD * k + 2 * PERIOD + i * UI + UI / 2 + mux_delay
+            errors += int(np.interp(centre, out_time, out_value) > supply / 2) != word[i]
+    late = [delay - mux_delay for delay in delays]
+    return errors, mux_delay, max(late) - min(late)
 
 
 def run_transmit(folder, rng, word_count, supply):
     figures = {}
 
-    # find the write clock's rising edges with the data held low
+    # find the write clock's rising edges with the data held low, in the same deck as the main run
     probe_stop = START + 2 * PERIOD + 150e-12
-    deck, names = transmit_deck(folder, [], [], supply, probe_stop, probe=True)
+    deck, names = transmit_deck(folder, [], [], supply, probe_stop)
     _, cpu = ngspice.run(deck, folder, "transmit_probe")
     waves = ngspice.read_wrdata(folder / "transmit.txt", names)
     rises = crossings(*waves["clk2g_tx"], supply / 2, rising=True)
@@ -349,65 +432,62 @@ def run_transmit(folder, rng, word_count, supply):
         raise BenchError("transmit: clk_core is not ph0 divided by eight")
     if abs(core_rises[0] - write_rises[0]) > 5e-12:
         raise BenchError("transmit: clk_core does not rise with clk2g_tx")
+    figures["core_after_write_ps"] = (core_rises[0] - write_rises[0]) * 1e12
     launched = crossings(*waves["d0"], supply / 2)
     figures["launch_delay_ps"] = float(np.median([change - write_rises[write_rises < change][-1] for change in launched
                                                   if np.any(write_rises < change)])) * 1e12
     if abs(figures["launch_delay_ps"] - 60) > 5:
         raise BenchError(f"transmit: data launched {figures['launch_delay_ps']:.1f} ps after clk2g_tx, not 60 ps")
 
-    # measure d[0] and d[2] on ph4, d[1] on ph6 and the rest on capture_clk, each at the edge that takes the word
-    ph = {k: crossings(*waves[f"ph{k}"], supply / 2, rising=True) for k in (0, 2, 4, 6)}
-    word_edge = ph[0][ph[0] < first][-1]
-    capture = crossings(*waves["xretime2.capture_clk"], supply / 2, rising=True)
-    setups, holds = [], []
-    for i in range(8):
-        if i < 3:
-            phase = 6 if i == 1 else 4
-            edges = ph[phase]
-            offset = (edges - word_edge - (PERIOD + phase * UI / 2)) % (2 * PERIOD)
-            edges = edges[np.minimum(offset, 2 * PERIOD - offset) < UI / 4]
-        else:
-            edges = capture
-        changes = crossings(*waves[f"d{i}"], supply / 2)
-        if len(changes) < 2:
-            continue
-        setup, hold = separations(edges[(edges > changes[0]) & (edges < changes[-1])], changes)
-        setups.append(setup)
-        holds.append(hold)
+    setups, holds, margins = [], [], []
+    errors = 0
+    for slice_ in SLICES:
+        # measure d[0] and d[2] on ph4, d[1] on ph6 and the rest on capture_clk, each at the edge that takes the word
+        ph = {k: crossings(*waves[f"ph{k}{slice_}"], supply / 2, rising=True) for k in (0, 2, 4, 6)}
+        if slice_ == "a":
+            word_edge_a = ph[0][ph[0] < first][-1]
+        word_edge = ph[0][np.argmin(np.abs(ph[0] - word_edge_a))]
+        capture = crossings(*waves[f"xretime2{slice_}.capture_clk"], supply / 2, rising=True)
+        for i in range(8):
+            if i < 3:
+                phase = 6 if i == 1 else 4
+                edges = ph[phase]
+                offset = (edges - word_edge - (PERIOD + phase * UI / 2)) % (2 * PERIOD)
+                edges = edges[np.minimum(offset, 2 * PERIOD - offset) < UI / 4]
+            else:
+                edges = capture
+            changes = crossings(*waves[f"d{i}"], supply / 2)
+            if len(changes) < 2:
+                continue
+            setup, hold = separations(edges[(edges > changes[0]) & (edges < changes[-1])], changes)
+            setups.append(setup)
+            holds.append(hold)
+
+        # measure each lane against its mux window
+        for n in range(4):
+            changes = crossings(*waves[f"q{n}{slice_}"], supply / 2)
+            margins += window_margins(ph[2 * n], ph[(2 * n + 2) % 8], changes, first + 2 * PERIOD)
+
+        # check the serial output at the centre of each UI, both slices on the words of slice a's clk2g_tx edge
+        missed, mux_delay, spread = serial_errors(waves, slice_, words, word_edge, first, supply)
+        errors += missed
+        figures[f"tx_errors_{slice_}"] = missed
+        if slice_ == "a":
+            figures["txmux_delay_ps"] = mux_delay * 1e12
+            figures["txout_spread_ps"] = spread * 1e12
     if not setups:
         raise BenchError("transmit: no input bit moved twice")
-    figures["txcapture_setup_ps_min"] = min(setups) * 1e12
-    figures["txcapture_hold_ps_min"] = min(holds) * 1e12
-
-    # measure each lane against its mux window
-    margins = []
-    for n in range(4):
-        changes = crossings(*waves[f"q{n}"], supply / 2)
-        margins += window_margins(ph[2 * n], ph[(2 * n + 2) % 8], changes, first + 2 * PERIOD)
     if not margins:
         raise BenchError("transmit: no lane transition to measure")
+    figures["txcapture_setup_ps_min"] = min(setups) * 1e12
+    figures["txcapture_hold_ps_min"] = min(holds) * 1e12
     figures["txmux_window_margin_ps_min"] = min(margins) * 1e12
-
-    # check the serial output at the centre of each UI
-    out_time, out_value = waves["out"]
-    out_changes = crossings(out_time, out_value, supply / 2)
-    window_starts = np.sort(np.concatenate([ph[k] for k in (0, 2, 4, 6)]))
-    delays = [change - window_starts[window_starts <= change][-1] for change in out_changes
-              if change > first + 2 * PERIOD and np.any(window_starts <= change)]
-    if len(delays) < word_count:
-        raise BenchError("transmit: out hardly moved")
-    mux_delay = float(np.median(delays))
-    figures["txmux_delay_ps"] = mux_delay * 1e12
-    word_edge = ph[0][ph[0] < first][-1]
-    errors = 0
-    for k, word in enumerate(words):
-        for i in range(8):
-            centre = word_edge + 2 * PERIOD * k + 2 * PERIOD + i * UI + UI / 2 + mux_delay
-            errors += int(np.interp(centre, out_time, out_value) > supply / 2) != word[i]
-    figures["tx_bits"] = 8 * word_count
+    figures["tx_bits"] = 8 * word_count * len(SLICES)
     figures["tx_timing_errors"] = errors
-    late = [d - mux_delay for d in delays]
-    figures["txout_spread_ps"] = (max(late) - min(late)) * 1e12
+
+    # compare the two slices' serial outputs, which must be the same words one phase skew apart
+    time, out_a = waves["outa"]
+    figures["byte_write_skew_ps"] = abs(best_lag(time, out_a, waves["outb"][1], supply / 2, 2 * WORD)) * 1e12
     if "clkdiv_current" in found:
         for block in ("clkdiv", "retime2", "mux4"):
             figures[f"{block}_power_uw"] = -found[f"{block}_current"] * supply * 1e6
@@ -437,6 +517,23 @@ def run_corner(corner):
     print(f"serdes_timing: {corner} receive run took {more:.0f} s of CPU", flush=True)
     cpu += more
 
+    # receive path with clk0 or clk3 moved by an eye scan and the other by its trim, the other way
+    moved_clocks = {"clk0_early": {0: -SCAN_SHIFT, 3: TRIM_SHIFT}, "clk0_late": {0: SCAN_SHIFT, 3: -TRIM_SHIFT},
+                    "clk3_early": {3: -SCAN_SHIFT, 0: TRIM_SHIFT}, "clk3_late": {3: SCAN_SHIFT, 0: -TRIM_SHIFT}}
+    for label, moves in moved_clocks.items():
+        print(f"serdes_timing: {corner} receive run with {label}", flush=True)
+        moved = run_receive(folder, f"receive_{label}", rng, cycles=12, supply=supply, moves=moves)
+        more = moved.pop("cpu_s")
+        print(f"serdes_timing: {corner} {label} run took {more:.0f} s of CPU", flush=True)
+        cpu += more
+        for name in ("retime_scan_setup_ps_min", "retime_scan_hold_ps_min", "demux_setup_ps_min", "demux_hold_ps_min",
+                     "data_setup_ps_min", "data_hold_ps_min"):
+            figures[f"{label}_{name}"] = moved[name]
+            figures[name] = min(figures[name], moved[name])
+        figures[f"{label}_rx_errors"] = moved["rx_timing_errors"]
+        figures["rx_timing_errors"] += moved["rx_timing_errors"]
+        figures["rx_bits"] += moved["rx_bits"]
+
     # transmit path from reset
     print(f"serdes_timing: {corner} transmit run", flush=True)
     transmit = run_transmit(folder, rng, word_count=5, supply=supply)
@@ -448,7 +545,7 @@ def run_corner(corner):
 
     # take the flip-flop's own setup and hold out of the separations
     for name in list(figures):
-        if name.startswith(("retime_", "demux_", "txcapture_")) and "_ps" in name:
+        if any(part in name for part in ("retime_", "demux_", "txcapture_")) and "_ps" in name:
             kind = "setup" if "_setup_" in name else "hold" if "_hold_" in name else None
             if kind:
                 figures[name] -= figures[f"flop_{kind}_ps"]

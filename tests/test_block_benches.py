@@ -398,14 +398,29 @@ def test_has_cell_follows_includes(tmp_path):
     assert not clkbuf.has_cell(tmp_path / "missing.spice", "strongarm")
 
 
-def test_slicer_load_is_the_slicer_when_built(tmp_path):
+def test_clock_loads_put_a_slicer_and_one_retime_pin_on_every_clock(tmp_path):
     built = tmp_path / "built.spice"
-    built.write_text(".subckt strongarm inp inn clk xp xn q qb vdd vss\n.ends\n")
-    empty = tmp_path / "empty.spice"
-    empty.write_text(".subckt clkbuf_trim in t5 t4 t3 t2 t1 t0 out vdd vss\n.ends\n")
-    assert clkbuf.slicer_load("out3", 3, built).split() == [
-        "Xslicer3", "held", "held", "out3", "sxp3", "sxn3", "sq3", "sqb3", "vdd", "vss", "strongarm"]
-    assert clkbuf.slicer_load("out3", 3, empty).split() == ["Cslicer3", "out3", "0", "{cap_scale", "*", "3f}"]
+    built.write_text(".subckt strongarm inp inn clk xp xn q qb vdd vss\n.ends\n"
+                     ".subckt rx_retime d3 d2 d1 d0 c3 c2 c1 c0 q3 q2 q1 q0 vdd vss\n.ends\n")
+    lines = clkbuf.clock_loads(["o0", "o1", "o2", "o3"], built).splitlines()
+    slicers = [line.split() for line in lines if line.startswith("Xslicer")]
+    retimers = [line.split() for line in lines if line.startswith("Xretime")]
+    assert [words[3] for words in slicers] == ["o0", "o1", "o2", "o3"]
+    assert len(retimers) == 2
+
+    # clk[1] to clk[3] carry the clocks, clk[0] and unused pins stay at vss
+    assert retimers[0][5:9] == ["o2", "o1", "o0", "vss"]
+    assert retimers[1][5:9] == ["vss", "vss", "o3", "vss"]
+    assert all(len(words) == 16 and words[-1] == "rx_retime" for words in retimers)
+
+
+def test_clock_loads_need_both_cells(tmp_path):
+    slicer_only = tmp_path / "slicer.spice"
+    slicer_only.write_text(".subckt strongarm inp inn clk xp xn q qb vdd vss\n.ends\n")
+    with pytest.raises(ValueError, match="rx_retime"):
+        clkbuf.clock_loads(["out"], slicer_only)
+    with pytest.raises(ValueError, match="strongarm"):
+        clkbuf.clock_loads(["out"], tmp_path / "missing.spice")
 
 
 def test_trim_bits_msb_first():
@@ -749,9 +764,21 @@ BUFFER_HIGH = 0.46 * pi.PERIOD
 
 
 def held_code(instants):
-    """Code held at each instant, counted on past 63 so that the last step from 63 to 0 moves on by one code."""
-    steps = np.floor((instants - pi.WALK_START) / pi.WALK_INTERVAL)
-    return np.where(instants < pi.WALK_START, 0, np.minimum(steps + 1, pi.CODES))
+    """Code held at each instant, counted on past 63 so that a step from 63 to 0 moves on by one code."""
+    moves = (np.diff([0, *pi.WALK]) + pi.CODES // 2) % pi.CODES - pi.CODES // 2
+    unwrapped = np.concatenate([[0], np.cumsum(moves)])
+    steps = np.floor((instants - pi.WALK_START) / pi.WALK_INTERVAL).astype(int)
+    return np.where(instants < pi.WALK_START, 0, unwrapped[np.clip(steps + 1, 0, len(pi.WALK))])
+
+
+def test_walk_crosses_every_sector_boundary_three_times():
+    moves = (np.diff([0, *pi.WALK]) + pi.CODES // 2) % pi.CODES - pi.CODES // 2
+    assert set(moves) == {-1, 1} and moves.sum() == pi.CODES
+    for boundary in range(0, pi.CODES, 8):
+        crossings = [step for step, code in enumerate(pi.WALK)
+                     if {code, pi.WALK[step - 1] if step else 0} == {boundary, (boundary - 1) % pi.CODES}]
+        offsets = {round((pi.WALK_INTERVAL * step) % pi.PERIOD * 1e12) for step in crossings}
+        assert len(crossings) == 3 and len(offsets) == 3, boundary
 
 
 def walk_waves(code_step=pi.CODE_STEP, drop=None, glitch=None):
@@ -834,3 +861,48 @@ def test_count_edges_needs_settled_edges_after_the_walk(walk):
     short = time < pi.WALK_START + len(pi.WALK) * pi.WALK_INTERVAL
     with pytest.raises(ValueError):
         pi.count_edges(time[short], reference[short], output[short], VDD / 2, delays)
+
+
+# serdes_timing: lag between two slices' serial outputs
+
+def serial_wave(bits, delay, time):
+    edges = delay + np.arange(len(bits)) * 62.5e-12
+    index = np.searchsorted(edges, time, side="right") - 1
+    return np.where(index >= 0, np.asarray(bits)[np.clip(index, 0, None)], 0) * VDD
+
+
+@pytest.mark.parametrize("lag", [10e-12, -10e-12, 62.5e-12 * 8 + 3e-12])
+def test_best_lag_finds_a_known_delay_in_either_direction(lag):
+    rng = np.random.default_rng(3)
+    bits = rng.integers(0, 2, 48)
+    time = np.arange(0, 3.5e-9, 0.5e-12)
+    first = serial_wave(bits, 100e-12, time)
+    second = serial_wave(bits, 100e-12 + lag, time)
+    assert serdes_timing.best_lag(time, first, second, VDD / 2, 1.0e-9) == pytest.approx(lag, abs=0.6e-12)
+    assert serdes_timing.best_lag(time, second, first, VDD / 2, 1.0e-9) == pytest.approx(-lag, abs=0.6e-12)
+
+
+def test_best_lag_rejects_garbled_waves():
+    time = np.arange(0, 3e-9, 1e-12)
+    wave = serial_wave([0, 1, 1, 0] * 12, 0.0, time)
+    with pytest.raises(serdes_timing.BenchError):
+        serdes_timing.best_lag(time, wave, wave[:-1], VDD / 2, 0.5e-9)
+    broken = wave.copy()
+    broken[10] = np.nan
+    with pytest.raises(serdes_timing.BenchError):
+        serdes_timing.best_lag(time, wave, broken, VDD / 2, 0.5e-9)
+    with pytest.raises(serdes_timing.BenchError):
+        serdes_timing.best_lag(time, np.zeros_like(time), wave, VDD / 2, 0.5e-9)
+    with pytest.raises(serdes_timing.BenchError):
+        serdes_timing.best_lag(time, wave, wave, VDD / 2, 1e-9)
+
+
+@pytest.mark.parametrize("delays", [[20e-12, 21e-12, 20.5e-12, 20.2e-12], [21e-12, 20e-12, 20.2e-12, 20.5e-12]])
+def test_clock_skew_is_the_largest_difference_in_either_order(delays):
+    assert clkbuf.clock_skew(delays) == pytest.approx(1e-12)
+
+
+def test_clock_skew_rejects_bad_delays():
+    for bad in ([20e-12], [20e-12, np.nan], [[20e-12, 21e-12]], []):
+        with pytest.raises(ValueError):
+            clkbuf.clock_skew(bad)

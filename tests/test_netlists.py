@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from netlist import PARAMETERS, long_instances, parameter_nodes  # noqa: E402
+from netlist import PARAMETERS, long_instances, parameter_nodes, with_wire_loads  # noqa: E402
 
 
 def test_no_supply_named_like_a_parameter_in_second_place():
@@ -30,3 +30,27 @@ def test_the_long_call_check_sees_a_clash():
 def test_the_check_sees_a_clash():
     assert parameter_nodes(["cesd dq vddq {cap_scale * 100f}", "r1 vddq pad 40"], PARAMETERS) == ["cesd"]
     assert parameter_nodes(["c1 a b 1f", "* c2 a vdd 1f"], PARAMETERS) == []
+
+
+def leaf_text(cell, ports, devices):
+    return "\n".join([f"** {cell}", f".subckt {cell} {' '.join(ports)}",
+                      "*.PININFO " + " ".join(f"{port}:{'I' if port == 'd' else 'B'}" for port in ports),
+                      *devices, ".ends", ""])
+
+
+def test_wire_loads_count_each_leg_a_gate_net_passes():
+    print("wire loads of a pre-driver with one group of eight legs")
+    text = leaf_text("pod_predriver", ["d", "pu_b[3]", "vdd", "vss"],
+                     ["N1 dleg d vdd vdd pmos_lvt l=20n nfin=2", "N2 pu_b[3] dleg vss vss nmos_lvt l=20n nfin=2",
+                      "N3 inner dleg vss vss nmos_lvt l=20n nfin=2"])
+    cards = {line.split()[1]: line.split()[-2] for line in with_wire_loads("pod_predriver", text).splitlines()
+             if line.startswith("Cw")}
+    assert cards == {"dleg": "2.25f", "pu_b[3]": "1.2f", "inner": "0.15f"}
+
+
+def test_wire_loads_of_another_cell_stay_local():
+    text = leaf_text("tx_mux4", ["d", "dleg", "vdd", "vss"],
+                     ["N1 dleg d vdd vdd pmos_lvt l=20n nfin=2", "N2 clk_local dleg vss vss nmos_lvt l=20n nfin=2"])
+    cards = {line.split()[1]: line.split()[-2] for line in with_wire_loads("tx_mux4", text).splitlines()
+             if line.startswith("Cw")}
+    assert cards == {"dleg": "0.15f", "clk_local": "1f"}

@@ -16,6 +16,10 @@ CLOCK = re.compile(r"(^|_)(clk|ck|ph)", re.I)
 # ports that carry a clock without saying so in their name
 CLOCK_PORTS = {"pi": {"out"}, "clkbuf_trim": {"out"}}
 
+# Nets that run past several loads carry one local wire load for each. The leg gates of the POD driver
+# pass every leg of their binary group, and dleg passes all fifteen legs' group gates.
+LOCAL_LOADS = {"pod_predriver": {"dleg": 15, **{f"{kind}[{bit}]": 2 ** bit for kind in ("pu_b", "pd") for bit in range(4)}}}
+
 
 def run_xschem(cell, folder):
     home = Path(os.environ.get("HOME") or "/tmp")
@@ -100,7 +104,7 @@ def with_wire_loads(cell, text):
     cards = []
     for index, net in enumerate(loaded):
         clock = CLOCK.search(net) or net in CLOCK_PORTS.get(cell, ())
-        value = "1f" if clock else "0.15f"
+        value = "1f" if clock else f"{0.15 * LOCAL_LOADS.get(cell, {}).get(net, 1):.4g}f"
         cards.append(f"Cw{index} {net} 0 {{cap_scale * wire_scale * {value} }}")
     body = [line for line in lines if line and not line.startswith("**")]
     end = max(i for i, line in enumerate(body) if line.lower().startswith(".ends"))

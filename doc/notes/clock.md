@@ -36,7 +36,7 @@ The code walk failed with a time step too small at a phase input, with Gear inte
 
 ## Interpolator of 130 transistors
 
-The interpolator now has 130 transistors in place of 256, because every BSIM-CMG device costs the same simulation time whatever its size and the lane holds four interpolators. tools/draw_pi.py draws xschem/pi.sch. Pass-gate trees pick the even and odd phases, and each is buffered by a 2-fin inverter with a slew capacitor. A third buffered phase, ph_half, is ph_odd while gray2 is high and ph_even otherwise. Units 1 to 3 take ph_odd or ph_half and units 5 to 7 take ph_even or ph_half, by selects decoded from gray[1:0] alone. Unit 4 always takes ph_half and unit 8 takes ph_odd in odd sectors. One code step still moves exactly one unit, and the decoder with the Gray complements needs 34 transistors. The sections above on decoder settling describe the earlier 256-transistor decoder.
+The interpolator now has 130 transistors in place of 256, because every BSIM-CMG device costs the same simulation time whatever its size and the lane holds four interpolators. xschem/pi.sch is kept by hand, with the reason for each size at the head of its group. Pass-gate trees pick the even and odd phases, and each is buffered by a 2-fin inverter with a slew capacitor. A third buffered phase, ph_half, is ph_odd while gray2 is high and ph_even otherwise. Units 1 to 3 take ph_odd or ph_half and units 5 to 7 take ph_even or ph_half, by selects decoded from gray[1:0] alone. Unit 4 always takes ph_half and unit 8 takes ph_odd in odd sectors. One code step still moves exactly one unit, and the decoder with the Gray complements needs 34 transistors. The sections above on decoder settling describe the earlier 256-transistor decoder.
 
 ## Unit inputs chosen by pass gates
 
@@ -61,3 +61,17 @@ Each fine select drives two units, one that moves and one that changes between t
 ## Slicer clock duty behind the new interpolator
 
 With equal fins in the first output inverter of the 130-transistor interpolator, the slicer clock in the pi bench was high for only 45.6% of the cycle at tt, 45.7% at ss and 46.3% at ff, against 48.3% at tt behind the earlier interpolator. The high time also changes by about 3 points across the codes. An NMOS of 3 fins against a PMOS of 2 in that inverter brings the rising edge of out earlier. With an NMOS of 4 fins the duty reached 54.5% at ss, too close to the 55% limit.
+
+## Unequal clock loads on the four slices
+
+clk0 used to carry the synchroniser, divider and hold latches of rx_demux2 (12 P and 10 N fins) on top of its slicer and retiming flip-flop, so slice 0 started late and used up part of the trim's early side at ff. rx_retime now hangs dummy gates, tied to the rails, on clk[1] to clk[3]. Dummies with the same 12 P and 10 N fins overshot, and clk0 came 0.8 ps earlier than the other three clocks at ss, because a device tied to the rails shows its whole gate capacitance while the stacked devices of the demux show less. With 10 P and 8 N fins the four slice clocks at mid-scale trim differ by 0.10 ps at tt, 0.04 ps at ss and 0.14 ps at ff (figure slice_clock_skew_ps of `benches/clkbuf.py`, schematic), each from its own phase with the slicers, rx_retime on all four clocks and rx_demux2 on clk0.
+
+The pi and clkbuf benches load each clock with a slicer and one of clk[1] to clk[3] of an rx_retime, which with its dummy is the whole load of a slice clock.
+
+## Trim span with the slice's clock load
+
+With the slice's clock load and 0.6 fF units, the trim spanned -10.18/+9.61 ps at ff. It must reach 6 ps plus half the largest interpolator step on each side, and the pi bench's largest step at ff is 1.745 codes (6.8 ps), so 9.41 ps, which left 0.2 ps. The units are now 0.65 fF, and the trim spans -15.91/+14.47 ps at tt, -22.27/+15.95 ps at ss and -10.73/+10.09 ps at ff, in steps of at most 0.61, 0.87 and 0.37 ps (`benches/clkbuf.py`, schematic).
+
+## Code walk across each sector boundary
+
+A single crossing of each sector boundary tests the decoder at one point of the clock cycle only. The pi bench's code walk now crosses every boundary forward, back and forward again, each crossing 140 ps later in the cycle than the last, and takes each code's delay from its first hold. With it, and with the slice's clock load, the walk gained and lost no edge at tt, ss or ff, the largest step of the walk was 1.39, 1.67 and 1.75 codes and the INL 3.7, 3.3 and 5.6 degrees (`benches/pi.py`, schematic).

@@ -20,4 +20,8 @@ The gating now sits in the pre-driver, one NAND and one NOR per binary group of 
 
 ## Slow operating points in the bench
 
-A DC sweep that stepped the register code took about 50 s of CPU, because every code change sent Newton into overflow and ngspice fell back to gmin stepping. The kit's models have no voltage limiting, so a first Newton step from zero or from the previous code throws nodes far outside the rails. Source stepping was slower still and failed twice. The bench now runs one short pad sweep per code with node sets at the logic state of every pre-driver, group gate and leg node, and each operating point converges in about 20 iterations. If you rename a net inside pod_leg or pod_driver, update the node sets in the bench, or the bench becomes slow again (its figures do not change).
+A DC sweep that stepped the register code took about 50 s of CPU, because every code change sent Newton into overflow and ngspice fell back to gmin stepping. The kit's models have no voltage limiting, so a first Newton step from zero or from the previous code throws nodes far outside the rails. Source stepping was slower still and failed twice. The bench now runs one short pad sweep per code with node sets at the logic state of every pre-driver, group gate and leg node, and each operating point converges in about 20 iterations. If you rename a net inside pod_predriver, pod_leg or pod_driver, update the node sets in the bench, or the bench becomes slow again (its figures do not change).
+
+## Pre-driver as a leaf
+
+The input chain, the group enables and the group gates were first written as transistors in the SPICE level of pod_driver, with their wire loads typed in by hand. They are now the xschem leaf pod_predriver (ports d, drv_code[3:0], tx_en, pu_b[3:0], pd[3:0], vdd, vddq, vss), so pod_driver holds instances only and the netlist build adds every wire load. The build gives each leg gate net one local load for every leg of its group and dleg one for each of the fifteen legs, as the hand-typed loads did. The driver bench at tt gave 40.66 ohm pull-down and 40.68 ohm pull-up at code 10, as before the move.

@@ -21,3 +21,7 @@ Every BSIM-CMG instance is evaluated at every Newton iteration, about 9 us each,
 ## The write check began before the write data
 
 With the reset moved earlier, the write check counted one error and a closed eye, because its window still began 1.3 ns after the reset, before the first word had crossed the serializer, driver and channel. The window now begins 1.8 ns after the reset.
+
+## The byte's write clock in the lane
+
+The lane runs one tx_clkdiv outside dq_slice, as the byte does, on ph0 and the outside reset of the PHY, with the loads of the byte's clk2g_tx and clk_core trees and the receive logic's clock root on clk2g. The lane finds the first clk2g_tx edge in a run of the write clock alone, whose phases carry less load than in the read and write runs. The outside reset is therefore released half a cycle away from a ph0 edge, so that the synchroniser takes it on the same edge in every run. The core's tx_rst is released 60 ps after a clk2g_tx edge, with the first word of the write data.

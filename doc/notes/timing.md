@@ -1,6 +1,6 @@
 # Timing cells: design and design failures
 
-These notes cover rx_retime, rx_demux2, tx_clkdiv, tx_retime2 and tx_mux4. The schematics are drawn by tools/draw_timing.py, so change the script and run it again rather than editing a schematic. Each failure entry gives what failed, the cause and the fix, so that you do not repeat it when you resize or redraw a cell. Every failure was found with benches/serdes_timing.py.
+These notes cover rx_retime, rx_demux2, tx_clkdiv, tx_retime2 and tx_mux4. The schematics are kept by hand in xschem, with the reason for each size beside its device or at the head of its group. Each failure entry gives what failed, the cause and the fix, so that you do not repeat it when you resize or redraw a cell. Every failure was found with benches/serdes_timing.py.
 
 ## Device count
 
@@ -8,15 +8,25 @@ The lane simulates at a cost set by the number of transistors, so these cells us
 
 | Cell | Transistors | Storage |
 |---|---|---|
-| rx_retime | 44 | four true single-phase (TSPC) flip-flops, each with an output inverter |
-| rx_demux2 | 145 | TSPC synchroniser and divider, TSPC hold latches, C2MOS flip-flop and latch on the rising edge of clk2g, TSPC flip-flop on the falling edge |
-| tx_clkdiv | 70 | TSPC synchroniser, divider and core clock flip-flop, two-stage Johnson counter on the falling edge of clk2g_tx |
-| tx_retime2 | 152 | TSPC flip-flops with a pass-gate select in front of each lane |
+| rx_retime | 50 | four true single-phase (TSPC) flip-flops, each with an output inverter, and dummy clock loads on clk[1] to clk[3] |
+| rx_demux2 | 149 | TSPC synchroniser and divider, TSPC hold latches, C2MOS flip-flop and latch on the rising edge of the capture clock, TSPC flip-flop on the falling edge, clk2g port buffer |
+| tx_clkdiv | 78 | TSPC synchroniser, divider and core clock flip-flop, two-stage Johnson counter on the falling edge of clk2g_tx, three-stage drivers of the byte's clock trees |
+| tx_retime2 | 160 | TSPC flip-flops with a pass-gate select in front of each lane, lane flip-flops reset by rst |
 | tx_mux4 | 50 | none, unchanged |
 
-A reset applied again in the middle of operation, for 2.1 ns and released between clock edges, brings clk2g, clk2g_tx and clk_core back in step (a separate run at ss and ff). clk_core then rises within 3 ps of clk2g_tx, on the second clock edge after the release is sampled.
+A reset applied again in the middle of operation, for 2.1 ns and released between clock edges, brought clk2g, clk2g_tx and clk_core back in step (a separate run at ss and ff, made before the capture clock and the tree drivers below were added, and not repeated since). clk_core then rises within 3 ps of clk2g_tx, on the second clock edge after the release is sampled.
 
 A TSPC flip-flop has no local clock inverter. Its output is the inverse of its input and floats while the clock is low, so each output that leaves a cell or drives a pass gate goes through an inverter.
+
+## Capture clock and clk2g port
+
+The capture flip-flops and latches of rx_demux2 run on clk_capture and clk2g_b, two inverters after the divider, which nothing outside the cell loads. The clk2g port has a branch of its own from the divider, 2 and 8 fins, sized for the receive logic's clock root (a BUFx12f input of 2.44 fF and about 5 fF of route), and rises with clk_capture. The logic's load on clk2g therefore never moves the capture edge. The timing bench loads clk2g with that root and route.
+
+## One write clock divider for the byte
+
+tx_clkdiv sits outside dq_slice, one for the byte, on the byte's ph0 and the outside reset of the PHY. Its clk2g_tx and clk_core reach the eight slices and the core's clock root on balanced trees, estimated in the benches as 20 fF of route, 1 fF of stub for each slice and 0.4 fF for each tx_retime2 clock pin, and for clk_core the 2.44 fF of a BUFx12f root. Three inverters of 3, 8 and 24 fins drive each tree, and clk_core rises within 2 ps of clk2g_tx (bench `timing` at tt, ss and ff). The core's tx_rst reaches only the lane flip-flops of tx_retime2. It comes from the core with the timing of the write data and holds every lane high, so the pin idles high while it is asserted.
+
+Two write slices on phases 10 ps apart, with the outside reset released between their ph0 edges, send the same words 10 ps apart (figure byte_write_skew_ps, 10 ps at tt, ss and ff, both slices without bit errors).
 
 ## Receive bit order
 
@@ -30,18 +40,18 @@ data[0] is the earliest bit. data[0] to data[3] are taken on the rising edge of 
 
 ## Write path timing
 
-Times are from W, the ph0 edge on which clk2g_tx rises. tx_clkdiv delays clk2g_tx by 16 to 38 ps after ph0, and the write logic launches d 60 ps after clk2g_tx, so d moves at about W + 80 ps.
+Times are from W, the ph0 edge on which clk2g_tx rises. Loaded by the byte's tree, tx_clkdiv delays clk2g_tx by 34 ps after ph0 at ff, 48 ps at tt and 70 ps at ss (bench `timing`), and the write logic launches d 60 ps after clk2g_tx, so d moves at about W + 95 to W + 130 ps.
 
 | Signal | Taken at | Used at |
 |---|---|---|
-| word6, clk2g_tx sampled on ph6 | W + 187 ps, 75 ps or more from either clk2g_tx edge | lane 0 and lane 3 selects |
+| word6, clk2g_tx sampled on ph6 | W + 187 ps, 97 ps or more from either clk2g_tx edge | lane 0 and lane 3 selects |
 | word4, word6 sampled on ph4 | W + 375 ps | lane 2 select and capture_clk |
 | d[0] | lane 0 on ph4 at W + 375 ps | sent from W + 500 ps |
 | d[1] | lane 1 on ph6 at W + 437 ps | sent from W + 562 ps |
 | d[2] | held2 on ph4 at W + 375 ps, lane 2 on ph0 at W + 500 ps | sent from W + 625 ps |
 | d[3] to d[7] | capture_clk, the rising edge of word4, at about W + 420 ps | lanes at W + 562 ps to W + 812 ps |
 
-Each lane flip-flop takes the first half of the word on one edge and the second half 250 ps later. Its select comes from the write clock chain itself (word6, clk2g_tx or word4) and changes 79 ps or more away from the lane's clock edge (a run at ss and ff with the selects saved). The lane outputs move 15 to 39 ps after their phase, so they stay 77 ps or more outside their window in tx_mux4.
+Each lane flip-flop takes the first half of the word on one edge and the second half 250 ps later. Its select comes from the write clock chain itself (word6, clk2g_tx or word4) and changed 79 ps or more away from the lane's clock edge in a run at ss and ff with the selects saved, made with the earlier tx_clkdiv, whose clk2g_tx came 16 to 38 ps after ph0. That run has not been repeated with the tree drivers. The lane outputs move 15 to 39 ps after their phase, so they stay 77 ps or more outside their window in tx_mux4.
 
 ## Three-high clocked inverters in tx_mux4
 
@@ -53,7 +63,7 @@ The fix decodes each lane's window once, with a NOR of the two phases that are l
 
 The first flip-flops made their own inverted and buffered clocks. The netlist build puts 1 fF of wire on these nets because their names mark them as clocks. With one-fin inverters the internal clock edges took 40 to 60 ps at ss, so the transmission gates and the keepers overlapped for a long time. The word parity chain in tx_retime2 then stopped following its input, and every lane sent its first bit twice (11 errors in 40 bits at ss).
 
-The TSPC flip-flops have no clock inverter. The one inverted clock left, clk2g_b in rx_demux2, has 2 fins for its 28 gates and 1 fF of wire. Keep it at least that strong.
+The TSPC flip-flops have no clock inverter. The one inverted clock left, clk2g_b in rx_demux2, has 2 fins for its 14 capture gates, the 4-fin clk_capture inverter and 1 fF of wire. Keep it at least that strong.
 
 ## Slice 2 hold in rx_demux2
 
@@ -61,7 +71,7 @@ The divided clock reaches the capture flip-flops about 45 ps after clk0 rises, a
 
 ## Word parity sampled too close to clk2g_tx
 
-tx_retime2 learns which half of the word to send by sampling clk2g_tx on a quadrature phase. On ph4 it sampled only 55 ps after clk2g_tx moved, because the first tx_clkdiv delayed clk2g_tx by 60 to 85 ps after ph0. It is sampled on ph6. The present tx_clkdiv is faster, so ph6 now comes 79 ps before clk2g_tx falls at ff (90 ps at ss). Check this spacing again if the load on clk2g_tx grows.
+tx_retime2 learns which half of the word to send by sampling clk2g_tx on a quadrature phase. On ph4 it sampled only 55 ps after clk2g_tx moved, because the first tx_clkdiv delayed clk2g_tx by 60 to 85 ps after ph0. It is sampled on ph6. With the byte's tree on clk2g_tx, ph6 comes 97 ps before clk2g_tx falls at ff, 111 ps at tt and 133 ps at ss, and at least 117 ps after it rises. Check this spacing again if the tree changes.
 
 ## Reset in the precharged stage of a TSPC divider
 
@@ -86,3 +96,7 @@ With one fin in its first stage, the TSPC retiming flip-flop needed 17.5 ps of s
 ## Simulation at ff
 
 At ff the operating point of the static latches did not converge (a NaN appeared in the solution). The bench therefore starts every run from zero (uic) with gmin at 1e-15, and the reset brings every divider to a known state. A transmit run at ff also stopped with a collapsed time step at a clk2g_tx edge until the bench's stand-in clock-root inverters got a load capacitor on their outputs.
+
+## Slice 0 between a scanned clk0 and a scanned clk3
+
+Slice 0 is launched on clk0, retimed on clk3 and captured on clk0 divided by two, so a move of clk0 and an opposite move of clk3 both come off its demux setup. The first timing bench with moved clocks moved clk0 31 ps early and clk3 31 ps late together. At tt slice 0 then had 7.5 ps of demux setup after the flip-flop's own setup, and one bit came out wrong. The eye scan moves one slice at a time by at most 8 codes, and a trim moves a clock by less than 10 ps, so the bench now moves one of the two clocks by 31 ps and the other by 10 ps the other way, in four runs. The worst demux setup is then 28.5 ps at tt, 38.6 ps at ss and 27.5 ps at ff (clk0 early), and the worst hold 32.6 ps at ss (clk0 late), with no bit error at any of the three corners (bench `timing`, after the flip-flop's own setup and hold). The circuit was not changed. Do not let the logic scan clk0 and clk3 at the same time.
