@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CELLS := rx_odt ctle strongarm offset_dac pi clkbuf_trim rx_retime rx_demux2 \
-         tx_clkdiv tx_retime2 tx_mux4 pod_leg
+         tx_clkdiv tx_retime2 tx_mux4 pod_predriver pod_leg
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists lane corners pi driver test signoff pending \
@@ -28,6 +28,9 @@ pi: netlists
 driver: netlists
 	CORNER=$(CORNER) $(PYTHON) benches/driver.py
 
+model: netlists
+	CORNER=$(CORNER) $(PYTHON) benches/model.py
+
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
@@ -38,7 +41,7 @@ pending:
 	@cat signoff/pending
 
 # targets of the specification that are not built yet
-cal model scan wireload datasheet cal-sweep:
+cal scan wireload datasheet cal-sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

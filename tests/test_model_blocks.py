@@ -1,0 +1,172 @@
+"""Tests of the block-run measurements of the link model on synthetic waveforms."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks  # noqa: E402
+from model.params import CODES, CYCLE  # noqa: E402
+
+
+def test_edge_response_of_a_known_exponential():
+    time = np.arange(0, 5e-9, 1e-12)
+    edge, tau = 1e-9, 100e-12
+    values = np.where(time < edge, -0.1, -0.1 + 0.3 * (1 - np.exp(-(time - edge) / tau)))
+    response, before, after = blocks.edge_response(time, values, edge, 4e-9, length=2e-9)
+    print(f"levels {before:.4f} to {after:.4f} V, response at tau {response[200]:.4f}")
+    assert before == pytest.approx(-0.1) and after == pytest.approx(0.2, abs=1e-9)
+    assert response[200] == pytest.approx(1 - np.exp(-1), abs=1e-4)
+    assert response[0] == pytest.approx(0.0) and response[-1] == 1.0
+
+
+def test_falling_edge_response_also_runs_from_zero_to_one():
+    time = np.arange(0, 5e-9, 1e-12)
+    values = np.where(time < 1e-9, 0.2, 0.2 - 0.3 * np.clip((time - 1e-9) / 50e-12, 0, 1))
+    response, before, after = blocks.edge_response(time, values, 1e-9, 4e-9, length=2e-9)
+    assert before == pytest.approx(0.2) and after == pytest.approx(-0.1)
+    assert response[50] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_edge_response_refuses_a_flat_or_short_waveform():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(ValueError):
+        blocks.edge_response(time, np.zeros_like(time), 1e-9, 4e-9, length=2e-9)
+    with pytest.raises(ValueError):
+        blocks.edge_response(time, time, 4e-9, 4.5e-9, length=2e-9)
+
+
+def test_crosstalk_is_taken_from_the_level_at_the_edge():
+    time = np.arange(0, 5e-9, 1e-12)
+    values = 0.05 + np.where(time > 2e-9, 3e-3 * np.exp(-(time - 2e-9) / 50e-12) * (time - 2e-9) / 50e-12, 0)
+    response = blocks.crosstalk_response(time, values, 2e-9, length=1e-9)
+    assert response[0] == pytest.approx(0.0)
+    assert response.max() == pytest.approx(3e-3 / np.e, rel=1e-3)
+
+    # a level still 1 mV away at the end of the window is taken out along it
+    tail = values + np.where(time > 2e-9, 1e-3, 0)
+    response = blocks.crosstalk_response(time, tail, 2e-9, length=1e-9)
+    assert response[-1] == pytest.approx(0.0, abs=1e-12)
+    assert response[1000] == pytest.approx(np.interp(2.5e-9, time, values) - 0.05 + 0.5e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("start, final", [(0.7, 0.525), (0.3, 0.525)])
+def test_settling_finds_the_time_constant_and_the_level(start, final):
+    time = np.arange(0, 12e-9, 5e-12)
+    tau = 3.3e-9
+    values = np.where(time < 2e-9, start, final + (start - final) * np.exp(-(time - 2e-9) / tau))
+    found_tau, found_final = blocks.settling(time, values, 2.3e-9)
+    print(f"tau {found_tau * 1e9:.3f} ns, final {found_final:.4f} V")
+    assert found_tau == pytest.approx(tau, rel=1e-3)
+    assert found_final == pytest.approx(final, abs=1e-5)
+    assert blocks.final_level(time, values, 6e-9, tau) == pytest.approx(final, abs=1e-6)
+
+
+def test_settling_refuses_a_still_line():
+    time = np.arange(0, 12e-9, 5e-12)
+    with pytest.raises(ValueError):
+        blocks.settling(time, np.full_like(time, 0.5), 2e-9)
+
+
+def square(time, edges, ramp=10e-12, period=CYCLE):
+    """A clock of the given period whose rising edges come at the given instants, one a period."""
+    values = np.zeros_like(time)
+    for edge in edges:
+        values += np.clip((time - edge) / ramp + 0.5, 0, 1) - np.clip((time - edge - period / 2) / ramp + 0.5, 0, 1)
+    return values * 0.7
+
+
+def test_walk_edges_reads_each_hold_and_the_trim_delay():
+    steps = blocks.walk_steps(0)[:5]
+    trim_steps = steps + blocks.WALK_TRIM_SHIFT
+    time = np.arange(steps[0] - 300e-12, trim_steps[-1] + 300e-12, 0.25e-12)
+    phases = steps[:-1] + blocks.WALK_LEAD + np.array([0.0, 1.0, 2.5, 4.0]) * 1e-12
+    delays = np.array([20e-12, 21e-12, 19.5e-12, 22e-12])
+    interpolated = square(time, phases)
+    clock = square(time, phases + delays)
+    edges, found = blocks.walk_edges(time, interpolated, clock, 0.35, steps, trim_steps)
+    print(f"edges {(edges - phases) * 1e12} ps off, delays {found * 1e12} ps")
+    assert edges == pytest.approx(phases, abs=0.05e-12)
+    assert found == pytest.approx(delays, abs=0.05e-12)
+
+
+def test_walk_edges_skips_an_edge_that_the_next_trim_code_reaches():
+    steps = blocks.walk_steps(0)[:3]
+    trim_steps = steps + blocks.WALK_TRIM_SHIFT
+    time = np.arange(steps[0] - 300e-12, trim_steps[-1] + 600e-12, 0.25e-12)
+    phases = steps[:-1] + blocks.WALK_LEAD
+    late = trim_steps[1:] - phases + 5e-12
+    _, found = blocks.walk_edges(time, square(time, phases), square(time, phases + np.array([20e-12, 20e-12])),
+                                 0.35, steps, trim_steps)
+    assert found == pytest.approx([20e-12, 20e-12], abs=0.05e-12)
+    with pytest.raises(ValueError):
+        blocks.walk_edges(time, square(time, phases), square(time, phases + late), 0.35, steps, trim_steps)
+
+
+def test_walk_edges_fails_without_an_edge():
+    steps = blocks.walk_steps(0)[:3]
+    time = np.arange(steps[0] - 300e-12, steps[-1] + 300e-12, 0.25e-12)
+    with pytest.raises(ValueError):
+        blocks.walk_edges(time, np.zeros_like(time), np.zeros_like(time), 0.35, steps, steps)
+
+
+def test_dac_table_of_a_bent_transfer():
+    def threshold(code):
+        magnitude = abs(code)
+        shift = 1.6e-3 * magnitude - 4e-6 * magnitude ** 2
+        return -2e-3 + (shift if code >= 0 else -1.1 * shift)
+    table = blocks.dac_table({code: threshold(code) for code in (0, 16, -16, 31, -31)})
+    assert table.shape == (CODES,)
+    for raw in (1, 5, 16, 23, 31):
+        assert table[raw] == pytest.approx(threshold(raw) - threshold(0), abs=1e-9)
+        assert table[raw | 0x20] == pytest.approx(threshold(-raw) - threshold(0), abs=1e-9)
+    assert table[0] == 0.0 and table[0x20] == 0.0
+    assert table[31] > 0 > table[63]
+
+
+def test_dac_table_needs_code_zero_and_both_sides():
+    with pytest.raises(ValueError):
+        blocks.dac_table({16: 0.02, -16: -0.02})
+    with pytest.raises(ValueError):
+        blocks.dac_table({0: 0.0, 16: 0.02, 31: 0.04})
+
+
+def test_read_table_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(tmp_path / "none.dat", 3)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1 2\n1 2 x\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(garbled, 2)
+
+
+def test_aperture_instant_of_known_edges():
+    first, vdd, vddq = 200e-12, 0.7, 0.7
+    searched = [first + blocks.APERTURE_FIRST + step * CYCLE for step in range(len(blocks.APERTURE_STEPS))]
+    time = np.arange(0, searched[-1] + 200e-12, 0.25e-12)
+    delay_ns = 0.030
+    edges = np.array(searched) + delay_ns * 1e-9
+
+    # a square wave at the CTLE input, its output 5 ps later, the clock 25 ps before the input
+    def wave(offset, low, high):
+        level = np.full_like(time, low)
+        for k, edge in enumerate(edges):
+            ramp = np.clip((time - edge - offset) / 10e-12 + 0.5, 0, 1)
+            level = level + (ramp if k % 2 == 0 else -ramp) * (high - low)
+        return level
+    dq = wave(0.0, 0.35, 0.7)
+    difference = wave(5e-12, -0.15, 0.15)
+    clock = square(time, edges - 25e-12)
+    data = np.column_stack([time, dq, difference, np.zeros_like(time), clock, np.full_like(time, delay_ns)])
+    instant, pair, at_input = blocks.aperture_instant(data, first, time[-1], 0.0, vddq, vdd)
+    print(f"instant {instant * 1e12:.3f} ps, rise and fall {np.array(pair) * 1e12}, input {at_input * 1e12:.3f} ps")
+    assert instant == pytest.approx(30e-12, abs=0.05e-12)
+    assert at_input == pytest.approx(25e-12, abs=0.05e-12)
+
+    # a threshold of 30 mV moves the rising crossing later and the falling one earlier by 1 ps each
+    _, pair, _ = blocks.aperture_instant(data, first, time[-1], 0.03, vddq, vdd)
+    assert pair[0] == pytest.approx(31e-12, abs=0.05e-12) and pair[1] == pytest.approx(29e-12, abs=0.05e-12)

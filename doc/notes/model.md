@@ -1,0 +1,86 @@
+# Link model design notes
+
+The link model (`model/`) stands in for the read path when the byte logic trains, and gives the eye and an error estimate at the trained codes. It works bit by bit. Each DRAM bit that differs from the one before adds an edge, and the slicer-input voltage at any instant is the low level plus the swing times the sum of the edges' responses. A rising edge uses the rising response and a falling edge the falling one, both taken at full swing, so the compression of long runs of ones in the CTLE and the asymmetry of the POD line stay in the eye. The difference between the rising and falling responses is kept up to the middle of the edge and faded out over the next UI (see the design failures below). The two aggressors run PRBS7 shifted by 42 and 85 bits whenever the DRAM drives, and add their own crosstalk responses. Each slice decides at its own instant against its own threshold, with 1 mV rms of noise and 1 ps rms of jitter from numpy's `default_rng(seed)`.
+
+## Parameters
+
+Every figure comes from transistor runs of the leaf cells at the corner (`model/blocks.py`), written to `params.json` in the run folder with the corner and the list of runs. `Parameters.ideal()` gives analytic figures with known answers for the tests.
+
+| Figure | Run | How it is read |
+|---|---|---|
+| `rise`, `fall`, `low`, `high` | `responses`: pad, 15 idle write legs, termination, CTLE with four idle slicers and DACs, the bench channel and DRAM driver | slicer-input response to one full-swing DRAM edge each way, normalised to 0 to 1 over 2.4 ns |
+| `crosstalk` | the same run, after the victim's edges | slicer-input change after each aggressor's rising edge, in volts, with what is left at the end of the 2.4 ns window taken out along it |
+| `reference` | `reference`: operating point of the CTLE with the pad at VREF | slicer-input voltage with the pad at VREF |
+| `cal_tau`, `cal_level` | `cal_settling`: the line held at VDDQ by the termination, then released to the cal switch | time constant of the pad's settling, and the slicer-input level it tends to, fitted from 6 ns on |
+| `pi`, `trim` | `clock_walk`: four interpolators, each with its trim buffer, slicer clock load and the shared rx_retime | each code held for one cycle and one code step, read from the last settled interpolator edge and the buffer delay behind it |
+| `offset`, `dac` | `offset_p0`, `offset_p16`, `offset_m16`, `offset_p31`, `offset_m31`: four slicers with their DACs and trim buffers, all clocked from ph0, inputs driven through 250 ohm at the CTLE's output common mode | a bench integrator halves its step after each decision, from 20 mV down to 0.04 mV; each side of the DAC is fitted through zero with a linear and a quadratic term |
+| `aperture` | `aperture0` to `aperture3`: pad, CTLE and four slicers, one clocked through its trim buffer | a 2 GHz square wave at the CTLE input whose edges are moved by a halving search, down to 0.25 ps, until the slice decides each edge both ways. The figure is the mean over the last rising and falling edges of the instant at which the CTLE output crosses the slice's own threshold, against the slice's clock edge |
+
+A slice samples at its interpolator's phase at its code plus its trim delay plus its aperture. Slice 0's phase is unwrapped as its code moves, so the sample position moves the short way round the cycle as the interpolator does, and the other slices follow it within the cycle. Model time starts at the start of ph0's source ramp, and the DRAM launches its bits 100 ps later, as in the lane.
+
+Every slice's figures come from its own instances (`xsa0` to `xsa3`, `xdac0` to `xdac3`, `xpi0` to `xpi3`, `xbuf0` to `xbuf3`). Note that these names are not the lane's, so a mismatch draw keyed by hierarchical name gives the lane's slices other values.
+
+## Line modes
+
+| `sent` | `cal_en` | Line |
+|---|---|---|
+| 8 bits | either | driven by the DRAM, aggressors running |
+| None | 0 | held high by the termination, as a run of ones, aggressors still |
+| None | 1 | settles from where it was toward `cal_level` with `cal_tau`, aggressors still |
+
+Samples lag the launched bits by a fixed latency, so that every sample of a receive cycle is decided from bits already launched. Slice 0's unwrapped phase may wander one cycle early or two cycles late. Beyond that it is folded back by a whole cycle, which drops or repeats four bits once, much as a receive clock that has slipped a cycle against the DRAM would.
+
+## Running it
+
+`make model CORNER=tt` runs `benches/model.py`. It runs the block runs three at a time (`MODEL_JOBS`), writes the parameters, trains all eight DQ on the model through `logic_tb.train.train()`, and prints the eye and the error estimate at the trained codes. `training_us` is printed only when training ends without a flag. The lane can call `model.blocks.parameters(folder, corner)` for the same figures.
+
+The error estimate assumes Gaussian noise of 1 mV rms at the slicer input and 1 ps rms of random jitter. It is the mean over every PRBS7 sample of each slice of the probability that noise and jitter, scaled by the local slope, cross the margin. The bathtub width is the span of a common shift of the four sampling instants over which this estimate stays below 1e-12. Both are estimates from the model, and no error rate is claimed from the transistor runs.
+
+## Results
+
+The figures below come from the model on parameters from schematic block runs, printed by `CORNER=tt python3 benches/model.py`, `CORNER=ss python3 benches/model.py` and `CORNER=ff python3 benches/model.py` on the model as it stands. Training is the byte logic of `rtl/` under cocotb on the model, with codes and trace from `logic_tb.train.train()`. Eye and error figures are those of the worst DQ at its trained codes.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Slicer-input low and high levels | -161.0 and +141.9 mV | -166.9 and +118.7 mV | -146.2 and +159.4 mV |
+| Line settling through the cal switch, time constant | 3.31 ns | 4.07 ns | 2.95 ns |
+| Slicer-input level the cal switch settles to | +0.79 mV | +2.69 mV | +0.30 mV |
+| Offset at DAC code 0, every slice | -0.04 mV | -0.04 mV | -0.04 mV |
+| DAC range, smaller side | 47.8 mV | 45.8 mV | 50.6 mV |
+| Sampling instant against the clock edge, at the slicer input | 7.81 ps | 11.78 ps | 5.23 ps |
+| Trim span, smaller side, worst slice | 14.4 ps | 15.9 ps | 8.9 ps |
+| Interpolator step, smallest and largest | 1.47 and 5.19 ps | 1.92 and 5.11 ps | 0.63 and 6.69 ps |
+| Training from reset release | 4.40 us | 4.42 us | 6.47 us |
+| Eye height and width | 270.2 mV, 0.892 UI | 254.6 mV, 0.852 UI | 254.5 mV, 0.836 UI |
+| Smallest margin in noise and jitter sigmas | 61.5 | 51.0 | 81.4 |
+| Bathtub width at an estimated 1e-12 | 0.688 UI | 0.640 UI | 0.648 UI |
+
+Without mismatch the four slices come out alike to within 0.01 ps and 0.01 mV in offset and sampling instant. The error estimate underflows to zero at every corner, so the margin in sigmas is the more useful figure. For comparison, the lane's transistor eye with codes set by rule is 272 mV and 0.89 UI at tt, 248 mV and 0.85 UI at ss and 257 mV and 0.82 UI at ff (the README, section Results).
+
+Note that the cal switch leaves the line above VREF, by 1 mV at tt and 4 mV at ss at the pad by the fit, and offset calibration trims each slice to the level the line reaches, so the trained DAC codes are 0 or +1 at tt and +2 at ss where the slices' own offset is -0.04 mV. The cause of the shift was not looked into, and the fit extrapolates from 10 ns of a settling whose time constant is 3 to 4 ns.
+
+## Design failures
+
+### Eye width cut at the bit boundary
+
+The first eye used `find_latency` from the launch time. On clean edges every latency within the flat top scores the same, so the first one was taken and the open span was cut where the folded UI begins (0.68 UI for an eye open over the whole UI). On the block-run responses the search window missed the channel's 390 ps entirely and reported a closed eye. The eye now looks for the bits about the middle of the rising response and moves the fold until the eye centre sits in the middle of the UI.
+
+### Full-swing edge responses summed over dense patterns
+
+The first model summed the measured rising and falling responses as they were. The falling response settles more slowly than the rising one, which overshoots by 3% and comes back, because the CTLE compresses long runs of ones. Summed over the edges of a dense pattern, that difference built a shift of the whole waveform. Against a transistor run of the same front end and channel with 48 bits of 1010 and 127 of PRBS7 (the `responses` deck with the DRAM driving those bits), the model was 41.5 mV high on 1010 and 25.3 mV high on PRBS7 at tt, and 51.5 and 32.3 mV at ff. At ff the 1010 pattern never crossed zero at the sampling instants, so the skew step ran the trims to their ends and training ended with a flag. The difference is now kept only up to the middle of the edge and faded out over the next UI. The same comparison then gives an rms error of 5.6 mV on 1010 and 6.0 mV on PRBS7 at tt (7.0 and 7.0 mV at ff), and the PRBS7 eye over the same 100 bits is 273.4 mV and 0.956 UI from the model against 274.4 mV and 0.964 UI from the transistors at tt. These comparison runs were one-off decks, schematic transistors at tt and ff, and are not kept in the project or run by the bench.
+
+### Trim delay read across a code step
+
+With the interpolator and trim codes walked together and each code held for 390 ps, slice 1 read -7.05 ps at trim code 31 against -0.4 ps on the other slices. Its interpolator edge came within 20 ps after the next step, which the interpolator tolerates but the trim does not, because the trim switches at once. The walk then held each code for one cycle and one code step, with the code changed 170 ps before the interpolator's expected edge at tt. At ss the interpolator's edge came 233 ps after its step and the clock edge 33 to 76 ps later, after the next trim code had switched, and the run stopped with no clock edge in the first trim hold. The trim codes now change 105 ps after the interpolator codes, and a trim delay is read only from a clock edge that ends at least 10 ps before the next trim step. The walk runs at tt, ss and ff in this form. The walk takes 17 ns in place of 26 ns.
+
+### Time step too small in the cal settling run
+
+With a 10 ps step limit the cal settling run stopped at 107 ps, at the end of the supply ramp ("trouble with node vdd"), and gear integration failed in the same way. A 5 ps limit runs.
+
+### Compile time of the model
+
+The first compiled step took 24 s to compile, because of two-dimensional slice assignments in the history compaction. Explicit row loops compile in about 6 s.
+
+## CPU time
+
+The block runs of one corner took 682 CPU s at tt, 822 CPU s at ff and 667 CPU s at ss in the runs of the table, and between 649 and 843 CPU s in earlier runs on a machine loaded by other work, against the 5 CPU minutes that the almeye architecture (section Benches and sign-off) budgets for the whole bench. In the tt run the clock walk took 353 s, the five offset runs 27 to 37 s each, the four aperture runs 21 to 27 s each, the responses 49 s and the cal settling 21 s (wall time of one-thread runs). The clock walk dominates because it is four interpolators of 130 devices each over 17 ns, the least that holds every one of the 64 codes for one cycle with its own settled edge. Training and the eye figures add about a minute of Python. One receive cycle of eight links costs 0.28 ms of Python.
