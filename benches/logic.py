@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the byte logic trained on the link model, and the Icarus reset test"""
 
+import argparse
 import resource
 import sys
 import time
@@ -22,6 +23,10 @@ SKEW_LIMIT_PS = 2.0
 TRAINING_LIMIT_US = 20.0
 BEYOND_DQ, BEYOND_SLICE = 5, 2
 FALL_LAG_PS = 3.0
+FRAME_WORDS = 8
+LATE_DQ, LATE_DELAY_PS = 6, 4310.0
+HALF_FRAME_DELAY_PS = 8312.5
+IDLE_CYCLES = 4
 
 
 def load_parameters():
@@ -54,7 +59,7 @@ def zero_case(name, params):
             "expect": None, "max_core_cycles": 12000}
 
 
-def cases(params_name, params):
+def cases(params_name, params, folder=FOLDER):
     """The bench cases, with the flag each must end with (None for a clean training)."""
     nominal = zero_case("nominal", params_name)
     nominal["scan"] = True
@@ -74,6 +79,19 @@ def cases(params_name, params):
     unequal = zero_case("unequal_delays", params_name)
     unequal["delay_ps"] = [0.0, 40.0, 95.0, 2130.0, 190.0, 260.0, 4310.0, 375.0]
 
+    # one DQ two words and 5 UI late, at every phase of the marker frame against the frame counter
+    late = []
+    for phase in range(FRAME_WORDS):
+        case = zero_case(f"late_dq_phase{phase}", params_name)
+        case["delay_ps"][LATE_DQ] = LATE_DELAY_PS
+        case["dram_start_words"] = phase
+        late.append(case)
+
+    # a DQ half a frame late, which could be read either way round the frame
+    half_frame = zero_case("half_frame_late", params_name)
+    half_frame["delay_ps"][LATE_DQ] = HALF_FRAME_DELAY_PS
+    half_frame["expect"] = "step=ALIGN dq=15 slice=7"
+
     # the data delay over one PI step
     pi_step = zero_case("pi_step_sweep", params_name)
     pi_step["delay_ps"] = [0.5 * dq for dq in range(DQS)]
@@ -84,7 +102,7 @@ def cases(params_name, params):
     start["skew_ps"][3] = [-5.0, -3.0, 3.0, 5.0]
 
     # rising and falling crossings 3 ps apart, which the two trim patterns must cancel
-    asymmetric = zero_case("lagging_fall", lagging_fall(params, FOLDER))
+    asymmetric = zero_case("lagging_fall", lagging_fall(params, folder))
 
     # an offset beyond the DAC's reach
     reach_mv = -float(np.min(params.dac[BEYOND_SLICE])) * 1e3
@@ -110,7 +128,7 @@ def cases(params_name, params):
     silent = zero_case("pattern_never_comes", params_name)
     silent["dram_answers"] = False
     silent["expect"] = "step=PATTERN dq=15 slice=7"
-    return [nominal, *randoms, unequal, pi_step, start, recentre, asymmetric, beyond, step_timeout, silent]
+    return [nominal, *randoms, unequal, pi_step, start, recentre, asymmetric, beyond, step_timeout, silent, *late, half_frame]
 
 
 def judge(case, result):
@@ -124,6 +142,12 @@ def judge(case, result):
         misses.append(f"{result['gray_violations']} core cycles changed a PI code by more than one Gray bit")
     if not result["register_codes_match"]:
         misses.append("CODES registers differ from the code outputs")
+    if result.get("fifo_errors", 1):
+        misses.append(f"receive FIFO errors on DQ mask {result.get('fifo_errors')}")
+    idle = result.get("write_idle")
+    if not idle or not idle["cycles_in_reset"] or not idle["all_ones_in_reset"] or \
+            idle["all_ones_cycles_after"] != IDLE_CYCLES:
+        misses.append(f"tx_data not all ones in tx_rst and for {IDLE_CYCLES} tx_clk cycles after it: {idle}")
     if case["expect"] is None and result["flag"] is None:
         if not result["dac_kept"]:
             misses.append("DAC codes changed after the offset step")
@@ -157,6 +181,9 @@ def report(case, result, misses):
     if "error" not in result:
         for line in figure_lines(name, result):
             print(line)
+        if result.get("align"):
+            fields = [f"{word >> 12 & 7}/{word >> 8 & 3}/{word & 31}" for word in result["align"]]
+            print(f"{name}.marker_word/delay/slip = {' '.join(fields)}")
         if "train_time_cycles" in result:
             print(f"{name}.train_time_cycles = {result['train_time_cycles']}")
         print(f"{name}.gray_violations = {result['gray_violations']}")
@@ -182,6 +209,12 @@ def report(case, result, misses):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, default=FOLDER, help="run folder (build/logic)")
+    parser.add_argument("--workers", type=int, default=2, help="simulations at a time (2)")
+    arguments = parser.parse_args()
+    folder = arguments.folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
     try:
         params_name, params = load_parameters()
@@ -190,13 +223,13 @@ def main():
         return 1
     print(f"logic bench: model parameters {params_name}")
 
-    case_list = cases(params_name, params)
+    case_list = cases(params_name, params, folder)
     for case in case_list:
         largest = max(abs(offset) for row in case["offset_mv"] for offset in row)
         print(f"case {case['name']}: delays {case['delay_ps']} ps, largest extra offset {largest} mV, "
               f"expected flag {case['expect'] or 'none'}")
-    print(f"running {len(case_list)} cocotb cases in Icarus, two at a time")
-    results = run_cases(FOLDER, case_list)
+    print(f"running {len(case_list)} cocotb cases in Icarus, {arguments.workers} at a time")
+    results = run_cases(folder, case_list, workers=arguments.workers)
 
     failures, timeout_flagged = 0, 0
     for case, result in zip(case_list, results):
@@ -206,9 +239,17 @@ def main():
         if case["name"] == "offset_beyond_range" and not misses:
             timeout_flagged = 1
 
+    # the late DQ must meet the marker in every word of the frame
+    frame_words = {result["align"][0] >> 12 & 7 for case, result in zip(case_list, results)
+                   if case["name"].startswith("late_dq") and result.get("align")}
+    print(f"late_dq cases: DQ 0 saw the marker in frame words {sorted(frame_words)}")
+    if frame_words != set(range(FRAME_WORDS)):
+        print(f"late_dq cases: miss: the phases cover {len(frame_words)} of {FRAME_WORDS} frame words")
+        failures += 1
+
     print("running the Icarus reset test with clk_core still")
     try:
-        unknowns, _ = reset_test(FOLDER / "reset")
+        unknowns, _ = reset_test(folder / "reset")
         reset_failed = unknowns != 0
     except RuntimeError as error:
         print(f"reset test: {error}")

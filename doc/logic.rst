@@ -26,7 +26,9 @@ the DQ's 1:4 stage and FIFO write pointer through a reset synchroniser on that D
 because the demux clock stops while its divider is held). ``tx_rst[dq]`` is high from reset and is released two core
 cycles after the core reset. It resets only the slices' write retiming and the 4:1 stage, never tx_clkdiv, so the core
 can never stop its own clock (review case S1). The 4:1 stage resets asynchronously, so ``tx_data`` is defined while
-``tx_clk`` stands still.
+``tx_clk`` stands still. It holds ``tx_data`` at all ones (8'hFF) while ``tx_rst`` is high and for one word (four
+``tx_clk`` cycles) after it falls. The release of ``tx_rst`` can fall inside the setup and hold window of a tx_retime2
+lane at some corners, and with the data held the lane captures the same bits whichever cycle it leaves reset in.
 
 Ports
 -----
@@ -70,7 +72,7 @@ Sel   Name        What the DRAM drives on every DQ
 2     CLK0101     0101..., the same clock inverted
 3     PRBS7       PRBS7 (x^7 + x^6 + 1), the same sequence on every DQ, launched in the same UI
 4     PRBS15      PRBS15 (x^15 + x^14 + 1)
-5     MARKER      a 128-bit frame repeated: the word 32'h6B1E_C5D3 (bit 0 first) followed by 96 zero bits
+5     MARKER      a 256-bit frame repeated: the word 32'h6B1E_C5D3 (bit 0 first) followed by 224 zero bits
 ====  ==========  ===========================================================================================
 
 The handshake is four-phase. The sequencer sets ``pattern_sel`` and raises ``pattern_req``. The DRAM raises
@@ -83,12 +85,22 @@ Data path
 ---------
 
 Each DQ's 1:4 stage collects four 8-bit demux words into a 32-bit word, the first cycle's ``data[0]`` as bit 0, and
-writes it into an asynchronous FIFO of eight words with Gray-coded pointers and two-flip-flop synchronisers. The read
-side starts once the FIFO holds three words and then reads one word every core cycle. The clocks are mesochronous, so
-the fill level holds. An underflow or overflow sets a sticky bit of ``STATUS``.
+writes it into an asynchronous FIFO of four words with a Gray-coded write pointer and a two-flip-flop synchroniser. The
+read side starts on the newest word it sees and from then on reads one word every core cycle without waiting for the
+fill. The clocks are mesochronous, so the distance between the pointers holds once it is set. Four words are what this
+needs. A word becomes visible to the read side two to three core cycles after it is written and is overwritten four
+cycles after, so the read leaves about one core cycle (2 ns) for the drift of ``rx_clk`` while the interpolator codes
+move during training. That drift is a few hundred picoseconds (one search of ``coarse_max`` = 80 codes is about 310
+ps). A fill outside 0 to 2 words means the pointers slipped, and it sets a sticky bit of ``STATUS``. The Icarus
+testbench ``logic_tb/tb_rx_word.sv`` checks this at rx_clk phases of 0, 250, 999, 1000, 1500 and 1999 ps against
+clk_core. With one low phase of clk_core stretched by up to 2.5 ns every word arrived in order at all six phases, and a
+stretch of 3 ns broke the order and set the error bit at five of them. ``tests/test_logic.py`` runs the stretches of 0,
+1 and 4 ns. Icarus has no metastability, so a synchroniser that resolves a cycle late takes up to one core cycle off
+that margin.
 
 The received word then passes the aligner, a 64-bit window over the current and the previous word that selects 32 bits
-at a bit slip of 0 to 31, and a delay of 0 to 3 words. Bit ``i`` of the aligned word was decided by slice
+at a bit slip of 0 to 31, and a delay of 0 to 3 words. The aligner and the delay are combinational on registered
+words, so ``rd_word`` follows the FIFO by the word delay alone. Bit ``i`` of the aligned word was decided by slice
 ``(i + slip + 1) mod 4``, because rx_demux2 delivers slice 1 as ``data[0]``. The per-slice error counts and the eye scan
 use this map.
 
@@ -97,12 +109,13 @@ four 8-bit words on ``tx_clk``, bit 0 first. ``CTRL.write`` sets write mode (``t
 the core cycle's boundary from a toggle flip-flop on ``clk_core`` that it samples on ``tx_clk``. Both clocks come from one divider, so the sampling point is fixed by design and is checked by
 the flow's timing.
 
-The byte has one PRBS7 and PRBS15 generator for writes, and each DQ has a checker. Until it locks, the checker
-predicts every bit from the received bits themselves (``b[k] = b[k-6] ^ b[k-7]`` for PRBS7). Such a prediction counts
-one wrong bit three times (at ``k``, ``k+6`` and ``k+7``, against three different slices), so after three error-free
-words the checker seeds a reference generator from the received bits and then counts each wrong bit once, against the
-slice that decided it. A word with more than eight errors (more than one slice can make) means the reference has
-slipped, so the checker falls back to self-synchronising prediction and locks again. Its counters saturate at 16 bits.
+The byte has one PRBS7 and PRBS15 generator for writes, and each DQ has a checker. Until it locks, the checker predicts
+every bit from the received bits themselves (``b[k] = b[k-6] ^ b[k-7]`` for PRBS7). Such a prediction counts one wrong
+bit three times (at ``k``, ``k+6`` and ``k+7``, against three different slices), so after three error-free words the
+checker seeds a reference generator from the received bits and then counts each wrong bit once, against the slice that
+decided it. A word with more than eight errors (more than one slice can make) means the reference has slipped, so the
+checker falls back to self-synchronising prediction and locks again. Each slice's error counter saturates at 4095, more
+than the 2048 decisions of a slice in the default check window.
 
 Training
 --------
@@ -113,10 +126,13 @@ runs out of its count or time limit ends training with ``train_flag`` and writes
 ``FLAG``. The codes are then held. ``train_done`` is set only when every step ended without a flag.
 
 Every measurement waits until the interpolator codes have reached their targets, then waits ``settle`` core cycles
-(default 16, which covers the latency from slicer to counter of at least five words) and only then counts over a window
-of words. Because the wait belongs to every measurement, it also follows every pattern change and every change of
-``cal_en`` or ``odt_en``, so no count or vote ever includes words of the old pattern or mode. A slice contributes eight
-decisions to a 32-bit word.
+(default 16, which covers the latency from slicer to counter of about five words) and only then counts over a window of
+words. The loops of steps 1 and 3 then take the four slices one after another, one a core cycle, through one set of
+arithmetic. Steps 1 to 3 count each slice's ones and the other measurements count its errors, in the same four
+counters, so ``ERRORS`` holds error counts only after step 4, step 6 or an eye-scan point, and counts of ones while
+steps 1 to 3 run. Because the wait belongs to every measurement, it also follows every pattern change and every change
+of ``cal_en`` or ``odt_en``, so no count or vote ever includes words of the old pattern or mode. A slice contributes
+eight decisions to a 32-bit word.
 
 =======================  =========  ======================================================================
 Register field           Default    Use
@@ -194,13 +210,21 @@ Step 4, phase centring (PRBS7)
    ``settle`` and counts errors over ``count_words``. The DAC codes are not touched (review R1).
 
 Step 5, word alignment (MARKER)
-   Each DQ tries one bit slip a frame (four words) and compares the aligned word with the marker, so the search needs
-   only one comparator a DQ. It notes the slip and the word (0 to 3) of a byte-wide frame counter in which the marker
+   Each DQ tries one bit slip a frame (eight words) and compares the aligned word with the marker, so the search needs
+   only one comparator a DQ. It notes the slip and the word (0 to 7) of a byte-wide frame counter in which the marker
    appears. The byte then delays every DQ to the latest marker, taken the short way round the frame, and the delay of
-   DQ ``dq`` is ``latest - word[dq]`` (mod 4). Delaying all DQ to word 0 instead would pull two DQ that see the marker in
-   neighbouring words across a frame boundary four words apart. A DQ that has not seen the marker after every slip has
-   been tried twice (64 frames) ends training with flag ALIGN (DQ). Unequal DQ delays of several UI and FIFO positions
-   that differ by whole words end aligned (review case S2).
+   DQ ``dq`` is ``latest - word[dq]`` (mod 8). Delaying all DQ to word 0 instead would pull two DQ that see the marker in
+   neighbouring words across a frame boundary a whole frame apart. A DQ that has not seen the marker after every slip
+   has been tried twice (64 frames) ends training with flag ALIGN (DQ).
+
+   The frame is eight words long so that the short way round is unique. With a spread of up to three words between the
+   earliest and the latest marker, exactly one latest word gives the smallest spread, and the word delay stays within 0
+   to 3. When even the smallest spread is four words or more, the short way round is not unique, so training ends with
+   flag ALIGN (DQ 15, slice 7). DQ that really lie five to seven words apart look three to one words apart the other
+   way round, which no flag can detect, so the DQ of a byte must arrive within three words (96 UI) of each other, FIFO
+   positions included. With a frame of four words, a DQ two words late gave two latest words with the same spread, and
+   the first one delayed it four words away from the others. Unequal DQ delays of several UI, a single DQ two words
+   late and FIFO positions that differ by whole words end aligned (review case S2).
 
 Step 6, check (PRBS7)
    Each DQ counts PRBS7 errors over ``check_words`` words. A DQ with errors tries again up to ``check_retries`` times,
@@ -246,8 +270,8 @@ Address  Name                 Fields
 0x028    SCAN_RESULT          15:0 errors at the last point, 16 point done
 0x030    TRAIN_TIME           core cycles from reset release to the end of training
 0x100    CODES[dq][slice]     ``0x100 + 16 dq + 4 slice``: 5:0 binary PI, 13:8 trim, 21:16 DAC
-0x200    ERRORS[dq][slice]    ``0x200 + 16 dq + 4 slice``: 15:0 error count of that slice
-0x300    ALIGN[dq]            ``0x300 + 4 dq``: 4:0 bit slip, 9:8 word delay
+0x200    ERRORS[dq][slice]    ``0x200 + 16 dq + 4 slice``: 15:0 errors of that slice (saturates at 4095, see Training)
+0x300    ALIGN[dq]            ``0x300 + 4 dq``: 4:0 bit slip, 9:8 word delay, 14:12 frame word of the marker
 =======  ===================  ===============================================================================
 
 Testbench
@@ -260,12 +284,13 @@ pattern handshake and drives the requested pattern on every DQ, launched in the 
 parameters from ``tests/cases/model_params_tt.json`` when that file exists, and from the model's ideal parameters
 otherwise. The bench fails when neither can be loaded.
 
-Run the sign-off bench ``logic`` with ``python3 benches/logic.py``. It runs the cases in two simulations at a time,
-prints the figures of each case (training time, codes, flag and trace of steps) and ends with ``failures``, ``cases``,
-``timeout_flagged`` and ``reset_unknowns``. A case that misses stays in the list and counts in ``failures``. To train
-once from a parameters file, call ``train(params_path, folder, seed)`` from ``logic_tb.train``. It returns the flag,
-the training time (only when no flag was raised), the codes and the trace. ``python3 logic_tb/scan.py --dq 2 --slice
-1`` trains the byte and prints that slice's eye map, errors against PI and DAC code offsets.
+Run the sign-off bench ``logic`` with ``python3 benches/logic.py``. It runs the cases in two simulations at a time in
+``build/logic`` (``--workers`` and ``--folder`` change both), prints the figures of each case (training time, codes,
+flag and trace of steps) and ends with ``failures``, ``cases``, ``timeout_flagged`` and ``reset_unknowns``. A case that
+misses stays in the list and counts in ``failures``. To train once from a parameters file, call ``train(params_path,
+folder, seed)`` from ``logic_tb.train``. It returns the flag, the training time (only when no flag was raised), the
+codes and the trace. ``python3 logic_tb/scan.py --dq 2 --slice 1`` trains the byte and prints that slice's eye map,
+errors against PI and DAC code offsets.
 
 A training case passes when it ends with no flag within the specification's 20 us and every check below holds.
 
@@ -275,6 +300,10 @@ A training case passes when it ends with no flag within the specification's 20 u
 * PRBS15 user words that the DRAM sends after training come back equal on all eight DQ and in the order sent, so
   every DQ's word belongs to the same UI (review case S2).
 * At the trained codes, the model's worst slice offset is at most 6 mV and its skew at most 2 ps.
+
+Every case, flagged or not, also needs ``tx_data`` at all ones in every ``tx_clk`` cycle while ``tx_rst`` is high
+and in exactly the four cycles after it, and no FIFO error bit in ``STATUS``. Across the eight cases ``late_dq_phase``,
+DQ 0 must see the marker in each of the eight frame words, so the cases cover every phase of the frame.
 
 .. list-table::
    :header-rows: 1
@@ -314,6 +343,13 @@ A training case passes when it ends with no flag within the specification's 20 u
    * - pattern_never_comes
      - A DRAM that never raises ``pattern_ack`` (review case S5)
      - step=PATTERN dq=15 slice=7
+   * - late_dq_phase0 to late_dq_phase7
+     - DQ 6 alone delayed by 4310 ps (two words and 5 UI), with the DRAM's pattern started 0 to 7 words into the
+       marker frame, so the marker meets every word of the frame counter
+     - no flag
+   * - half_frame_late
+     - DQ 6 alone delayed by 8312.5 ps (four words and 5 UI), half the marker frame
+     - step=ALIGN dq=15 slice=7
    * - reset (Icarus)
      - ``rst_n`` low with every clock still
      - no x or z on any of the 1103 output bits
@@ -325,9 +361,10 @@ recurrence on every DQ, with the same bits on all eight.
 Results
 -------
 
-The figures below were printed by ``python3 benches/logic.py`` on the link model with its ideal parameters (clean
-edges of 200 mV, a DAC of 1.5 mV a code, a trim of 0.5 ps a code), because no parameter file from block runs existed
-when it ran. They come from the model, not from the schematic. The run took 245 CPU s (127 s wall on two cores).
+The figures below were printed by ``python3 benches/logic.py`` (with ``--folder`` set to a run folder of its own) on
+the link model with its ideal parameters (clean edges of 200 mV, a DAC of 1.5 mV a code, a trim of 0.5 ps a code),
+because no parameter file from block runs existed when it ran. They come from the model, not from the schematic. The
+run took 449 CPU s (228 s wall, two simulations at a time).
 
 .. list-table::
    :header-rows: 1
@@ -339,42 +376,42 @@ when it ran. They come from the model, not from the schematic. The run took 245 
      - Skew (ps)
      - Flag
    * - nominal
-     - 3.372
+     - 3.460
      - 0.00
      - 0.50
      - none
    * - random_seed2
-     - 3.860
-     - 0.84
-     - 0.50
+     - 4.228
+     - 0.76
+     - 0.58
      - none
    * - random_seed3
-     - 3.772
-     - 0.89
-     - 0.63
+     - 4.020
+     - 0.73
+     - 0.71
      - none
    * - unequal_delays
-     - 4.032
+     - 4.360
      - 0.00
      - 0.50
      - none
    * - pi_step_sweep
-     - 3.532
+     - 3.764
      - 0.00
-     - 0.50
+     - 0.00
      - none
    * - start_phase_sweep
-     - 4.348
+     - 4.532
      - 0.00
      - 0.50
      - none
    * - recentre_forced
-     - 4.372
+     - 4.724
      - 0.68
      - 0.59
      - none
    * - lagging_fall
-     - 3.964
+     - 4.260
      - 0.00
      - 0.50
      - none
@@ -393,9 +430,57 @@ when it ran. They come from the model, not from the schematic. The run took 245 
      - 
      - 
      - step=PATTERN dq=15 slice=7
+   * - late_dq_phase0
+     - 4.216
+     - 0.00
+     - 0.50
+     - none
+   * - late_dq_phase1
+     - 4.214
+     - 0.00
+     - 0.50
+     - none
+   * - late_dq_phase2
+     - 4.212
+     - 0.00
+     - 0.50
+     - none
+   * - late_dq_phase3
+     - 4.210
+     - 0.00
+     - 0.50
+     - none
+   * - late_dq_phase4
+     - 4.208
+     - 0.00
+     - 0.50
+     - none
+   * - late_dq_phase5
+     - 4.206
+     - 0.00
+     - 0.50
+     - none
+   * - late_dq_phase6
+     - 4.220
+     - 0.00
+     - 0.50
+     - none
+   * - late_dq_phase7
+     - 4.218
+     - 0.00
+     - 0.50
+     - none
+   * - half_frame_late
+     - 
+     - 
+     - 
+     - step=ALIGN dq=15 slice=7
 
 Offset and skew are the worst slice of the byte at the trained codes, from the model's thresholds and sampling
-instants. No PI code changed by more than one Gray bit in any case, the Icarus reset test found no unknown bit among
-the 1103 output bits, and the eye scan of the nominal case counted 0 errors at the trained codes and 29 and 26 errors
-in 128 decisions at +8 and -8 PI codes. The skew of 0.5 ps is one trim code of the ideal parameters. In the case lagging_fall, a copy of the RTL that keeps
-only the trims found under CLK1010 ended at 3.5 ps of skew, which shows why the trims also run under CLK0101.
+instants. No PI code changed by more than one Gray bit in any case, no case set a FIFO error bit, the Icarus reset test
+found no unknown bit among the 1103 output bits, and the eye scan of the nominal case counted 0 errors at the trained
+codes and 33 and 28 errors in 128 decisions at +8 and -8 PI codes. The skew of 0.5 ps is one trim code of the ideal
+parameters. In the case lagging_fall, a copy of the previous revision of the RTL that kept only the trims found under
+CLK1010 ended at 3.5 ps of skew, which shows why the trims also run under CLK0101. That copy was not run again on this
+revision. Across the eight late_dq cases, DQ 0 met the marker in each of
+the eight frame words and DQ 6 got a word delay of 0 against 2 for the others.

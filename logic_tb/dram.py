@@ -7,7 +7,7 @@ from almeye.patterns import prbs7, prbs15
 HIZ, CLK1010, CLK0101, PRBS7, PRBS15, MARKER = range(6)
 PATTERN_NAMES = ("HIZ", "CLK1010", "CLK0101", "PRBS7", "PRBS15", "MARKER")
 MARKER_WORD = 0x6B1EC5D3
-FRAME_BITS = 128
+FRAME_BITS = 256
 WORD_BITS = 32
 
 
@@ -26,15 +26,18 @@ class Dram:
 
     The handshake is four-phase: ack follows req after `latency` core cycles. A DRAM that never answers keeps
     ack low. In data mode the DRAM sends PRBS15 as user words, each word starting at a multiple of 32 UI, so a
-    word belongs to the same UI on every DQ.
+    word belongs to the same UI on every DQ. `start_words` starts the DRAM's UI count that many words into the
+    pattern, which moves the marker frame against the logic's frame counter.
     """
 
-    def __init__(self, latency=6, answers=True):
+    def __init__(self, latency=6, answers=True, start_words=0):
         if latency < 1:
             raise ValueError("latency must be at least one core cycle")
+        if isinstance(start_words, bool) or not isinstance(start_words, int) or start_words < 0:
+            raise ValueError(f"start_words must be a non-negative integer, not {start_words!r}")
         self.latency = latency
         self.answers = answers
-        self.ui = 0
+        self.ui = WORD_BITS * start_words
         self.pattern = HIZ
         self.ack = 0
         self.wait = 0

@@ -20,6 +20,7 @@ from logic_tb.dram import Dram  # noqa: E402
 CORE_PS = 2000
 RX_PS = 500
 UI_PS = 62.5
+ALL_ONES = (1 << 64) - 1
 
 
 def load_model(case):
@@ -46,7 +47,7 @@ class Bench:
         self.params, self.links, self.Codes = load_model(case)
         self.shift = bit_shift(type(self.links[0]).SLICE_OF_BIT)
         self.previous_bits = [np.zeros(8, dtype=np.int8) for _ in range(DQS)]
-        self.dram = Dram(answers=case.get("dram_answers", True))
+        self.dram = Dram(answers=case.get("dram_answers", True), start_words=case.get("dram_start_words", 0))
         self.codes = None
         self.model_codes = None
         self.cal_en = [False] * DQS
@@ -118,6 +119,15 @@ class Bench:
             req, sel = value(dut.pattern_req), value(dut.pattern_sel)
             await FallingEdge(dut.clk_core)
             dut.pattern_ack.value = self.dram.handshake(req, sel)
+
+    async def write_idle(self, cycles=80):
+        """tx_data and tx_rst at every tx_clk cycle from reset release on."""
+        samples = []
+        for _ in range(cycles):
+            await RisingEdge(self.dut.tx_clk)
+            await ReadOnly()
+            samples.append((value(self.dut.tx_rst), value(self.dut.tx_data)))
+        return samples
 
     def now_us(self):
         return (cocotb.utils.get_sim_time("ps") - self.release_ps) * 1e-6
@@ -286,6 +296,7 @@ async def train_one(dut, case, rx_ready):
     await Timer(1000, unit="ps")
     tasks = [cocotb.start_soon(Clock(dut.clk_core, CORE_PS, unit="ps").start(start_high=False)),
              cocotb.start_soon(bench.core()), cocotb.start_soon(bench.receive())]
+    idle_task = cocotb.start_soon(bench.write_idle())
 
     # register settings of the case, written while step 1 waits for the line
     for address, data in case.get("registers", {}).items():
@@ -309,6 +320,14 @@ async def train_one(dut, case, rx_ready):
             result["flag"] = "bench: training ended with neither done nor flag"
         result["training_us"] = end_us
 
+    # tx_data all ones while tx_rst is high and for one word (four tx_clk cycles) after it
+    samples = await idle_task
+    held = [data for reset, data in samples if reset]
+    after = [data for reset, data in samples if not reset]
+    ones_after = next((index for index, data in enumerate(after) if data != ALL_ONES), len(after))
+    result["write_idle"] = {"cycles_in_reset": len(held), "all_ones_in_reset": all(d == ALL_ONES for d in held),
+                            "all_ones_cycles_after": ones_after, "cycles_after": len(after)}
+
     # codes from the outputs and from the register map
     result["codes"] = bench.codes
     register_codes = []
@@ -320,6 +339,7 @@ async def train_one(dut, case, rx_ready):
         register_codes[SLICES * dq + n] == (c["pi"][n], c["trim"][n], c["dac"][n])
         for dq, c in enumerate(bench.codes) for n in range(SLICES))
     result["align"] = [await bench.apb_read(0x300 + 4 * dq) for dq in range(DQS)]
+    result["fifo_errors"] = (await bench.apb_read(0x004) >> 8) & 0xFF
 
     # R1 and R7
     result["offset_codes"] = bench.offset_codes

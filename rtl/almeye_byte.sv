@@ -141,9 +141,9 @@ module almeye_byte (
     logic [7:0]   go;
     logic [7:0]   dq_done, dq_fail;
     logic [2:0]   dq_fail_slice [0:7];
-    logic [1:0]   frame;
+    logic [2:0]   frame;
     logic [1:0]   word_delay [0:7];
-    logic [1:0]   marker_frame [0:7];
+    logic [2:0]   marker_frame [0:7];
     logic [4:0]   slip [0:7];
     logic [7:0]   scan_en;
     logic [191:0] pi_code;
@@ -170,26 +170,28 @@ module almeye_byte (
 
     // frame counter of the byte
     always_ff @(posedge clk_core or negedge core_rst_n)
-        if (!core_rst_n) frame <= 2'd0;
-        else             frame <= frame + 2'd1;
+        if (!core_rst_n) frame <= 3'd0;
+        else             frame <= frame + 3'd1;
 
-    // Delay every DQ to the latest marker. The latest is taken the short way round the frame, so DQ that see
-    // the marker in neighbouring frames are not pulled four words apart.
-    logic [1:0] latest, latest_spread, spread;
+    // Delay every DQ to the latest marker, taken the short way round the eight-word frame. A spread of four words
+    // or more could be read either way round the frame, so it ends training with flag ALIGN.
+    logic [2:0] latest, latest_spread, spread;
     logic [1:0] delay_needed [0:7];
+    logic       spread_too_wide;
     always @* begin
-        latest = 2'd0;
-        latest_spread = 2'd3;
-        for (int w = 0; w < 4; w++) begin
-            spread = 2'd0;
+        latest = 3'd0;
+        latest_spread = 3'd7;
+        for (int w = 0; w < 8; w++) begin
+            spread = 3'd0;
             for (int d = 0; d < 8; d++)
-                if (2'(w - marker_frame[d]) > spread) spread = 2'(w - marker_frame[d]);
+                if (3'(w - marker_frame[d]) > spread) spread = 3'(w - marker_frame[d]);
             if (spread < latest_spread) begin
-                latest = 2'(w);
+                latest = 3'(w);
                 latest_spread = spread;
             end
         end
-        for (int d = 0; d < 8; d++) delay_needed[d] = latest - marker_frame[d];
+        spread_too_wide = latest_spread[2];
+        for (int d = 0; d < 8; d++) delay_needed[d] = 2'(latest - marker_frame[d]);
     end
 
     // pattern acknowledgement from the DRAM
@@ -368,6 +370,11 @@ module almeye_byte (
                             flag_dq <= {1'b0, failed_dq};
                             flag_slice <= dq_fail_slice[failed_dq];
                             train_state <= T_FLAG;
+                        end else if (stage == ST_ALIGN && spread_too_wide) begin
+                            flag_step <= FLAG_ALIGN;
+                            flag_dq <= 4'd15;
+                            flag_slice <= 3'd7;
+                            train_state <= T_FLAG;
                         end else begin
                             if (stage == ST_ALIGN)
                                 for (int d = 0; d < 8; d++) word_delay[d] <= delay_needed[d];
@@ -471,7 +478,7 @@ module almeye_byte (
         else if (paddr[11:8] == 4'h2 && paddr[7] == 1'b0)
             prdata = {16'd0, error_counts[16 * slot +: 16]};
         else if (paddr[11:5] == 7'b0011000)
-            prdata = {22'd0, word_delay[paddr[4:2]], 3'd0, slip[paddr[4:2]]};
+            prdata = {17'd0, marker_frame[paddr[4:2]], 2'd0, word_delay[paddr[4:2]], 3'd0, slip[paddr[4:2]]};
         else
             case (paddr)
                 12'h000: prdata = {27'd0, write_mode, prbs15, write_prbs, auto_start, 1'b0};

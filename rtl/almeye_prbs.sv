@@ -50,6 +50,7 @@ module almeye_prbs_check (
     logic [31:0] predicted, self_errors, locked_errors;
     logic [14:0] run;
     logic [5:0]  burst;
+    logic        following;
 
     assign window = {word, history};
     always @* begin
@@ -65,6 +66,11 @@ module almeye_prbs_check (
 
         burst = 6'd0;
         for (int i = 0; i < 32; i++) burst = burst + {5'd0, locked_errors[i]};
+
+        // a burst of more than one slice's bits means the reference slipped, so lock again
+        following = locked && burst <= 6'd8;
+        errors = !valid ? 32'd0 : following ? locked_errors : self_errors;
+        errors_valid = valid;
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -73,20 +79,11 @@ module almeye_prbs_check (
             reference    <= 15'd0;
             locked       <= 1'b0;
             clean        <= 2'd0;
-            errors       <= 32'd0;
-            errors_valid <= 1'b0;
         end else begin
-            errors_valid <= valid;
-            errors       <= 32'd0;
             if (valid) begin
                 history <= word[31:17];
-
-                // a burst of more than one slice's bits means the reference slipped, so lock again
-                if (locked && burst <= 6'd8) begin
-                    errors    <= locked_errors;
-                    reference <= run;
-                end else begin
-                    errors <= self_errors;
+                if (following) reference <= run;
+                else begin
                     locked <= 1'b0;
                     if (self_errors != 32'd0) clean <= 2'd0;
                     else if (clean != 2'd2) clean <= clean + 2'd1;

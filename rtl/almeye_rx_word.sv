@@ -21,15 +21,15 @@ module almeye_rx_word (
     // collect four demux words
     logic [1:0]  phase;
     logic [23:0] collect;
-    logic [3:0]  write_bin, write_gray;
-    logic [31:0] memory [0:7];
+    logic [2:0]  write_bin, write_gray;
+    logic [31:0] memory [0:3];
 
     always_ff @(posedge rx_clk or posedge rx_reset)
         if (rx_reset) begin
             phase      <= 2'd0;
             collect    <= 24'd0;
-            write_bin  <= 4'd0;
-            write_gray <= 4'd0;
+            write_bin  <= 3'd0;
+            write_gray <= 3'd0;
         end else begin
             phase <= phase + 2'd1;
             case (phase)
@@ -37,40 +37,42 @@ module almeye_rx_word (
                 2'd1: collect[15:8]  <= rx_data;
                 2'd2: collect[23:16] <= rx_data;
                 default: begin
-                    write_bin  <= write_bin + 4'd1;
-                    write_gray <= (write_bin + 4'd1) ^ ((write_bin + 4'd1) >> 1);
+                    write_bin  <= write_bin + 3'd1;
+                    write_gray <= (write_bin + 3'd1) ^ ((write_bin + 3'd1) >> 1);
                 end
             endcase
         end
 
     always_ff @(posedge rx_clk)
-        if (!rx_reset && phase == 2'd3) memory[write_bin[2:0]] <= {rx_data, collect};
+        if (!rx_reset && phase == 2'd3) memory[write_bin[1:0]] <= {rx_data, collect};
 
     // synchronise the write pointer
-    logic [3:0] write_sync1, write_sync2, read_bin;
+    logic [2:0] write_sync1, write_sync2, read_bin;
     logic       started;
-    logic [3:0] write_seen, fill;
+    logic [2:0] write_seen, fill;
 
     always @* begin
-        write_seen[3] = write_sync2[3];
-        for (int i = 2; i >= 0; i--) write_seen[i] = write_seen[i + 1] ^ write_sync2[i];
+        write_seen[2] = write_sync2[2];
+        for (int i = 1; i >= 0; i--) write_seen[i] = write_seen[i + 1] ^ write_sync2[i];
     end
     assign fill = write_seen - read_bin;
 
-    // read one word a cycle once three are held
+    // The newest word seen is two to three core cycles old and is overwritten at four, so the read side starts
+    // on it and then reads one word every cycle. The clocks are mesochronous, so that distance holds and leaves
+    // a core cycle for the drift of rx_clk while the interpolators move. A fill outside 0 to 2 means it slipped.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            write_sync1 <= 4'd0;
-            write_sync2 <= 4'd0;
-            read_bin    <= 4'd0;
+            write_sync1 <= 3'd0;
+            write_sync2 <= 3'd0;
+            read_bin    <= 3'd0;
             started     <= 1'b0;
             word        <= 32'd0;
             word_valid  <= 1'b0;
             fifo_error  <= 1'b0;
         end else if (rx_rst) begin
-            write_sync1 <= 4'd0;
-            write_sync2 <= 4'd0;
-            read_bin    <= 4'd0;
+            write_sync1 <= 3'd0;
+            write_sync2 <= 3'd0;
+            read_bin    <= 3'd0;
             started     <= 1'b0;
             word        <= 32'd0;
             word_valid  <= 1'b0;
@@ -78,15 +80,16 @@ module almeye_rx_word (
             write_sync1 <= write_gray;
             write_sync2 <= write_sync1;
             if (!started) begin
-                word_valid <= 1'b0;
-                if (fill >= 4'd3 && fill <= 4'd8) started <= 1'b1;
-            end else if (fill == 4'd0 || fill > 4'd8) begin
-                word_valid <= 1'b0;
-                fifo_error <= 1'b1;
+                if (fill != 3'd0) begin
+                    started    <= 1'b1;
+                    word       <= memory[2'(write_seen - 3'd1)];
+                    word_valid <= 1'b1;
+                    read_bin   <= write_seen;
+                end
             end else begin
-                word       <= memory[read_bin[2:0]];
-                word_valid <= 1'b1;
-                read_bin   <= read_bin + 4'd1;
+                if (fill > 3'd2) fifo_error <= 1'b1;
+                word     <= memory[read_bin[1:0]];
+                read_bin <= read_bin + 3'd1;
             end
         end
 

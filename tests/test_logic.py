@@ -50,11 +50,28 @@ def test_dram_clock_patterns_and_marker():
     dram = Dram(latency=1)
     dram.pattern = MARKER
     frame = launched(dram, 20)
+    frame = np.concatenate([frame, launched(dram, 20)])
     assert bits_word(frame[:32]) == MARKER_WORD
-    assert frame[32:128].sum() == 0
-    assert bits_word(frame[128:160]) == MARKER_WORD
+    assert frame[32:256].sum() == 0
+    assert bits_word(frame[256:288]) == MARKER_WORD
     dram.pattern = HIZ
     assert dram.launch() is None
+
+
+def test_dram_start_moves_the_marker_by_whole_words():
+    for start in (0, 3, 7):
+        dram = Dram(latency=1, start_words=start)
+        dram.pattern = MARKER
+        frame = launched(dram, 64)
+        first = next(k for k in range(0, frame.size - 32, 32) if bits_word(frame[k:k + 32]) == MARKER_WORD)
+        assert first == 32 * ((8 - start) % 8)
+        assert frame.sum() == 2 * bin(MARKER_WORD).count("1")
+
+
+@pytest.mark.parametrize("garbled", [-1, 1.5, None, True])
+def test_dram_refuses_a_garbled_start(garbled):
+    with pytest.raises(ValueError):
+        Dram(latency=1, start_words=garbled)
 
 
 def test_marker_word_bit_zero_first():
@@ -162,7 +179,9 @@ def test_training_time_is_printed_only_without_a_flag():
 def clean_result(**changes):
     result = dict(planted(None), gray_violations=0, register_codes_match=True, dac_kept=True,
                   data={"words": 64, "misses": 0, "locked": True}, offset_after_mv=[0.5] * 8,
-                  skew_after_ps=[0.5] * 8, trace=[])
+                  skew_after_ps=[0.5] * 8, trace=[], fifo_errors=0,
+                  write_idle={"cycles_in_reset": 12, "all_ones_in_reset": True, "all_ones_cycles_after": 4,
+                              "cycles_after": 68})
     result.update(changes)
     return result
 
@@ -176,9 +195,32 @@ def test_judge_passes_a_clean_training_and_misses_a_planted_flag():
         del flagged[name]
     assert logic.judge(case, flagged)
     assert logic.judge(case, clean_result(gray_violations=1))
+    assert logic.judge(case, clean_result(fifo_errors=0x40))
     assert logic.judge(case, clean_result(dac_kept=False))
     assert logic.judge(case, clean_result(training_us=20.5))
     assert logic.judge(case, {"name": "nominal", "error": "simulation failed"})
+
+
+@pytest.mark.parametrize("changes", [{"all_ones_cycles_after": 8}, {"all_ones_cycles_after": 0},
+                                     {"all_ones_in_reset": False}, {"cycles_in_reset": 0}])
+def test_judge_wants_one_word_of_ones_after_tx_rst(changes):
+    case = logic.zero_case("nominal", "ideal")
+    result = clean_result()
+    result["write_idle"] = dict(result["write_idle"], **changes)
+    assert logic.judge(case, result)
+    del result["write_idle"]
+    assert logic.judge(case, result)
+
+
+def test_late_dq_cases_cover_every_frame_phase(tmp_path):
+    from model.params import Parameters
+
+    late = [case for case in logic.cases("ideal", Parameters.ideal(), tmp_path) if case["name"].startswith("late_dq")]
+    assert sorted(case["dram_start_words"] for case in late) == list(range(logic.FRAME_WORDS))
+    for case in late:
+        assert [dq for dq, delay in enumerate(case["delay_ps"]) if delay] == [logic.LATE_DQ]
+        assert 64 < case["delay_ps"][logic.LATE_DQ] / 62.5 < 96
+        assert case["expect"] is None
 
 
 @pytest.mark.parametrize("position", [0, 7])
@@ -210,3 +252,46 @@ def test_eye_map_lines_and_a_short_row():
     eye_map["errors"][1] = [30, 0]
     with pytest.raises(ValueError):
         map_lines(eye_map)
+
+
+def fifo_run(image, phase_ps, stretch_ps):
+    """Figures of the receive FIFO testbench at one rx_clk phase and one clk_core stretch."""
+    import re
+    import subprocess
+
+    run = subprocess.run(["vvp", "-n", str(image), f"+phase_ps={phase_ps}", f"+stretch_ps={stretch_ps}"],
+                         capture_output=True, text=True, check=True)
+    figures = dict(re.findall(r"^(fifo_\w+) = (\d+)$", run.stdout, re.M))
+    assert set(figures) == {"fifo_phase_ps", "fifo_stretch_ps", "fifo_words", "fifo_breaks", "fifo_error"}, run.stdout
+    assert int(figures["fifo_phase_ps"]) == phase_ps and int(figures["fifo_stretch_ps"]) == stretch_ps
+    return {name: int(figure) for name, figure in figures.items()}
+
+
+@pytest.fixture(scope="module")
+def fifo_image(tmp_path_factory):
+    import subprocess
+
+    image = tmp_path_factory.mktemp("fifo") / "fifo.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "almeye_rx_word_tb", "-o", str(image),
+                    str(ROOT / "rtl" / "almeye_rx_word.sv"), str(ROOT / "logic_tb" / "tb_rx_word.sv")],
+                   capture_output=True, text=True, check=True)
+    return image
+
+
+@pytest.mark.parametrize("phase_ps", [0, 250, 999, 1000, 1500, 1999])
+def test_fifo_keeps_every_word_at_every_phase(fifo_image, phase_ps):
+    for stretch_ps in (0, 1000):
+        figures = fifo_run(fifo_image, phase_ps, stretch_ps)
+        assert figures["fifo_words"] >= 230
+        assert figures["fifo_breaks"] == 0 and figures["fifo_error"] == 0
+
+    # a slip of two core cycles must be seen
+    figures = fifo_run(fifo_image, phase_ps, 4000)
+    assert figures["fifo_breaks"] > 0 and figures["fifo_error"] == 1
+
+
+def test_fifo_testbench_wants_a_phase(fifo_image):
+    import subprocess
+
+    run = subprocess.run(["vvp", "-n", str(fifo_image)], capture_output=True, text=True)
+    assert "fifo_words" not in run.stdout

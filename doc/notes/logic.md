@@ -16,10 +16,34 @@ These notes cover the SystemVerilog in `rtl/` and its testbench in `logic_tb/`. 
 |---|---|---|
 | Yosys inferred 32 one-bit latches a DQ (256 in the byte) while Icarus simulated correctly | The per-slice counts were written through an index that depends on the bit slip (`slice_ones[g + slip + 1] = ...`) in a combinational block, so each element is assigned on only some paths | Each slice reads its group through the index (`slice_ones[s] = group_ones[s - slip - 1]`). `yosys ... proc; check -assert` passes and a coarse run of `proc; flatten; opt` shows no latch |
 | Every always_comb gave an Icarus "sorry" message | See the testbench entry below | `always @*` |
+| A DQ two words late was aligned four words from the others in half the frame phases | With a frame of four words, marker words `a` and `a + 2` give the latest candidates `a` and `a + 2` the same spread of 2, and the search kept the first. DQ 6 alone at +4310 ps (69 UI) then got a delay of 2 where the others needed it, and step 6 checks each DQ alone, so training ended without a flag. The cases `late_dq_phase0` to `late_dq_phase7` on a copy of the previous RTL with the bench DRAM's 128-bit marker frame gave all 64 user words wrong in phases 0, 3, 4 and 7 and passed in 1, 2, 5 and 6 | The marker frame is eight words (marker and 224 zero bits) with a 3-bit frame counter, so a spread of up to three words has a unique latest word. A spread of four or more raises flag ALIGN (DQ 15, slice 7). The same eight cases pass on the new RTL |
+| `tx_rst` leaves inside a tx_retime2 lane's setup and hold window at some corners | It is released two core cycles after the core reset, with no fixed relation to the lanes' clock, and only the low `tx_en` of that moment kept the first bits harmless | The 4:1 stage drives all ones while `tx_rst` is high and for four `tx_clk` cycles after it. Every bench case checks exactly four cycles of all ones after the release |
 
 ## Size
 
-A generic synthesis (`synth -flatten`, then `abc` to two-input gates and muxes, no cell library) of one `almeye_dq` gave 9463 cells and then 8421 after narrowing the counters to the 255-word windows, taking the scan DAC offset once for the scanned slice and replacing the error sum by an OR. Of these, the receive FIFO takes about 930 and the checker about 570. The same synthesis of the whole byte gave 72,419 cells, 9,850 of them flip-flops (2,048 in the FIFO memories), far above the 10,000 cells that the plan assumed for the flow. Cells of the kit's library are larger than two-input gates, so the count on ASAP7 will be lower, but it has not been run. No single operator dominates: the cost is many small adders, comparators and register multiplexers in each DQ's loops. Sharing the loop arithmetic across the four slices of a DQ, or running the slices of a DQ one after another, are the obvious reductions, and both change training time.
+A generic synthesis of the byte (yosys 0.69, `synth -flatten`, `dfflibmap` and `abc` onto the ASAP7 RVT TT liberty files of `build/area`, the same script as `build/area/synth.ys` with other tops) gave the counts below, cells after mapping, flip-flops included.
+
+| Module | Cells before | Flip-flops before | Cells after | Flip-flops after |
+|---|---|---|---|---|
+| almeye_byte | 67,458 | 9,850 | 51,490 | 6,863 |
+| almeye_dq (one DQ, with its FIFO and checker) | 7,996 | 1,142 | 5,846 | 766 |
+| almeye_rx_word (1:4 stage and FIFO) | 1,379 | 338 | 873 | 205 |
+| almeye_prbs_check | 706 | 66 | 644 | 33 |
+| almeye_tx_word | 81 | 13 | 93 | 16 |
+
+The cuts below were made in five batches, and the logic bench passed with no failure after each batch.
+
+* The receive FIFO holds four words instead of eight, and the read side starts on the newest word it sees and then reads without waiting for the fill (the reason is in the data path section of the byte logic document). This was the largest single cut, 506 cells and 133 flip-flops a DQ.
+* The aligned word, the delayed output word and the checker's error word are combinational on registered words, so the flip-flops that held copies of them are gone.
+* Steps 1 and 3 take the four slices one a core cycle through one subtractor, one magnitude and one DAC step (554 cells a DQ). The summed vote of step 2 adds the slices' counts of ones with their slope signs, so the half-window terms cancel and no slice needs its own subtractor.
+* The move counter is shared, because every slice still searching has made the same number of moves. The window length follows from the command, and error counters saturate at 12 bits.
+* One walker steps the common PI code and one steps the offset of the scanned slice, instead of one walker a slice.
+* The coarse search and the re-centring keep their previous position in the same registers, and the trims found under CLK1010 wait in the re-centring's copy of the trims, because none of these are in use at the same time.
+* Steps 1 to 3 count ones and the other measurements count errors in the same four counters, through one set of four bit counts (388 cells a DQ).
+
+The clean cases trained in 3.37 to 4.37 us before and train in 3.46 to 4.72 us now, against the specification's 20 us. Most of the increase comes from the four cycles that each evaluation of steps 1 and 3 now takes.
+
+The byte is still more than five times the 10,000 cells of the plan. Before the last two cuts a DQ had 6,316 cells, and a scratch copy of it without the error counts (and so without the checker) gave 5,131, so counting errors cost about 1,190 then. The FIFO and 1:4 stage take 873 and the flip-flops 766, many of them with a multiplexer in front because the library has no enable flip-flop. The eight DQ make 46,768 of the byte's 51,490 cells. Each DQ keeps its own engine because the steps run on all eight DQ at once, and a per-DQ receive path alone (FIFO, slip window and word delay, about 340 flip-flops) is about 2,700 flip-flops in the byte. Reaching the plan's figure needs one calibration engine shared by several DQ, which multiplies the time of each step by the number of DQ that share it.
 
 ## Testbench failures
 
