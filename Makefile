@@ -6,8 +6,8 @@ CELLS := rx_odt ctle strongarm offset_dac pi clkbuf_trim rx_retime rx_demux2 \
          tx_clkdiv tx_retime2 tx_mux4 pod_predriver pod_leg
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane corners pi driver test signoff pending \
-        cal model scan wireload datasheet cal-sweep clean
+.PHONY: all netlists lane corners pi driver model logic model-params test signoff pending \
+        cal scan wireload datasheet cal-sweep clean
 
 all: netlists
 
@@ -30,6 +30,13 @@ driver: netlists
 
 model: netlists
 	CORNER=$(CORNER) $(PYTHON) benches/model.py
+
+logic:
+	$(PYTHON) benches/logic.py
+
+# the logic bench's model parameters, from block runs at tt; rerun after a circuit change
+model-params: netlists
+	$(PYTHON) tools/model_params.py --corner tt
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
