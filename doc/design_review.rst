@@ -3,7 +3,8 @@ Design review
 
 The plan of almeye was reviewed before design work, from the requirements and the plan alone, by working concrete
 cases through it. Each finding below was shown with a failing case. A second review of the plan added the cases S1 to
-S6. The table gives the case, its severity, the fix, and the test or run that covers it. Where nothing covers a finding
+S6, a review of the first-cut lane added T1 to T3, and a review of the byte logic's plan added L1 to L5, and a review of the changes made while building the
+lane's repairs and the logic added C1 to C4. The table gives the case, its severity, the fix, and the test or run that covers it. Where nothing covers a finding
 yet, the entry says so and gives the reason, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -21,12 +22,14 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - high
      - Threshold centring is removed. Each slice keeps its offset code, and the ODT shift is carried in the eye
        budget.
-     - Not yet covered. The mismatch bench and the logic bench are not built.
+     - The logic bench checks in every training case that the trained DAC codes equal those of step 1 (model).
+       The mismatch bench's offset_after_trim_mv on transistors is not built.
    * - R2
      - A slice 55 mV off with a +/-45 mV DAC ends its search at full scale and training reports success.
      - high
      - A one-LSB tracking loop after the search ends only on a sign reversal, with a flagged time-out.
-     - Not yet covered. The logic is not built.
+     - The logic bench's case offset_beyond_range puts one slice at 1.2 times the DAC range and must end in flag
+       OFFSET naming that DQ and slice (row logic_timeout).
    * - R3
      - At ff the switched load shrinks and the buffer speeds up, so +/-8 ps at tt becomes +/-5.5 ps.
      - high
@@ -38,13 +41,14 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - Linear sweeps run DQ by DQ on one eye-scan engine take about 72 us against 20 us.
      - high
      - Each DQ centres itself by bisection, all eight in parallel.
-     - Not yet covered. The model and the logic are not built.
+     - The sign-off bench ``model`` trains all eight DQ on the link model at every corner and prints
+       ``training_us`` (row training_time).
    * - R5
      - The write retiming took the receive 2 GHz clock, whose phase follows the read code.
      - high
      - The write chain has its own clock divider from ph0 (leaf ``tx_clkdiv``).
-     - The lane's write run, whose write clock comes from ph0 through ``tx_clkdiv``. The logic case that writes
-       while the read code sweeps is not built.
+     - The lane's write run, whose write clock comes from ph0 through ``tx_clkdiv``, and the logic bench's nominal
+       case, which writes PRBS7 while a read code moves (no error in 2,560 bits a DQ, model).
    * - R6
      - Eight seeds of full sweeps cost about 51 CPU minutes a corner.
      - high
@@ -55,7 +59,8 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - medium
      - The PI takes Gray code, the logic steps it one code at a time, and the dividers reset synchronously.
      - The sign-off bench ``pi`` steps the code through all 64 codes and every sector boundary and counts output
-       edges (figures ``edges_missing`` and ``edges_extra``, 0 at every corner). The logic assertion is not built.
+       edges (figures ``edges_missing`` and ``edges_extra``, 0 at every corner). The logic bench checks in every case that one Gray bit changes a core
+       cycle at most.
    * - R8
      - Slice 1 resolves at about 150 ps at ss and had 28 ps of late margin at its retiming clock.
      - medium
@@ -83,20 +88,22 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - The model bench printed a training time after a flagged training.
      - medium
      - training_us is printed only when training ends with no flag.
-     - Not yet covered. The model bench is not built.
+     - ``tests/test_logic.py`` holds the printing to a planted flag, and ``benches/model.py`` prints no
+       ``training_us`` when training ends with a flag.
    * - S1
      - The core clock comes from the write chain, and the core's own tx_rst resets that chain, so the core can stop
        its own clock for good.
      - high
      - The write divider is its own leaf (``tx_clkdiv``), reset only by an outside reset that it synchronises to
        ph0. The core's register may reset only the write retiming.
-     - The lane drives the outside reset of ``tx_clkdiv``. The logic is not built, so the rule for tx_rst stands in
-       ``signoff/pending``.
+     - The lane drives the outside reset of the byte's ``tx_clkdiv``, and the logic's tx_rst goes only to
+       tx_retime2's reset (lane and timing bench). The Icarus reset test of the logic bench holds clk_core still.
    * - S2
      - Two DQs that lock two UI apart each pass their own PRBS check, and the controller reads wrong bytes.
      - high
      - A training step sends a word marker and slips each DQ until all eight words match, or flags a failure.
-     - Not yet covered. The logic is not built.
+     - The logic bench's case unequal_delays gives the DQ delays of several UI and whole words, and checks that the
+       words of all eight DQ come back in the same UI.
    * - S3
      - A PI step of two codes can straddle the half-code window of the skew step, so training alternates until
        its time-out on a good part.
@@ -105,20 +112,22 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
        half the largest PI step.
      - The sign-off bench ``pi`` prints the largest one-code step, at most 1.74 codes (ff), so half a step is at
        most 3.4 ps and the trim needs 9.4 ps a side. ``benches/clkbuf.py`` gives -10.0/+9.4 ps at ff, which just
-       covers it. The logic is not built.
+       covers it. The logic bench's case pi_step_sweep delays DQ k by k times 0.5 ps over a PI step, and trains with
+       no flag.
    * - S4
      - Slices placed symmetrically about a crossing of the wrong slope vote to a tie, and phase search never
        ends.
      - medium
      - A tie before any reversal keeps stepping in one fixed direction, and only a reversal in the stable direction
        is accepted.
-     - Not yet covered. The logic is not built.
+     - The logic bench's case start_phase_sweep sweeps the start phase over 2 UI across the eight DQ.
    * - S5
      - Training needs four DRAM states but has no request or acknowledgement, so one DQ can drive against
        another's calibration.
      - medium
      - A pattern request and acknowledgement hold all eight DQ at each pattern change.
-     - Not yet covered. The logic is not built.
+     - The logic bench's DRAM sees only pattern_sel, pattern_req and pattern_ack, and its case pattern_never_comes
+       must end in flag PATTERN.
    * - S6
      - Slice 1 is retimed by clock 0 and changes on the same edge that makes the demux capture it.
      - medium
@@ -127,3 +136,98 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - The sign-off bench ``timing`` (``benches/serdes_timing.py``) holds the demux's setup and hold margins for
        every slice at tt, ss and ff (rows demux_setup and demux_hold), the planted fault demux_slice1_race takes
        slice 1 ahead of its latch and must fail the row serdes_bits, and the lane's read run checks the bit order.
+   * - T1
+     - Each dq_slice held its own write divider. With 10 ps of ph0 skew across the byte, a reset released between two
+       slices' ph0 edges starts their dividers one ph0 period apart, and one DQ's write words land 4 UI away from the
+       others.
+     - high
+     - One tx_clkdiv for the byte, outside dq_slice, with one reset synchroniser on ph0. The core's tx_rst resets only
+       the slices' write retiming.
+     - The sign-off bench ``timing`` at tt, ss and ff runs two write slices of a byte from one tx_clkdiv, their ph0
+       10 ps apart and the outside reset released between their edges, and prints ``byte_write_skew_ps`` (10 ps at
+       each corner, row byte_write_skew of the project's own). The lane drives its slice from the byte's tx_clkdiv.
+   * - T2
+     - rx_demux2 captured on its own output net clk2g, so the logic's clock-tree root on that net moved the capture
+       edge, about 4.4 ps per fF at ss against 65.8 ps of hold margin.
+     - medium
+     - The capture flip-flops run on an internal clock, and clk2g has its own buffer sized for the logic's clock root.
+     - The sign-off bench ``timing`` and the lane load clk2g with the input of an ASAP7 BUFx12f clock buffer
+       (2.44 fF) and about 5 fF of route. At tt, ss and ff the demux setup margins are 28.5, 38.6 and 27.5 ps and the
+       hold margins 50.9, 32.6 and 62.2 ps (rows demux_setup and demux_hold, schematic).
+   * - T3
+     - clk0 carried 87 fins against 65 on clk1 to clk3, which delayed slice 0 by about 4 ps at ff and used up the trim's
+       reserve for the interpolator step.
+     - medium
+     - Equal clock loads on the four slices, the pi and clkbuf benches loaded with the real slice load, and the trim
+       sized for 6 ps plus half the largest interpolator step at every corner.
+     - ``benches/clkbuf.py`` runs the four slice clocks with their real loads and prints ``slice_clock_skew_ps``
+       (0.10, 0.04 and 0.14 ps at tt, ss and ff), and the trim span with the real load (-15.9/+14.5, -22.3/+16.0 and
+       -10.7/+10.1 ps against 8.7, 9.3 and 9.4 ps needed). The sign-off bench ``pi`` loads the clock with a whole slice
+       clock load. The row skew_trim_range needs the mismatch bench, which is not built.
+   * - L1
+     - The first vote after a pattern change counted words of the old pattern, because the count started right after
+       the acknowledgement. The CLK0101 search then ended one code outward, and a start on the late side ended
+       6 codes late and ran the trims to their ends.
+     - high
+     - Every count or vote waits ``settle`` after an acknowledgement and after every change of cal_en or odt_en.
+     - The logic bench (``benches/logic.py``): every training case ends with no flag and a skew after trim of at
+       most 0.63 ps on the model. No case replays the failing sequence with ``settle`` forced to zero.
+   * - L2
+     - Trimming under CLK1010 alone aligned slices 0 and 2 to rising crossings and 1 and 3 to falling ones, so the
+       eye-centre shift of the ODT spread became 3 to 4 ps of skew at ff.
+     - high
+     - Each slice trims under CLK1010 and under CLK0101 and keeps the mean of the two codes.
+     - The logic bench's case lagging_fall, whose falling crossings lag the rising ones. A copy without the
+       CLK0101 trim pass ended with 3.5 ps of skew, the design with 0.5 ps (model).
+   * - L3
+     - With skews of -5, -3, +3 and +5 ps the summed vote ties over more than one code at a crossing of the right
+       slope, and a tie moved the search later, so it bounced until its time-out.
+     - medium
+     - A tie reached by a move ends the search at that code. Only a tie at the first vote moves later.
+     - The logic bench's case start_phase_sweep, with DQ k delayed by k times 15.6 ps and DQ 3 with skews of -5,
+       -3, +3 and +5 ps, trains with no flag.
+   * - L4
+     - A fixed 8 trim codes for one PI code, against about 11 at tt and 16 at ff, moved the instants at each
+       re-centring move, so a slice 6 ps from the mean needed 8.65 ps of trim against 8.0 ps at ff.
+     - medium
+     - The re-centring measures. After each common PI move the trims run again and the mean is taken anew, ending on
+       a reversal and keeping the better code.
+     - The logic bench's case recentre_forced, whose narrow window forces a common PI move in step 3, ends with a
+       skew of at most 2 ps.
+   * - L5
+     - The self-synchronising checker counted each wrong bit three times, against three slices, so the check step
+       could name the wrong slice.
+     - low
+     - After lock the checker runs a free-running reference, so each wrong bit counts once against its own slice.
+     - The logic bench's nominal case moves one slice by +/-8 PI codes with the eye-scan engine and needs errors
+       on that slice and none counted on the other three.
+   * - C1
+     - Word alignment picked the lowest candidate word on a tie of spread 2. A DQ whose marker lands two words after
+       another's (a FIFO started a word later and 3 UI more channel) was delayed two more words and ended 4 words
+       behind, and each DQ's own check still passed.
+     - medium
+     - The marker frame is eight words (the marker and 224 zero bits) with a 3-bit frame counter, so a spread of up to
+       three words has one latest word. A smallest spread of four words or more ends training with flag ALIGN. The DQ
+       of a byte must arrive within 96 UI of each other.
+     - The logic bench's cases late_dq_phase0 to late_dq_phase7 (DQ 6 alone 4,310 ps late, the DRAM started 0 to 7
+       words into the frame) must train with no flag and equal user words on all DQ, and half_frame_late must end in
+       flag ALIGN. On a copy with the previous four-word frame the same cases failed in four of the eight phases.
+   * - C2
+     - At ff the model's in-slice clock walk gives a largest interpolator step of 6.69 ps and a late trim side of
+       8.86 ps, against 6 ps plus half a step (9.35 ps). The CLK0101 pass of L2 needs 1.5 to 2 ps more on that side.
+     - medium
+     - None yet. A seventh trim bit or a load whose delay depends less on the corner is open.
+     - Not yet covered. The row skew_trim_range needs the mismatch bench. The model trains at ff with no flag on
+       nominal parameters (``benches/model.py``). Listed as trim_reach_ff in ``signoff/pending``.
+   * - C3
+     - tx_rst reaches each tx_retime2 lane flip-flop on every edge of its clock, so its release can fall in a lane's
+       setup and hold window (5 ps after lane 0's ph4 edge at ss in the lane bench).
+     - low
+     - The 4:1 stage holds tx_data at all ones while tx_rst is high and for four tx_clk cycles after it, so a lane
+       that samples the release late or early still sends a one.
+     - Every logic bench case checks tx_data at all ones under tx_rst and in the four cycles after it.
+   * - C4
+     - The pending list quoted the trim span of the 0.6 fF unit and called the logic unbuilt.
+     - low
+     - The list was rewritten from the runs of this tree.
+     - ``signoff/pending``.
