@@ -17,39 +17,45 @@ almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and tr
 
 ## Results
 
-Every figure below is from ngspice on the schematic netlists (no layout exists), with junction areas and estimated wire loads. Nothing here comes from the link model, which is not built yet. The lane at typical ran PRBS7 through the pad and the bench channel in both directions. A short transient proves no low error rate, so each error count is given with the number of bits compared.
+The transistor figures below are from ngspice on the schematic netlists (no layout exists), with junction areas and estimated wire loads. The training time and the model's eye come from the link model, whose every parameter was measured by transistor block runs at the same corner. A short transient proves no low error rate, so each error count is given with the number of bits compared, and an error rate from the model is an estimate that assumes 1 mV rms of noise at the slicer input and 1 ps rms of random jitter.
 
-The figures were printed by the sign-off benches on the schematic netlists at each corner, on the tree of this commit: the lane by `make lane CORNER=tt` (and ss, ff), the other benches by `signoff run signoff/almeye.toml`. The lane rows use the codes set by rule (see below), not codes from training.
+Each figure was printed by `signoff sim signoff/almeye.toml BENCH --corner C` (or `make lane`, `make model`, `make logic`) on the tree of this commit. The lane rows use the codes set by rule (see below), not the codes that training finds, and mismatch is off.
 
-| Row of the specification | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| PRBS7 read, errors in bits compared | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | lane |
-| PRBS7 write, errors in bits compared | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | lane |
-| Eye height at the slicer inputs | at least 60 mV at ss | 272 mV | 248 mV | 257 mV | lane |
-| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.89 UI | 0.85 UI | 0.82 UI | lane |
-| Receiver energy, termination excluded | at most 0.8 pJ/bit at tt | 0.110 pJ/bit | 0.092 | 0.135 | lane |
-| Write driver pull-down at its code | 32 to 48 ohm | 40.7 (code 10) | 39.1 (code 13) | 41.3 (code 8) | driver |
-| Write driver pull-up at its code | 32 to 48 ohm | 40.7 | 38.8 | 41.6 | driver |
-| Interpolator steps that go backwards | 0 of 64 | 0 | 0 | 0 | pi |
-| Interpolator INL | at most 15 deg (stretch 8) | 3.7 deg | 3.3 deg | 5.6 deg | pi |
-| Offset after trim, trim range | 6 mV, +/-36 mV | not built | | | mismatch |
-| Skew after trim, trim range | 2 ps, +/-6 ps | not built | | | mismatch |
-| Training from reset | 20 us, model | not built | | | model |
-| Model against transistors | 20% | not built | | | lane |
+| Row of the specification | Limit | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 read, errors in bits compared | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | lane | schematic |
+| PRBS7 write, errors in bits compared | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | lane | schematic |
+| Eye height at the slicer inputs | at least 60 mV at ss | 271.7 mV | 249.4 mV | 258.2 mV | lane | schematic |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.888 UI | 0.844 UI | 0.824 UI | lane | schematic |
+| Receiver energy, termination excluded | at most 0.8 pJ/bit at tt | 0.111 pJ/bit | 0.094 | 0.137 | lane | schematic |
+| Write driver pull-down at its code | 32 to 48 ohm | 40.7 (code 10) | 39.1 (code 13) | 41.3 (code 8) | driver | schematic |
+| Write driver pull-up at its code | 32 to 48 ohm | 40.7 | 38.8 | 41.6 | driver | schematic |
+| Interpolator steps that go backwards | 0 of 64 | 0 | 0 | 0 | pi | schematic |
+| Interpolator INL | at most 15 deg (stretch 8) | 3.7 deg | 3.3 deg | 5.6 deg | pi | schematic |
+| Training from reset, eight DQ | at most 20 us | 4.40 us | 4.42 us | 6.47 us | model | model |
+| Model eye at the trained codes, worst DQ | (compared with the lane) | 270.2 mV, 0.892 UI | 254.6 mV, 0.852 UI | 254.5 mV, 0.836 UI | model | model |
+| Logic bench, failed cases of those run | 0, at least 6 cases | 0 of 12 | | | logic | model |
+| Calibration beyond range ends in a flagged time-out | at least 1 | 1 | | | logic | model |
+| Unknown outputs after reset, clk_core still | 0 | 0 | | | logic | Icarus |
+| Offset after trim, trim range | 6 mV, +/-36 mV | not built | | | mismatch | |
+| Skew after trim, trim range | 2 ps, +/-6 ps | not built | | | mismatch | |
+| Model against transistors | 20% | not run | | | lane | |
 
-The project's own rows hold the retiming and demux timing at every corner (bench `timing`): the worst demux hold margin is 65.8 ps at ss, the worst demux setup margin 71.8 ps at ff, the retiming margins with a slice moved by 8 PI codes at least 65 ps, and no bit error through the retiming, demux and write serializer.
+The model's smallest decision margin at the trained codes is 61.5, 51.0 and 81.4 times the assumed noise and jitter at tt, ss and ff, so its error-rate estimate rounds to zero, and its bathtub is 0.69, 0.64 and 0.65 UI wide at an estimated 1e-12 (`make model`).
 
-Other block figures come from the block benches, which are not sign-off benches. At tt the CTLE peaks by 5.0 dB at 8 GHz with -0.35 dB of DC gain at 0.99 mW, the termination is 40.3 ohm, the cal switch is at most 165 ohm (243.5 ohm at ss), and the offset DAC spans +/-46.5 mV in steps of at most 1.8 mV (`benches/frontend.py`, `benches/slicer.py`). The clock trim spans -14.9/+13.7 ps at tt and -10.0/+9.4 ps at ff in steps of at most 0.8 ps (`benches/clkbuf.py`).
+The project's own rows hold the retiming and demux timing at every corner (bench `timing`, schematic). With the logic's clock root on clk2g, the demux setup margins are 28.5, 38.6 and 27.5 ps and the hold margins 50.9, 32.6 and 62.2 ps at tt, ss and ff. The retiming margins with a slice moved by 8 PI codes are at least 60 ps, two write slices of a byte whose ph0 differ by 10 ps put their words in the same UI, and no bit errs through the retiming, demux and write serializer.
+
+Other block figures come from the block benches, which are not sign-off benches. At tt the CTLE peaks by 5.0 dB at 8 GHz with -0.35 dB of DC gain at 0.99 mW, the termination is 40.3 ohm, the cal switch is at most 165 ohm (243.5 ohm at ss), and the offset DAC spans +/-46.5 mV in steps of at most 1.8 mV (`benches/frontend.py`, `benches/slicer.py`). With a whole slice clock load, the clock trim spans -15.9/+14.5 ps at tt, -22.3/+16.0 ps at ss and -10.7/+10.1 ps at ff in steps of at most 0.87 ps, and the four slice clocks agree within 0.14 ps (`benches/clkbuf.py`).
 
 ![Slicer-input eye at tt](doc/read_eye.png) ![Write eye at the DRAM pad, tt](doc/write_eye.png) ![Channel loss](doc/channel_loss.png)
 
 The plots are drawn by `tools/plots.py` from a tt lane run (`make lane CORNER=tt`) and from an ac run of the channel.
 
-The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each.
+The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: nothing is measured on transistors after trim, because the mismatch bench is not built and the lane does not yet run the trained codes, and the logic has no layout flow yet.
 
 ## Getting started
 
-The project needs the EDA tools of its machine (ngspice 45 with the BSIM-CMG OSDI model, xschem, the ASAP7 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which judges every figure against the locked limits of the specification. On a fresh machine, set up and run the lane at typical with
+The project needs the EDA tools of its machine (ngspice 45 with the BSIM-CMG OSDI model, xschem, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which judges every figure against the locked limits of the specification. On a fresh machine, set up and run the lane at typical with
 
 ```
 python3 -m pip install -r requirements.txt && make lane CORNER=tt
@@ -61,11 +67,11 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run takes 10 to 11.5 CPU minutes at one corner (603, 639 and 672 s at ss, tt and ff), and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make signoff` runs the whole sign-off, as CI does.
+`make lane` builds the leaf netlists from the schematics first. A lane run takes about 11 CPU minutes at one corner on an idle machine and about 17 on a loaded one, and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner (11 to 14 CPU minutes, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off, as CI does.
 
-## Codes until calibration exists
+## Codes in the lane
 
-The training logic that finds the codes is not built yet. Until it is, the lane sets every code by this rule, and the same rule stands in `signoff/pending`:
+The lane does not yet run the training, so it sets every code by this rule, and the same rule stands in `signoff/pending`:
 
 | Code | Rule |
 |---|---|
@@ -75,6 +81,12 @@ The training logic that finds the codes is not built yet. Until it is, the lane 
 | Common PI code | the code that puts slice 0's clock edge at the centre of the eye at the slicer inputs, from a transistor run of the pad, channel and front end and a transistor run of one slice's clock path at code 0. Slice n runs at that code plus 16n |
 
 Mismatch is off in the lane.
+
+## Training
+
+The byte logic (`rtl/`, guide in `doc/logic.rst`) trains all eight DQ in parallel from reset. It first trims each slice's offset with the line tied to VREF, then finds the data crossings with 1010 and 0101, trims each slice's clock onto its crossing, centres the common phase in the PRBS7 eye, aligns the words of the eight DQ on a marker and checks PRBS7. Each step has a time-out, and a step that runs out ends training with a flag that names the step, the DQ and the slice. The DRAM is asked for each pattern by a request and acknowledgement.
+
+The link model (`model/`) builds the slicer-input waveform from the edge responses of pad, channel, termination and CTLE at full swing, rising and falling, with the aggressors' crosstalk, and decides each bit at each slice's own instant against its own threshold. Its parameters are measured at the corner by the block runs of `model/blocks.py`: the edge responses, each slice's offset and DAC transfer, each interpolator's and trim's code-to-delay curve, each slice's aperture, and the line's settling through the cal switch.
 
 ## Modelling
 
@@ -109,18 +121,21 @@ The slow corner is hot because the kit shows no temperature inversion at 0.665 V
 | ctle | xschem leaf | dq vref cal_en outp outn vdd vss |
 | strongarm | xschem leaf | inp inn clk xp xn q qb vdd vss |
 | offset_dac | xschem leaf | xp xn code[5:0] vdd vss |
-| pi | xschem leaf, drawn by `tools/draw_pi.py` | ph[7:0] gray[5:0] out vdd vss |
+| pi | xschem leaf | ph[7:0] gray[5:0] out vdd vss |
 | clkbuf_trim | xschem leaf | in trim[5:0] out vdd vss |
-| rx_retime | xschem leaf, drawn by `tools/draw_timing.py` | d[3:0] clk[3:0] q[3:0] vdd vss |
-| rx_demux2 | xschem leaf, drawn by `tools/draw_timing.py` | q[3:0] clk0 rst data[7:0] clk2g vdd vss |
-| tx_clkdiv | xschem leaf, drawn by `tools/draw_timing.py` | ph0 rst clk2g_tx clk_core vdd vss |
-| tx_retime2 | xschem leaf, drawn by `tools/draw_timing.py` | d[7:0] clk2g_tx ph0 ph2 ph4 ph6 q[3:0] vdd vss |
-| tx_mux4 | xschem leaf, drawn by `tools/draw_timing.py` | q[3:0] ph0 ph2 ph4 ph6 out vdd vss |
+| rx_retime | xschem leaf, with dummy gate loads on clk[1] to clk[3] that equal clk0's load | d[3:0] clk[3:0] q[3:0] vdd vss |
+| rx_demux2 | xschem leaf, capturing on an internal clock, with its own buffer for clk2g | q[3:0] clk0 rst data[7:0] clk2g vdd vss |
+| tx_clkdiv | xschem leaf, one for the byte, outside dq_slice | ph0 rst clk2g_tx clk_core vdd vss |
+| tx_retime2 | xschem leaf | d[7:0] clk2g_tx rst ph0 ph2 ph4 ph6 q[3:0] vdd vss |
+| tx_mux4 | xschem leaf | q[3:0] ph0 ph2 ph4 ph6 out vdd vss |
+| pod_predriver | xschem leaf | d drv_code[3:0] tx_en pu_b[3:0] pd[3:0] vdd vddq vss |
 | pod_leg | xschem leaf | pu_b pd dq vddq vss |
-| pod_driver | SPICE | d drv_code[3:0] tx_en dq vdd vddq vss |
-| rx_slice, rx_path, tx_path, dq_slice | SPICE | see `spice/` |
+| pod_driver | SPICE, instances only | d drv_code[3:0] tx_en dq vdd vddq vss |
+| rx_slice, rx_path, tx_path | SPICE, instances only | see `spice/` |
+| dq_slice | SPICE, instances only, takes clk2g_tx and clk_core from the byte's tx_clkdiv | see `spice/` |
+| almeye_byte | SystemVerilog, the byte's training and data logic | see `doc/logic.rst` |
 
-The received bits leave rx_demux2 with data[0] as the earliest bit. The write bits leave tx_mux4 in the order d[0] to d[7].
+The received bits leave rx_demux2 with data[0] as the earliest bit, decided by slice 1. The write bits leave tx_mux4 in the order d[0] to d[7]. The core's tx_rst resets only tx_retime2, and tx_clkdiv takes only the outside reset of the PHY.
 
 ## Repository
 
@@ -128,10 +143,13 @@ The received bits leave rx_demux2 with data[0] as the earliest bit. The write bi
 |---|---|
 | `xschem/` | leaf schematics and the project's symbols |
 | `spice/` | the levels above the leaves |
+| `rtl/` | the byte logic in SystemVerilog |
+| `model/` | the link model and the block runs that give its parameters |
+| `logic_tb/` | the cocotb testbench of the logic on the link model, and the Icarus reset test |
 | `offchip/` | models of what lies outside the IP, for the benches: channel, DRAM driver and load, sources |
-| `benches/` | the lane and block benches, each a script that writes and runs ngspice decks |
+| `benches/` | the sign-off and block benches, each a script that writes and runs its simulations |
 | `almeye/` | measurements (alignment, eye, energy) and patterns |
-| `tools/` | the netlist build, the schematic generators and the plots |
+| `tools/` | the netlist build and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, design notes and plots |
-| `tests/` | tests of the measurements, benches, channel and netlists |
+| `doc/` | the logic's guide, the design review table, design notes and plots |
+| `tests/` | tests of the measurements, benches, model, logic, channel and netlists |
