@@ -1,18 +1,18 @@
 # almeye
 
-almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and transmits 16 Gb/s NRZ on one single-ended pseudo-open-drain pin, on ASAP7 0.7 V FinFETs, as a pre-layout design on predictive models. The receiver samples at quarter rate with four time-interleaved StrongARM slicers. Each slicer has its own capacitive offset DAC, and each slicer clock comes from its own phase interpolator through a buffer with a switched-load delay trim, so the four slices can be matched in offset and in sampling time. The write path retimes eight bits at 2 GHz onto four 4 GHz lanes, multiplexes them on the quadrature clock phases and drives the pin through a 15-leg POD driver.
+almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and transmits 16 Gb/s NRZ on one single-ended pseudo-open-drain pin, on ASAP7 0.7 V FinFETs, as a pre-layout design on predictive models. The receiver samples at quarter rate with four time-interleaved StrongARM slicers. Each slicer has its own capacitive offset DAC, and each slicer clock comes from its own phase interpolator through a buffer with a switched-load delay trim, so the four slices can be matched in offset and in sampling time. The write path retimes eight bits at 2 GHz onto four 4 GHz lanes, multiplexes them on the quadrature clock phases and drives the pin through a 15-leg POD driver. The byte's SystemVerilog logic trains the eight slices of a byte from reset, finding every offset, trim and phase code, and moves the data words between the slices and the controller. A bit-by-bit link model, built from transistor block runs at each corner, stands in for the slices while the logic trains.
 
 ```
- read                                                           4 x rx_slice
+ read                                                           4 x rx_slice, one dq_slice of 8
  DRAM drv --[ channel ]-- pad --+-- rx_odt (40 ohm to VDDQ)
  40 ohm     pkg+50mm+pkg  200fF |
- 2 aggressors                   +-- ctle (vs VREF) ---+--> strongarm + offset_dac --> rx_retime --> rx_demux2 --> data[7:0] @ 2 GHz
-                                |                     |        ^
-                                |                     |        clkbuf_trim <-- pi (64 codes) <-- ph[7:0] (bench)
- write                          |
- DRAM load <-[ channel ]------- +-- pod_driver (15 x pod_leg) <-- tx_mux4 <-- tx_retime2 <-- d[7:0] @ 2 GHz
-                                                                      ^             ^
-                                                          ph0,2,4,6 --+-- tx_clkdiv (2 GHz, 500 MHz core clock)
+ 2 aggressors                   +-- ctle (vs VREF) ---+--> strongarm + offset_dac --> rx_retime --> rx_demux2 --> data[7:0] @ 2 GHz --+
+                                |                     |        ^                                                                     |
+                                |                     |        clkbuf_trim <-- pi (64 codes) <-- ph[7:0] (bench)                     v
+ write                          |                                  ^ trim, dac, gray codes                        almeye_byte (RTL, 8 DQ, 500 MHz)
+ DRAM load <-[ channel ]------- +-- pod_driver (15 x pod_leg) <-- tx_mux4 <-- tx_retime2 <-- d[7:0] @ 2 GHz <-------- training, PRBS, APB
+                                     pod_predriver                    ^             ^                                    ^
+                                                          ph0,2,4,6 --+-- tx_clkdiv, one for the byte (2 GHz, 500 MHz) --+ clk_core
 ```
 
 ## Results
