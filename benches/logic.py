@@ -159,8 +159,8 @@ def judge(case, result):
         if max(result["offset_after_mv"]) > OFFSET_LIMIT_MV:
             misses.append(f"offset after trim {max(result['offset_after_mv']):.2f} mV")
         scan = result.get("scan")
-        if case.get("scan") and (not scan or scan["errors"]["0,0"] or not scan["errors"]["8,0"] or
-                                 not scan["errors"]["-8,0"] or not scan["restored"] or
+        if case.get("scan") and (not scan or scan["errors"].get("0,0", 1) or
+                                 sorted(scan.get("edges", {})) != ["left", "right"] or not scan["restored"] or
                                  any(any(counts) for counts in scan["other_slices"].values())):
             misses.append(f"eye scan: {scan}")
         write = result.get("write")
@@ -194,7 +194,8 @@ def report(case, result, misses):
             if "write" in result:
                 write = result["write"]
                 print(f"{name}.write_prbs7_errors = {sum(write['errors'])} in {write['bits']} bits a DQ, "
-                      f"same on every DQ {write['same_on_every_dq']}, read scan errors {write['scan_errors']}")
+                      f"same on every DQ {write['same_on_every_dq']}, read scan errors {write['scan_errors']} "
+                      f"at (DQ, slice, PI offset) {tuple(write['scan_point'])}")
             if case.get("recentre"):
                 print(f"{name}.recentre_dqs = {result['pi_moved'].get('skew', [])}")
             if "scan" in result:
@@ -202,6 +203,8 @@ def report(case, result, misses):
                 points = ", ".join(f"({point}) {errors}" for point, errors in scan["errors"].items())
                 print(f"{name}.scan = dq {scan['dq']} slice {scan['slice']}, errors at (PI, DAC offset): {points}, "
                       f"codes restored {scan['restored']}")
+                print(f"{name}.scan_edges = first errors at PI offsets {scan['edges'].get('left')} and "
+                      f"{scan['edges'].get('right')}")
         steps = ", ".join(f"{step} {time_us:.3f}" for time_us, step in result["trace"])
         print(f"{name}.trace = {steps}")
     for miss in misses:

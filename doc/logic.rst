@@ -245,7 +245,7 @@ Eye scan
 --------
 
 One eye-scan engine serves the byte for ``make scan``. A write of ``SCAN_CTRL`` with bit 0 set, while no training
-runs, measures one point: the engine moves one slice of one DQ by a PI offset of -8 to +8 codes, one Gray code a core
+runs, measures one point: the engine moves one slice of one DQ by a PI offset of -16 to +15 codes, one Gray code a core
 cycle, and its DAC code by an offset from the trained code (clamped at -31 and +31), waits ``settle`` and counts that
 slice's PRBS7 errors (PRBS15 with ``CTRL.prbs15``) over ``count_words``. The DRAM must send that pattern. The result is
 read from ``SCAN_RESULT``, whose bit 16 rises when the point is done. The other slices keep their trained codes, and the
@@ -313,7 +313,7 @@ DQ 0 must see the marker in each of the eight frame words, so the cases cover ev
      - Setting
      - Ends with
    * - nominal
-     - No extra offset, skew or delay. After training, four eye-scan points of DQ 2 slice 1, and PRBS7 written while a scan point moves a read code (review R5)
+     - No extra offset, skew or delay. After training, eye-scan points of DQ 2 slice 1 out to both edges, and PRBS7 written while a scan point holds that slice beyond the right edge (review R5)
      - no flag
    * - random_seed2, random_seed3
      - Slice offsets of -30 to +30 mV and skews of -5 to +5 ps, drawn with numpy's default_rng seeded 2 and 3
@@ -354,17 +354,20 @@ DQ 0 must see the marker in each of the eight frame words, so the cases cover ev
      - ``rst_n`` low with every clock still
      - no x or z on any of the 1103 output bits
 
-The eye-scan points of the nominal case must give no error at the trained codes, errors at +8 and -8 PI codes, none
-on the three slices left at their codes, and the trained codes back afterwards. The written PRBS7 must hold the PRBS7
+The eye scan of the nominal case must give no error at the trained codes and errors on each side within 12 PI codes,
+none on the three slices left at their codes, and the trained codes back afterwards. It starts 8 codes from the trained
+code and moves one code outward until errors appear, because an eye of 0.89 UI can still hold 8 codes on one side.
+Beyond the crossing the moved slice decides its neighbour's bit, so about half its decisions are errors. The write
+check holds the scanned slice two codes beyond the right edge, so its own count shows that the read code moved. The written PRBS7 must hold the PRBS7
 recurrence on every DQ, with the same bits on all eight.
 
 Results
 -------
 
 The figures below were printed by ``python3 benches/logic.py`` (with ``--folder`` set to a run folder of its own) on
-the link model with its ideal parameters (clean edges of 200 mV, a DAC of 1.5 mV a code, a trim of 0.5 ps a code),
-because no parameter file from block runs existed when it ran. They come from the model, not from the schematic. The
-run took 449 CPU s (228 s wall, two simulations at a time).
+the link model with the tt parameters of the schematic block runs (``tests/cases/model_params_tt.json``). They come
+from the model, not from the schematic. The run took 495 CPU s (251 s wall, two simulations at a time) and ended with
+5 failures in 21 cases.
 
 .. list-table::
    :header-rows: 1
@@ -376,44 +379,44 @@ run took 449 CPU s (228 s wall, two simulations at a time).
      - Skew (ps)
      - Flag
    * - nominal
-     - 3.460
-     - 0.00
-     - 0.50
+     - 4.436
+     - 1.48
+     - 1.31
      - none
    * - random_seed2
-     - 4.228
-     - 0.76
-     - 0.58
+     - 5.988
+     - 1.62
+     - 2.52
      - none
    * - random_seed3
-     - 4.020
-     - 0.73
-     - 0.71
+     - 5.796
+     - 1.56
+     - 2.83
      - none
    * - unequal_delays
-     - 4.360
-     - 0.00
-     - 0.50
+     - 5.748
+     - 1.48
+     - 1.91
      - none
    * - pi_step_sweep
-     - 3.764
-     - 0.00
-     - 0.00
+     - 5.620
+     - 1.48
+     - 2.28
      - none
    * - start_phase_sweep
-     - 4.532
-     - 0.00
-     - 0.50
+     - 5.812
+     - 1.48
+     - 2.38
      - none
    * - recentre_forced
-     - 4.724
-     - 0.68
-     - 0.59
+     - 5.860
+     - 1.60
+     - 1.83
      - none
    * - lagging_fall
-     - 4.260
-     - 0.00
-     - 0.50
+     - 4.756
+     - 1.48
+     - 2.75
      - none
    * - offset_beyond_range
      - 
@@ -431,44 +434,44 @@ run took 449 CPU s (228 s wall, two simulations at a time).
      - 
      - step=PATTERN dq=15 slice=7
    * - late_dq_phase0
-     - 4.216
-     - 0.00
-     - 0.50
+     - 5.592
+     - 1.48
+     - 1.67
      - none
    * - late_dq_phase1
-     - 4.214
-     - 0.00
-     - 0.50
+     - 5.590
+     - 1.48
+     - 1.67
      - none
    * - late_dq_phase2
-     - 4.212
-     - 0.00
-     - 0.50
+     - 5.588
+     - 1.48
+     - 1.67
      - none
    * - late_dq_phase3
-     - 4.210
-     - 0.00
-     - 0.50
+     - 5.586
+     - 1.48
+     - 1.67
      - none
    * - late_dq_phase4
-     - 4.208
-     - 0.00
-     - 0.50
+     - 5.584
+     - 1.48
+     - 1.67
      - none
    * - late_dq_phase5
-     - 4.206
-     - 0.00
-     - 0.50
+     - 5.582
+     - 1.48
+     - 1.67
      - none
    * - late_dq_phase6
-     - 4.220
-     - 0.00
-     - 0.50
+     - 5.580
+     - 1.48
+     - 1.67
      - none
    * - late_dq_phase7
-     - 4.218
-     - 0.00
-     - 0.50
+     - 5.578
+     - 1.48
+     - 1.67
      - none
    * - half_frame_late
      - 
@@ -476,11 +479,17 @@ run took 449 CPU s (228 s wall, two simulations at a time).
      - 
      - step=ALIGN dq=15 slice=7
 
-Offset and skew are the worst slice of the byte at the trained codes, from the model's thresholds and sampling
-instants. No PI code changed by more than one Gray bit in any case, no case set a FIFO error bit, the Icarus reset test
-found no unknown bit among the 1103 output bits, and the eye scan of the nominal case counted 0 errors at the trained
-codes and 33 and 28 errors in 128 decisions at +8 and -8 PI codes. The skew of 0.5 ps is one trim code of the ideal
-parameters. In the case lagging_fall, a copy of the previous revision of the RTL that kept only the trims found under
-CLK1010 ended at 3.5 ps of skew, which shows why the trims also run under CLK0101. That copy was not run again on this
-revision. Across the eight late_dq cases, DQ 0 met the marker in each of
-the eight frame words and DQ 6 got a word delay of 0 against 2 for the others.
+Offset and skew are the worst slice of the byte at the trained codes, from the model's thresholds against its level at
+VREF and from its sampling instants. The cases random_seed2, random_seed3, pi_step_sweep, start_phase_sweep and
+lagging_fall miss the specification's skew after trim, with 2.52, 2.83, 2.28, 2.38 and 2.75 ps. In the worst DQ of each
+a slice ends on trim code 32, which the model's table places 2.0 ps earlier than the line through codes 31 and 33 (the
+link model's design notes, section Design failures). The same bench on a copy of these parameters with code 32 at the
+mean of codes 31 and 33 ended at 1.78 ps or less in every case, a model figure from that copy only.
+
+No PI code changed by more than one Gray bit in any case, no case set a FIFO error bit, and the Icarus reset test found
+no unknown bit among the 1103 output bits. The eye scan of the nominal case (DQ 2, slice 1) counted 0 errors at the
+trained codes and at +8 PI codes, 46 in 128 decisions at +9 and 65 at -8. The write check held that slice at +11 codes,
+where it counted 65 errors, and the written PRBS7 held its recurrence with the same bits on all eight DQ. Across the
+eight late_dq cases, DQ 0 met the marker in each of the eight frame words and DQ 6 got a word delay of 0 against 2 for
+the others. In the case lagging_fall on the ideal parameters, a copy of an earlier revision of the RTL that kept only
+the trims found under CLK1010 ended at 3.5 ps of skew, which shows why the trims also run under CLK0101.

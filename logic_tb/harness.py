@@ -173,26 +173,36 @@ class Bench:
                 return result & 0xFFFF
         raise RuntimeError(f"eye-scan point ({pi_offset}, {dac_offset}) did not end within {limit} reads")
 
-    async def scan_check(self, dq=2, slice_index=1):
-        """Errors of one slice at its trained codes and half a UI to each side, with PRBS7 from the DRAM, and
-        whether the codes came back."""
+    async def scan_check(self, dq=2, slice_index=1, first=8, last=12):
+        """Errors of one slice at its trained codes, at PI offsets from +-first to +-last on each side up to the
+        first that gives errors (the edge), and at a DAC offset, with PRBS7 from the DRAM, and whether the codes
+        came back."""
         from logic_tb.dram import PRBS7
 
         trained = self.gray
         self.dram.pattern = PRBS7
-        points, others = {}, {}
-        for pi_offset, dac_offset in ((0, 0), (8, 0), (-8, 0), (0, 15)):
-            points[f"{pi_offset},{dac_offset}"] = await self.scan_point(dq, slice_index, pi_offset, dac_offset)
+        points, others, edges = {}, {}, {}
 
-            # the slices left at their codes must count no error of the moved one
-            others[f"{pi_offset},{dac_offset}"] = [await self.apb_read(0x200 + 16 * dq + 4 * n)
-                                                   for n in range(SLICES) if n != slice_index]
+        # walk out to each side until the errors start, since a wide eye holds +-8 codes
+        sweeps = [[(0, 0)]] + [[(side * offset, 0) for offset in range(first, last + 1)] for side in (1, -1)] + \
+            [[(0, 15)]]
+        for sweep in sweeps:
+            for pi_offset, dac_offset in sweep:
+                key = f"{pi_offset},{dac_offset}"
+                points[key] = await self.scan_point(dq, slice_index, pi_offset, dac_offset)
+
+                # the slices left at their codes must count no error of the moved one
+                others[key] = [await self.apb_read(0x200 + 16 * dq + 4 * n) for n in range(SLICES) if n != slice_index]
+                if pi_offset and points[key]:
+                    edges["right" if pi_offset > 0 else "left"] = pi_offset
+                    break
         for _ in range(20):
             await RisingEdge(self.dut.clk_core)
         await ReadOnly()
         restored = value(self.dut.pi_gray) == trained
         await FallingEdge(self.dut.clk_core)
-        return {"dq": dq, "slice": slice_index, "errors": points, "other_slices": others, "restored": restored}
+        return {"dq": dq, "slice": slice_index, "errors": points, "other_slices": others, "edges": edges,
+                "restored": restored}
 
     async def eye_map(self, dq, slice_index, pi_offsets, dac_offsets):
         """Errors of one slice at every PI and DAC offset from its trained codes, with PRBS7 from the DRAM."""
@@ -214,20 +224,21 @@ class Bench:
             for dq in range(DQS):
                 bits[dq].extend((bus >> (8 * dq + k)) & 1 for k in range(8))
 
-    async def write_check(self, dq=4, slice_index=0):
+    async def write_check(self, dq=4, slice_index=0, pi_offset=8):
         """Write PRBS7 while an eye-scan point moves one read PI code, and check every DQ's write bits."""
         await self.apb_write(0x000, (1 << 4) | (1 << 2) | (1 << 1))
         for _ in range(8):
             await RisingEdge(self.dut.clk_core)
         bits = [[] for _ in range(DQS)]
         collector = cocotb.start_soon(self.collect_write(bits, 320))
-        scanned = await self.scan_point(dq, slice_index, 8, 0)
+        scanned = await self.scan_point(dq, slice_index, pi_offset, 0)
         await collector
         await self.apb_write(0x000, 1 << 1)
         tx_en = value(self.dut.tx_en)
         errors = [sum(b[k] != b[k - 6] ^ b[k - 7] for k in range(7, len(b))) for b in bits]
         return {"bits": len(bits[0]), "errors": errors, "same_on_every_dq": all(b == bits[0] for b in bits),
-                "ones": sum(bits[0]), "scan_errors": scanned, "tx_en_after": tx_en}
+                "ones": sum(bits[0]), "scan_point": [dq, slice_index, pi_offset], "scan_errors": scanned,
+                "tx_en_after": tx_en}
 
     # checks after training
     async def data_check(self, words=64):
@@ -260,16 +271,21 @@ class Bench:
 
     def residuals(self):
         """Offset (mV) and skew (ps) of every slice at the trained codes, from the model."""
-        offsets, skews = [], []
-        for dq, link in enumerate(self.links):
-            codes = self.model_codes[dq]
-            thresholds = [self.params.threshold(n, codes.dac[n]) * 1e3 + self.case["offset_mv"][dq][n]
-                          for n in range(SLICES)]
-            instants = link.sampling_instants(codes, 0) * 1e12
-            relative = [((instants[n] - instants[0] - n * UI_PS) + 125) % 250 - 125 for n in range(SLICES)]
-            offsets.append(max(abs(t) for t in thresholds))
-            skews.append(max(relative) - min(relative))
-        return offsets, skews
+        figures = [slice_residuals(self.params, link, self.model_codes[dq], self.case["offset_mv"][dq])
+                   for dq, link in enumerate(self.links)]
+        return [offset for offset, _ in figures], [skew for _, skew in figures]
+
+
+def slice_residuals(params, link, codes, extra_offset_mv):
+    """Worst slice offset (mV) of one DQ against the line's level at VREF, and its skew (ps): the spread of the
+    slices' sampling instants after the nominal UI spacing is taken out."""
+    thresholds = [(params.threshold(n, codes.dac[n]) - params.reference) * 1e3 + extra_offset_mv[n]
+                  for n in range(SLICES)]
+    instants = link.sampling_instants(codes, 0) * 1e12
+    if len(instants) != SLICES or not np.all(np.isfinite(instants)):
+        raise ValueError(f"the model gave no sampling instant for every slice: {instants}")
+    relative = [((instants[n] - instants[0] - n * UI_PS) + 125) % 250 - 125 for n in range(SLICES)]
+    return max(abs(t) for t in thresholds), max(relative) - min(relative)
 
 
 async def train_one(dut, case, rx_ready):
@@ -357,7 +373,12 @@ async def train_one(dut, case, rx_ready):
         if case.get("scan"):
             result["scan"] = await bench.scan_check()
         if case.get("write"):
-            result["write"] = await bench.write_check()
+
+            # scan two codes beyond the edge the eye scan found, where the moved slice decides its neighbour's bit
+            # and so is seen to count errors
+            scan = result.get("scan", {"dq": 4, "slice": 0, "edges": {}})
+            offset = min(scan["edges"].get("right", 8) + 2, 15)
+            result["write"] = await bench.write_check(scan["dq"], scan["slice"], offset)
         if case.get("eye_map"):
             result["eye_map"] = await bench.eye_map(**case["eye_map"])
     Path(case["result"]).write_text(json.dumps(result, indent=1) + "\n")

@@ -37,7 +37,7 @@ def main():
     case = {"name": "eye_map", "params": params, "seed": 1, "delay_ps": [0.0] * DQS,
             "offset_mv": [[0.0] * SLICES for _ in range(DQS)], "skew_ps": [[0.0] * SLICES for _ in range(DQS)],
             "max_core_cycles": 12000,
-            "eye_map": {"dq": arguments.dq, "slice_index": arguments.slice, "pi_offsets": list(range(-8, 9)),
+            "eye_map": {"dq": arguments.dq, "slice_index": arguments.slice, "pi_offsets": list(range(-12, 13)),
                         "dac_offsets": list(range(-16, 16, arguments.dac_step))}}
     build(arguments.folder)
     result = run_group(arguments.folder, "run", [case])[0]

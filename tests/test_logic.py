@@ -234,6 +234,77 @@ def test_judge_takes_the_worst_dq(position):
     assert logic.judge(case, clean_result(skew_after_ps=skews))
 
 
+def scan_result(**changes):
+    scan = {"dq": 2, "slice": 1, "errors": {"0,0": 0, "8,0": 0, "9,0": 14, "-8,0": 40, "0,15": 0},
+            "other_slices": {"0,0": [0, 0, 0], "9,0": [0, 0, 0]}, "edges": {"right": 9, "left": -8},
+            "restored": True}
+    scan.update(changes)
+    return scan
+
+
+def test_judge_wants_both_edges_of_the_scanned_eye():
+    case = dict(logic.zero_case("nominal", "ideal"), scan=True)
+    assert logic.judge(case, clean_result(scan=scan_result())) == []
+    assert logic.judge(case, clean_result(scan=scan_result(edges={"right": 9})))
+    assert logic.judge(case, clean_result(scan=scan_result(edges={"left": -8})))
+    assert logic.judge(case, clean_result(scan=scan_result(errors={"0,0": 3, "9,0": 14, "-8,0": 40})))
+    assert logic.judge(case, clean_result(scan=scan_result(errors={"9,0": 14, "-8,0": 40})))
+    assert logic.judge(case, clean_result(scan=scan_result(other_slices={"9,0": [0, 2, 0]})))
+    assert logic.judge(case, clean_result(scan=scan_result(restored=False)))
+    assert logic.judge(case, clean_result())
+
+
+def residual_link(skew_ps=(0, 0, 0, 0)):
+    from model.link import Link
+    from model.params import Parameters
+
+    return Link(Parameters.ideal(), skew_ps=skew_ps)
+
+
+@pytest.mark.parametrize("skews, expected", [((0.0, 1.0, 0.0, -0.5), 1.5), ((-0.5, 0.0, 1.0, 0.0), 1.5),
+                                             ((0.0, 0.0, 0.0, 0.0), 0.0)])
+def test_slice_residuals_skew_is_the_spread_of_the_instants(skews, expected):
+    from logic_tb.harness import slice_residuals
+    from model.link import Codes
+
+    link = residual_link(skews)
+    codes = Codes(pi=[0, 16, 32, 48], trim=[32] * 4, dac=[0] * 4)
+    assert slice_residuals(link.params, link, codes, [0.0] * 4)[1] == pytest.approx(expected, abs=1e-9)
+
+    # four trim codes of 0.5 ps later on slice 2, and the nominal UI spacing of the PI codes taken out
+    codes = Codes(pi=[0, 16, 32, 48], trim=[32, 32, 36, 32], dac=[0] * 4)
+    spread = np.array(skews) + [0, 0, 2.0, 0]
+    assert slice_residuals(link.params, link, codes, [0.0] * 4)[1] == pytest.approx(spread.max() - spread.min())
+
+
+def test_slice_residuals_offset_against_the_reference():
+    from logic_tb.harness import slice_residuals
+    from model.link import Codes
+
+    link = residual_link()
+    codes = Codes(pi=[0, 16, 32, 48], trim=[32] * 4, dac=[0, 5, 0, 0])
+    assert slice_residuals(link.params, link, codes, [0.0, 0.0, -3.0, 0.0])[0] == pytest.approx(7.5)
+    assert slice_residuals(link.params, link, codes, [0.0, 0.0, -9.0, 0.0])[0] == pytest.approx(9.0)
+    link.params.reference = 2e-3
+    assert slice_residuals(link.params, link, codes, [0.0] * 4)[0] == pytest.approx(5.5)
+    codes = Codes(pi=[0, 16, 32, 48], trim=[32] * 4, dac=[0, 0x25, 0, 0])
+    assert slice_residuals(link.params, link, codes, [0.0] * 4)[0] == pytest.approx(9.5)
+
+
+def test_slice_residuals_refuse_a_missing_instant():
+    from logic_tb.harness import slice_residuals
+    from model.link import Codes
+
+    class Broken:
+        def sampling_instants(self, codes, cycle):
+            return np.array([0.0, 62.5e-12, np.nan, 187.5e-12])
+
+    link = residual_link()
+    codes = Codes(pi=[0, 16, 32, 48], trim=[32] * 4, dac=[0] * 4)
+    with pytest.raises(ValueError):
+        slice_residuals(link.params, Broken(), codes, [0.0] * 4)
+
+
 def test_judge_wants_the_expected_flag():
     case = dict(logic.zero_case("offset_beyond_range", "ideal"), expect="step=OFFSET dq=5 slice=2")
     assert logic.judge(case, clean_result(flag="step=OFFSET dq=5 slice=2")) == []

@@ -205,3 +205,23 @@ def test_a_slow_tail_on_one_edge_adds_no_shift_to_a_dense_pattern():
     mean = float(np.mean(link.waveform(bits, instants)))
     print(f"1010 mean with a 5% tail on rising edges: {mean * 1e3:.3f} mV")
     assert abs(mean) < 0.5e-3
+
+
+def test_sampling_instants_are_the_instants_the_slices_decide_at():
+    params = Parameters.ideal(tap=0.15)
+    link = Link(params, noise=0.0, jitter=0.0, skew_ps=(1.5, -2.0, 0.0, 3.0))
+    codes = Codes(pi=[3, 21, 35, 50], trim=[30, 40, 32, 25], dac=[0, 3, 0x22, 0])
+    rng = np.random.default_rng(5)
+    sent = [np.ones(8, dtype=np.int8)] + [rng.integers(0, 2, 8).astype(np.int8) for _ in range(40)]
+    decided = np.concatenate([link.step(bits, codes, False) for bits in sent])
+
+    # the noiseless line at the instants the model reports, against each slice's threshold
+    instants = np.concatenate([np.concatenate([link.sampling_instants(codes, 2 * step),
+                                               link.sampling_instants(codes, 2 * step + 1)])
+                               for step in range(len(sent))])
+    thresholds = np.tile([params.threshold(n, codes.dac[n]) for n in range(4)], 2 * len(sent))
+    volts = Link(params).waveform(np.concatenate(sent), instants)
+    expected = (volts > thresholds).astype(np.int8)
+    print(f"{np.count_nonzero(decided != expected)} of {decided.size} decisions differ")
+    assert np.array_equal(decided, expected)
+    assert 0.3 < decided[64:].mean() < 0.7

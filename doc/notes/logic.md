@@ -1,6 +1,6 @@
 # Byte logic: design notes and failures
 
-These notes cover the SystemVerilog in `rtl/` and its testbench in `logic_tb/`. Each entry gives what failed, the cause and the fix. Every figure comes from `python3 benches/logic.py` on the link model with `Parameters.ideal()`, because no parameter file from block runs was committed when it ran.
+These notes cover the SystemVerilog in `rtl/` and its testbench in `logic_tb/`. Each entry gives what failed, the cause and the fix. The figures come from `python3 benches/logic.py` on the link model, with `Parameters.ideal()` up to the entries that name the tt parameters of the block runs (`tests/cases/model_params_tt.json`).
 
 ## Plan errors found while building
 
@@ -55,6 +55,9 @@ The byte is still more than five times the 10,000 cells of the plan. Before the 
 | A case run took 40 s of which about 14 s were model compilation | The model compiles its numba functions in every new process | The cases run in two simulations of several cases each |
 | cocotb refused a write of `rst_n` between two cases | The first case ended in the ReadOnly phase | Each case ends on a falling edge of `clk_core` |
 | Icarus printed a "sorry: constant selects" line for every `always_comb` | Icarus 13 does not narrow the sensitivity of `always_comb` | Combinational blocks use `always @*`, which both Icarus and read_slang accept |
+| On the tt block-run parameters the nominal case's eye scan counted no error at +8 PI codes (65 at -8 on DQ 2 slice 1), and the scan point of the write check none | The eye is 0.89 UI wide and the interpolator's step runs from 1.47 to 5.19 ps, so 8 codes from the trained code can still lie inside the eye | The scan starts 8 codes out on each side and moves one code further, up to 12, until errors appear. The write check holds the scanned slice two codes beyond the right edge |
+| On the tt block-run parameters five cases ended at 2.28 to 2.83 ps of skew | Trim code 32 of the model's table lies 2.0 ps below the line through codes 31 and 33 (link model design notes, section Design failures), and the mean of the CLK1010 and CLK0101 codes often lands on it | No change in the logic or the harness. A script swept an extra skew on each slice at one set of trained codes (PI 58, 10, 26, 42, trim 36, 33, 31, 31, DAC +1) until its 1010 and 0101 decisions were half ones. The mean of the two gave instants 0, 1.29, 0.55 and 0.78 ps after the nominal spacing, against 0, 1.38, 0.57 and 0.98 ps from the sampling instants that the harness reads, so the harness's figure stands. The same bench on a copy of the parameters with code 32 at the mean of 31 and 33 ended at 1.78 ps or less in every case |
+| The harness read each slice's offset against 0 V | The offset is defined against the line's level at VREF | The harness subtracts the model's `reference` level (below 0.001 mV at tt, so no figure changed) |
 
 ## Model interface
 

@@ -73,6 +73,10 @@ The first model summed the measured rising and falling responses as they were. T
 
 With the interpolator and trim codes walked together and each code held for 390 ps, slice 1 read -7.05 ps at trim code 31 against -0.4 ps on the other slices. Its interpolator edge came within 20 ps after the next step, which the interpolator tolerates but the trim does not, because the trim switches at once. The walk then held each code for one cycle and one code step, with the code changed 170 ps before the interpolator's expected edge at tt. At ss the interpolator's edge came 233 ps after its step and the clock edge 33 to 76 ps later, after the next trim code had switched, and the run stopped with no clock edge in the first trim hold. The trim codes now change 105 ps after the interpolator codes, and a trim delay is read only from a clock edge that ends at least 10 ps before the next trim step. The walk runs at tt, ss and ff in this form. The walk takes 17 ns in place of 26 ns.
 
+### Trim delay at mid-scale read early in the clock walk
+
+The clock walk reads every trim code's delay in one hold of a cycle and a code step. At tt it gives trim code 32 a delay 2.0 ps below the line through its neighbours, in all four slices alike (code 31 at +1.40 ps and code 33 at +2.66 ps against code 32). A one-off deck of eight trim buffers at static codes 28 to 35, each driven from ph0 with a slicer as its load (schematic, tt), gave 36.53, 37.16 and 37.67 ps for codes 31, 32 and 33, so the buffer is monotonic there with steps of 0.51 to 0.63 ps. The interpolator edge of the walk at code 32 has the same 20 to 80% time as at codes 31 and 33 (13.5 against 13.6 and 13.7 ps), so the error lies in the trim reading and not in the interpolator. A second one-off deck stepped the code from 31 to 32 once, 120 ps before a ph0 edge, and the buffer gave its new delay (0.62 ps more) from the first clock edge on, so the switched loads do not need more than the walk's hold to settle. The cause inside the walk was not found. Because the byte logic keeps the mean of the codes it finds under CLK1010 and CLK0101, a slice often ends on code 32 and lands up to 2 ps early, and the logic bench on the committed tt parameters ended at 2.28 to 2.83 ps of skew in five cases. With code 32 replaced by the mean of codes 31 and 33 (and the interpolator table moved by the same amount, as the walk does when it takes code 32 as mid-scale), every case of the same bench ended at 1.78 ps or less. The walk and the committed tt parameters still hold the early reading, so a trim table read from static codes, or the walk's fault at code 32 found and removed, is needed before the logic bench can pass on them.
+
 ### Time step too small in the cal settling run
 
 With a 10 ps step limit the cal settling run stopped at 107 ps, at the end of the supply ramp ("trouble with node vdd"), and gear integration failed in the same way. A 5 ps limit runs.
