@@ -19,7 +19,7 @@ almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and tr
 
 The transistor figures below are from ngspice on the schematic netlists (no layout exists), with junction areas and estimated wire loads. The training time and the model's eye come from the link model, whose every parameter was measured by transistor block runs at the same corner. A short transient proves no low error rate, so each error count is given with the number of bits compared, and an error rate from the model is an estimate that assumes 1 mV rms of noise at the slicer input and 1 ps rms of random jitter.
 
-Each figure was printed by `signoff sim signoff/almeye.toml BENCH --corner C` (or `make lane`, `make model`, `make logic`) on the tree of this commit. The lane rows use the codes set by rule (see below), not the codes that training finds, and mismatch is off.
+Each figure was printed by the benches of `signoff run signoff/almeye.toml` in a clean clone, on the tree of this commit, and the same figures come from `make lane`, `make model` and `make logic` at a corner. The lane rows use the codes set by rule (see below), not the codes that training finds, and mismatch is off.
 
 | Row of the specification | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Each figure was printed by `signoff sim signoff/almeye.toml BENCH --corner C` (o
 | Write driver pull-up at its code | 32 to 48 ohm | 40.7 | 38.8 | 41.6 | driver | schematic |
 | Interpolator steps that go backwards | 0 of 64 | 0 | 0 | 0 | pi | schematic |
 | Interpolator INL | at most 15 deg (stretch 8) | 3.7 deg | 3.3 deg | 5.6 deg | pi | schematic |
-| Training from reset, eight DQ | at most 20 us | 4.40 us | 4.42 us | 6.47 us | model | model |
+| Training from reset, eight DQ | at most 20 us | 4.44 us | 4.42 us | 7.12 us | model | model |
 | Model eye at the trained codes, worst DQ | (compared with the lane) | 270.2 mV, 0.892 UI | 254.6 mV, 0.852 UI | 254.5 mV, 0.836 UI | model | model |
 | Logic bench, failed cases of those run | 0, at least 6 cases | 5 of 21, not met: skew after trim up to 2.83 ps on the tt block-run parameters (see `signoff/pending`) | | | logic | model |
 | Calibration beyond range ends in a flagged time-out | at least 1 | 1 | | | logic | model |
@@ -41,7 +41,7 @@ Each figure was printed by `signoff sim signoff/almeye.toml BENCH --corner C` (o
 | Skew after trim, trim range | 2 ps, +/-6 ps | not built | | | mismatch | |
 | Model against transistors | 20% | not run | | | lane | |
 
-The model's smallest decision margin at the trained codes is 61.5, 51.0 and 81.4 times the assumed noise and jitter at tt, ss and ff, so its error-rate estimate rounds to zero, and its bathtub is 0.69, 0.64 and 0.65 UI wide at an estimated 1e-12 (`make model`).
+The model's smallest decision margin at the trained codes is 62.2, 51.0 and 80.5 times the assumed noise and jitter at tt, ss and ff, so its error-rate estimate rounds to zero, and its bathtub is 0.70, 0.64 and 0.65 UI wide at an estimated 1e-12 (`make model`).
 
 The project's own rows hold the retiming and demux timing at every corner (bench `timing`, schematic). With the logic's clock root on clk2g, the demux setup margins are 28.5, 38.6 and 27.5 ps and the hold margins 50.9, 32.6 and 62.2 ps at tt, ss and ff. The retiming margins with a slice moved by 8 PI codes are at least 60 ps, two write slices of a byte whose ph0 differ by 10 ps put their words in the same UI, and no bit errs through the retiming, demux and write serializer.
 
@@ -67,7 +67,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run takes about 11 CPU minutes at one corner on an idle machine and about 17 on a loaded one, and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner (11 to 14 CPU minutes, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off, as CI does.
+`make lane` builds the leaf netlists from the schematics first. A lane run takes 13 to 14 CPU minutes at one corner (777, 758 and 840 s at tt, ss and ff in the sign-off run), and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner (672 to 684 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off, as CI does. A clean clone passed `.ci/run` up to the sign-off verdict in 20 minutes on 8 cores.
 
 ## Codes in the lane
 
