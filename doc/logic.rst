@@ -364,10 +364,10 @@ recurrence on every DQ, with the same bits on all eight.
 Results
 -------
 
-The figures below were printed by ``python3 benches/logic.py`` (with ``--folder`` set to a run folder of its own) on
-the link model with the tt parameters of the schematic block runs (``tests/cases/model_params_tt.json``). They come
-from the model, not from the schematic. The run took 495 CPU s (251 s wall, two simulations at a time) and ended with
-5 failures in 21 cases.
+The figures below were printed by ``python3 benches/logic.py`` on the link model with the tt parameters of the
+schematic block runs (``tests/cases/model_params_tt.json``, made by ``make model-params``). They come from the model,
+not from the schematic. The run took 560 CPU s (286 s wall, two simulations at a time) and ended with no failure in
+21 cases.
 
 .. list-table::
    :header-rows: 1
@@ -379,44 +379,44 @@ from the model, not from the schematic. The run took 495 CPU s (251 s wall, two 
      - Skew (ps)
      - Flag
    * - nominal
-     - 4.436
+     - 4.500
      - 1.48
-     - 1.31
+     - 1.12
      - none
    * - random_seed2
-     - 5.988
+     - 4.932
      - 1.62
-     - 2.52
+     - 0.96
      - none
    * - random_seed3
-     - 5.796
+     - 4.932
      - 1.56
-     - 2.83
+     - 0.90
      - none
    * - unequal_delays
-     - 5.748
+     - 4.692
      - 1.48
-     - 1.91
+     - 1.12
      - none
    * - pi_step_sweep
-     - 5.620
+     - 4.500
      - 1.48
-     - 2.28
+     - 0.97
      - none
    * - start_phase_sweep
-     - 5.812
+     - 4.868
      - 1.48
-     - 2.38
+     - 1.54
      - none
    * - recentre_forced
-     - 5.860
+     - 5.732
      - 1.60
-     - 1.83
+     - 1.09
      - none
    * - lagging_fall
-     - 4.756
+     - 5.684
      - 1.48
-     - 2.75
+     - 0.91
      - none
    * - offset_beyond_range
      - 
@@ -434,44 +434,44 @@ from the model, not from the schematic. The run took 495 CPU s (251 s wall, two 
      - 
      - step=PATTERN dq=15 slice=7
    * - late_dq_phase0
-     - 5.592
+     - 4.584
      - 1.48
-     - 1.67
+     - 1.12
      - none
    * - late_dq_phase1
-     - 5.590
+     - 4.598
      - 1.48
-     - 1.67
+     - 1.12
      - none
    * - late_dq_phase2
-     - 5.588
+     - 4.596
      - 1.48
-     - 1.67
+     - 1.12
      - none
    * - late_dq_phase3
-     - 5.586
+     - 4.594
      - 1.48
-     - 1.67
+     - 1.12
      - none
    * - late_dq_phase4
-     - 5.584
+     - 4.592
      - 1.48
-     - 1.67
+     - 1.12
      - none
    * - late_dq_phase5
-     - 5.582
+     - 4.590
      - 1.48
-     - 1.67
+     - 1.12
      - none
    * - late_dq_phase6
-     - 5.580
+     - 4.588
      - 1.48
-     - 1.67
+     - 1.12
      - none
    * - late_dq_phase7
-     - 5.578
+     - 4.586
      - 1.48
-     - 1.67
+     - 1.12
      - none
    * - half_frame_late
      - 
@@ -480,16 +480,19 @@ from the model, not from the schematic. The run took 495 CPU s (251 s wall, two 
      - step=ALIGN dq=15 slice=7
 
 Offset and skew are the worst slice of the byte at the trained codes, from the model's thresholds against its level at
-VREF and from its sampling instants. The cases random_seed2, random_seed3, pi_step_sweep, start_phase_sweep and
-lagging_fall miss the specification's skew after trim, with 2.52, 2.83, 2.28, 2.38 and 2.75 ps. In the worst DQ of each
-a slice ends on trim code 32, which the model's table places 2.0 ps earlier than the line through codes 31 and 33 (the
-link model's design notes, section Design failures). The same bench on a copy of these parameters with code 32 at the
-mean of codes 31 and 33 ended at 1.78 ps or less in every case, a model figure from that copy only.
+VREF and from its sampling instants. The skew left after trim, 0.90 to 1.54 ps, is mostly the change of the four
+interpolators' relative phase between the common code of step 3 and the centred code of step 4 (0.45 ps for slice 2
+between codes 50 and 58 at tt) and the trim step of about 0.5 ps.
+
+Two faults of the model held the skew above 2 ps in earlier runs, and both are described in the link model's design
+notes. The trim table read code 32 2 ps early, and the model's aggressors ran their own PRBS7 while the bench DRAM
+drove one pattern on every DQ. Against independent aggressors the CLK1010 votes fell in steps over 2 to 3 ps of trim,
+and the trims stopped up to 1.5 ps short of the crossing. The aggressors now send the victim's pattern whenever the
+DRAM drives, as neighbouring DQ do during training.
 
 No PI code changed by more than one Gray bit in any case, no case set a FIFO error bit, and the Icarus reset test found
-no unknown bit among the 1103 output bits. The eye scan of the nominal case (DQ 2, slice 1) counted 0 errors at the
-trained codes and at +8 PI codes, 46 in 128 decisions at +9 and 65 at -8. The write check held that slice at +11 codes,
-where it counted 65 errors, and the written PRBS7 held its recurrence with the same bits on all eight DQ. Across the
+no unknown bit among the 1103 output bits. The eye scan of the nominal case (DQ 2, slice 1) counted 0 errors at the trained codes, 54 in 128 decisions at +8 PI codes and 26 at -8. The write check held that slice at +10 codes,
+where it counted 64 errors, and the written PRBS7 held its recurrence with the same bits on all eight DQ. Across the
 eight late_dq cases, DQ 0 met the marker in each of the eight frame words and DQ 6 got a word delay of 0 against 2 for
 the others. In the case lagging_fall on the ideal parameters, a copy of an earlier revision of the RTL that kept only
 the trims found under CLK1010 ended at 3.5 ps of skew, which shows why the trims also run under CLK0101.

@@ -24,12 +24,17 @@ ALL_ONES = (1 << 64) - 1
 
 
 def load_model(case):
-    """Parameters and one Link per DQ for a case."""
+    """Parameters of each DQ and one Link per DQ for a case. The case names one parameters file for the byte,
+    or a list of one file per DQ."""
     from model.link import Codes, Link
     from model.params import Parameters
 
-    params = Parameters.ideal() if case["params"] == "ideal" else Parameters.load(case["params"])
-    links = [Link(params, seed=case["seed"] * 100 + dq, delay_ps=case["delay_ps"][dq],
+    names = case["params"] if isinstance(case["params"], list) else [case["params"]] * DQS
+    if len(names) != DQS:
+        raise ValueError(f"a case needs one parameters file or {DQS}, not {len(names)}")
+    loaded = {name: Parameters.ideal() if name == "ideal" else Parameters.load(name) for name in set(names)}
+    params = [loaded[name] for name in names]
+    links = [Link(params[dq], seed=case["seed"] * 100 + dq, delay_ps=case["delay_ps"][dq],
                   offset_mv=case["offset_mv"][dq], skew_ps=case["skew_ps"][dq]) for dq in range(DQS)]
     return params, links, Codes
 
@@ -79,8 +84,10 @@ class Bench:
                 continue
             sent = self.dram.launch()
             ordered = np.empty(8 * DQS, dtype=np.uint8)
+            # the DRAM drives one pattern on every DQ, so the neighbours carry it too
+            neighbours = None if sent is None else np.vstack([sent, sent])
             for dq in range(DQS):
-                bits = self.links[dq].step(sent, self.model_codes[dq], self.cal_en[dq])
+                bits = self.links[dq].step(sent, self.model_codes[dq], self.cal_en[dq], neighbours)
                 if self.shift:
                     ordered[8 * dq:8 * dq + 8 - self.shift] = self.previous_bits[dq][self.shift:]
                     ordered[8 * dq + 8 - self.shift:8 * dq + 8] = bits[:self.shift]
@@ -271,7 +278,7 @@ class Bench:
 
     def residuals(self):
         """Offset (mV) and skew (ps) of every slice at the trained codes, from the model."""
-        figures = [slice_residuals(self.params, link, self.model_codes[dq], self.case["offset_mv"][dq])
+        figures = [slice_residuals(self.params[dq], link, self.model_codes[dq], self.case["offset_mv"][dq])
                    for dq, link in enumerate(self.links)]
         return [offset for offset, _ in figures], [skew for _, skew in figures]
 

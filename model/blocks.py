@@ -48,7 +48,10 @@ CAL_LINEAR = 6e-9
 WALK_FIRST = 3
 WALK_DELAY = 90e-12
 WALK_LEAD = 175e-12
-WALK_TRIM_SHIFT = 105e-12
+# 50 ps, not later: at 105 ps the trim code changed while the buffer's middle node was high, and bit 5's
+# floating switched load took charge from it, so code 32 read 2 ps early (doc/notes/model.md). The ss
+# interpolator edge bounds it below at about 44 ps.
+WALK_TRIM_SHIFT = 50e-12
 WALK_SETTLED = 140e-12
 WALK_LATE = 20e-12
 WALK_TRIM_GUARD = 10e-12

@@ -299,8 +299,10 @@ class Link:
         return cycle * CYCLE + LATENCY + self.phase + self.relative
 
     # receive cycle
-    def step(self, sent, codes, cal_en):
-        """Launch 8 bits (or none) and return the 8 bits of rx_demux2's word in this cycle."""
+    def step(self, sent, codes, cal_en, neighbours=None):
+        """Launch 8 bits (or none) and return the 8 bits of rx_demux2's word in this cycle. The aggressors run
+        their own PRBS7, or send `neighbours` (one row of 8 bits for each) when the neighbouring DQ carry known
+        bits, as in training, where the DRAM drives one pattern on every DQ."""
         if codes.key() != self.codes_key:
             self._clock(codes)
         start = self.time_s
@@ -312,10 +314,17 @@ class Link:
             sent = np.asarray(sent)
             if sent.shape != (8,):
                 raise ValueError(f"sent must be 8 bits, not {sent!r}")
+        aggressor_bits = self.aggressor_bits
+        if neighbours is not None:
+            aggressor_bits = np.asarray(neighbours, dtype=np.int64)
+            if aggressor_bits.shape != (len(AGGRESSOR_SHIFTS), 8) or not np.all((aggressor_bits == 0) |
+                                                                                 (aggressor_bits == 1)):
+                raise ValueError(f"neighbours must be {len(AGGRESSOR_SHIFTS)} rows of 8 bits, not {neighbours!r}")
+            self.counts[AGGRESSOR_POSITION] = 0
         instants = (2 * self.steps * CYCLE + LATENCY + self.phase) + self.word_relative
         bits = _step(mode, sent, start, start + self.params.launch + self.delay, instants,
                      self.rng.standard_normal(16), self.word_thresholds, self.jitter, self.noise, self.segments,
-                     self.edges, self.aggressor_edges, self.counts, self.memory, self.aggressor_bits,
+                     self.edges, self.aggressor_edges, self.counts, self.memory, aggressor_bits,
                      self.aggressor_levels, self.responses, self.constants)
         if bits.size == 0:
             raise ValueError(f"sent must be 8 bits of 0 and 1, not {sent!r}")
