@@ -1,9 +1,11 @@
 """Block runs for the link model"""
 
+import json
 import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -13,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "offchip")]
 
 import sources  # noqa: E402
-from almeye import measure, ngspice  # noqa: E402
+from almeye import measure, mismatch, ngspice  # noqa: E402
 from almeye.patterns import gray  # noqa: E402
-from model.params import CODES, CYCLE, PI_STEP, SLICES, UI, Parameters  # noqa: E402
+from model.params import CODES, CYCLE, PI_STEP, SLICES, TRIM_MID, UI, Parameters  # noqa: E402
 
 CELLS = ["rx_odt", "ctle", "strongarm", "offset_dac", "pi", "clkbuf_trim", "rx_retime", "pod_leg"]
 BENCH_PARTS = ["channel.sp", "dram.sp"]
@@ -56,13 +58,29 @@ WALK_SETTLED = 140e-12
 WALK_LATE = 20e-12
 WALK_TRIM_GUARD = 10e-12
 WALK_STEP = 4e-12
+CLOCK_METHOD = "trap reltol=2e-3 klu"
+
+# each slice's own clock run, one code a sector and the trim at its ends, then at mid-scale for the rest
+SECTOR = 8
+SECTOR_TRIMS = [CODES - 1, 0] + [TRIM_MID] * 8
+SECTOR_FIRST = 2
 
 # threshold search, a halving step a cycle
-OFFSET_STEPS = [20e-3 / 2 ** k for k in range(10)]
-OFFSET_CODES = [0, 16, -16, 31, -31]
-OFFSET_FIRST = 2 * CYCLE
+OFFSET_STEPS = [20e-3 / 2 ** k for k in range(9)]
+DAC_CODES = [0, 16, -16, 31, -31]
+OFFSET_FIRST = CYCLE
 OFFSET_LOAD = 250
 SEARCH_STEP = 2e-12
+
+# Threshold and aperture searches integrate by trapezoids. Gear at the same 2 ps step put the shift at DAC
+# code 16 up to 0.8 mV and the aperture 0.5 ps away from what a quarter of the step gives.
+SEARCH_METHOD = "trap"
+
+# Offsets at code 0 take a clock with the edges that a mid-scale trim buffer gives its slicer (0 to 100% in 35
+# and 28 ps, mid-points 46.2 and 167.1 ps after ph0's source starts), which gave the same thresholds as the
+# buffer itself. The DAC transfer keeps the buffer, because a ramp clock moved the shift at code 16 by 1.2%.
+IDEAL_CLOCK_EDGES = (35e-12, 28e-12)
+IDEAL_CLOCK_MIDDLES = (46.2e-12, 167.1e-12)
 
 # aperture search, one halving step a cycle on rising and falling edges in turn, the edge delay in ns as
 # the search voltage
@@ -105,6 +123,20 @@ def code_nets(prefix, value):
         {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(6)}
 
 
+def code_sources(prefix, values, instants, vdd):
+    """Six bit sources that step through values, each value from its instant on."""
+    rise = sources.ramp(sources.EDGE)
+    cards = []
+    for bit in range(6):
+        points = [(0.0, 0.0), (POWER_UP, (values[0] >> bit & 1) * vdd)]
+        for step in range(1, len(values)):
+            old, new = values[step - 1] >> bit & 1, values[step] >> bit & 1
+            if old != new:
+                points += [(instants[step], old * vdd), (instants[step] + rise, new * vdd)]
+        cards.append(pwl(f"{prefix}{bit}", f"{prefix}{bit}", points))
+    return "".join(cards)
+
+
 def head(includes, title, method="trap reltol=2e-3 klu", offchip=False):
     lines = [f"* almeye model, {title}", *(f'.include "{path}"' for path in includes)]
     if offchip:
@@ -113,17 +145,53 @@ def head(includes, title, method="trap reltol=2e-3 klu", offchip=False):
     return "\n".join(lines) + "\n"
 
 
-def front_end(clock="idle_clk", dac_nets="0 0 0 0 0 0", legs=True):
-    """Pad, termination, CTLE, the write driver's idle legs and four slicers with their DACs."""
+def phase_cards(vdd, used=range(8), smooth=False):
+    """The bench's 4 GHz phases that a deck uses, each through its source resistance.
+
+    Smooth phases are behavioural sources of the same trapezoid. They set no breakpoints, so the simulator
+    does not cut its step at each of the 32 corners a cycle.
+    """
+    rise = sources.ramp(sources.EDGE)
+    width = CYCLE / 2 - rise
+    lines = []
+    for k in used:
+        start = PHASE_START + k * CYCLE / 8
+        if smooth:
+            age = f"(time-{start:.6g})"
+            folded = f"({age}-{CYCLE:.6g}*floor({age}/{CYCLE:.6g}))"
+            lines.append(f"Bph{k} ph{k}_source 0 v = u({age}) * {vdd:.6g} * max(0, min(1, min({folded}/{rise:.6g}, "
+                         f"({2 * rise + width:.6g}-{folded})/{rise:.6g})))")
+        else:
+            lines.append(f"Vph{k} ph{k}_source 0 PULSE(0 {sources.volts(vdd)} {sources.seconds(start)} "
+                         f"{sources.seconds(rise)} {sources.seconds(rise)} {sources.seconds(width)} "
+                         f"{sources.seconds(CYCLE)})")
+        lines.append(f"Rph{k} ph{k}_source ph{k} {sources.SOURCE_RESISTANCE:g}")
+    return "\n".join(lines) + "\n"
+
+
+def front_end(clock="idle_clk", dac_nets="0 0 0 0 0 0", legs=True, dacs=range(SLICES)):
+    """Pad, termination, CTLE, the write driver's idle legs and four slicers, with the DACs of dacs.
+
+    An idle slicer's DAC at code 0 only loads the integrating nodes, which the reset holds at VDD, so decks
+    that clock no slicer leave it out.
+    """
     lines = ["cesd_vddq vddq dq {cap_scale * 100f}", "cesd_vss dq 0 {cap_scale * 100f}",
              "xodt dq odt_en vddq 0 rx_odt", "xctle dq vref cal_en outp outn vdd 0 ctle"]
     if legs:
         lines += [f"xleg{k} vddq 0 dq vddq 0 pod_leg" for k in range(LEGS)]
     for n in range(SLICES):
         pin = clock if isinstance(clock, str) else clock[n]
-        lines += [f"xsa{n} outp outn {pin} xp{n} xn{n} q{n} qb{n} vdd 0 strongarm",
-                  f"xdac{n} xp{n} xn{n} {dac_nets} vdd 0 offset_dac"]
+        lines.append(f"xsa{n} outp outn {pin} xp{n} xn{n} q{n} qb{n} vdd 0 strongarm")
+        if n in dacs:
+            lines.append(f"xdac{n} xp{n} xn{n} {dac_nets} vdd 0 offset_dac")
     return "\n".join(lines) + "\n"
+
+
+def front_end_aliases():
+    names = {"xodt": "rx.odt", "xctle": "rx.ctle"}
+    for n in range(SLICES):
+        names |= {f"xsa{n}": f"rx.s{n}.sa", f"xdac{n}": f"rx.s{n}.dac"}
+    return names
 
 
 def clock_chain(n, pi_nets, trim_nets, source):
@@ -135,9 +203,24 @@ def clock_chain(n, pi_nets, trim_nets, source):
             f"xbuf{n} pi_out{n} {trim_nets} clk{n} vdd 0 clkbuf_trim\n")
 
 
-def retime_load():
-    """rx_retime on the four slice clocks, as the slices' own clock load."""
-    return "xretime 0 0 0 0 clk3 clk2 clk1 clk0 rq3 rq2 rq1 rq0 vdd 0 rx_retime\n"
+def retime_load(clocks, name="xretime"):
+    """rx_retime with clocks on its clk[0] to clk[3]."""
+    pins = " ".join(reversed(clocks))
+    outputs = " ".join(f"{name}_q{k}" for k in range(3, -1, -1))
+    return f"{name} 0 0 0 0 {pins} {outputs} vdd 0 rx_retime\n"
+
+
+def clock_loads(count):
+    """Retiming loads of the first count slice clocks.
+
+    Each clock gets one of clk[1] to clk[3] of an rx_retime, which with its dummy gates is the whole load of a
+    slice clock, as in the pi and clkbuf benches. clk[0] carries no dummy, because rx_demux2 loads clk0 in the
+    lane, so slice 0's clock goes to clk[1] of a second rx_retime.
+    """
+    lines = retime_load(["0", "clk0", "0", "0"], "xretime0")
+    if count > 1:
+        lines += retime_load(["0"] + [f"clk{k}" if k < count else "0" for k in (1, 2, 3)])
+    return lines
 
 
 def transient(lines, vectors, stop, step, data_file):
@@ -228,13 +311,6 @@ def final_level(time, values, start, tau):
     return float(final)
 
 
-def last_edge_before(edges, instant):
-    earlier = edges[edges < instant]
-    if earlier.size == 0:
-        raise ValueError(f"no edge before {instant:.4g} s")
-    return float(earlier[-1])
-
-
 def walk_edges(time, interpolated, clock, level, steps, trim_steps):
     """For each interpolator code held from steps[k] to steps[k + 1], the last interpolator edge that comes at
     least WALK_SETTLED after the step and at most WALK_LATE after the next. For each trim code held from
@@ -260,11 +336,17 @@ def walk_edges(time, interpolated, clock, level, steps, trim_steps):
     return np.array(edges), np.array(delays)
 
 
-def walk_steps(n):
-    """Instants at which slice n's codes change, the last one closing the final hold."""
-    expected = (PHASE_START + WALK_DELAY + (np.arange(CODES + 1) + 16 * n) * PI_STEP
-                + (WALK_FIRST + np.arange(CODES + 1)) * CYCLE)
+def hold_steps(positions, first=WALK_FIRST):
+    """Instants at which the codes change for holds at the given unwrapped interpolator codes, one hold a
+    cycle after the first `first` cycles, the last position closing the final hold."""
+    positions = np.asarray(positions, dtype=float)
+    expected = PHASE_START + WALK_DELAY + positions * PI_STEP + (first + np.arange(positions.size)) * CYCLE
     return expected - WALK_LEAD
+
+
+def walk_steps(n):
+    """Instants at which slice n's codes change in a walk through every code from 16 n."""
+    return hold_steps(np.arange(CODES + 1) + 16 * n)
 
 
 def dac_table(thresholds):
@@ -291,24 +373,146 @@ def dac_table(thresholds):
     return table
 
 
+
+
+# merging a slice's own readings into the shapes
+def circular(values):
+    """Phase differences folded into half a cycle either way."""
+    return (np.asarray(values, dtype=float) + CYCLE / 2) % CYCLE - CYCLE / 2
+
+
+def corrected_phases(shape, codes, measured):
+    """The phase curve shape (one phase in the cycle a code) moved by a correction that runs piecewise
+    linearly, around the cycle of codes, through measured - shape at the measured codes. Readings of one code
+    are averaged."""
+    shape = np.asarray(shape, dtype=float)
+    if shape.shape != (CODES,):
+        raise ValueError(f"the phase shape has shape {shape.shape}, not ({CODES},)")
+    differences = {}
+    for code, value in zip(codes, measured):
+        if not 0 <= int(code) < CODES:
+            raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
+        differences.setdefault(int(code), []).append(float(circular(value - shape[int(code)])))
+    if not differences:
+        raise ValueError("no measured code to correct the phase shape with")
+    points = sorted(differences)
+    values = [float(np.mean(differences[code])) for code in points]
+    correction = np.interp(np.arange(CODES), points, values, period=CODES)
+    return (shape + correction) % CYCLE
+
+
+def corrected_trim(shape, ends):
+    """The trim curve shape (delay against mid-scale a code) moved by a correction that runs linearly from
+    zero at mid-scale to the measured delay less the shape at each measured code."""
+    shape = np.asarray(shape, dtype=float)
+    if shape.shape != (CODES,):
+        raise ValueError(f"the trim shape has shape {shape.shape}, not ({CODES},)")
+    points = {TRIM_MID: 0.0}
+    for code, delay in ends.items():
+        if not 0 <= int(code) < CODES or int(code) == TRIM_MID:
+            raise ValueError(f"trim code {code} is outside 0 to {CODES - 1} or is mid-scale")
+        points[int(code)] = float(delay) - (shape[int(code)] - shape[TRIM_MID])
+    codes = sorted(points)
+    return shape - shape[TRIM_MID] + np.interp(np.arange(CODES), codes, [points[code] for code in codes])
+
+
+def slice_curves(shape_edges, shape_delays, codes, trims, edges, delays):
+    """One slice's pi and trim tables from the shapes and its own readings: interpolator edges at the holds
+    with mid-scale trim, and trim delays at every hold."""
+    codes, trims = list(codes), list(trims)
+    middle = [k for k, trim in enumerate(trims) if trim == TRIM_MID]
+    if not middle:
+        raise ValueError("no hold at mid-scale trim")
+    phases = corrected_phases(shape_edges, [codes[k] for k in middle], [edges[k] for k in middle])
+    delay = float(np.mean([delays[k] for k in middle]))
+    ends = {trim: delays[k] - delay for k, trim in enumerate(trims) if trim != TRIM_MID}
+    trim = corrected_trim(np.asarray(shape_delays) - shape_delays[TRIM_MID], ends)
+    return (phases + delay) % CYCLE, trim, delay
+
+
+@dataclass
+class Chain:
+    """One interpolator and trim buffer of a clock run, with the key of the slice it stands for. positions
+    are the unwrapped interpolator codes of the holds, and one more that closes the last hold."""
+    slice: int
+    positions: list
+    trims: list
+
+    @property
+    def codes(self):
+        return [int(position) % CODES for position in self.positions[:-1]]
+
+
+@dataclass
+class Shapes:
+    """Figures of the runs that don't depend on the slice, from slice 0 where a slice is needed."""
+    corner: str
+    seed: object
+    reference: float
+    common: float
+    rise: list
+    fall: list
+    crosstalk: list
+    levels: list
+    cal_tau: float
+    cal_level: float
+    cal_reached: float
+    cal_pad_level: float
+    edges: list
+    delays: list
+    thresholds: dict
+    dac: list
+    aperture: float
+    aperture_rise_fall: list
+    aperture_at_input: float
+    runs: list = field(default_factory=list)
+    wall: dict = field(default_factory=dict)
+    drawn: dict = field(default_factory=dict)
+    cpu_seconds: float = 0.0
+
+    @property
+    def low(self):
+        return (self.levels[0] + self.levels[3]) / 2
+
+    @property
+    def high(self):
+        return (self.levels[1] + self.levels[2]) / 2
+
+    def save(self, path):
+        data = asdict(self)
+        for name, value in data.items():
+            if isinstance(value, np.ndarray):
+                data[name] = value.tolist()
+        data["thresholds"] = {str(code): value for code, value in self.thresholds.items()}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+        return path
+
+
 # runs
 class Runner:
-    def __init__(self, folder, corner):
-        self.folder = Path(folder)
+    def __init__(self, folder, corner, seed=None):
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.corner = corner
+        self.seed = seed
         self.includes = [ngspice.header(self.folder), ngspice.netlist(self.folder, CELLS)]
         self.vdd = ngspice.corner_value("vdd")
         self.vddq = ngspice.corner_value("vddq")
         self.vref = sources.VREF_RATIO * self.vddq
         self.wall = {}
+        self.drawn = {}
 
-    def run(self, name, deck, vectors=None, data=None):
+    def run(self, name, deck, aliases, vectors=None, data=None):
+        """Run a deck, with this runner's mismatch draw on every transistor below its instances."""
         started = time.time()
+        drawn = ""
+        if self.seed is not None:
+            deck, self.drawn[name] = mismatch.apply(deck, self.seed, aliases)
+            drawn = f", {self.drawn[name]} transistors drawn"
         folder = self.folder / name
         log, _ = ngspice.run(deck, folder, name)
         self.wall[name] = time.time() - started
-        print(f"model: run {name} done in {self.wall[name]:.1f} s", flush=True)
+        print(f"model: run {name} done in {self.wall[name]:.1f} s{drawn}", flush=True)
         if vectors is None:
             return log
         return read_table(folder / data, len(vectors))
@@ -318,7 +522,7 @@ class Runner:
         return card.replace(f"DC {sources.volts(self.vref)}", power_up(self.vref))
 
     # operating point of the CTLE with the pad at VREF
-    def reference(self):
+    def reference(self, name="reference"):
         deck = head(self.includes, "ctle at vref") + f"""
 vvdd vdd 0 {self.vdd}
 vvddq vddq 0 {self.vddq}
@@ -334,9 +538,9 @@ print reference common
 .endc
 .end
 """
-        found = ngspice.measures(self.run("reference", deck))
+        found = ngspice.measures(self.run(name, deck, {"xctle": "rx.ctle"}))
         if "reference" not in found or "common" not in found:
-            raise BlockError("run reference: no reference or common level in the log")
+            raise BlockError(f"run {name}: no reference or common level in the log")
         return found["reference"], found["common"]
 
     # edge responses at full swing, and the aggressors' crosstalk
@@ -344,7 +548,7 @@ print reference common
         first, second, third, fourth = RESPONSE_EDGES
         lines = [head(self.includes, "edge responses", offchip=True),
                  supplies({"vdd": self.vdd, "vddq": self.vddq}), self.vref_card(),
-                 statics({"odt_en": self.vdd, "cal_en": 0.0, "idle_clk": 0.0}), front_end(),
+                 statics({"odt_en": self.vdd, "cal_en": 0.0, "idle_clk": 0.0}), front_end(dacs=()),
                  "xch dq far agg1_near agg1_far agg2_near agg2_far channel",
                  self.bits_card("dram", "dram_data", [0, 1, 0], [0.0, first, second]),
                  "xdram dram_data far vddq 0 dram_driver"]
@@ -354,7 +558,7 @@ print reference common
                       f"xaggload{index} agg{index}_near vddq 0 dram_load"]
         vectors = ["v(outp)", "v(outn)", "v(dq)"]
         data = self.run("responses", transient(lines, vectors, RESPONSE_STOP, RESPONSE_STEP, "wave.dat"),
-                        vectors, "wave.dat")
+                        front_end_aliases(), vectors, "wave.dat")
         return data[:, 0], data[:, 1] - data[:, 2], data[:, 3]
 
     def bits_card(self, name, node, bits, times):
@@ -372,107 +576,122 @@ print reference common
                  supplies({"vdd": self.vdd, "vddq": self.vddq}), self.vref_card(), statics({"idle_clk": 0.0}),
                  pwl("odt", "odt_en", [(0, 0), (POWER_UP, self.vdd), (CAL_START, self.vdd), (CAL_START + rise, 0)]),
                  pwl("cal", "cal_en", [(0, 0), (CAL_START, 0), (CAL_START + rise, self.vdd)]),
-                 front_end(), "xch dq far agg1_near agg1_far agg2_near agg2_far channel",
+                 front_end(dacs=()), "xch dq far agg1_near agg1_far agg2_near agg2_far channel",
                  "xdram far vddq 0 dram_idle"]
         for index in (1, 2):
             lines += [f"xagg{index} agg{index}_far vddq 0 dram_idle", f"xaggload{index} agg{index}_near vddq 0 dram_load"]
         vectors = ["v(outp)", "v(outn)", "v(dq)"]
-        data = self.run("cal_settling", transient(lines, vectors, CAL_STOP, CAL_STEP, "wave.dat"), vectors, "wave.dat")
+        data = self.run("cal_settling", transient(lines, vectors, CAL_STOP, CAL_STEP, "wave.dat"),
+                        front_end_aliases(), vectors, "wave.dat")
         return data[:, 0], data[:, 1] - data[:, 2], data[:, 3]
 
-    # every interpolator and trim through all their codes
-    def clock_walk(self):
-        lines = [head(self.includes, "clock walk"), supplies({"vdd": self.vdd}),
-                 sources.phases([f"ph{k}" for k in range(8)], self.vdd, delay=PHASE_START),
-                 statics({"held": 0.45})]
-        rise = sources.ramp(sources.EDGE)
-        steps = [walk_steps(n) for n in range(SLICES)]
-        for n in range(SLICES):
-            pi_nets, _ = code_nets(f"gray{n}_", 0)
-            trim_nets, _ = code_nets(f"trim{n}_", 0)
-            lines.append(clock_chain(n, pi_nets, trim_nets, None))
-            lines.append(f"xload{n} held held clk{n} lxp{n} lxn{n} lq{n} lqb{n} vdd 0 strongarm")
-            codes = {"gray": ([gray((step + 16 * n) % CODES) for step in range(CODES)], steps[n]),
-                     "trim": (list(range(CODES)), steps[n] + WALK_TRIM_SHIFT)}
-            for kind, (values, instants) in codes.items():
-                for bit in range(6):
-                    points = [(0.0, 0.0), (POWER_UP, (values[0] >> bit & 1) * self.vdd)]
-                    for step in range(1, CODES):
-                        old, new = values[step - 1] >> bit & 1, values[step] >> bit & 1
-                        if old != new:
-                            points += [(instants[step], old * self.vdd), (instants[step] + rise, new * self.vdd)]
-                    lines.append(pwl(f"{kind}{n}_{bit}", f"{kind}{n}_{bit}", points))
-        lines.append(retime_load())
+    # interpolators and trim buffers held at codes a cycle at a time
+    def clock_run(self, name, chains, first):
+        """Each chain's interpolator edge and trim delay at each of its holds."""
+        lines = [head(self.includes, name.replace("_", " "), method=CLOCK_METHOD), supplies({"vdd": self.vdd}),
+                 phase_cards(self.vdd, smooth=True), statics({"held": 0.45})]
+        aliases = {"xretime": "rx.retime", "xretime0": "rx.retime"}
+        steps = [hold_steps(chain.positions, first) for chain in chains]
+        for index, chain in enumerate(chains):
+            pi_nets, _ = code_nets(f"gray{index}_", 0)
+            trim_nets, _ = code_nets(f"trim{index}_", 0)
+            lines += [clock_chain(index, pi_nets, trim_nets, None),
+                      f"xload{index} held held clk{index} lxp{index} lxn{index} lq{index} lqb{index} vdd 0 strongarm",
+                      code_sources(f"gray{index}_", [gray(code) for code in chain.codes], steps[index], self.vdd),
+                      code_sources(f"trim{index}_", chain.trims, steps[index] + WALK_TRIM_SHIFT, self.vdd)]
+            aliases |= {f"xpi{index}": f"rx.s{chain.slice}.pi", f"xbuf{index}": f"rx.s{chain.slice}.trim",
+                        f"xload{index}": f"rx.s{chain.slice}.sa"}
+        lines.append(clock_loads(len(chains)))
         stop = max(step[-1] for step in steps) + WALK_TRIM_SHIFT + 10e-12
-        vectors = ["v(ph0)"] + [f"v({node}{n})" for n in range(SLICES) for node in ("pi_out", "clk")]
-        data = self.run("clock_walk", transient(lines, vectors, stop, WALK_STEP, "wave.dat"), vectors, "wave.dat")
-        pi = np.zeros((SLICES, CODES))
-        trim = np.zeros((SLICES, CODES))
-        for n in range(SLICES):
-            edges, delays = walk_edges(data[:, 0], data[:, 2 + 2 * n], data[:, 3 + 2 * n], self.vdd / 2, steps[n],
-                                       steps[n] + WALK_TRIM_SHIFT)
-            codes = (np.arange(CODES) + 16 * n) % CODES
+        vectors = [f"v({node}{k})" for k in range(len(chains)) for node in ("pi_out", "clk")]
+        data = self.run(name, transient(lines, vectors, stop, WALK_STEP, "wave.dat"), aliases, vectors, "wave.dat")
+        found = []
+        for index, chain in enumerate(chains):
+            try:
+                edges, delays = walk_edges(data[:, 0], data[:, 1 + 2 * index], data[:, 2 + 2 * index],
+                                           self.vdd / 2, steps[index], steps[index] + WALK_TRIM_SHIFT)
+            except ValueError as error:
+                raise BlockError(f"run {name}, chain {index}: {error}") from None
 
             # take phases from the start of ph0's source ramp, the model's time origin
-            pi[n, codes] = (edges - PHASE_START) % CYCLE
-            trim[n] = delays
-        for n in range(SLICES):
-            middle = trim[n, 32]
-            pi[n] = (pi[n] + middle) % CYCLE
-            trim[n] -= middle
-        return pi, trim
+            found.append(((edges - PHASE_START) % CYCLE, delays))
+        return found
 
-    # threshold of every slice at one signed DAC code
-    def offsets(self, signed, common):
-        raw = abs(signed) | (0x20 if signed < 0 else 0)
-        lines = [head(self.includes, f"offsets at code {signed:+d}", method="gear"), ".option rshunt=1e9",
-                 supplies({"vdd": self.vdd}), sources.phases([f"ph{k}" for k in range(8)], self.vdd, delay=PHASE_START)]
-        trim_nets, trim_levels = code_nets("trim", 32)
-        dac_nets, dac_levels = code_nets("dac", raw)
-        lines.append(statics({key: value * self.vdd for key, value in (trim_levels | dac_levels).items()}))
-        start = 1.5e-3 * signed
-        for n in range(SLICES):
-            # clock every slice from ph0, so the four decisions share the simulator's short steps
-            lines.append(clock_chain(n, None, trim_nets, "ph0"))
-            lines += [f"xsa{n} inp{n} inn{n} clk{n} xp{n} xn{n} q{n} qb{n} vdd 0 strongarm",
-                      f"xdac{n} xp{n} xn{n} {dac_nets} vdd 0 offset_dac"]
+    def clock_card(self, node):
+        """A slicer clock with the edges that a trim buffer at mid-scale gives a slicer, from ph0's source."""
+        rise, fall = IDEAL_CLOCK_EDGES
+        middle, falling = IDEAL_CLOCK_MIDDLES
+        start = PHASE_START + middle - rise / 2
+        width = falling - fall / 2 - (middle + rise / 2)
+        return (f"V{node} {node} 0 PULSE(0 {sources.volts(self.vdd)} {sources.seconds(start)} {sources.seconds(rise)} "
+                f"{sources.seconds(fall)} {sources.seconds(width)} {sources.seconds(CYCLE)})\n")
+
+    # thresholds of slicers at DAC codes, each with its own search
+    def thresholds(self, name, slices, common, ideal_clock=False):
+        """Threshold of each (slice, signed DAC code) of slices, every slicer a copy of that slice."""
+        lines = [head(self.includes, name.replace("_", " "), method=SEARCH_METHOD), ".option rshunt=1e9",
+                 supplies({"vdd": self.vdd}), phase_cards(self.vdd, used=[] if ideal_clock else [0])]
+        trim_nets, trim_levels = code_nets("trim", TRIM_MID)
+        if not ideal_clock:
+            lines.append(statics({key: value * self.vdd for key, value in trim_levels.items()}))
+        aliases = {}
+        for k, (n, signed) in enumerate(slices):
+            raw = abs(signed) | (0x20 if signed < 0 else 0)
+            dac_nets, dac_levels = code_nets(f"dac{k}_", raw)
+            lines.append(statics({key: value * self.vdd for key, value in dac_levels.items()}))
+
+            # clock every slicer at once, so the decisions share the simulator's short steps
+            if ideal_clock:
+                lines.append(self.clock_card(f"clk{k}"))
+            else:
+                lines.append(clock_chain(k, None, trim_nets, "ph0"))
+            lines += [f"xsa{k} inp{k} inn{k} clk{k} xp{k} xn{k} q{k} qb{k} vdd 0 strongarm",
+                      f"xdac{k} xp{k} xn{k} {dac_nets} vdd 0 offset_dac"]
+            aliases |= {f"xsa{k}": f"rx.s{n}.sa", f"xdac{k}": f"rx.s{n}.dac", f"xbuf{k}": f"rx.s{n}.trim"}
 
             # search the threshold by a halving step after each decision, down after a one
             window = [0.0, 0.0]
-            for k, step in enumerate(OFFSET_STEPS):
-                instant = PHASE_START + OFFSET_FIRST + k * CYCLE + 140e-12
+            for step_index, step in enumerate(OFFSET_STEPS):
+                instant = PHASE_START + OFFSET_FIRST + step_index * CYCLE + 140e-12
                 rate = step / 40e-12
                 window += [instant, 0.0, instant + 4e-12, rate, instant + 40e-12, rate, instant + 44e-12, 0.0]
             points = " ".join(f"{value:.6g}" for value in window)
-            lines += [f"Vwindow{n} window{n} 0 pwl({points})",
-                      f"Bsearch{n} 0 search{n} i = -1e-12 * v(window{n}) * tanh(30 * (v(q{n}) - {self.vdd / 2}))",
-                      f"Csearch{n} search{n} 0 1p", f"Rsearch{n} search{n} 0 1e12",
-                      f"Bp{n} psource{n} 0 v = {common:.6g} + v(search{n}) / 2",
-                      f"Bn{n} nsource{n} 0 v = {common:.6g} - v(search{n}) / 2",
-                      f"Rinp{n} psource{n} inp{n} {OFFSET_LOAD}", f"Rinn{n} nsource{n} inn{n} {OFFSET_LOAD}",
-                      f".ic v(search{n})={start:.6g}"]
-        stop = PHASE_START + OFFSET_FIRST + (len(OFFSET_STEPS) + 1) * CYCLE
-        name = f"offset_{'m' if signed < 0 else 'p'}{abs(signed)}"
+            lines += [f"Vwindow{k} window{k} 0 pwl({points})",
+                      f"Bsearch{k} 0 search{k} i = -1e-12 * v(window{k}) * tanh(30 * (v(q{k}) - {self.vdd / 2}))",
+                      f"Csearch{k} search{k} 0 1p", f"Rsearch{k} search{k} 0 1e12",
+                      f"Bp{k} psource{k} 0 v = {common:.6g} + v(search{k}) / 2",
+                      f"Bn{k} nsource{k} 0 v = {common:.6g} - v(search{k}) / 2",
+                      f"Rinp{k} psource{k} inp{k} {OFFSET_LOAD}", f"Rinn{k} nsource{k} inn{k} {OFFSET_LOAD}",
+                      f".ic v(search{k})={1.5e-3 * signed:.6g}"]
+        stop = PHASE_START + OFFSET_FIRST + (len(OFFSET_STEPS) - 1) * CYCLE + 200e-12
         lines += [f".tran {SEARCH_STEP * 1e12:g}p {stop:.6g} 0 {SEARCH_STEP * 1e12:g}p uic", ".control", "run"]
-        lines += [f"meas tran threshold{n} find v(search{n}) at={stop - 10e-12:.6g}" for n in range(SLICES)]
+        lines += [f"meas tran threshold{k} find v(search{k}) at={stop - 10e-12:.6g}" for k in range(len(slices))]
         lines += [".endc", ".end"]
-        found = ngspice.measures(self.run(name, "\n".join(lines) + "\n"))
-        missing = [n for n in range(SLICES) if f"threshold{n}" not in found]
+        found = ngspice.measures(self.run(name, "\n".join(lines) + "\n", aliases))
+        missing = [k for k in range(len(slices)) if f"threshold{k}" not in found]
         if missing:
-            raise BlockError(f"run {name}: no threshold of slices {missing} in the log")
-        return [found[f"threshold{n}"] for n in range(SLICES)]
+            raise BlockError(f"run {name}: no threshold of slicers {missing} in the log")
+        values = [found[f"threshold{k}"] for k in range(len(slices))]
+
+        # a search that ran to the end of its reach found no threshold
+        reach = sum(OFFSET_STEPS) - OFFSET_STEPS[-1]
+        for k, ((n, signed), value) in enumerate(zip(slices, values)):
+            if abs(value - 1.5e-3 * signed) >= reach:
+                raise BlockError(f"run {name}: slicer {k} (slice {n}, code {signed:+d}) ran to the end of its "
+                                 f"search at {value * 1e3:+.2f} mV")
+        return values
 
     # the instant at which one slice decides, found with a fast edge at the CTLE input
     def aperture(self, n):
         low, high = 0.5 * self.vddq, self.vddq
-        trim_nets, trim_levels = code_nets("trim", 32)
+        trim_nets, trim_levels = code_nets("trim", TRIM_MID)
         clocks = [f"clk{k}" if k == n else "idle_clk" for k in range(SLICES)]
-        lines = [head(self.includes, f"aperture of slice {n}", method="gear"), ".option rshunt=1e9",
+        lines = [head(self.includes, f"aperture of slice {n}", method=SEARCH_METHOD), ".option rshunt=1e9",
                  supplies({"vdd": self.vdd, "vddq": self.vddq}), self.vref_card(),
-                 sources.phases([f"ph{k}" for k in range(8)], self.vdd, delay=PHASE_START),
+                 phase_cards(self.vdd, used=[2 * n]),
                  statics({"odt_en": 0.0, "cal_en": 0.0, "idle_clk": 0.0,
                           **{key: value * self.vdd for key, value in trim_levels.items()}}),
-                 front_end(clock=clocks, legs=False), clock_chain(n, None, trim_nets, f"ph{2 * n}")]
+                 front_end(clock=clocks, legs=False, dacs=(n,)), clock_chain(n, None, trim_nets, f"ph{2 * n}")]
 
         # a 2 GHz square wave whose edges come the search's delay after slice n's phase source
         first = PHASE_START + n * UI + sources.ramp(sources.EDGE) / 2
@@ -494,7 +713,9 @@ print reference common
                   "Cdelay delay 0 1p", "Rdelay delay 0 1e12", ".ic v(delay)=0"]
         stop = first + APERTURE_FIRST + len(APERTURE_STEPS) * CYCLE + CYCLE / 2
         vectors = ["v(dq)", "v(outp)", "v(outn)", f"v(clk{n})", "v(delay)"]
-        data = self.run(f"aperture{n}", transient(lines, vectors, stop, SEARCH_STEP, "wave.dat"), vectors, "wave.dat")
+        aliases = front_end_aliases() | {f"xbuf{n}": f"rx.s{n}.trim"}
+        data = self.run(f"aperture{n}", transient(lines, vectors, stop, SEARCH_STEP, "wave.dat"), aliases, vectors,
+                        "wave.dat")
         return data, first, stop
 
 
@@ -525,27 +746,52 @@ def aperture_instant(data, first, stop, threshold, vddq, vdd):
     return float(np.mean(instants)), instants, float(np.mean(at_input))
 
 
-def measure_blocks(folder, corner=None):
-    """Parameters of the corner in use from its block runs in folder."""
+
+# parameters of a corner
+def corner_in_use(corner):
     corner = corner or ngspice.corner_name()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    runner = Runner(folder, corner)
-    print(f"model: block runs at {corner} in {folder}, {JOBS} at a time", flush=True)
+    if corner != ngspice.corner_name():
+        raise BlockError(f"corner {corner} asked for, but the environment sets {ngspice.corner_name()}")
+    return corner
+
+
+def children_cpu():
+    used = os.times()
+    return used.children_user + used.children_system
+
+
+def seed_text(seed):
+    return "no mismatch" if seed is None else mismatch.describe(seed)
+
+
+def walk_chain():
+    return Chain(0, list(range(CODES + 1)), list(range(CODES)))
+
+
+def sector_chains():
+    holds = len(SECTOR_TRIMS)
+    return [Chain(n, [SECTOR * k + 16 * n for k in range(holds + 1)], SECTOR_TRIMS) for n in range(SLICES)]
+
+
+def shapes(folder, corner=None, seed=None):
+    """Runs whose figures don't depend on the slice: the CTLE's reference, the edge responses, the cal
+    settling, and slice 0's clock walk, DAC transfer and aperture."""
+    corner = corner_in_use(corner)
+    started = children_cpu()
+    runner = Runner(folder, corner, seed)
+    print(f"model: shapes at {corner} in {folder}, {seed_text(seed)}, runs {JOBS} at a time", flush=True)
     reference, common = runner.reference()
     print(f"model: CTLE output {reference * 1e3:+.2f} mV with the pad at VREF, common mode {common:.3f} V", flush=True)
 
     # every run at once, the longest first
     with ThreadPoolExecutor(JOBS) as pool:
-        walk = pool.submit(runner.clock_walk)
+        walk = pool.submit(runner.clock_run, "clock_walk", [walk_chain()], WALK_FIRST)
         responses = pool.submit(runner.responses)
+        dac = pool.submit(runner.thresholds, "dac", [(0, code) for code in DAC_CODES], common)
+        aperture = pool.submit(runner.aperture, 0)
         cal = pool.submit(runner.cal_settling)
-        apertures = [pool.submit(runner.aperture, n) for n in range(SLICES)]
-        offsets = {code: pool.submit(runner.offsets, code, common) for code in OFFSET_CODES}
-        pi, trim = walk.result()
-        responses, cal = responses.result(), cal.result()
-        apertures = [job.result() for job in apertures]
-        offsets = {code: job.result() for code, job in offsets.items()}
+        (edges, delays), = walk.result()
+        responses, cal, dac, aperture = responses.result(), cal.result(), dac.result(), aperture.result()
 
     # responses
     first, second, third, fourth = RESPONSE_EDGES
@@ -557,39 +803,82 @@ def measure_blocks(folder, corner=None):
     time_axis, difference, pad = cal
     tau, pad_level = settling(time_axis, pad, CAL_START + CAL_SKIP)
     cal_level = final_level(time_axis, difference, CAL_LINEAR, tau)
-    reached = float(difference[-1])
 
-    # slices
-    thresholds = [{code: offsets[code][n] for code in OFFSET_CODES} for n in range(SLICES)]
-    dac = np.array([dac_table(table) for table in thresholds])
-    offset = np.array([table[0] for table in thresholds])
-    found = [aperture_instant(*apertures[n], offset[n], runner.vddq, runner.vdd) for n in range(SLICES)]
-    aperture = np.array([instant for instant, _, _ in found])
-
-    runs = sorted(runner.wall)
-    params = Parameters(corner=corner, dt=RESPONSE_DT, rise=rise, fall=fall, crosstalk=crosstalk,
-                        low=(low + low_again) / 2, high=(high + high_again) / 2, reference=reference,
-                        cal_tau=tau, cal_level=cal_level, launch=DATA_START - PHASE_START, offset=offset, dac=dac,
-                        pi=pi, trim=trim, aperture=aperture, runs=runs,
-                        notes={"wall_seconds": runner.wall, "cal_level_reached": reached, "cal_pad_level": pad_level,
-                               "levels": [low, high, high_again, low_again], "common": common,
-                               "aperture_rise_fall": [edges for _, edges, _ in found],
-                               "aperture_at_ctle_input": [at_input for _, _, at_input in found],
-                               "thresholds": {str(code): [offsets[code][n] for n in range(SLICES)]
-                                              for code in OFFSET_CODES}})
-    return params, runner
+    # slice 0
+    thresholds = dict(zip(DAC_CODES, dac))
+    instant, rise_fall, at_input = aperture_instant(*aperture, thresholds[0], runner.vddq, runner.vdd)
+    found = Shapes(corner=corner, seed=seed, reference=reference, common=common, rise=rise.tolist(),
+                   fall=fall.tolist(), crosstalk=crosstalk.tolist(), levels=[low, high, high_again, low_again],
+                   cal_tau=tau, cal_level=cal_level, cal_reached=float(difference[-1]), cal_pad_level=pad_level,
+                   edges=edges.tolist(), delays=delays.tolist(), thresholds=thresholds,
+                   dac=dac_table(thresholds).tolist(), aperture=instant, aperture_rise_fall=list(rise_fall),
+                   aperture_at_input=at_input, runs=sorted(runner.wall), wall=runner.wall, drawn=runner.drawn,
+                   cpu_seconds=children_cpu() - started)
+    found.save(Path(folder) / (f"shapes_seed{seed}.json" if seed is not None else "shapes.json"))
+    print(f"model: shapes at {corner}, {seed_text(seed)}: {found.cpu_seconds:.1f} CPU s", flush=True)
+    return found
 
 
-def parameters(folder, corner=None):
-    """Run the block runs of the corner in use in folder, write folder/params.json and return the Parameters
-    with the CPU seconds of the runs."""
-    corner = corner or ngspice.corner_name()
-    if corner != ngspice.corner_name():
-        raise BlockError(f"corner {corner} asked for, but the environment sets {ngspice.corner_name()}")
-    started = os.times()
-    params, _ = measure_blocks(folder, corner)
-    ended = os.times()
-    cpu = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+def draw(folder, corner, seed, shapes):
+    """Each slice's own runs for one mismatch draw (its offset at DAC code 0, its interpolator at one code a
+    sector and its trim at its ends and mid-scale, the CTLE's reference), merged with the shapes."""
+    corner = corner_in_use(corner)
+    if shapes.corner != corner:
+        raise BlockError(f"shapes of corner {shapes.corner} can't serve a draw at {corner}")
+    started = children_cpu()
+    runner = Runner(folder, corner, seed)
+    suffix = "" if seed is None else f"_seed{seed}"
+    print(f"model: draw at {corner} in {folder}, {seed_text(seed)}", flush=True)
+
+    # the CTLE's offset moves every slicer-input level, so the levels follow its reference
+    if seed == shapes.seed:
+        reference, common = shapes.reference, shapes.common
+    else:
+        reference, common = runner.reference(f"reference{suffix}")
+    shift = reference - shapes.reference
+
+    chains = sector_chains()
+    with ThreadPoolExecutor(min(JOBS, 2)) as pool:
+        clocks = pool.submit(runner.clock_run, f"slices{suffix}", chains, SECTOR_FIRST)
+        offsets = pool.submit(runner.thresholds, f"offsets{suffix}", [(n, 0) for n in range(SLICES)], common, True)
+        clocks, offsets = clocks.result(), offsets.result()
+
+    pi, trim, corrections = np.zeros((SLICES, CODES)), np.zeros((SLICES, CODES)), []
+    for n, (chain, (edges, delays)) in enumerate(zip(chains, clocks)):
+        pi[n], trim[n], middle = slice_curves(shapes.edges, shapes.delays, chain.codes, chain.trims, edges, delays)
+        corrections.append({"codes": chain.codes, "trims": chain.trims, "edges": edges.tolist(),
+                            "delays": delays.tolist(), "mid_delay": middle})
+
+    cpu = children_cpu() - started
+    levels = np.asarray(shapes.levels) + shift
+    params = Parameters(corner=corner, dt=RESPONSE_DT, rise=np.array(shapes.rise), fall=np.array(shapes.fall),
+                        crosstalk=np.array(shapes.crosstalk), low=shapes.low + shift, high=shapes.high + shift,
+                        reference=reference, cal_tau=shapes.cal_tau, cal_level=shapes.cal_level + shift,
+                        launch=DATA_START - PHASE_START, offset=np.array(offsets),
+                        dac=np.tile(shapes.dac, (SLICES, 1)), pi=pi, trim=trim,
+                        aperture=np.full(SLICES, shapes.aperture), runs=sorted(set(shapes.runs) | set(runner.wall)),
+                        notes={"seed": seed, "mismatch": seed_text(seed), "shapes_seed": shapes.seed,
+                               "drawn": shapes.drawn | runner.drawn,
+                               "wall_seconds": shapes.wall | runner.wall, "shapes_cpu_seconds": shapes.cpu_seconds,
+                               "draw_cpu_seconds": cpu, "cpu_seconds": cpu, "ctle_shift": shift,
+                               "cal_level_reached": shapes.cal_reached + shift, "cal_pad_level": shapes.cal_pad_level,
+                               "levels": levels.tolist(), "common": common,
+                               "aperture_rise_fall": [shapes.aperture_rise_fall] * SLICES,
+                               "aperture_at_ctle_input": [shapes.aperture_at_input] * SLICES,
+                               "thresholds": {str(code): value for code, value in shapes.thresholds.items()},
+                               "slice_runs": corrections})
+    print(f"model: draw at {corner}, {seed_text(seed)}: {cpu:.1f} CPU s", flush=True)
+    return params
+
+
+def parameters(folder, corner=None, seed=None):
+    """Run the block runs of the corner in use in folder with the mismatch draw of seed, write
+    folder/params.json and return the Parameters with the CPU seconds of the runs."""
+    corner = corner_in_use(corner)
+    found = shapes(folder, corner, seed)
+    params = draw(folder, corner, seed, found)
+    cpu = found.cpu_seconds + params.notes["draw_cpu_seconds"]
     params.notes["cpu_seconds"] = cpu
     params.save(Path(folder) / "params.json")
+    print(f"model: block runs at {corner}, {seed_text(seed)}: {cpu:.1f} CPU s", flush=True)
     return params, cpu

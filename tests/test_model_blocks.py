@@ -170,3 +170,93 @@ def test_aperture_instant_of_known_edges():
     # a threshold of 30 mV moves the rising crossing later and the falling one earlier by 1 ps each
     _, pair, _ = blocks.aperture_instant(data, first, time[-1], 0.03, vddq, vdd)
     assert pair[0] == pytest.approx(31e-12, abs=0.05e-12) and pair[1] == pytest.approx(29e-12, abs=0.05e-12)
+
+
+# merging a slice's own readings into the shapes
+def test_phase_correction_through_sector_codes_is_piecewise_linear():
+    shape = (np.arange(CODES) * blocks.PI_STEP + 3e-12 * np.sin(np.arange(CODES) / 5)) % CYCLE
+    codes = list(range(0, CODES, 8))
+    moved = [1e-12 * (k % 3) for k in range(len(codes))]
+    found = blocks.corrected_phases(shape, codes, [(shape[c] + m) % CYCLE for c, m in zip(codes, moved)])
+    print(f"corrections at codes 0, 4, 8 and 60: {((found - shape)[[0, 4, 8, 60]] * 1e12).round(3)} ps")
+    assert (found - shape)[codes] == pytest.approx(moved, abs=1e-16)
+    assert found[4] - shape[4] == pytest.approx((moved[0] + moved[1]) / 2, abs=1e-16)
+
+    # between the last sector code and code 0 the correction wraps around the cycle
+    assert found[60] - shape[60] == pytest.approx((moved[-1] + moved[0]) / 2, abs=1e-16)
+
+
+def test_phase_correction_wraps_readings_across_the_cycle_end():
+    shape = np.full(CODES, CYCLE - 0.5e-12)
+    found = blocks.corrected_phases(shape, [0, 32], [0.3e-12, CYCLE - 0.5e-12])
+    print(f"code 0 at {found[0] * 1e12:.3f} ps, code 16 at {found[16] * 1e12:.3f} ps")
+    assert found[0] == pytest.approx(0.3e-12, abs=1e-18)
+    assert found[32] == pytest.approx(CYCLE - 0.5e-12, abs=1e-18)
+    assert blocks.circular(found[16] - shape[16]) == pytest.approx(0.4e-12, abs=1e-18)
+
+
+def test_phase_correction_averages_repeated_codes_and_refuses_bad_input():
+    shape = np.zeros(CODES)
+    found = blocks.corrected_phases(shape, [8, 8], [1e-12, 2e-12])
+    assert found == pytest.approx(np.full(CODES, 1.5e-12), abs=1e-18)
+    with pytest.raises(ValueError):
+        blocks.corrected_phases(shape, [], [])
+    with pytest.raises(ValueError):
+        blocks.corrected_phases(shape, [64], [0.0])
+    with pytest.raises(ValueError):
+        blocks.corrected_phases(np.zeros(8), [0], [0.0])
+
+
+def test_trim_correction_through_the_ends():
+    shape = (np.arange(CODES) - 32) * 0.5e-12 + 0.1e-12 * np.cos(np.arange(CODES))
+    found = blocks.corrected_trim(shape, {0: -17e-12, 63: 14e-12})
+    print(f"ends {found[0] * 1e12:.3f} and {found[63] * 1e12:.3f} ps, mid-scale {found[32] * 1e12:.3f} ps")
+    assert found[32] == 0.0
+    assert found[0] == pytest.approx(-17e-12, abs=1e-18) and found[63] == pytest.approx(14e-12, abs=1e-18)
+
+    # the correction is linear on each side, so the shape's wiggles stay
+    correction = found - (shape - shape[32])
+    assert np.diff(correction[:33]) == pytest.approx(np.full(32, correction[0] / -32), abs=1e-18)
+    assert np.diff(correction[32:]) == pytest.approx(np.full(31, correction[63] / 31), abs=1e-18)
+    with pytest.raises(ValueError):
+        blocks.corrected_trim(shape, {32: 0.0})
+
+
+def test_slice_curves_add_the_mid_scale_delay_and_keep_the_shape_where_readings_agree():
+    shape_edges = (np.arange(CODES) * blocks.PI_STEP + 20e-12) % CYCLE
+    shape_delays = 40e-12 + (np.arange(CODES) - 32) * 0.5e-12
+    chain = blocks.sector_chains()[1]
+    edges = np.array([shape_edges[c] for c in chain.codes]) + 0.7e-12
+    delays = np.array([shape_delays[t] for t in chain.trims]) + 2e-12
+    pi, trim, delay = blocks.slice_curves(shape_edges, shape_delays, chain.codes, chain.trims, edges, delays)
+    print(f"slice 1 codes {chain.codes}, trims {chain.trims}, mid-scale delay {delay * 1e12:.2f} ps")
+    assert delay == pytest.approx(42e-12)
+    assert blocks.circular(pi - (shape_edges + 0.7e-12 + 42e-12)) == pytest.approx(np.zeros(CODES), abs=1e-18)
+    assert trim == pytest.approx(shape_delays - shape_delays[32], abs=1e-18)
+
+
+def test_sector_chains_hold_every_sector_at_mid_scale():
+    for n, chain in enumerate(blocks.sector_chains()):
+        middle = {code for code, trim in zip(chain.codes, chain.trims) if trim == 32}
+        assert middle == set(range(0, CODES, blocks.SECTOR))
+        assert {0, CODES - 1} <= set(chain.trims)
+        assert chain.slice == n and chain.codes[0] == 16 * n
+        steps = blocks.hold_steps(chain.positions, blocks.SECTOR_FIRST)
+        assert np.diff(steps) == pytest.approx(np.full(len(chain.trims), CYCLE + blocks.SECTOR * blocks.PI_STEP))
+
+
+def test_hold_steps_match_the_walk():
+    assert blocks.walk_steps(2) == pytest.approx(blocks.hold_steps(np.arange(CODES + 1) + 32, blocks.WALK_FIRST))
+    assert np.diff(blocks.walk_steps(0)) == pytest.approx(np.full(CODES, CYCLE + blocks.PI_STEP))
+
+
+def test_decks_name_every_instance_that_a_draw_needs():
+    aliases = blocks.front_end_aliases()
+    deck = blocks.front_end(dacs=(0,))
+    for line in deck.splitlines():
+        name = line.split()[0]
+        if name.startswith("x") and not name.startswith("xleg"):
+            assert name in aliases, name
+    assert "xdac0" in deck and "xdac1" not in deck
+    loads = blocks.clock_loads(4)
+    assert "xretime0 0 0 0 0 0 0 clk0 0" in loads and "xretime 0 0 0 0 clk3 clk2 clk1 0" in loads

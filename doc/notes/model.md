@@ -4,21 +4,59 @@ The link model (`model/`) stands in for the read path when the byte logic trains
 
 ## Parameters
 
-Every figure comes from transistor runs of the leaf cells at the corner (`model/blocks.py`), written to `params.json` in the run folder with the corner and the list of runs. `Parameters.ideal()` gives analytic figures with known answers for the tests.
+Every figure comes from transistor runs of the leaf cells at the corner (`model/blocks.py`), written to `params.json` in the run folder with the corner, the mismatch seed and the list of runs. `Parameters.ideal()` gives analytic figures with known answers for the tests.
 
 | Figure | Run | How it is read |
 |---|---|---|
-| `rise`, `fall`, `low`, `high` | `responses`: pad, 15 idle write legs, termination, CTLE with four idle slicers and DACs, the bench channel and DRAM driver | slicer-input response to one full-swing DRAM edge each way, normalised to 0 to 1 over 2.4 ns |
+| `rise`, `fall`, `low`, `high` | `responses`: pad, 15 idle write legs, termination, CTLE with four idle slicers, the bench channel and DRAM driver | slicer-input response to one full-swing DRAM edge each way, normalised to 0 to 1 over 2.4 ns |
 | `crosstalk` | the same run, after the victim's edges | slicer-input change after each aggressor's rising edge, in volts, with what is left at the end of the 2.4 ns window taken out along it |
 | `reference` | `reference`: operating point of the CTLE with the pad at VREF | slicer-input voltage with the pad at VREF |
 | `cal_tau`, `cal_level` | `cal_settling`: the line held at VDDQ by the termination, then released to the cal switch | time constant of the pad's settling, and the slicer-input level it tends to, fitted from 6 ns on |
-| `pi`, `trim` | `clock_walk`: four interpolators, each with its trim buffer, slicer clock load and the shared rx_retime | each code held for one cycle and one code step, read from the last settled interpolator edge and the buffer delay behind it |
-| `offset`, `dac` | `offset_p0`, `offset_p16`, `offset_m16`, `offset_p31`, `offset_m31`: four slicers with their DACs and trim buffers, all clocked from ph0, inputs driven through 250 ohm at the CTLE's output common mode | a bench integrator halves its step after each decision, from 20 mV down to 0.04 mV; each side of the DAC is fitted through zero with a linear and a quadratic term |
-| `aperture` | `aperture0` to `aperture3`: pad, CTLE and four slicers, one clocked through its trim buffer | a 2 GHz square wave at the CTLE input whose edges are moved by a halving search, down to 0.25 ps, until the slice decides each edge both ways. The figure is the mean over the last rising and falling edges of the instant at which the CTLE output crosses the slice's own threshold, against the slice's clock edge |
+| `pi`, `trim` (shape) | `clock_walk`: slice 0's interpolator, trim buffer, slicer and rx_retime load | each code held for one cycle and one code step, read from the last settled interpolator edge and the buffer delay behind it |
+| `pi`, `trim` (each slice) | `slices`: four interpolators, each with its trim buffer, slicer and rx_retime load | ten holds of a cycle and one sector: the trim at code 63 and 0, then at mid-scale with the interpolator at one code a sector (codes 8k + 16n for slice n) |
+| `offset` | `offsets`: four slicers with their DACs at code 0, inputs driven through 250 ohm at the CTLE's output common mode | a bench integrator halves its step after each decision, from 20 mV down to 0.08 mV |
+| `dac` | `dac`: five copies of slice 0 at DAC codes 0, +16, -16, +31 and -31, each clocked from ph0 through its own trim buffer | the same search. Each side of the DAC is fitted through zero with a linear and a quadratic term |
+| `aperture` | `aperture0`: pad, CTLE and four slicers, slice 0 clocked through its trim buffer | a 2 GHz square wave at the CTLE input whose edges are moved by a halving search, down to 0.25 ps, until the slice decides each edge both ways. The figure is the mean over the last rising and falling edges of the instant at which the CTLE output crosses the slice's own threshold, against the slice's clock edge |
+
+Each slice's interpolator curve is the shape from the clock walk plus a correction of its own, which runs piecewise linearly around the cycle through the differences that `slices` reads at its eight sector codes. Each slice's trim curve is the shape plus a correction that runs linearly from zero at mid-scale to the differences read at codes 0 and 63. The DAC table and the aperture are slice 0's for every slice.
 
 A slice samples at its interpolator's phase at its code plus its trim delay plus its aperture. Slice 0's phase is unwrapped as its code moves, so the sample position moves the short way round the cycle as the interpolator does, and the other slices follow it within the cycle. Model time starts at the start of ph0's source ramp, and the DRAM launches its bits 100 ps later, as in the lane.
 
-Every slice's figures come from its own instances (`xsa0` to `xsa3`, `xdac0` to `xdac3`, `xpi0` to `xpi3`, `xbuf0` to `xbuf3`). Note that these names are not the lane's, so a mismatch draw keyed by hierarchical name gives the lane's slices other values.
+## Block runs with mismatch
+
+`blocks.parameters(folder, corner, seed)` runs `blocks.shapes(folder, corner, seed)` and then `blocks.draw(folder, corner, seed, shapes)`. The shapes are the runs whose figures do not depend on the slice: `reference`, `responses`, `cal_settling`, `clock_walk`, `dac` and `aperture0`. The draw is each slice's own runs, `slices` and `offsets` (named `slices_seed<k>` and `offsets_seed<k>` with a seed), which the mismatch bench repeats for every seed against one set of shapes taken without mismatch. A draw whose seed differs from that of its shapes also reruns `reference` with its own CTLE, and moves `low`, `high` and `cal_level` by the change in the CTLE's output, so that a trained DAC code cancels that draw's CTLE offset. Each call prints its CPU seconds, and `params.json` keeps them under `notes`.
+
+With a seed, every deck goes through `almeye.mismatch.apply()` with the keys of the instances it holds, so a device gets the same `delvtrand` in every deck and in the lane.
+
+| Instance in the block runs | Key |
+|---|---|
+| `xsa<n>`, the clock runs' slicer load `xload<n>` | `rx.s<n>.sa` |
+| `xdac<n>` | `rx.s<n>.dac` |
+| `xpi<n>` | `rx.s<n>.pi` |
+| `xbuf<n>` | `rx.s<n>.trim` |
+| `xctle`, `xodt` | `rx.ctle`, `rx.odt` |
+| `xretime`, `xretime0` | `rx.retime` |
+
+In `dac` every copy carries slice 0's keys, so the five copies share one draw. The write legs and the bench's channel and DRAM parts have no key and keep their instance path. The ODT's draw and the CTLE's gain are not carried from a draw's own runs into its levels, only the CTLE's offset.
+
+### Against the full runs
+
+The split was checked at tt without mismatch against the full block runs of this tree (`make model-params` before the split: four-slice clock walk, five offset runs, four aperture runs, 600 CPU s). Both are schematic runs.
+
+| Figure | Full runs | Split runs |
+|---|---|---|
+| Levels, edge responses, crosstalk, cal settling | | within 0.003 mV |
+| Offset at DAC code 0, every slice | -0.039 mV | -0.078 mV (search resolution 0.078 mV against 0.039 mV) |
+| DAC shift at codes +31 and -31 | +47.98 and -47.83 mV | +49.00 and -48.84 mV |
+| Aperture | 7.81 ps | 7.80 ps |
+| Interpolator curve less its mean, each slice | | within 0.31 ps, 0.06 to 0.13 ps rms |
+| Interpolator curve, mean against slice 0 | +2.71 to +2.75 ps | +0.11 to +0.21 ps |
+| Trim curve, slices 1 to 3 | | within 0.51 ps, 0.19 to 0.20 ps rms |
+| Trim span, smaller side | 14.28 (slice 0) and 14.62 to 14.71 ps | 14.22 to 14.31 ps |
+
+The DAC shifts differ because the full runs integrated the searches by Gear at 2 ps, and the slice-0 means because slice 0's clock there lacked a retiming dummy (both under design failures below). Trim code 63 is read at interpolator code 63 in the walk and at codes 16 n in `slices`, and the trim delay depends on the interpolator's edge by up to 0.5 ps, which the separate `pi` and `trim` tables of the model do not hold. The interpolator readings of `slices`, whose phases drive four interpolators as in the lane, lie 0.1 to 0.6 ps after those of the walk, whose phases drive one, and the correction carries that difference at the sector codes. At ss with seed 1 every slice's trim table steps back by 0.30 to 0.33 ps from code 56 to 57, as the walk read it (trim code 57 at interpolator code 57). The full runs were not repeated at ss to compare. On the regenerated `tests/cases/model_params_tt.json`, `python3 benches/logic.py` ended with no failure in 21 cases, skew after trim at most 1.01 ps and offset after trim at most 1.74 mV.
+
+A draw of seed 1 on shapes without mismatch was compared at tt with the parameters of seed 1 throughout. Offsets agreed exactly and trim tables within 0.09 ps, and the interpolator tables moved by one curve common to all slices (-0.58 to +0.17 ps), so the skews between slices did not change. The levels were 1.6 mV (low) and 0.8 mV (high) apart, and `cal_level` 0.03 mV. Slice 0's own DAC shift at +31 is 47.44 mV in that draw against 49.00 mV without mismatch, so a draw carries no DAC gain of its own. Slice 0's aperture with seed 1 is 10.24 ps against 7.80 ps. That shift comes from the CTLE and is common to all slices: the same aperture run with slice 2's slicer draw in place of slice 0's moved by 0.03 ps, and with another CTLE draw by 1.0 ps.
 
 ## Line modes
 
@@ -32,7 +70,7 @@ Samples lag the launched bits by a fixed latency, so that every sample of a rece
 
 ## Running it
 
-`make model CORNER=tt` runs `benches/model.py`. It runs the block runs three at a time (`MODEL_JOBS`), writes the parameters, trains all eight DQ on the model through `logic_tb.train.train()`, and prints the eye and the error estimate at the trained codes. `training_us` is printed only when training ends without a flag. The lane can call `model.blocks.parameters(folder, corner)` for the same figures.
+`make model CORNER=tt` runs `benches/model.py`. It runs the block runs three at a time (`MODEL_JOBS`), writes the parameters, trains all eight DQ on the model through `logic_tb.train.train()`, and prints the eye and the error estimate at the trained codes. `training_us` is printed only when training ends without a flag. The lane calls `model.blocks.parameters(folder, corner, seed)` for the same figures with its mismatch draw.
 
 The error estimate assumes Gaussian noise of 1 mV rms at the slicer input and 1 ps rms of random jitter. It is the mean over every PRBS7 sample of each slice of the probability that noise and jitter, scaled by the local slope, cross the margin. The bathtub width is the span of a common shift of the four sampling instants over which this estimate stays below 1e-12. Both are estimates from the model, and no error rate is claimed from the transistor runs.
 
@@ -81,6 +119,14 @@ The clock walk reads every trim code's delay in one hold of a cycle and a code s
 
 With the trim table repaired, the logic bench still ended one case (recentre_forced) at 2.05 ps of skew after trim, and most cases at 1.1 to 1.5 ps. The model's two aggressors ran their own PRBS7 in every driven cycle, while the bench DRAM drives one pattern on every DQ. Under CLK1010 their crosstalk moved each crossing by a different amount in each UI, so a slice's vote against its trim code fell in steps (0.31, 0.68, 0.86 and 0.94 of ones over trim codes 27 to 31 with no noise or jitter) and the trim search stopped up to 1.5 ps short of the crossing. Neighbouring DQ carry the training pattern too, so `Link.step` now takes the neighbours' bits, and the logic bench passes the DRAM's pattern as both aggressors' bits. The votes then step once, from all zeros to all ones, and the same bench ended with no failure in 21 cases and a skew after trim of 0.90 to 1.54 ps (model, tt block-run parameters). Eye figures still run the aggressors' own PRBS7, as the transistor lane does.
 
+### Slice 0's clock lighter than the others in the block runs
+
+The full clock walk hung slice n's clock on clk[n] of one rx_retime. clk[0] has no dummy gates, because rx_demux2 loads clk0 in the lane, so in every block run slice 0's clock came 2.7 ps early at mid-scale trim against the other three (2.71 to 2.75 ps at tt in the full runs of this tree) and its trim span was 0.3 to 0.4 ps shorter on the late side. The byte logic trained on those parameters moved slice 0 later by that amount, which the transistor slices, whose clocks agree within 0.14 ps, don't need. Each clock run now hangs every slice clock on one of clk[1] to clk[3] of an rx_retime, slice 0's on a second one, as the pi and clkbuf benches do. The four slices then lie within 0.21 ps of each other at tt without mismatch.
+
+### Threshold and aperture searches moved by the time step
+
+With Gear integration at the 2 ps step limit, the threshold of a slicer at DAC code +16 came out at 25.68 mV in a deck with only ph0's source and at 25.29 mV with all eight phase sources, whose breakpoints changed the steps although the other seven drove nothing. It fell to 25.06 mV at 1 ps and 24.90 mV at 0.5 ps. Trapezoidal integration gave 25.02 mV at 2 ps and 24.86 mV at 1 ps. The aperture search moved the same way, 8.32 ps with Gear against 7.80 ps with trapezoids at 2 ps and 7.82 ps with Gear at 1 ps. The threshold and aperture runs now use trapezoids at 2 ps, which costs no more than Gear. The full runs of this tree used Gear, so their DAC shifts are about 1 mV low at code 31.
+
 ### Time step too small in the cal settling run
 
 With a 10 ps step limit the cal settling run stopped at 107 ps, at the end of the supply ramp ("trouble with node vdd"), and gear integration failed in the same way. A 5 ps limit runs.
@@ -91,4 +137,25 @@ The first compiled step took 24 s to compile, because of two-dimensional slice a
 
 ## CPU time
 
-The block runs of one corner took 682 CPU s at tt, 822 CPU s at ff and 667 CPU s at ss in the runs of the table, and between 649 and 843 CPU s in earlier runs on a machine loaded by other work, against the 5 CPU minutes that the almeye architecture (section Benches and sign-off) budgets for the whole bench. In the tt run the clock walk took 353 s, the five offset runs 27 to 37 s each, the four aperture runs 21 to 27 s each, the responses 49 s and the cal settling 21 s (wall time of one-thread runs). The clock walk dominates because it is four interpolators of 130 devices each over 17 ns, the least that holds every one of the 64 codes for one cycle with its own settled edge. Training and the eye figures add about a minute of Python. One receive cycle of eight links costs 0.28 ms of Python.
+The architecture (section Benches and sign-off) gives the lane 15 CPU minutes a corner for the block runs, training and the transistor lane together, and the mismatch bench 12 minutes for eight draws. The block runs of one corner now take 165 to 231 CPU s, against 600 to 843 CPU s for the full runs. The figures below are children's CPU seconds as `parameters()`, `shapes()` and `draw()` print them, on a machine shared with other work, where the same run varied by up to 25%. `draw()` counts every child process that ends during its call, so draws run side by side in threads each count the others' runs too, and the process total is then the figure to use.
+
+| Run | Corner, seed | Shapes | Draw | Total |
+|---|---|---|---|---|
+| `tools/model_params.py --corner tt` | tt, none | 102 to 127 s | 53 to 63 s | 165 to 183 s |
+| `parameters(folder, "tt", 1)` | tt, 1 | 130 to 152 s | 61 to 67 s | 197 to 213 s |
+| `draw(folder, "tt", 1, shapes)` on shapes without mismatch | tt, 1 | | 46 s | |
+| `parameters(folder, "ss", 1)` | ss, 1 | 133 s | 58 s | 191 s |
+| `parameters(folder, "ff", 1)` | ff, 1 | 158 s | 73 s | 231 s |
+
+One run at a time at tt with seed 1 (MODEL_JOBS=1) took 42.4 s for `clock_walk`, 33.2 s for `dac`, 27.0 s for `responses`, 13.8 s for `aperture0`, 13.2 s for `cal_settling`, 50.8 s for `slices` and 16.5 s for `offsets`. The savings and what each costs in accuracy:
+
+| Change | CPU | Accuracy |
+|---|---|---|
+| One interpolator in the clock walk, and each slice's own at one code a sector with its trim at the ends and mid-scale | walk 353 s to 42 s, plus 35 to 51 s a draw | see Against the full runs |
+| Behavioural phase sources of the same trapezoid in the clock runs, which set no breakpoints | about half of each clock run | edges 0.20 ps later on average, and the trim table within 0.22 ps, against PULSE sources (one-interpolator walk, tt) |
+| No DAC on the idle slicers of `responses`, `cal_settling` and `aperture0`, and no unused phase sources | responses 49 s to 27 s | within 0.003 mV and 0.01 ps |
+| Four slicers' offsets and five copies' DAC codes each in one deck, 9 halving steps from a one-cycle start | five runs of 27 to 37 s to 17 s a draw and 33 s a corner | resolution 0.078 mV |
+| A ramp clock in place of the trim buffers for the offsets | about a third of `offsets` | the same thresholds, to the 0.078 mV step, for seed 1 |
+| Slice 0's aperture for every slice | four runs of 21 to 27 s to one of 14 s | 0.03 ps for a slicer draw (seed 1) |
+
+Training and the eye figures add about a minute of Python. One receive cycle of eight links costs 0.28 ms of Python.
