@@ -313,110 +313,44 @@ DQ 0 must see the marker in each of the eight frame words, so the cases cover ev
      - Setting
      - Ends with
    * - nominal
-     - No extra offset, skew or delay. After training, eye-scan points of DQ 2 slice 1 out to both edges, and PRBS7 written while a scan point holds that slice beyond the right edge (review R5)
-     - no flag
-   * - random_seed2, random_seed3
-     - Slice offsets of -30 to +30 mV and skews of -5 to +5 ps, drawn with numpy's default_rng seeded 2 and 3
-     - no flag
-   * - unequal_delays
-     - DQ delays of 0 to 375 ps, and one and two words more on DQ 3 and DQ 6 (review case S2)
-     - no flag
-   * - pi_step_sweep
-     - DQ ``k`` delayed by ``0.5 k`` ps (review case S3)
-     - no flag
-   * - start_phase_sweep
-     - DQ ``k`` delayed by ``15.625 k`` ps, and DQ 3 with skews of -5, -3, +3 and +5 ps (review case S4)
-     - no flag
-   * - recentre_forced
-     - Offsets and skews of seed 4, and ``trim_per_pi`` written to 2, so the re-centring of step 3 must move
-     - no flag, and a common PI move in step 3
-   * - lagging_fall
-     - The model's falling response delayed by 3 ps against the rising one, so rising and falling crossings lie
-       3 ps apart and only the trims under both clock patterns keep even and odd slices together
-     - no flag
-   * - offset_beyond_range
-     - DQ 5 slice 2 offset by 1.2 times the DAC's reach (review R2)
-     - step=OFFSET dq=5 slice=2
-   * - step_timeout
-     - ``step_timeout`` written to 100
-     - step=OFFSET dq=15 slice=7
-   * - pattern_never_comes
-     - A DRAM that never raises ``pattern_ack`` (review case S5)
-     - step=PATTERN dq=15 slice=7
-   * - late_dq_phase0 to late_dq_phase7
-     - DQ 6 alone delayed by 4310 ps (two words and 5 UI), with the DRAM's pattern started 0 to 7 words into the
-       marker frame, so the marker meets every word of the frame counter
-     - no flag
-   * - half_frame_late
-     - DQ 6 alone delayed by 8312.5 ps (four words and 5 UI), half the marker frame
-     - step=ALIGN dq=15 slice=7
-   * - reset (Icarus)
-     - ``rst_n`` low with every clock still
-     - no x or z on any of the 1103 output bits
-
-The eye scan of the nominal case must give no error at the trained codes and errors on each side within 12 PI codes,
-none on the three slices left at their codes, and the trained codes back afterwards. It starts 8 codes from the trained
-code and moves one code outward until errors appear, because an eye of 0.89 UI can still hold 8 codes on one side.
-Beyond the crossing the moved slice decides its neighbour's bit, so about half its decisions are errors. The write
-check holds the scanned slice two codes beyond the right edge, so its own count shows that the read code moved. The written PRBS7 must hold the PRBS7
-recurrence on every DQ, with the same bits on all eight.
-
-Results
--------
-
-The figures below were printed by ``python3 benches/logic.py`` on the link model with the tt parameters of the
-schematic block runs (``tests/cases/model_params_tt.json``, made by ``make model-params``). They come from the model,
-not from the schematic. The run took 560 CPU s (286 s wall, two simulations at a time) and ended with no failure in
-21 cases.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 14 12 12 30
-
-   * - Case
-     - Training (us)
-     - Offset (mV)
-     - Skew (ps)
-     - Flag
-   * - nominal
-     - 4.500
-     - 1.48
-     - 1.12
+     - 4.308
+     - 1.47
+     - 0.89
      - none
    * - random_seed2
-     - 4.932
-     - 1.62
-     - 0.96
+     - 4.948
+     - 1.54
+     - 0.86
      - none
    * - random_seed3
-     - 4.932
-     - 1.56
-     - 0.90
+     - 4.804
+     - 1.68
+     - 0.69
      - none
    * - unequal_delays
-     - 4.692
-     - 1.48
-     - 1.12
+     - 5.572
+     - 1.47
+     - 0.80
      - none
    * - pi_step_sweep
      - 4.500
-     - 1.48
-     - 0.97
+     - 1.47
+     - 0.83
      - none
    * - start_phase_sweep
-     - 4.868
-     - 1.48
-     - 1.54
+     - 4.820
+     - 1.47
+     - 1.06
      - none
    * - recentre_forced
-     - 5.732
-     - 1.60
-     - 1.09
+     - 5.764
+     - 1.48
+     - 0.57
      - none
    * - lagging_fall
-     - 5.684
-     - 1.48
-     - 0.91
+     - 4.868
+     - 1.47
+     - 0.88
      - none
    * - offset_beyond_range
      - 
@@ -435,43 +369,43 @@ not from the schematic. The run took 560 CPU s (286 s wall, two simulations at a
      - step=PATTERN dq=15 slice=7
    * - late_dq_phase0
      - 4.584
-     - 1.48
-     - 1.12
+     - 1.47
+     - 0.89
      - none
    * - late_dq_phase1
-     - 4.598
-     - 1.48
-     - 1.12
+     - 4.582
+     - 1.47
+     - 0.89
      - none
    * - late_dq_phase2
      - 4.596
-     - 1.48
-     - 1.12
+     - 1.47
+     - 0.89
      - none
    * - late_dq_phase3
      - 4.594
-     - 1.48
-     - 1.12
+     - 1.47
+     - 0.89
      - none
    * - late_dq_phase4
      - 4.592
-     - 1.48
-     - 1.12
+     - 1.47
+     - 0.89
      - none
    * - late_dq_phase5
      - 4.590
-     - 1.48
-     - 1.12
+     - 1.47
+     - 0.89
      - none
    * - late_dq_phase6
      - 4.588
-     - 1.48
-     - 1.12
+     - 1.47
+     - 0.89
      - none
    * - late_dq_phase7
      - 4.586
-     - 1.48
-     - 1.12
+     - 1.47
+     - 0.89
      - none
    * - half_frame_late
      - 
@@ -480,8 +414,8 @@ not from the schematic. The run took 560 CPU s (286 s wall, two simulations at a
      - step=ALIGN dq=15 slice=7
 
 Offset and skew are the worst slice of the byte at the trained codes, from the model's thresholds against its level at
-VREF and from its sampling instants. The skew left after trim, 0.90 to 1.54 ps, is mostly the change of the four
-interpolators' relative phase between the common code of step 3 and the centred code of step 4 (0.45 ps for slice 2
+VREF and from its sampling instants. The skew left after trim, 0.57 to 1.06 ps, is mostly the change of the four
+interpolators' relative phase between the common code of step 3 and the centred code of step 4 (up to 0.33 ps for slices 2 and 3
 between codes 50 and 58 at tt) and the trim step of about 0.5 ps.
 
 Two faults of the model held the skew above 2 ps in earlier runs, and both are described in the link model's design
@@ -491,8 +425,8 @@ and the trims stopped up to 1.5 ps short of the crossing. The aggressors now sen
 DRAM drives, as neighbouring DQ do during training.
 
 No PI code changed by more than one Gray bit in any case, no case set a FIFO error bit, and the Icarus reset test found
-no unknown bit among the 1103 output bits. The eye scan of the nominal case (DQ 2, slice 1) counted 0 errors at the trained codes, 54 in 128 decisions at +8 PI codes and 26 at -8. The write check held that slice at +10 codes,
-where it counted 64 errors, and the written PRBS7 held its recurrence with the same bits on all eight DQ. Across the
+no unknown bit among the 1103 output bits. The eye scan of the nominal case (DQ 2, slice 1) counted 0 errors at the trained codes, 60 in 128 decisions at +8 PI codes and 13 at -8. The write check held that slice at +10 codes,
+where it counted 65 errors, and the written PRBS7 held its recurrence with the same bits on all eight DQ. Across the
 eight late_dq cases, DQ 0 met the marker in each of the eight frame words and DQ 6 got a word delay of 0 against 2 for
 the others. In the case lagging_fall on the ideal parameters, a copy of an earlier revision of the RTL that kept only
 the trims found under CLK1010 ended at 3.5 ps of skew, which shows why the trims also run under CLK0101.

@@ -32,6 +32,7 @@ C {lab_pin.sym} 380 120 0 0 {name=l14 lab=ck_mid}
 C {lab_pin.sym} 420 150 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 120 0 1 {name=l16 lab=vss}
 T {Trim inverters for the PMOS halves of the switches} 760 -150 0 0 0.25 0.25 {}
+T {Each inverter has its switch's fins. A 1-fin inverter let the clock edge pull the PMOS gate through the switch's overlap, so bit 5 added 1.1 ps more than bits 0 to 4 at ss -40 C} 760 -110 0 0 0.2 0.2 {}
 C {pfet7.sym} 800 0 0 0 {name=N5 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=trim0_inv}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=trim[0]}
@@ -42,52 +43,52 @@ C {lab_pin.sym} 820 90 0 1 {name=l21 lab=trim0_inv}
 C {lab_pin.sym} 780 120 0 0 {name=l22 lab=trim[0]}
 C {lab_pin.sym} 820 150 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 820 120 0 1 {name=l24 lab=vss}
-C {pfet7.sym} 1000 0 0 0 {name=N7 model=pmos_lvt nfin=1}
+C {pfet7.sym} 1000 0 0 0 {name=N7 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1020 -30 0 1 {name=l25 lab=trim1_inv}
 C {lab_pin.sym} 980 0 0 0 {name=l26 lab=trim[1]}
 C {lab_pin.sym} 1020 30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1020 0 0 1 {name=l28 lab=vdd}
-C {nfet7.sym} 1000 120 0 0 {name=N8 model=nmos_lvt nfin=1}
+C {nfet7.sym} 1000 120 0 0 {name=N8 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1020 90 0 1 {name=l29 lab=trim1_inv}
 C {lab_pin.sym} 980 120 0 0 {name=l30 lab=trim[1]}
 C {lab_pin.sym} 1020 150 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1020 120 0 1 {name=l32 lab=vss}
-C {pfet7.sym} 1200 0 0 0 {name=N9 model=pmos_lvt nfin=1}
+C {pfet7.sym} 1200 0 0 0 {name=N9 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1220 -30 0 1 {name=l33 lab=trim2_inv}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=trim[2]}
 C {lab_pin.sym} 1220 30 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l36 lab=vdd}
-C {nfet7.sym} 1200 120 0 0 {name=N10 model=nmos_lvt nfin=1}
+C {nfet7.sym} 1200 120 0 0 {name=N10 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 1220 90 0 1 {name=l37 lab=trim2_inv}
 C {lab_pin.sym} 1180 120 0 0 {name=l38 lab=trim[2]}
 C {lab_pin.sym} 1220 150 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 120 0 1 {name=l40 lab=vss}
-C {pfet7.sym} 1400 0 0 0 {name=N11 model=pmos_lvt nfin=1}
+C {pfet7.sym} 1400 0 0 0 {name=N11 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1420 -30 0 1 {name=l41 lab=trim3_inv}
 C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=trim[3]}
 C {lab_pin.sym} 1420 30 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1420 0 0 1 {name=l44 lab=vdd}
-C {nfet7.sym} 1400 120 0 0 {name=N12 model=nmos_lvt nfin=1}
+C {nfet7.sym} 1400 120 0 0 {name=N12 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1420 90 0 1 {name=l45 lab=trim3_inv}
 C {lab_pin.sym} 1380 120 0 0 {name=l46 lab=trim[3]}
 C {lab_pin.sym} 1420 150 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1420 120 0 1 {name=l48 lab=vss}
-C {pfet7.sym} 1600 0 0 0 {name=N13 model=pmos_lvt nfin=1}
+C {pfet7.sym} 1600 0 0 0 {name=N13 model=pmos_lvt nfin=16}
 C {lab_pin.sym} 1620 -30 0 1 {name=l49 lab=trim4_inv}
 C {lab_pin.sym} 1580 0 0 0 {name=l50 lab=trim[4]}
 C {lab_pin.sym} 1620 30 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1620 0 0 1 {name=l52 lab=vdd}
-C {nfet7.sym} 1600 120 0 0 {name=N14 model=nmos_lvt nfin=1}
+C {nfet7.sym} 1600 120 0 0 {name=N14 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1620 90 0 1 {name=l53 lab=trim4_inv}
 C {lab_pin.sym} 1580 120 0 0 {name=l54 lab=trim[4]}
 C {lab_pin.sym} 1620 150 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 120 0 1 {name=l56 lab=vss}
-C {pfet7.sym} 1800 0 0 0 {name=N15 model=pmos_lvt nfin=1}
+C {pfet7.sym} 1800 0 0 0 {name=N15 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 1820 -30 0 1 {name=l57 lab=trim5_inv}
 C {lab_pin.sym} 1780 0 0 0 {name=l58 lab=trim[5]}
 C {lab_pin.sym} 1820 30 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1820 0 0 1 {name=l60 lab=vdd}
-C {nfet7.sym} 1800 120 0 0 {name=N16 model=nmos_lvt nfin=1}
+C {nfet7.sym} 1800 120 0 0 {name=N16 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 1820 90 0 1 {name=l61 lab=trim5_inv}
 C {lab_pin.sym} 1780 120 0 0 {name=l62 lab=trim[5]}
 C {lab_pin.sym} 1820 150 0 1 {name=l63 lab=vss}

@@ -34,7 +34,7 @@ Each figure was printed by the benches of `signoff run signoff/almeye.toml` in a
 | Interpolator INL | at most 15 deg (stretch 8) | 3.7 deg | 3.3 deg | 5.6 deg | pi | schematic |
 | Training from reset, eight DQ | at most 20 us | 4.44 us | 4.42 us | 7.12 us | model | model |
 | Model eye at the trained codes, worst DQ | (compared with the lane) | 270.2 mV, 0.892 UI | 254.6 mV, 0.852 UI | 254.5 mV, 0.836 UI | model | model |
-| Logic bench, failed cases of those run | 0, at least 6 cases | 0 of 21 (skew after trim 0.90 to 1.54 ps on the tt block-run parameters) | | | logic | model |
+| Logic bench, failed cases of those run | 0, at least 6 cases | 0 of 21 (skew after trim 0.57 to 1.06 ps on the tt block-run parameters) | | | logic | model |
 | Calibration beyond range ends in a flagged time-out | at least 1 | 1 | | | logic | model |
 | Unknown outputs after reset, clk_core still | 0 | 0 | | | logic | Icarus |
 | Offset after trim, trim range | 6 mV, +/-36 mV | not built | | | mismatch | |

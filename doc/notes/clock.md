@@ -75,3 +75,7 @@ With the slice's clock load and 0.6 fF units, the trim spanned -10.18/+9.61 ps a
 ## Code walk across each sector boundary
 
 A single crossing of each sector boundary tests the decoder at one point of the clock cycle only. The pi bench's code walk now crosses every boundary forward, back and forward again, each crossing 140 ps later in the cycle than the last, and takes each code's delay from its first hold. With it, and with the slice's clock load, the walk gained and lost no edge at tt, ss or ff, the largest step of the walk was 1.39, 1.67 and 1.75 codes and the INL 3.7, 3.3 and 5.6 degrees (`benches/pi.py`, schematic).
+
+## Switch gates held by 1-fin inverters
+
+At ss devices, 0.665 V and -40 C, a corner that the ranges allow beside the locked ones, the trim's step from code 31 to 32 was 1.11 ps against the plan's 1 ps (`benches/clkbuf.py`, schematic). Each transmission gate's PMOS half had its gate held by a 1-fin inverter, so the 32-fin PMOS of bit 5 coupled the edge on the middle node into its own gate, and the weak inverter let that gate move during the edge. Bit 5 then added 22.03 ps against 20.93 ps for bits 0 to 4 together. Each inverter now has the fins of its switch (1 to 32), with no change in device count. The same bench gave a largest step of 0.73 ps at ss -40 C, and spans of -10.50/+10.22 ps with a largest step of 0.36 ps at ff. The case stays as a row of `signoff/crossed.toml`.
