@@ -1,8 +1,8 @@
 """Lane bench"""
 
 import os
-import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,18 +13,23 @@ sys.path[:0] = [str(ROOT), str(ROOT / "offchip"), str(ROOT / "benches")]
 import driver  # noqa: E402
 import serdes_timing  # noqa: E402
 import sources  # noqa: E402
-from almeye import measure, ngspice  # noqa: E402
+from almeye import measure, mismatch, ngspice  # noqa: E402
 from almeye.patterns import gray, prbs7  # noqa: E402
+from model import blocks  # noqa: E402
+from model.link import Codes, Link  # noqa: E402
+from model.params import ParameterError  # noqa: E402
 
 UI = 62.5e-12
 CYCLE = 4 * UI
 WORD = 8 * UI
 CODES = 64
-CODE_TIME = CYCLE / CODES
 BIT_RATE = 1 / UI
 SLICES = 4
 SOURCE_RESISTANCE = 200
 PERIOD_BITS = 127
+SEED = 1
+NOISE_SEED = 1
+DQ = 0
 
 # the bench's timing
 POWER_UP = 100e-12
@@ -33,19 +38,23 @@ PHASE_START = 200e-12
 RESET_END = 0.7e-9
 PHY_RESET_END = RESET_END - CYCLE / 2
 DATA_START = 0.3e-9
-SETTLED = 1.5e-9
+SETTLED = 1.2e-9
 READ_SETTLED = RESET_END + 1.1e-9
-WRITE_SETTLED = RESET_END + 1.8e-9
+WRITE_SETTLED = RESET_END + 1.4e-9
 WRITE_LAUNCH = 60e-12
 WORD_SAMPLE = 40e-12
-FRONT_END_STOP = 5.0e-9
-CLOCK_STOP = 1.5e-9
-READ_STOP = 9.8e-9
-WRITE_STOP = 10.6e-9
+CLOCK_STOP = RESET_END + 3e-9
+# clk2g's phase moves with slice 0's code, so the read runs for 16 whole words after READ_SETTLED at any phase
+READ_STOP = READ_SETTLED + 16 * WORD + WORD_SAMPLE + 10e-12
+WRITE_STOP = 10.35e-9
+PAIRS_A_LINE = 4
+HOLD = 1e-6
 
-# codes until calibration exists
-TRIM_MID = 32
-DAC_MID = 0
+# the model's waveform, the eyes and the clock check
+MODEL_STEP = 0.5e-12
+CENTRING_PASSES = 12
+CENTRING_STEP = 0.25e-12
+CLOCK_TOLERANCE = UI / 4
 
 UPPER_LEVELS = ["rx_slice.sp", "rx_path.sp", "pod_driver.sp", "tx_path.sp", "dq_slice.sp"]
 BENCH_PARTS = ["channel.sp", "dram.sp"]
@@ -63,19 +72,76 @@ def bits_of(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def code_levels(pi_code, drv_code, vdd):
-    """Static register levels of every code net."""
+def code_levels(codes, drv_code, vdd):
+    """Static register levels of every code net: slice n's PI (as Gray), trim and raw DAC codes on its own
+    nets, which reach xs{n} of rx_path."""
     levels = {}
-    for slice_index in range(SLICES):
-        code = (pi_code + 16 * slice_index) % CODES
-        for kind, value in (("gray", gray(code)), ("trim", TRIM_MID), ("dac", DAC_MID)):
+    for n in range(SLICES):
+        for kind, value in (("gray", gray(int(codes.pi[n]))), ("trim", int(codes.trim[n])),
+                            ("dac", int(codes.dac[n]))):
+            if not 0 <= value < CODES:
+                raise LaneError(f"slice {n} {kind} code {value} is outside 0 to {CODES - 1}")
             for bit, level in zip(range(5, -1, -1), bits_of(value, 6)):
-                levels[f"{kind}{slice_index}_{bit}"] = level * vdd
+                levels[f"{kind}{n}_{bit}"] = level * vdd
     return levels | drive_levels(drv_code, vdd)
 
 
 def drive_levels(drv_code, vdd):
     return {f"drv{bit}": level * vdd for bit, level in zip(range(3, -1, -1), bits_of(drv_code, 4))}
+
+
+def trained_codes(result, dq=DQ):
+    """The codes that the logic drives on pi_gray, trim_code, dac_code and drv_code for one DQ, PI in binary."""
+    entries = result.get("codes")
+    if not isinstance(entries, list) or len(entries) <= dq:
+        raise LaneError(f"training returned no codes of DQ {dq}")
+    entry = entries[dq]
+    try:
+        codes = Codes(pi=[int(c) for c in entry["pi"]], trim=[int(c) for c in entry["trim"]],
+                      dac=[int(c) for c in entry["dac"]])
+        drv = int(entry["drv"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LaneError(f"training returned unreadable codes of DQ {dq}: {error}") from None
+    if any(len(values) != SLICES for values in (codes.pi, codes.trim, codes.dac)):
+        raise LaneError(f"training returned codes of DQ {dq} for other than {SLICES} slices: {entry}")
+    return codes, drv
+
+
+def phase_cards(vdd):
+    """The eight 4 GHz phases of sources.phases, as behavioural sources of the same waveform.
+
+    A PULSE or PWL corner is a breakpoint, after which ngspice cuts the step to a tenth and the order to one,
+    and the phases and the data put one every 6 ps. Sources without breakpoints leave the step to the
+    truncation error."""
+    rise = sources.ramp(sources.EDGE)
+    top = sources.PERIOD / 2 - rise
+    lines = []
+    for index, node in enumerate(PHASES):
+        start = PHASE_START + index * sources.PERIOD / sources.PHASES
+        age = f"(time - {start:.8g})"
+        folded = f"({age} - {sources.PERIOD:.8g} * floor({age} / {sources.PERIOD:.8g}))"
+        lines.append(f"Bph{index} ph{index}_source 0 v = {vdd:.6g} * u({age}) * max(0, min(1, min({folded} / "
+                     f"{rise:.8g}, ({2 * rise + top:.8g} - {folded}) / {rise:.8g})))")
+        lines.append(f"Rph{index} ph{index}_source {node} {sources.SOURCE_RESISTANCE:g}")
+    return "\n".join(lines) + "\n"
+
+
+def data_card(name, node, bits, bit_time, start, low, high, folder):
+    """A bit stream as sources.data_source draws it, from a behavioural source with no breakpoints, in an
+    include file of folder."""
+    points = sources.pwl_points(bits, bit_time, start, low, high)
+
+    # pwl() in a B source goes on along its last segment, so the last level is held to a point far beyond the run
+    points.append((points[-1][0] + HOLD, points[-1][1]))
+    pairs = [f"{instant:.8g}, {level:.6g}" for instant, level in points]
+    lines = [f"* {name} data", f"B{name} {name}_source 0 v = pwl(time,"]
+    for first in range(0, len(pairs), PAIRS_A_LINE):
+        tail = "," if first + PAIRS_A_LINE < len(pairs) else ")"
+        lines.append("+ " + ", ".join(pairs[first:first + PAIRS_A_LINE]) + tail)
+    lines.append(f"R{name} {name}_source {node} {SOURCE_RESISTANCE}")
+    path = Path(folder) / f"{name}.pwl.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return f'.include "{path.resolve()}"\n'
 
 
 def power_up(level):
@@ -133,8 +199,18 @@ def includes(folder):
     lines += [f'.include "{ROOT / "spice" / name}"' for name in UPPER_LEVELS]
     lines += [f'.include "{ROOT / "offchip" / name}"' for name in BENCH_PARTS]
     wire_scale = os.environ.get("WIRE_SCALE", "1")
-    lines += [f".param wire_scale={wire_scale}", ".option method=trap reltol=2e-3 klu"]
+    # a charge tolerance of 100 fC, not 10 fC, takes a sixth off the CPU time and moved the tt eye by 0.3 mV
+    lines += [f".param wire_scale={wire_scale}", ".option method=trap reltol=2e-3 chgtol=1e-13 klu"]
     return "\n".join(lines) + "\n"
+
+
+def simulate(deck, folder, name):
+    """Run a deck with the lane's mismatch draw on every transistor below its instances."""
+    drawn, count = mismatch.apply(deck, SEED, mismatch.LANE_ALIASES)
+    if count == 0:
+        raise LaneError(f"run {name}: mismatch drew no transistor")
+    print(f"lane: run {name}, {count} transistors drawn", flush=True)
+    return ngspice.run(drawn, folder, name)
 
 
 def slice_instance():
@@ -147,13 +223,13 @@ def slice_instance():
             f"+ drv3 drv2 drv1 drv0 {writes} {data}\n+ clk2g clk2g_tx clk_core vdd_rx vdd_tx vddq_io 0 dq_slice\n")
 
 
-def common_cards(folder, vdd, vddq, pi_code, drv_code, mode, write_release):
+def common_cards(folder, vdd, vddq, codes, drv_code, mode, write_release):
     read = mode == "read"
     lines = [f"* almeye lane, {mode}", includes(folder)]
 
     # supplies, phases and reference
     lines.append(supply_cards({"vdd_rx": vdd, "vdd_tx": vdd, "vddq_io": vddq}))
-    lines.append(sources.phases(PHASES, vdd, delay=PHASE_START))
+    lines.append(phase_cards(vdd))
     lines.append(vref_card(vddq))
 
     # mode and resets
@@ -168,7 +244,7 @@ def common_cards(folder, vdd, vddq, pi_code, drv_code, mode, write_release):
     lines.append(serdes_timing.receive_root())
 
     # register codes
-    lines.append(static_cards(code_levels(pi_code, drv_code, vdd)))
+    lines.append(static_cards(code_levels(codes, drv_code, vdd)))
 
     # slice and channel
     lines.append(slice_instance())
@@ -181,8 +257,7 @@ def aggressor_cards(folder, vddq, count, far_side):
     lines = []
     for index, bits in enumerate(sources.aggressor_patterns(count), start=1):
         driven, quiet = (f"agg{index}_far", f"agg{index}_near") if far_side else (f"agg{index}_near", f"agg{index}_far")
-        lines.append(sources.data_source(f"agg{index}", f"agg{index}_data", bits, UI, DATA_START, 0.0, vddq,
-                                         SOURCE_RESISTANCE, folder=folder))
+        lines.append(data_card(f"agg{index}", f"agg{index}_data", bits, UI, DATA_START, 0.0, vddq, folder))
         lines.append(f"xagg{index} agg{index}_data {driven} vddq_io 0 dram_driver")
         lines.append(f"xaggload{index} {quiet} vddq_io 0 dram_load")
     return "\n".join(lines) + "\n"
@@ -210,32 +285,43 @@ def read_table(path, count):
     return ngspice.increasing_times(data)
 
 
-def read_run(folder, name, vdd, vddq, pi_code, drv_code, stop, write_release):
+def read_run(folder, vdd, vddq, codes, drv_code, stop, write_release):
     count = int(np.ceil(stop / UI)) + 8
     sent = prbs7(count)
-    lines = common_cards(folder, vdd, vddq, pi_code, drv_code, "read", write_release)
-    lines.append(sources.data_source("dram", "dram_data", sent, UI, DATA_START, 0.0, vddq, SOURCE_RESISTANCE,
-                                     folder=folder))
+    run_folder = folder / "read"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    lines = common_cards(run_folder, vdd, vddq, codes, drv_code, "read", write_release)
+    lines.append(data_card("dram", "dram_data", sent, UI, DATA_START, 0.0, vddq, run_folder))
     lines.append("xdram dram_data far vddq_io 0 dram_driver")
-    lines.append(aggressor_cards(folder, vddq, count, far_side=True))
+    lines.append(aggressor_cards(run_folder, vddq, count, far_side=True))
     lines.append(static_cards({f"d{k}": 0.0 for k in range(8)}))
-    deck = transient(lines, SAVED_READ, stop, f"{name}.dat")
-    log, cpu = ngspice.run(deck, folder, name)
-    data = read_table(folder / f"{name}.dat", len(SAVED_READ) + 1)
+    deck = transient(lines, SAVED_READ, stop, "read.dat")
+    log, cpu = simulate(deck, run_folder, "read")
+    data = read_table(run_folder / "read.dat", len(SAVED_READ) + 1)
     columns = {key: data[:, 1 + index] for index, key in enumerate(SAVED_READ + ["ivdd_rx"])}
     return sent, data[:, 0], columns, cpu
 
 
-def slicer_eye(time, columns, sent, vdd):
-    """Eye of the differential slicer input over the settled part of the run."""
-    difference = columns["xdq.xrx.outp"] - columns["xdq.xrx.outn"]
+def slicer_eye(time, difference, sent, threshold=0.0, bits=None):
+    """Eye of the differential slicer input over the settled part of the run, or over bits (first, last)."""
     usable = int((time[-1] - DATA_START) / UI) - 40
-    latency = measure.find_latency(time, difference, UI, sent[:usable], earliest=DATA_START, latest=DATA_START + 1.5e-9)
-    first = int(np.ceil((SETTLED - latency) / UI))
-    last = int((time[-1] - latency) / UI) - 1
+    latency = measure.find_latency(time, difference - threshold, UI, sent[:usable], earliest=DATA_START,
+                                   latest=DATA_START + 1.5e-9)
+    if bits is None:
+        first = int(np.ceil((SETTLED - latency) / UI))
+        last = int((time[-1] - latency) / UI) - 1
+    else:
+        first, last = bits
     if last - first < measure.MINIMUM_BITS:
         raise LaneError(f"only {last - first} settled bits at the slicer inputs")
-    found = measure.eye(time, difference, UI, sent[first:last], latency + first * UI)
+    found = measure.eye(time, difference, UI, sent[first:last], latency + first * UI, threshold=threshold)
+
+    # fold again with the eye centred in the UI, so that the open span is never cut at the bit boundary
+    for _ in range(CENTRING_PASSES):
+        if not np.isfinite(found.centre) or abs(found.centre - UI / 2) < CENTRING_STEP:
+            break
+        latency += found.centre - UI / 2
+        found = measure.eye(time, difference, UI, sent[first:last], latency + first * UI, threshold=threshold)
     return found, latency, first, last
 
 
@@ -252,6 +338,22 @@ def sampling_error(time, columns, latency, centre, vdd):
     return float(np.mean(errors)), float(np.ptp(errors))
 
 
+def clock_agreement(time, columns, params, codes, vdd):
+    """Each slice's clock edge in the cycle on transistors less the model's at the same codes, wrapped to
+    within half a cycle. The model takes its time from the start of ph0's source ramp, which the lane
+    starts at PHASE_START."""
+    differences = []
+    for n in range(SLICES):
+        edges = measure.crossings(time, columns[f"xdq.xrx.clk{n}"], vdd / 2)
+        edges = edges[edges > SETTLED]
+        if edges.size == 0:
+            raise LaneError(f"slice {n} clock has no edge after {SETTLED} s")
+        expected = PHASE_START + params.pi[n, codes.pi[n]] + params.trim[n, codes.trim[n]]
+        offset = (edges - expected + CYCLE / 2) % CYCLE - CYCLE / 2
+        differences.append(float(np.median(offset)))
+    return differences
+
+
 def received_bits(time, columns, vdd):
     """Demux words taken just after the rising edges of clk2g, oldest bit (data0) first."""
     edges = measure.crossings(time, columns["clk2g"], vdd / 2) + WORD_SAMPLE
@@ -262,62 +364,25 @@ def received_bits(time, columns, vdd):
     return words.astype(np.int8).reshape(-1)
 
 
-def front_end_centre(folder, vdd, vddq, drv_code):
-    """Eye centre at the slicer inputs, from the pad, channel and front end with idle slicers as load."""
-    count = int(np.ceil(FRONT_END_STOP / UI)) + 8
-    sent = prbs7(count)
-    lines = [f"* almeye lane, front end", includes(folder)]
-    lines.append(supply_cards({"vdd_rx": vdd, "vdd_tx": vdd, "vddq_io": vddq}))
-    lines.append(vref_card(vddq))
-    lines.append(static_cards({"odt_en": vdd, "cal_en": 0.0, "tx_en": 0.0, "serial": 0.0, "idle_clk": 0.0,
-                               **drive_levels(drv_code, vdd)}))
-    lines += ["cesd_vddq vddq_io dq {cap_scale * 100f}", "cesd_vss dq 0 {cap_scale * 100f}",
-              "xodt dq odt_en vddq_io 0 rx_odt", "xctle dq vref cal_en outp outn vdd_rx 0 ctle",
-              *(f"xsa{n} outp outn idle_clk xp{n} xn{n} q{n} qb{n} vdd_rx 0 strongarm" for n in range(SLICES)),
-              *(f"xdac{n} xp{n} xn{n} 0 0 0 0 0 0 vdd_rx 0 offset_dac" for n in range(SLICES)),
-              "xdrv serial drv3 drv2 drv1 drv0 tx_en dq vdd_tx vddq_io 0 pod_driver",
-              "xch dq far agg1_near agg1_far agg2_near agg2_far channel"]
-    lines.append(sources.data_source("dram", "dram_data", sent, UI, DATA_START, 0.0, vddq, SOURCE_RESISTANCE,
-                                     folder=folder))
-    lines.append("xdram dram_data far vddq_io 0 dram_driver")
-    lines.append(aggressor_cards(folder, vddq, count, far_side=True))
-    deck = transient(lines, ["outp", "outn"], FRONT_END_STOP, "front_end.dat", currents=())
-    log, cpu = ngspice.run(deck, folder, "front_end")
-    data = read_table(folder / "front_end.dat", 2)
-    columns = {"xdq.xrx.outp": data[:, 1], "xdq.xrx.outn": data[:, 2]}
-    found, latency, _, _ = slicer_eye(data[:, 0], columns, sent, vdd)
-    if np.isnan(found.centre):
-        raise LaneError(f"the front-end eye is closed ({found.height * 1e3:.1f} mV), so there is no centre to place")
-    return (latency + found.centre) % UI, found, cpu
-
-
-def slice_edge(folder, vdd):
-    """The sampling clock edge of one slice at PI code 0, trim and DAC at mid-scale, in the cycle."""
-    levels = {key: value for key, value in code_levels(0, 0, vdd).items() if re.fullmatch(r"(gray|trim|dac)0_\d", key)}
-    codes = " ".join(f"{kind}0_{bit}" for kind in ("gray", "trim", "dac") for bit in range(5, -1, -1))
-    lines = ["* almeye lane, slice clock", includes(folder), supply_cards({"vdd_rx": vdd}),
-             sources.phases(PHASES, vdd, delay=PHASE_START), static_cards(levels),
-             static_cards({"inp": 0.45 * vdd, "inn": 0.45 * vdd}),
-             f"xs0 inp inn {' '.join(reversed(PHASES))} {codes} clk0 q0 qb0 vdd_rx 0 rx_slice",
-             "* the rest of the slice's clock load, on clk[1] of rx_retime, whose dummy matches rx_demux2",
-             "xretime 0 0 0 0 0 0 clk0 0 rq3 rq2 rq1 rq0 vdd_rx 0 rx_retime"]
-    deck = transient(lines, ["clk0"], CLOCK_STOP, "slice_clock.dat", currents=())
-    log, cpu = ngspice.run(deck, folder, "slice_clock")
-    data = read_table(folder / "slice_clock.dat", 1)
-    edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2)
-    edges = edges[edges > CLOCK_STOP - 2 * CYCLE]
-    if edges.size == 0:
-        raise LaneError("the slice clock run shows no rising edge")
-    return edges[0] % CYCLE, cpu
+def model_slicer_eye(link, sent, bits, stop, threshold):
+    """The model's noiseless slicer-input eye over the lane's own bits and aggressors, on the lane's time axis
+    (the model's time plus PHASE_START), a few UI beyond the transistors' run so that a later latency keeps
+    every bit."""
+    time = np.arange(DATA_START, stop + 4 * UI, MODEL_STEP)
+    volts = link.waveform(sent, time - PHASE_START, aggressors=True)
+    found, latency, _, _ = slicer_eye(time, volts, sent, threshold, bits)
+    return found, latency
 
 
 def clkdiv_edges(folder, vdd):
     """The first rising edge of clk2g_tx after the outside reset, from a run of the byte's write clock alone."""
-    lines = ["* almeye lane, write clock", includes(folder), supply_cards({"vdd_tx": vdd}),
-             sources.phases(PHASES, vdd, delay=PHASE_START), byte_write_clock(vdd), serdes_timing.write_trees(0)]
-    deck = transient(lines, ["clk2g_tx"], RESET_END + 3e-9, "clkdiv.dat", currents=())
-    log, cpu = ngspice.run(deck, folder, "clkdiv")
-    data = read_table(folder / "clkdiv.dat", 1)
+    run_folder = folder / "clkdiv"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    lines = ["* almeye lane, write clock", includes(run_folder), supply_cards({"vdd_tx": vdd}),
+             phase_cards(vdd), byte_write_clock(vdd), serdes_timing.write_trees(0)]
+    deck = transient(lines, ["clk2g_tx"], CLOCK_STOP, "clkdiv.dat", currents=())
+    log, cpu = simulate(deck, run_folder, "clkdiv")
+    data = read_table(run_folder / "clkdiv.dat", 1)
     edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2)
     edges = edges[edges > PHY_RESET_END]
     if edges.size < 2 or not np.allclose(np.diff(edges), WORD, atol=2e-12):
@@ -325,24 +390,25 @@ def clkdiv_edges(folder, vdd):
     return edges[0], cpu
 
 
-def write_run(folder, vdd, vddq, pi_code, drv_code, first_edge, stop):
+def write_run(folder, vdd, vddq, codes, drv_code, first_edge, stop):
     count = int(np.ceil(stop / UI)) + 8
     sent = prbs7(count)
+    run_folder = folder / "write"
+    run_folder.mkdir(parents=True, exist_ok=True)
 
     # launch word k on clk2g_tx edge k, after the reset
     edge = first_edge - WORD * np.floor((first_edge - RESET_END) / WORD)
     words = int((stop - edge) / WORD)
     launch = edge + WRITE_LAUNCH
-    lines = common_cards(folder, vdd, vddq, pi_code, drv_code, "write", first_edge + WRITE_LAUNCH)
+    lines = common_cards(run_folder, vdd, vddq, codes, drv_code, "write", first_edge + WRITE_LAUNCH)
     for k in range(8):
         lane_bits = [sent[8 * word + k] for word in range(words)]
-        lines.append(sources.data_source(f"wd{k}", f"d{k}", lane_bits, WORD, launch, 0.0, vdd, SOURCE_RESISTANCE,
-                                         folder=folder))
+        lines.append(data_card(f"wd{k}", f"d{k}", lane_bits, WORD, launch, 0.0, vdd, run_folder))
     lines.append("xload far vddq_io 0 dram_load")
-    lines.append(aggressor_cards(folder, vddq, count, far_side=False))
+    lines.append(aggressor_cards(run_folder, vddq, count, far_side=False))
     deck = transient(lines, SAVED_WRITE, stop, "write.dat")
-    log, cpu = ngspice.run(deck, folder, "write")
-    data = read_table(folder / "write.dat", len(SAVED_WRITE) + 1)
+    log, cpu = simulate(deck, run_folder, "write")
+    data = read_table(run_folder / "write.dat", len(SAVED_WRITE) + 1)
     return sent[:8 * words], data[:, 0], data[:, 2], cpu
 
 
@@ -366,39 +432,75 @@ def write_check(time, far, sent, vddq):
     return decided.size, errors, found
 
 
+def train_on_model(params_path, folder):
+    """Train the byte logic on the model of the draw, and return DQ 0's codes with the training time."""
+    try:
+        from logic_tb.train import train
+    except ImportError as error:
+        raise LaneError(f"training can't run, logic_tb.train is not importable: {error}") from None
+    result = train(params_path, folder, seed=NOISE_SEED)
+    if result.get("flag"):
+        raise LaneError(f"training ended with flag {result['flag']}")
+    codes, drv = trained_codes(result)
+    return codes, drv, result.get("training_us")
+
+
+def cpu_since(started):
+    """CPU seconds of this process and of its finished children since a snapshot of os.times()."""
+    ended = os.times()
+    return sum(getattr(ended, name) - getattr(started, name)
+               for name in ("user", "system", "children_user", "children_system"))
+
+
+def percent_error(model, transistors):
+    if not transistors > 0:
+        raise LaneError(f"the transistors' eye is closed ({transistors:.4g}), so there is no error to give")
+    return abs(model - transistors) / transistors * 100
+
+
 def main():
     started = os.times()
     corner = ngspice.corner_name()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/lane" / corner)
     folder.mkdir(parents=True, exist_ok=True)
     vdd, vddq = ngspice.corner_value("vdd"), ngspice.corner_value("vddq")
-    cpu = 0.0
     print(f"lane: corner {corner}, vdd {vdd} V, vddq {vddq} V, runs in {folder}", flush=True)
+    print(f"lane: {mismatch.describe(SEED)} in the block runs and in every lane deck", flush=True)
 
-    # driver code closest to 40 ohm
-    drv_code, used = driver.closest_code(folder)
-    cpu += used
-    print(f"lane: drv_code {drv_code} from the DC run", flush=True)
+    # block runs of the draw, and the model
+    params, used = blocks.parameters(folder / "blocks", corner, seed=SEED)
+    params_path = folder / "blocks" / "params.json"
+    print(f"lane: block runs took {used:.0f} CPU s, parameters in {params_path}", flush=True)
 
-    # place the common PI code at the eye centre of the front end
-    centre, front_eye, used = front_end_centre(folder, vdd, vddq, drv_code)
-    cpu += used
-    edge, used = slice_edge(folder, vdd)
-    cpu += used
-    pi_code = int(round(((centre - edge) % UI) / CODE_TIME)) % CODES
-    print(f"lane: front-end eye {front_eye.height * 1e3:.1f} mV, {front_eye.width:.3f} UI, centre at "
-          f"{centre * 1e12:.1f} ps in the UI; slice 0 edge at code 0 at {edge * 1e12:.1f} ps; pi code {pi_code}",
-          flush=True)
+    # train on the model while the driver and the write clock run
+    print("lane: training the byte logic on the model", flush=True)
+    step = os.times()
+    with ThreadPoolExecutor(1) as pool:
+        training = pool.submit(train_on_model, params_path, folder / "train")
+        drv_code, _ = driver.closest_code(folder)
+        print(f"lane: drv_code {drv_code} from the DC run", flush=True)
+        first_edge, _ = clkdiv_edges(folder, vdd)
+        codes, logic_drv, training_us = training.result()
+    print(f"lane: training ended with no flag after {training_us} us of model time; training, driver and write "
+          f"clock runs took {cpu_since(step):.0f} CPU s", flush=True)
+    for n in range(SLICES):
+        print(f"lane: dq {DQ} slice {n} pi {codes.pi[n]} (Gray {gray(codes.pi[n]):#04x}), trim {codes.trim[n]}, "
+              f"dac {codes.dac[n]:#04x}, to xdq.xrx.xs{n}", flush=True)
+    print(f"lane: the logic drives drv_code {logic_drv} from its DRV register at reset, which training leaves alone; "
+          f"the lane uses the DC run's code {drv_code}, as software writes it to DRV", flush=True)
 
-    # write clock edges, from which the core releases tx_rst with its data
-    first_edge, used = clkdiv_edges(folder, vdd)
-    cpu += used
+    # read and write at the trained codes
+    step = os.times()
+    with ThreadPoolExecutor(2) as pool:
+        read_job = pool.submit(read_run, folder, vdd, vddq, codes, drv_code, READ_STOP, first_edge + WRITE_LAUNCH)
+        write_job = pool.submit(write_run, folder, vdd, vddq, codes, drv_code, first_edge, WRITE_STOP)
+        sent, time_axis, columns, _ = read_job.result()
+        write_sent, write_time, far, _ = write_job.result()
+    print(f"lane: read and write runs took {cpu_since(step):.0f} CPU s", flush=True)
 
     # read
-    sent, time_axis, columns, used = read_run(folder, "read", vdd, vddq, pi_code, drv_code, READ_STOP,
-                                              first_edge + WRITE_LAUNCH)
-    cpu += used
-    found, latency, first, last = slicer_eye(time_axis, columns, sent, vdd)
+    difference = columns["xdq.xrx.outp"] - columns["xdq.xrx.outn"]
+    found, latency, first, last = slicer_eye(time_axis, difference, sent)
     error, spread = sampling_error(time_axis, columns, latency, found.centre, vdd)
     received = received_bits(time_axis, columns, vdd)
     shift, read_errors, read_bits = measure.align(received, prbs7(PERIOD_BITS))
@@ -407,20 +509,46 @@ def main():
     print(f"lane: read {read_bits} bits, {read_errors} errors, clocks {error * 1e12:.1f} ps from the eye centre",
           flush=True)
 
+    # the codes reach the slices the model trained, with the model's time origin
+    agreement = clock_agreement(time_axis, columns, params, codes, vdd)
+    print("lane: slice clock edges on transistors less the model's at the trained codes: "
+          + ", ".join(f"slice {n} {value * 1e12:+.2f} ps" for n, value in enumerate(agreement)), flush=True)
+    if max(abs(value) for value in agreement) > CLOCK_TOLERANCE:
+        raise LaneError("a slice's clock edge is more than a quarter UI from the model's at the same codes, so the "
+                        "codes reach another slice or the model's time origin is not the lane's")
+
     # write
-    sent, time_axis, far, used = write_run(folder, vdd, vddq, pi_code, drv_code, first_edge, WRITE_STOP)
-    cpu += used
-    write_bits, write_errors, write_eye = write_check(time_axis, far, sent, vddq)
+    write_bits, write_errors, write_eye = write_check(write_time, far, write_sent, vddq)
     print(f"lane: write {write_bits} bits, {write_errors} errors", flush=True)
 
+    # model against transistors, same bits, aggressors, codes and draw
+    link = Link(params, seed=NOISE_SEED)
+    model_height, model_width = link.eye(codes)
+    threshold = float(np.mean([params.threshold(n, codes.dac[n]) for n in range(SLICES)]))
+    transistor_eye, _, _, _ = slicer_eye(time_axis, difference, sent, threshold, (first, last))
+    model_eye, _ = model_slicer_eye(link, sent, (first, last), stop, threshold)
+    print(f"lane: both eyes over bits {first} to {last - 1} of the DRAM's PRBS7 (launched from "
+          f"{(DATA_START + first * UI) * 1e9:.3f} to {(DATA_START + (last - 1) * UI) * 1e9:.3f} ns), aggressors "
+          f"PRBS7 {sources.AGGRESSOR_SHIFTS[0]} and {sources.AGGRESSOR_SHIFTS[1]} bits later, width at the slices' "
+          f"mean threshold of {threshold * 1e3:+.2f} mV", flush=True)
+    print(f"lane: transistors {transistor_eye.height * 1e3:.1f} mV, {transistor_eye.width:.3f} UI; model "
+          f"{model_eye.height * 1e3:.1f} mV, {model_eye.width:.3f} UI (model over one settled PRBS7 period "
+          f"{model_height:.1f} mV, {model_width:.3f} UI)", flush=True)
+    height_error = percent_error(model_eye.height, transistor_eye.height)
+    width_error = percent_error(model_eye.width, transistor_eye.width)
+
     # figures
-    ended = os.times()
-    cpu += (ended.user - started.user) + (ended.system - started.system)
-    figures = {"drv_code": drv_code, "pi_code": pi_code, "read_bits": read_bits, "read_errors": read_errors,
+    cpu = cpu_since(started)
+    figures = {"drv_code": drv_code, "pi_code": codes.pi[0], "read_bits": read_bits, "read_errors": read_errors,
                "write_bits": write_bits, "write_errors": write_errors,
                "eye_height_mv": found.height * 1e3, "eye_width_ui": found.width,
                "sampling_offset_ps": error * 1e12, "rx_energy_pj": energy,
                "write_eye_height_mv": write_eye.height * 1e3, "write_eye_width_ui": write_eye.width,
+               **{f"{kind}_code{n}": getattr(codes, kind)[n] for kind in ("pi", "trim", "dac") for n in range(SLICES)},
+               "compared_transistor_height_mv": transistor_eye.height * 1e3,
+               "compared_transistor_width_ui": transistor_eye.width,
+               "compared_model_height_mv": model_eye.height * 1e3, "compared_model_width_ui": model_eye.width,
+               "eye_height_error_pct": height_error, "eye_width_error_pct": width_error,
                "cpu_seconds": cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -429,5 +557,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, ngspice.SimulationError, ValueError, OSError) as error:
+    except (LaneError, ngspice.SimulationError, blocks.BlockError, mismatch.MismatchError, ParameterError,
+            ValueError, RuntimeError, OSError) as error:
         sys.exit(f"lane: {ngspice.corner_name()}: {error}")

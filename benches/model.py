@@ -10,13 +10,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from almeye import ngspice  # noqa: E402
+from almeye import mismatch, ngspice  # noqa: E402
 from model import blocks, estimate  # noqa: E402
 from model.link import JITTER, NOISE, Codes, Link  # noqa: E402
 from model.params import ParameterError, SLICES  # noqa: E402
 
 DQS = 8
 BER_TARGET = 1e-12
+SEED = 1
 
 
 class ModelBenchError(RuntimeError):
@@ -84,11 +85,14 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/model" / corner)
     folder.mkdir(parents=True, exist_ok=True)
     print(f"model: corner {corner}, runs in {folder}", flush=True)
+    print(f"model: {mismatch.describe(SEED)} in every block run", flush=True)
 
     # block runs and parameters
-    params, cpu = blocks.parameters(folder, corner)
+    params, cpu = blocks.parameters(folder, corner, seed=SEED)
     path = folder / "params.json"
-    print(f"model: parameters written to {path}", flush=True)
+    drawn = params.notes.get("drawn", {})
+    print(f"model: parameters written to {path}; {sum(drawn.values())} transistors drawn over {len(drawn)} block runs",
+          flush=True)
     block_figures(params)
     report("model_block_cpu_seconds", cpu, 4)
 
@@ -128,6 +132,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ModelBenchError, blocks.BlockError, ngspice.SimulationError, ParameterError, ValueError,
-            RuntimeError, OSError) as error:
+    except (ModelBenchError, blocks.BlockError, mismatch.MismatchError, ngspice.SimulationError, ParameterError,
+            ValueError, RuntimeError, OSError) as error:
         sys.exit(f"model: {ngspice.corner_name()}: {error}")

@@ -69,17 +69,157 @@ def test_crossings_reject_garbled_input():
 
 # register codes
 
-def test_code_levels_follow_the_slices():
-    levels = lane.code_levels(5, 10, VDD)
-    for slice_index in range(4):
-        code = (5 + 16 * slice_index) % 64
-        word = sum(1 << bit for bit in range(6) if levels[f"gray{slice_index}_{bit}"] > VDD / 2)
-        assert word == gray(code)
-        trim = sum(1 << bit for bit in range(6) if levels[f"trim{slice_index}_{bit}"] > VDD / 2)
-        assert trim == 32
-        assert all(levels[f"dac{slice_index}_{bit}"] == 0 for bit in range(6))
-    drive = sum(1 << bit for bit in range(4) if levels[f"drv{bit}"] > VDD / 2)
-    assert drive == 10
+TRAINED = {"pi": [57, 9, 25, 41], "trim": [33, 30, 35, 29], "dac": [0x21, 3, 0, 0x25], "drv": 11}
+
+
+def field(levels, prefix, width=6):
+    return sum(1 << bit for bit in range(width) if levels[f"{prefix}{bit}"] > VDD / 2)
+
+
+def test_code_levels_put_each_slice_codes_on_its_own_nets():
+    codes, drv = lane.trained_codes({"codes": [TRAINED, {"pi": [0] * 4, "trim": [0] * 4, "dac": [0] * 4,
+                                                         "drv": 0}]})
+    levels = lane.code_levels(codes, drv, VDD)
+    for n in range(4):
+        assert field(levels, f"gray{n}_") == gray(TRAINED["pi"][n])
+        assert field(levels, f"trim{n}_") == TRAINED["trim"][n]
+        assert field(levels, f"dac{n}_") == TRAINED["dac"][n]
+    assert field(levels, "drv", 4) == 11
+
+
+def test_trained_codes_refuse_a_short_or_garbled_result():
+    with pytest.raises(lane.LaneError):
+        lane.trained_codes({"codes": []})
+    with pytest.raises(lane.LaneError):
+        lane.trained_codes({"codes": [dict(TRAINED, pi=[1, 2, 3])]})
+    with pytest.raises(lane.LaneError):
+        lane.trained_codes({"codes": [dict(TRAINED, trim=None)]})
+    codes, _ = lane.trained_codes({"codes": [dict(TRAINED, dac=[64, 0, 0, 0])]})
+    with pytest.raises(lane.LaneError):
+        lane.code_levels(codes, 10, VDD)
+
+
+def subckt_lines(path):
+    """Logical lines of a SPICE file, continuations joined."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def test_slice_n_code_nets_reach_rx_slice_n():
+    # the lane's xdq line names every port of dq_slice by the port's own name, in order
+    instance = " ".join(line[1:].strip() if line.startswith("+") else line
+                        for line in lane.slice_instance().splitlines()).split()
+    header = next(line for line in subckt_lines(ROOT / "spice/dq_slice.sp") if line.startswith(".subckt"))
+    assert instance[1:-2] == header.split()[2:-1]
+    assert (instance[-2], header.split()[-1]) == ("0", "vss")
+
+    # dq_slice passes them to rx_path by name, and rx_path gives slice n's nets to xs{n}
+    xrx = next(line for line in subckt_lines(ROOT / "spice/dq_slice.sp") if line.startswith("xrx"))
+    rx_header = next(line for line in subckt_lines(ROOT / "spice/rx_path.sp") if line.startswith(".subckt"))
+    assert xrx.split()[1:-1] == rx_header.split()[2:]
+    lines = subckt_lines(ROOT / "spice/rx_path.sp")
+    for n in range(4):
+        slice_line = next(line for line in lines if line.startswith(f"xs{n} ")).split()
+        nets = [f"{kind}{n}_{bit}" for kind in ("gray", "trim", "dac") for bit in range(5, -1, -1)]
+        assert slice_line[11:29] == nets
+        assert slice_line[29] == f"clk{n}"
+
+
+# sources without breakpoints
+
+def pulse_value(card, time):
+    """A PULSE source's value, from its card."""
+    low, high, delay, rise, fall, width, period = (
+        float(word.rstrip("p")) * (1e-12 if word.endswith("p") else 1)
+        for word in card.split("PULSE(")[1].rstrip(")").split())
+    age = np.maximum(time - delay, 0) % period
+    rising = np.clip(age / rise, 0, 1)
+    falling = np.clip((age - rise - width) / fall, 0, 1)
+    value = low + (high - low) * (rising - falling)
+    return np.where(time < delay, low, value)
+
+
+def behavioural_value(line, time):
+    expression = line.split("v = ", 1)[1]
+    names = {"time": time, "u": lambda x: (x >= 0).astype(float), "floor": np.floor,
+             "min": np.minimum, "max": np.maximum}
+    return eval(expression, {"__builtins__": {}}, names)
+
+
+def test_behavioural_phases_follow_the_pulse_phases():
+    time = np.linspace(0, 2e-9, 80001)
+    pulses = [line for line in lane.sources.phases(lane.PHASES, VDD, delay=lane.PHASE_START).splitlines()
+              if line.startswith("V")]
+    behavioural = [line for line in lane.phase_cards(VDD).splitlines() if line.startswith("B")]
+    resistors = [line for line in lane.phase_cards(VDD).splitlines() if line.startswith("R")]
+    assert len(pulses) == len(behavioural) == len(resistors) == 8
+    for k, (pulse, line) in enumerate(zip(pulses, behavioural)):
+        assert line.split()[1] == f"ph{k}_source"
+        assert np.abs(behavioural_value(line, time) - pulse_value(pulse, time)).max() < 1e-6
+        assert resistors[k].split()[1:] == [f"ph{k}_source", f"ph{k}", "200"]
+
+
+def test_data_card_holds_the_pwl_corners(tmp_path):
+    bits = prbs7(90)
+    include = lane.data_card("dram", "dram_data", bits, UI, lane.DATA_START, 0.1, 0.7, tmp_path)
+    assert include.strip() == f'.include "{(tmp_path / "dram.pwl.sp").resolve()}"'
+    lines = subckt_lines(tmp_path / "dram.pwl.sp")
+    source = next(line for line in lines if line.startswith("Bdram"))
+    assert source.split()[1:3] == ["dram_source", "0"]
+    numbers = [float(word) for word in source.split("pwl(time,", 1)[1].rstrip(")").replace(",", " ").split()]
+    points = lane.sources.pwl_points(bits, UI, lane.DATA_START, 0.1, 0.7)
+    assert np.allclose(numbers[:-2], [value for point in points for value in point], rtol=1e-7, atol=1e-18)
+
+    # the last level holds beyond the run, since pwl() would go on along the last edge
+    assert numbers[-1] == numbers[-3]
+    assert numbers[-2] >= numbers[-4] + 1e-6
+    assert "Rdram dram_source dram_data 200" in lines
+
+
+# model against transistors
+
+def test_model_eye_of_clean_edges_has_the_swing():
+    from model.link import Link
+    from model.params import Parameters
+
+    params = Parameters.ideal(swing=0.2)
+    params.launch = lane.DATA_START - lane.PHASE_START
+    link = Link(params)
+    sent = prbs7(180)
+    found, latency = lane.model_slicer_eye(link, sent, (20, 140), 9.5e-9, 0.0)
+    assert found.height == pytest.approx(0.2, abs=1e-4)
+    assert found.width == pytest.approx(1.0, abs=0.02)
+
+    # the ideal response's edge is 20 ps after the DRAM's bit boundary
+    assert (latency - lane.DATA_START) % UI == pytest.approx(20e-12, abs=UI / 16 + 1e-15)
+
+
+def test_percent_error_is_absolute_and_needs_an_open_eye():
+    assert lane.percent_error(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.percent_error(110.0, 100.0) == pytest.approx(10.0)
+    with pytest.raises(lane.LaneError):
+        lane.percent_error(50.0, 0.0)
+
+
+def test_clock_agreement_finds_a_late_slice():
+    from model.link import Codes
+    from model.params import Parameters
+
+    params = Parameters.ideal()
+    codes = Codes(pi=[5, 21, 37, 53], trim=[32, 34, 30, 32], dac=[0] * 4)
+    time = np.linspace(0, 4e-9, 80001)
+    late = [0.0, 0.0, 3e-12, 0.0]
+    columns = {}
+    for n in range(4):
+        edge = lane.PHASE_START + params.pi[n, codes.pi[n]] + params.trim[n, codes.trim[n]] + late[n]
+        columns[f"xdq.xrx.clk{n}"] = square(time, lane.CYCLE, edge - 5e-12)
+    found = lane.clock_agreement(time, columns, params, codes, VDD)
+    assert found == pytest.approx(late, abs=0.05e-12)
 
 
 # demux words

@@ -25,3 +25,29 @@ With the reset moved earlier, the write check counted one error and a closed eye
 ## The byte's write clock in the lane
 
 The lane runs one tx_clkdiv outside dq_slice, as the byte does, on ph0 and the outside reset of the PHY, with the loads of the byte's clk2g_tx and clk_core trees and the receive logic's clock root on clk2g. The lane finds the first clk2g_tx edge in a run of the write clock alone, whose phases carry less load than in the read and write runs. The outside reset is therefore released half a cycle away from a ph0 edge, so that the synchroniser takes it on the same edge in every run. The core's tx_rst is released 60 ps after a clk2g_tx edge, with the first word of the write data.
+
+## The lane at the trained codes
+
+The lane bench now runs the block runs of its corner with mismatch seed 1, builds the model from them, trains the eight DQ of the byte logic on it, and runs the transistor lane at DQ 0's trained codes. Every lane deck carries the same draw as the block runs, through the canonical keys of the slices, the CTLE and the write path. The codes that the logic drives for slice n on pi_gray, trim_code and dac_code go to the nets of xdq.xrx.xs{n}, and a test follows those nets from the lane's instance line through dq_slice and rx_path. The read run also checks the mapping and the model's time origin: each slice's clock edge on transistors must lie within a quarter UI of the model's edge at the same codes, where a swapped slice would be a whole UI away. They agreed within 0.6 ps at tt, 2.6 ps at ss and 0.6 ps at ff (`signoff sim signoff/almeye.toml lane --corner tt`, and ss and ff, schematic). The model's slicer-input eye centre lay 0.5 to 1.3 ps before the transistors', and every trained sampling instant lay within 3.2 ps of the transistors' eye centre. The driver code still comes from the DC run, because training does not touch the logic's DRV register, and the DC run carries no mismatch.
+
+## Breakpoints set the lane's time step
+
+With the trained codes and without the front-end and slice-edge runs, the lane still took 940 CPU s at tt, not counting the block runs, so it could not fit in 15 CPU minutes with them. The accepted steps had a median of 1.3 ps, and only 16% of them reached the 3 ps limit. Each corner of a PULSE or PWL source is a breakpoint, after which ngspice cuts the step to a tenth and the integration order to one. The eight phases and the data sources put a corner every 6 ps, so the solver was always climbing back from a cut step. The phases and the data now come from behavioural sources (B with `u()`, `floor()` and `pwl(time, ...)`) that draw the same waveforms without breakpoints, and the charge tolerance went from 10 to 100 fC. Over the whole tt read run at the same codes and draw, with both runs side by side, the CPU time fell from 444 to 238 s, the slicer-input eye went from 267.1 to 264.1 mV, its width from 0.892 to 0.888 UI, and the clocks moved 0.5 ps further from the eye centre. Against a run of the first 3.5 ns with a 1 ps step limit and a relative tolerance of 5e-4, the slicer-input waveform differed by 6.6 mV rms with the new sources and 3.8 mV rms with the old ones.
+
+## pwl() in a B source goes on past its last point
+
+The first write run with behavioural sources counted 3 errors in 128 bits, from 9.4 ns on. ngspice's `pwl()` in a B source extrapolates along its last segment, so each write data source ran off toward large voltages after its last edge, and the clock divider slowed by 0.9 ps a cycle. Every data source now ends with a point 1 us later at its last level.
+
+## The eye's open span was cut at the bit boundary
+
+The slicer-input eye was folded from the latency that correlated best with the bits, which can put the fold inside the open eye. The width then counted only the part of the eye after the fold, 0.808 UI in one tt run against 0.876 UI with the eye centred. The lane now folds again with the eye centred in the UI, as the model's eye does, and both eyes of the comparison are measured this way.
+
+## CPU seconds of runs in parallel
+
+ngspice.run reports the CPU seconds of the children that finished while it ran, so with the read and write runs in parallel the write's figure also held the read's (611 s, against 274 s for the same deck run alone). The lane prints CPU seconds for each part of the bench and, as `cpu_seconds`, the total of its own process and all its children.
+
+## Shorter preambles
+
+At tt the slicer inputs settle by 0.9 ns, the first correct demux word comes at the clk2g edge of 1.9 ns, and the first written bit reaches the far end at 2.0 ns, at ss at 2.0 ns too. The slicer eye now starts at 1.2 ns and the write check at 2.1 ns, after the first two written bits, which still carry the long run of ones that the pad holds through tx_rst. The write run ends at 10.35 ns.
+
+The read run first ended at 9.5 ns, and at ss it compared 120 bits. clk2g's phase follows slice 0's clock, so it moves with the trained PI code: the first sampled word after 1.8 ns came at 1.902 ns at tt (code 58) and at 2.045 ns at ss (code 11), so at ss only 15 words fell before 9.5 ns. The read run now ends 16 words and the sampling delay after 1.8 ns, at 9.85 ns, which holds 16 words at any phase.
