@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+SEED ?= 3
 CELLS := rx_odt ctle strongarm offset_dac pi clkbuf_trim rx_retime rx_demux2 \
          tx_clkdiv tx_retime2 tx_mux4 pod_predriver pod_leg
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -47,8 +48,12 @@ signoff: netlists
 pending:
 	@cat signoff/pending
 
+# one seed's offsets and skews before and after trim, transistors at the trained codes
+cal: netlists
+	CORNER=$(CORNER) $(PYTHON) benches/mismatch.py --seed $(SEED)
+
 # targets of the specification that are not built yet
-cal scan wireload datasheet cal-sweep:
+scan wireload datasheet cal-sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -6,12 +6,22 @@ from logic_tb.codes import DQS, SLICES
 from logic_tb.runner import build, run_group
 
 
+def parameters_name(path):
+    return str(path) if str(path) == "ideal" else str(Path(path).resolve())
+
+
 def train(params_path, folder, seed=1):
     """Train the byte logic from reset on the model built from a parameters file ("ideal" for the analytic
-    parameters). Returns the flag (None when training ended without one), training_us from reset release to
-    done (None with a flag), the codes of every DQ and slice, and the trace of steps as (time_us, step).
-    Raises RuntimeError when the simulation fails."""
-    params = str(params_path) if str(params_path) == "ideal" else str(Path(params_path).resolve())
+    parameters), or from a list of eight files, one for each DQ. Returns the flag (None when training ended
+    without one), training_us from reset release to done (None with a flag), the codes of every DQ and slice,
+    the model's worst offset (mV) and skew (ps) of every DQ at those codes where training ended with no flag,
+    and the trace of steps as (time_us, step). Raises RuntimeError when the simulation fails."""
+    if isinstance(params_path, (list, tuple)):
+        if len(params_path) != DQS:
+            raise ValueError(f"training takes one parameters file or {DQS}, not {len(params_path)}")
+        params = [parameters_name(path) for path in params_path]
+    else:
+        params = parameters_name(params_path)
     case = {"name": "train", "params": params, "seed": int(seed), "delay_ps": [0.0] * DQS,
             "offset_mv": [[0.0] * SLICES for _ in range(DQS)], "skew_ps": [[0.0] * SLICES for _ in range(DQS)],
             "max_core_cycles": 12000}
@@ -21,4 +31,5 @@ def train(params_path, folder, seed=1):
         raise RuntimeError(f"training simulation failed: {result['error']}")
     flag = result["flag"]
     return {"flag": flag, "training_us": None if flag else result["training_us"], "codes": result["codes"],
+            "offset_after_mv": result.get("offset_after_mv"), "skew_after_ps": result.get("skew_after_ps"),
             "trace": [tuple(item) for item in result["trace"]]}

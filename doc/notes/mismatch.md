@@ -1,0 +1,104 @@
+# Mismatch bench design notes
+
+The mismatch bench (`benches/mismatch.py`) checks that the offset DACs and the switched-load trims make four interleaved slices with threshold mismatch behave as one. It works on transistors, at the codes that the byte logic finds on the model. It runs seeds 1 to 8 at one corner. The block runs that do not depend on the slice (`blocks.shapes`) are taken once without mismatch, and each seed's own runs (`blocks.draw`) give that seed's model. The logic then trains all eight DQ in one cocotb run, seed k on DQ k-1, and every seed's four slices are measured again on transistors at the codes of their DQ. Every transistor carries a `delvtrand` of sigma 12 mV/sqrt(nfin) from `almeye.mismatch`, keyed as in the lane, so a slice's slicer, DAC, interpolator and trim buffer have the same draw in the block runs, in this bench and in the lane.
+
+`make cal SEED=3` runs the same chain for one seed. It trains the byte with that seed's model on every DQ, takes the codes of DQ SEED-1, measures each slice before trim (DAC code 0, trim 32) and after, and prints a table with a row a slice.
+
+## What is measured
+
+| Figure | Definition |
+|---|---|
+| `offset_after_trim_mv` | The slicer-input level at which a slice decides one and zero equally often, at its trained DAC and trim codes, less the CTLE's differential output with the pad at VREF in the same draw. The worst slice of all seeds, absolute |
+| `offset_range_mv` | The thresholds at DAC codes +31 and -31 less the threshold at code 0, each with the trim at its trained code. The smaller side of the worst slice |
+| `skew_after_trim_ps` | A slice's instant is the delay of a 12 ps edge at the CTLE input at which the slice decides one and zero equally often, at all its trained codes, the mean of a rising and a falling edge. The figure is the largest difference between two slices' instants after n UI is taken out, worst seed |
+| `skew_range_ps` | The move of a slice's clock edge from its trained trim code to codes 0 and 63. The smaller side of the worst slice |
+| `cal_level_pad_mv`, `cal_level_slicer_mv` | R10: the line is held at VDDQ by the termination, then the cal switch closes. The pad against VREF and the slicer input against the reference, `cal_settle` (200 ns) later, with seed 1 |
+
+Because the offset is read against the same draw's CTLE output at VREF, a CTLE offset that the trained DAC cancels does not count against the slice. The bench also prints every slice's figures by seed, the skew from rising and from falling edges alone, each slice's aperture (its instant less its clock edge), the model's own offset and skew after training, and `cpu_seconds` (its own and its children's).
+
+## Decks
+
+Each seed has three decks, and the bench runs them four at a time with one thread each.
+
+| Deck | Contents | Segments |
+|---|---|---|
+| `transfer_seed<k>` | CTLE and termination, the pad swept ±120 mV about VREF (DC) | the CTLE's differential output against the pad, and the reference at VREF |
+| `chain_seed<k>` | For each slice, its interpolator fed by the bench phases, its trim buffer, slicer and DAC, and its own copy of the pad, termination (off) and CTLE, driven through 25 ohm. rx_retime on the clocks, on the pins that carry a whole slice load | rising and falling edge searches at the trained codes (and at DAC 0, trim 32 for `make cal`), then two cycles at trim 0 and two at trim 63 |
+| `offsets_seed<k>` | For each slice, its trim buffer from ph0, slicer and DAC, and its own pad, termination and CTLE, the pad held at a level about VREF | threshold searches at the trained codes, at DAC 0, at +31 and at -31, the trim at its trained code |
+| `cal_level_seed1` | Pad, 15 idle write legs, termination, CTLE and four idle slicers, the channel, an idle DRAM and the two aggressors idle | one transient of 202 ns |
+
+Every search is an integrator inside the deck that moves after each decision by a halving step toward the answer. Rising edge searches decide in even cycles and falling ones in odd cycles. The four slices of a deck decide in the same cycles. The first steps are 3 ps, 2 mV at the trained codes and 8 mV at the DAC's ends, and the last are 0.1875 ps, 0.125 mV and 0.25 mV. A search starts where the draw's model puts the answer. A search that stepped the same way every time ran to the end of its reach, so its deck fails and runs again with every first step doubled, up to twice. The bench checks that each window opens at least 85 ps after the slice's real clock edge and that the slicer holds its decision through it.
+
+An instant is read at the pad. It is the search's final edge plus the delay from the source's edge centre to the pad's crossing of VREF, read on the last edge of the search (about 5.0 ps at tt). An offset is the CTLE's transfer at the pad level found, less the reference.
+
+The chain deck keeps the slice's whole clock path with its real load, because the instant is the interpolator's phase at its code, plus the trim, plus the slicer's aperture, and the DAC's capacitance on one integrating node moves the aperture (R9). The three other slicers on the CTLE output stand as 5 fF of ideal capacitance on each output, which moves every slice's instant alike.
+
+## Cost
+
+The bench took 1,735 CPU s at tt, 1,712 at ss and 1,882 at ff, against the plan's 12 CPU minutes (720 s). At tt that was 578 s of block runs (the shapes and eight draws), 57 s of training and 1,100 s of transistor decks. Of the decks' wall time, the eight chain decks took 771 s, the eight offset decks 313 s and the cal level 16 s. A chain deck holds 978 drawn transistors and runs 17 cycles, an offset deck 458 transistors and 25 cycles. Device evaluation is over 90% of a deck's time, about 14 us a transistor a Newton iteration, so a deck costs its transistor count times its time points.
+
+These changes brought a chain deck at tt without mismatch from 300 to 76 CPU s:
+
+| Setting | CPU s |
+|---|---|
+| PULSE phases and PWL windows, Gear, 2 ps largest step, offsets in the same deck (33 cycles) | 300 |
+| Offsets in a deck of their own with no interpolators (18 cycles) | 139 |
+| Interpolators fed with the phases turned by two a slice, so that the four slices decide together | 144 |
+| Behavioural phases and windows that set no breakpoints, trapezoidal rule, 3 ps largest step | 76 |
+
+The last setting's instants agree with a run of PULSE phases at 1 ps and reltol 1e-4 within that run's 0.25 ps steps. A largest step of 5 ps under Gear put the instants 1.0 ps late and the trim's early reach 1.1 ps short, and 6 ps in the offset deck moved a threshold by 0.48 mV, so neither is used.
+
+## Figures
+
+Schematic netlists with mismatch, `python3 benches/mismatch.py` with CORNER set, on the tree of commit 0dd78b6 with this bench. The ss run drew its two rx_retime loads by their own instance paths, before they took the key `rx.retime`; they are gate loads only.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `offset_after_trim_mv` | 1.97 (seed 7) | 4.37 (seed 3) | 1.27 (seed 5) | at most 6 |
+| `offset_range_mv` | 43.4 (seed 4) | 39.8 (seed 4) | 44.9 (seed 4) | at least 36 |
+| `skew_after_trim_ps` | 2.05 (seed 8) | 4.46 (seed 3) | 1.21 (seed 6) | at most 2 |
+| `skew_range_ps` | 11.0 (seed 2) | 6.06 (seed 2) | 8.55 (seed 2) | at least 6 |
+| `cal_level_pad_mv` | -0.017 | 1.92 | -0.028 | |
+| `cal_level_slicer_mv` | -0.016 | 1.65 | -0.029 | |
+| `cpu_seconds` | 1,735 | 1,712 | 1,882 | 720 |
+
+`make cal SEED=3` at tt (schematic, seed 3, same tree, 435 CPU s). The skew after trim of the four slices is 1.11 ps.
+
+| Slice | DAC | Trim | Offset before, mV | Offset after, mV | Skew before, ps | Skew after, ps |
+|---|---|---|---|---|---|---|
+| 0 | +0 | 37 | 0.21 | 0.21 | -1.63 | 0.05 |
+| 1 | -4 | 34 | 7.47 | 1.57 | 0.50 | 0.46 |
+| 2 | +4 | 32 | -4.79 | 1.65 | 0.86 | 0.14 |
+| 3 | +2 | 32 | -1.98 | 1.36 | 0.27 | -0.65 |
+
+A slice's skew in the table is its instant less the mean of the four.
+
+## Design failures
+
+### Skew after trim over 2 ps at tt and ss
+
+The skew after trim was 2.05 ps at tt (seed 8) and 4.46 ps at ss (seed 3, and four other seeds over 2 ps), where the model had trained the same DQ to 0.76 and 1.44 ps. The model's instant of a slice is its interpolator's phase at its code plus its trim delay plus one aperture, and the transistors differ from it in both parts.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Clock edge against the model's, mean | -0.03 ps | -1.91 ps | +0.20 ps |
+| Clock edge against the model's, rms about the mean | 0.38 ps | 1.02 ps | 0.40 ps |
+| Largest spread of that miss within a seed | 1.18 ps | 2.77 ps | 0.99 ps |
+| Largest spread of the apertures within a seed | 0.91 ps | 1.09 ps | 0.58 ps |
+| Largest skew the model itself keeps after training | 0.86 ps | 1.68 ps | 0.64 ps |
+
+The clock edge misses because the draw reads each interpolator at one code a sector and each trim at its ends and mid-scale, and corrects the shapes in between. The aperture misses because the model has slice 0's aperture without mismatch for every slice and every DAC code. Across the 32 slices at tt the aperture grows by 0.045 ps a code of DAC magnitude (correlation 0.39), which is R9's effect, and seed 8 slice 1 at code -6 sits 0.52 ps after its seed's mean.
+
+Fix, not applied, because the block runs and the logic are not this bench's: give each slice of a draw its own aperture at its DAC code, read the interpolator at more codes, and find why the clock runs at ss miss by 1.9 ps on average and 1.0 ps rms. The bench prints both parts of every slice's miss (`seed<k>.slice<n>.clock_after_ps` and `aperture_after_*`), so it shows whether a fix works.
+
+### The DAC's reach depends on the trim
+
+With seed 1 at tt, the thresholds at DAC codes +31 and -31 of slices 0 to 2 moved toward code 0 by 0.5 to 1.0 mV when the trim went from 0 to 32, and by 0.9 to 1.0 mV more from 32 to 63. The trim's load slows the clock edge that reaches the slicer, and the DAC's shift depends on how fast the tail turns on. The offset deck therefore reads every DAC code with the trim at its trained code, and the chain deck reads the trim's ends on its own.
+
+### The range from the trained code is short
+
+Read from each slice's trained threshold, the DAC's upper reach was 34.9 mV for seed 2 slice 1 at tt, whose raw offset of -10.2 mV the DAC cancels at code +7. From code 0 the same slice reaches 45.8 mV up and 48.7 mV down. The row counts the reach from code 0, the DAC's own range, so the offset deck reads code 0 too.
+
+### The model's start points at ss and at the DAC's ends
+
+At ss the transistors' instants came 0.1 to 4.9 ps before the searches' start points from the draw's model (about 3 ps on average), where at tt they were within 1.25 ps. With a first step of 2 ps six of eight chain decks at ss ran to the end of a search and ran again. The first step is now 3 ps, which reaches 5.8 ps. The model also carries slice 0's DAC table without mismatch for every slice, and it put the thresholds at codes +31 and -31 up to 5.75 mV too far out (seed 4, tt), so the searches at the DAC's ends start with an 8 mV step.
