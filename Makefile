@@ -43,7 +43,10 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
-	signoff run signoff/almeye.toml
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
 
 pending:
 	@cat signoff/pending

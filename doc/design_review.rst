@@ -23,7 +23,8 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - Threshold centring is removed. Each slice keeps its offset code, and the ODT shift is carried in the eye
        budget.
      - The logic bench checks in every training case that the trained DAC codes equal those of step 1 (model).
-       The mismatch bench's offset_after_trim_mv on transistors is not built.
+       The sign-off bench ``mismatch`` measures every slice's offset on transistors at the codes trained on each
+       draw's model, seeds 1 to 8 at tt, ss and ff (row offset_after_trim).
    * - R2
      - A slice 55 mV off with a +/-45 mV DAC ends its search at full scale and training reports success.
      - high
@@ -35,8 +36,9 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - high
      - The trim spans at least +/-8 ps at every corner in steps of at most 1 ps, and the common PI code moves the
        mean trim to mid-scale before a second trim pass.
-     - ``benches/clkbuf.py`` at tt, ss and ff (span and step of the transistor clkbuf_trim). The row
-       skew_trim_range needs the mismatch bench, which is not built.
+     - ``benches/clkbuf.py`` at tt, ss and ff (span and step of the transistor clkbuf_trim), and the sign-off
+       bench ``mismatch``, which reads every trim's reach from its trained code on transistors with mismatch
+       (row skew_trim_range).
    * - R4
      - Linear sweeps run DQ by DQ on one eye-scan engine take about 72 us against 20 us.
      - high
@@ -53,7 +55,8 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - Eight seeds of full sweeps cost about 51 CPU minutes a corner.
      - high
      - Only what a draw changes is rerun, four jobs at a time, and every bench has a CPU budget.
-     - The lane prints ``cpu_seconds``. The mismatch bench is not built.
+     - The lane and the mismatch bench print ``cpu_seconds``. The mismatch bench reruns only what a draw changes,
+       but misses its 12-minute budget (``signoff/pending``, mismatch_cpu).
    * - R7
      - A binary PI code step from 31 to 32 passes through 0 or 63 and adds or drops a clock edge.
      - medium
@@ -71,13 +74,17 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - Half-scale DAC capacitance delays one slice's aperture by about 1.4 ps, which the clock pins do not show.
      - medium
      - Skew is taken at the sampling instants, found from a fast edge at the CTLE input.
-     - Not yet covered. The mismatch bench is not built.
+     - The sign-off bench ``mismatch`` takes each slice's instant from a fast edge at the CTLE input with the
+       slice's whole clock path, slicer and DAC at the trained codes (row skew_after_trim). It shows the aperture's
+       spread within a seed and its growth with DAC magnitude, which the model does not yet carry, so the row
+       stands in ``signoff/pending``.
    * - R10
      - A cal switch of 1 to 3 kohm leaves 5 to 55 mV on the 9 pF line after 32 ns.
      - medium
      - The cal switch is at most 300 ohm, offset calibration waits 200 ns, and the line's RC goes into the model.
-     - ``benches/frontend.py`` measures the cal switch at every corner. The cal-mode run of the line from VDDQ is
-       not built.
+     - ``benches/frontend.py`` measures the cal switch at every corner. The sign-off bench ``mismatch`` runs cal
+       mode from VDDQ with the channel, idle DRAM and aggressors, and reads the pad against VREF 200 ns later
+       (``cal_level_pad_mv``: -0.02, 1.92 and -0.03 mV at tt, ss and ff, schematic with seed 1).
    * - R11
      - At ss the pad's low level is about 20 mV above an lvt threshold, so the CTLE pair nearly cuts off.
      - medium
@@ -111,8 +118,8 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - The PI move ends on a direction reversal and keeps the better code, and the trim is sized for 6 ps plus
        half the largest PI step.
      - The sign-off bench ``pi`` prints the largest one-code step, at most 1.74 codes (ff), so half a step is at
-       most 3.4 ps and the trim needs 9.4 ps a side. ``benches/clkbuf.py`` gives -10.0/+9.4 ps at ff, which just
-       covers it. The logic bench's case pi_step_sweep delays DQ k by k times 0.5 ps over a PI step, and trains with
+       most 3.4 ps and the trim needs 9.4 ps a side. ``benches/clkbuf.py`` gives -10.5/+10.2 ps at ff with the
+       trim's switch inverters sized like their switches. The logic bench's case pi_step_sweep delays DQ k by k times 0.5 ps over a PI step, and trains with
        no flag.
    * - S4
      - Slices placed symmetrically about a crossing of the wrong slope vote to a tie, and phase search never
@@ -216,9 +223,11 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - At ff the model's in-slice clock walk gives a largest interpolator step of 6.69 ps and a late trim side of
        8.86 ps, against 6 ps plus half a step (9.35 ps). The CLK0101 pass of L2 needs 1.5 to 2 ps more on that side.
      - medium
-     - None yet. A seventh trim bit or a load whose delay depends less on the corner is open.
-     - Not yet covered. The row skew_trim_range needs the mismatch bench. The model trains at ff with no flag on
-       nominal parameters (``benches/model.py``). Listed as trim_reach_ff in ``signoff/pending``.
+     - The trim's switch inverters got the fins of their switches, which moved the late side at ff to 10.2 ps
+       (``benches/clkbuf.py``, schematic).
+     - The sign-off bench ``mismatch`` reads each trim's reach from its trained code on transistors with mismatch
+       (row skew_trim_range, smaller side 8.55 ps at ff, 6.06 ps at ss). The lane and the model train at ff with
+       no flag on seed 1.
    * - C3
      - tx_rst reaches each tx_retime2 lane flip-flop on every edge of its clock, so its release can fall in a lane's
        setup and hold window (5 ps after lane 0's ph4 edge at ss in the lane bench).

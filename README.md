@@ -19,7 +19,7 @@ almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and tr
 
 The transistor figures below are from ngspice on the schematic netlists (no layout exists), with junction areas and estimated wire loads. The training time and the model's eye come from the link model, whose every parameter was measured by transistor block runs at the same corner. A short transient proves no low error rate, so each error count is given with the number of bits compared, and an error rate from the model is an estimate that assumes 1 mV rms of noise at the slicer input and 1 ps rms of random jitter.
 
-Each figure was printed by the benches of `signoff run signoff/almeye.toml` in a clean clone, on the tree of this commit, and the same figures come from `make lane`, `make model` and `make logic` at a corner. The lane rows use the codes set by rule (see below), not the codes that training finds, and mismatch is off.
+Each figure was printed by the benches of `signoff run signoff/almeye.toml` in a clean clone, on the tree of this commit, and the same figures come from `make lane`, `make model`, `make logic` and `make cal` at a corner. Every transistor carries a threshold mismatch of sigma 12 mV/sqrt(nfin). The lane uses mismatch seed 1: its block runs give the link model of that draw, the byte logic trains on it, and the transistor lane runs at the codes that the logic found for DQ 0. The mismatch bench does the same for seeds 1 to 8 and measures each slice again on transistors at its trained codes.
 
 | Row of the specification | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -37,9 +37,11 @@ Each figure was printed by the benches of `signoff run signoff/almeye.toml` in a
 | Logic bench, failed cases of those run | 0, at least 6 cases | 0 of 21 (skew after trim 0.57 to 1.06 ps on the tt block-run parameters) | | | logic | model |
 | Calibration beyond range ends in a flagged time-out | at least 1 | 1 | | | logic | model |
 | Unknown outputs after reset, clk_core still | 0 | 0 | | | logic | Icarus |
-| Offset after trim, trim range | 6 mV, +/-36 mV | not built | | | mismatch | |
-| Skew after trim, trim range | 2 ps, +/-6 ps | not built | | | mismatch | |
-| Model against transistors | 20% | not run | | | lane | |
+| Offset after trim, worst slice of 8 seeds | at most 6 mV | 1.97 mV | 4.37 mV | 1.27 mV | mismatch | schematic |
+| Offset trim range, smaller side | at least 36 mV | 43.4 mV | 39.8 mV | 44.9 mV | mismatch | schematic |
+| Skew after trim, worst seed | at most 2 ps | 2.05 ps, not met | 4.46 ps, not met | 1.21 ps | mismatch | schematic |
+| Skew trim range, smaller side | at least 6 ps | 11.0 ps | 6.06 ps | 8.55 ps | mismatch | schematic |
+| Model against transistors, eye height and width | at most 20% | 0.54%, 0% | 4.16%, 1.91% | 2.94%, 1.46% | lane | model and schematic |
 
 The model's smallest decision margin at the trained codes is 62.2, 51.0 and 80.5 times the assumed noise and jitter at tt, ss and ff, so its error-rate estimate rounds to zero, and its bathtub is 0.70, 0.64 and 0.65 UI wide at an estimated 1e-12 (`make model`).
 
@@ -51,7 +53,7 @@ Other block figures come from the block benches, which are not sign-off benches.
 
 The plots are drawn by `tools/plots.py` from a tt lane run (`make lane CORNER=tt`) and from an ac run of the channel.
 
-The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: nothing is measured on transistors after trim, because the mismatch bench is not built and the lane does not yet run the trained codes, and the logic has no layout flow yet.
+The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: the skew after trim at tt and ss, because the model's sampling instants differ from the transistors' by up to about 2 ps at ss (each interpolator is read at one code a sector, and every slice gets slice 0's aperture at every DAC code), and the logic has no layout flow yet. `signoff/crossed.toml` holds one case from the crossed corners (slow devices at -40 C), and its run ends in its own verdict.
 
 ## Getting started
 
@@ -67,20 +69,15 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run takes 13 to 14 CPU minutes at one corner (777, 758 and 840 s at tt, ss and ff in the sign-off run), and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner (672 to 684 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off, as CI does. A clean clone passed `.ci/run` up to the sign-off verdict in 20 minutes on 8 cores.
+`make lane` builds the leaf netlists from the schematics first. A lane run takes 11 to 14 CPU minutes at one corner (798, 642 and 782 s at tt, ss and ff in the runs of the lane's design notes), block runs and training included, and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does.
 
 ## Codes in the lane
 
-The lane does not yet run the training, so it sets every code by this rule, and the same rule stands in `signoff/pending`:
+The lane takes the offset DAC, trim and PI codes of every slice from the training of DQ 0 on the model of its own draw, and the driver code from a DC run of the driver at the corner (the code whose pull-down impedance at VDDQ/2 is closest to 40 ohm), which stands in for the impedance calibration that sets the driver register. The lane prints every code it used.
 
-| Code | Rule |
-|---|---|
-| Offset DAC (each slice) | mid-scale, magnitude 0 |
-| Clock trim (each slice) | mid-scale, 32 |
-| Driver code | the code whose pull-down impedance at VDDQ/2 is closest to 40 ohm, from a DC run of the driver at the corner |
-| Common PI code | the code that puts slice 0's clock edge at the centre of the eye at the slicer inputs, from a transistor run of the pad, channel and front end and a transistor run of one slice's clock path at code 0. Slice n runs at that code plus 16n |
+## Mismatch
 
-Mismatch is off in the lane.
+Mismatch is a `delvtrand` on every transistor, drawn with sigma 12 mV/sqrt(nfin) from a named seed (`almeye/mismatch.py`). A device's draw depends only on the seed and the device's place in the slice (slice n's slicer, DAC, interpolator and trim buffer, the CTLE, the termination), so the block runs, the lane and the mismatch bench see the same draw of the same device. The mismatch bench runs the block runs that do not depend on the slice once without mismatch, each seed's own runs (offsets, each interpolator at one code a sector, each trim at its ends), one training of the byte with seed k on DQ k-1, and then measures every slice on transistors at its trained codes. A slice's offset is the slicer-input level at which it decides one and zero equally often, against the CTLE's output with the pad at VREF in the same draw. Its sampling instant is the delay of a fast edge at the CTLE input at which it does so, with its whole clock path at the trained codes. The bench also reads the line against VREF at the end of `cal_settle` in cal mode from VDDQ.
 
 ## Training
 
