@@ -47,7 +47,7 @@ The model's smallest decision margin at the trained codes is 62.2, 51.0 and 80.5
 
 The project's own rows hold the retiming and demux timing at every corner (bench `timing`, schematic). With the logic's clock root on clk2g, the demux setup margins are 28.5, 38.6 and 27.5 ps and the hold margins 50.9, 32.6 and 62.2 ps at tt, ss and ff. The retiming margins with a slice moved by 8 PI codes are at least 60 ps, two write slices of a byte whose ph0 differ by 10 ps put their words in the same UI, and no bit errs through the retiming, demux and write serializer.
 
-Other block figures come from the block benches, which are not sign-off benches. At tt the CTLE peaks by 5.0 dB at 8 GHz with -0.35 dB of DC gain at 0.99 mW, the termination is 40.3 ohm, the cal switch is at most 165 ohm (243.5 ohm at ss), and the offset DAC spans +/-46.5 mV in steps of at most 1.8 mV (`benches/frontend.py`, `benches/slicer.py`). With a whole slice clock load, the clock trim spans -15.9/+14.5 ps at tt, -22.3/+16.0 ps at ss and -10.7/+10.1 ps at ff in steps of at most 0.87 ps, and the four slice clocks agree within 0.14 ps (`benches/clkbuf.py`).
+Other block figures come from the block benches, which are not sign-off benches. At tt the CTLE peaks by 5.0 dB at 8 GHz with -0.35 dB of DC gain at 0.99 mW, the termination is 40.3 ohm, the cal switch is at most 165 ohm (243.5 ohm at ss), and the offset DAC spans +/-46.5 mV in steps of at most 1.8 mV (`benches/frontend.py`, `benches/slicer.py`). With a whole slice clock load, the clock trim spans -15.4/+14.8 ps at tt, -21.7/+16.5 ps at ss and -10.5/+10.2 ps at ff in steps of at most 0.74 ps, and the four slice clocks agree within 0.15 ps (`benches/clkbuf.py`).
 
 ![Slicer-input eye at tt](doc/read_eye.png) ![Write eye at the DRAM pad, tt](doc/write_eye.png) ![Channel loss](doc/channel_loss.png)
 
