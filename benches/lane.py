@@ -325,14 +325,20 @@ def slicer_eye(time, difference, sent, threshold=0.0, bits=None):
     return found, latency, first, last
 
 
+def settled_clock_edges(time, columns, n, vdd):
+    """Rising edges of slice n's clock after the bench has settled."""
+    edges = measure.crossings(time, columns[f"xdq.xrx.clk{n}"], vdd / 2)
+    edges = edges[edges > SETTLED]
+    if edges.size == 0:
+        raise LaneError(f"slice {n} clock has no edge after {SETTLED} s")
+    return edges
+
+
 def sampling_error(time, columns, latency, centre, vdd):
     """Mean time of the slices' clock edges after the eye centre, wrapped to within half a UI."""
     errors = []
     for n in range(SLICES):
-        edges = measure.crossings(time, columns[f"xdq.xrx.clk{n}"], vdd / 2)
-        edges = edges[edges > SETTLED]
-        if edges.size == 0:
-            raise LaneError(f"slice {n} clock has no edge after {SETTLED} s")
+        edges = settled_clock_edges(time, columns, n, vdd)
         offset = (edges - latency - centre) % UI
         errors += list(np.where(offset > UI / 2, offset - UI, offset))
     return float(np.mean(errors)), float(np.ptp(errors))
@@ -344,10 +350,7 @@ def clock_agreement(time, columns, params, codes, vdd):
     starts at PHASE_START."""
     differences = []
     for n in range(SLICES):
-        edges = measure.crossings(time, columns[f"xdq.xrx.clk{n}"], vdd / 2)
-        edges = edges[edges > SETTLED]
-        if edges.size == 0:
-            raise LaneError(f"slice {n} clock has no edge after {SETTLED} s")
+        edges = settled_clock_edges(time, columns, n, vdd)
         expected = PHASE_START + params.pi[n, codes.pi[n]] + params.trim[n, codes.trim[n]]
         offset = (edges - expected + CYCLE / 2) % CYCLE - CYCLE / 2
         differences.append(float(np.median(offset)))
