@@ -35,9 +35,9 @@ PHASE_PINS = " ".join(f"ph{k}" for k in range(7, -1, -1))
 POWER_UP = 100e-12
 PHASE_START = 200e-12
 SOURCE_OHM = 200
+# Decks that decided from cycle 1 moved instants by up to 0.75 ps and thresholds by up to 0.71 mV at tt
 FIRST_CYCLE = 2
 SETTLE_CYCLES = 2
-CLOCK_CYCLES = 2
 WINDOW = 44e-12
 MAX_STEP = 3e-12
 RESOLVED = 0.4
@@ -142,7 +142,7 @@ def signed_dac(raw):
 @dataclass
 class Segment:
     """Cycles in which every slice of a deck runs one kind of search at one set of codes: 'instant' (a rising
-    and a falling edge search in turn), 'offset' (a level search) or 'clock' (codes held, the clock read)."""
+    and a falling edge search in turn) or 'offset' (a level search)."""
     name: str
     kind: str
     steps: list
@@ -152,9 +152,7 @@ class Segment:
 
     @property
     def cycles(self):
-        if self.kind == "instant":
-            return 2 * len(self.steps)
-        return len(self.steps) if self.kind == "offset" else CLOCK_CYCLES
+        return 2 * len(self.steps) if self.kind == "instant" else len(self.steps)
 
     @property
     def last(self):
@@ -182,12 +180,12 @@ class Deck:
     def __post_init__(self):
         cycle = FIRST_CYCLE
         for name, kind, steps, dac, trim in self.rows:
-            if self.segments and kind != self.segments[-1].kind and "clock" not in (kind, self.segments[-1].kind):
+            if self.segments and kind != self.segments[-1].kind:
                 cycle += SETTLE_CYCLES
             cycle += kind == "instant" and cycle % 2
             self.segments.append(Segment(name, kind, list(steps), list(dac), list(trim), cycle))
             cycle += self.segments[-1].cycles
-        self.cycles = cycle + 1
+        self.cycles = cycle
 
     def decision_time(self, n, cycle):
         return self.clock[n] + cycle * CYCLE
@@ -210,28 +208,30 @@ class Deck:
         return next(item for item in self.segments if item.name == name and item.kind == kind)
 
     def stop(self):
+        """One cycle after the last decisions, which covers the last window and the code change after it."""
         return max(self.decision_time(n, self.cycles) for n in range(SLICES))
 
 
 def chain_deck(seed, codes, clock, guesses, before=False, widen=0):
     """The sampling instants of every slice with its own interpolator, trim buffer, slicer and DAC at its
-    codes, then its clock at the trim's two ends."""
+    codes. The trim's reach comes from the draw's own trim runs, so the deck does not step the trim."""
     instant = search_steps(INSTANT_FIRST_STEP * 2 ** widen, INSTANT_RESOLUTION)
     rows = [("after", "instant", instant, codes.dac, codes.trim)]
     if before:
         rows.append(("before", "instant", instant, [0] * SLICES, [TRIM_MID] * SLICES))
-    rows += [("early", "clock", [], codes.dac, [0] * SLICES), ("late", "clock", [], codes.dac, [CODES - 1] * SLICES)]
     return Deck(seed, "chain", list(codes.pi), list(clock), rows, guesses)
 
 
 def offset_deck(seed, codes, guesses, before=False, widen=0):
-    """The threshold of every slice at its codes, then at DAC code 0 and the DAC's two ends with the trim
-    left at its code, since the DAC's gain moves with the clock edge that the trim shapes."""
+    """The threshold of every slice at its codes, then at the DAC's two ends with the trim left at its code,
+    since the DAC's gain moves with the clock edge that the trim shapes. For make cal also at DAC code 0, with
+    the trim at its code and at mid-scale."""
     trained = search_steps(OFFSET_FIRST_STEP * 2 ** widen, OFFSET_RESOLUTION)
     span = search_steps(RANGE_FIRST_STEP * 2 ** widen, RANGE_RESOLUTION)
-    rows = [("after", "offset", trained, codes.dac, codes.trim), ("zero", "offset", trained, [0] * SLICES, codes.trim)]
+    rows = [("after", "offset", trained, codes.dac, codes.trim)]
     if before:
-        rows.append(("before", "offset", trained, [0] * SLICES, [TRIM_MID] * SLICES))
+        rows += [("zero", "offset", trained, [0] * SLICES, codes.trim),
+                 ("before", "offset", trained, [0] * SLICES, [TRIM_MID] * SLICES)]
     rows += [("top", "offset", span, [raw_dac(31)] * SLICES, codes.trim),
              ("bottom", "offset", span, [raw_dac(-31)] * SLICES, codes.trim)]
     clock = [PHASE_START + sources.ramp(sources.EDGE) / 2 + BUFFER_DELAY] * SLICES
@@ -532,10 +532,14 @@ def clock_edge(waves, n, deck, cycle, level):
 @dataclass
 class SliceFigures:
     """One slice's transistor figures: instants as absolute deck times, clock edges against their expected
-    times, offsets at the slicer input against the reference, in seconds and volts."""
+    times, offsets at the slicer input against the reference, in seconds and volts. The trim's reach (early,
+    late) from the trained code and the threshold at DAC code 0, from which the DAC's reach counts, come from
+    the draw's runs unless a deck measured them."""
     instants: dict = field(default_factory=dict)
     clocks: dict = field(default_factory=dict)
     offsets: dict = field(default_factory=dict)
+    trim_reach: tuple = (float("nan"), float("nan"))
+    zero: float = float("nan")
 
     def instant(self, name):
         return float(np.mean(list(self.instants[name].values())))
@@ -549,8 +553,6 @@ def read_chain(waves, deck, vdd, vddq):
         for segment in deck.segments:
             figures.clocks[segment.name] = clock_edge(waves, n, deck, segment.last, vdd / 2) - \
                 deck.decision_time(n, segment.last)
-            if segment.kind != "instant":
-                continue
             figures.instants[segment.name] = {}
             for variable in ("rise", "fall"):
                 node = f"{variable}{n}_{segment.name}"
@@ -606,14 +608,28 @@ def seed_figures(found):
                 figures[f"skew_{name}_{variable}_ps"] = skew(instants) * 1e12
         if all(name in slice_.offsets for slice_ in found):
             figures[f"offset_{name}_mv"] = max(abs(slice_.offsets[name]) for slice_ in found) * 1e3
-    trims = [reaches(slice_.clocks["after"], slice_.clocks["early"], slice_.clocks["late"]) for slice_ in found]
-    dacs = [reaches(slice_.offsets["zero"], slice_.offsets["bottom"], slice_.offsets["top"]) for slice_ in found]
+    trims = [slice_.trim_reach for slice_ in found]
+    dacs = [reaches(slice_.zero, slice_.offsets["bottom"], slice_.offsets["top"]) for slice_ in found]
+    if not np.all(np.isfinite(np.concatenate([trims, dacs]))):
+        raise MismatchBenchError("a slice has no trim reach or no threshold at DAC code 0")
     figures["skew_range_ps"] = min(smaller_side(*reach) for reach in trims) * 1e12
     figures["offset_range_mv"] = min(smaller_side(*reach) for reach in dacs) * 1e3
     return figures
 
 
 # deck plans from the model of a draw
+def trim_reaches(params, codes):
+    """Each slice's trim reach (early, late) from its trained code to codes 0 and 63, read on the draw's trim
+    table, which the draw's own runs of the trim at 0, 32 and 63 anchor."""
+    return [reaches(params.trim[n, codes.trim[n]], params.trim[n, 0], params.trim[n, CODES - 1])
+            for n in range(SLICES)]
+
+
+def zero_thresholds(params):
+    """Each slice's threshold at DAC code 0 against the reference, from the draw's own threshold run."""
+    return [float(params.offset[n] - params.reference) for n in range(SLICES)]
+
+
 def clock_estimates(params, codes):
     """Each slice's clock edge in cycle 0 of a deck, from the draw's interpolator and trim curves."""
     return [PHASE_START + (params.pi[n, codes.pi[n]] + params.trim[n, codes.trim[n]]) % CYCLE for n in range(SLICES)]
@@ -721,8 +737,11 @@ def measure_seeds(bench, seeds, params, codes, before, cal_seed):
         found = {}
         for seed in seeds:
             found[seed] = chains[seed].result()
-            for slice_, thresholds in zip(found[seed], offsets[seed].result()):
+            zeros = zero_thresholds(params[seed])
+            for n, (slice_, thresholds) in enumerate(zip(found[seed], offsets[seed].result())):
                 slice_.offsets = thresholds
+                slice_.trim_reach = trim_reaches(params[seed], codes[seed])[n]
+                slice_.zero = thresholds.get("zero", zeros[n])
         levels = cal.result() if cal is not None else None
     return found, transfers, levels
 
@@ -742,9 +761,10 @@ def slice_lines(seed, n, figures, codes, clock):
                          f"{(value - clock[n] - figures.clocks[name]) * 1e12:.3f}")
     for name, value in sorted(figures.clocks.items()):
         lines.append(f"{prefix}.clock_{name}_ps = {value * 1e12:.3f}")
-    early, late = reaches(figures.clocks["after"], figures.clocks["early"], figures.clocks["late"])
-    below, above = reaches(figures.offsets["zero"], figures.offsets["bottom"], figures.offsets["top"])
-    lines += [f"{prefix}.trim_early_ps = {early * 1e12:.2f}", f"{prefix}.trim_late_ps = {late * 1e12:.2f}",
+    early, late = figures.trim_reach
+    below, above = reaches(figures.zero, figures.offsets["bottom"], figures.offsets["top"])
+    lines += [f"{prefix}.dac_zero_mv = {figures.zero * 1e3:.3f}",
+              f"{prefix}.trim_early_ps = {early * 1e12:.2f}", f"{prefix}.trim_late_ps = {late * 1e12:.2f}",
               f"{prefix}.dac_below_mv = {below * 1e3:.2f}", f"{prefix}.dac_above_mv = {above * 1e3:.2f}"]
     return lines
 
@@ -762,8 +782,8 @@ def cal_table(seed, found, codes):
         relative = (instants - instants[0] + CYCLE / 2) % CYCLE - CYCLE / 2
         spread[name] = (relative - relative.mean()) * 1e12
     for n, slice_ in enumerate(found):
-        early, late = reaches(slice_.clocks["after"], slice_.clocks["early"], slice_.clocks["late"])
-        below, above = reaches(slice_.offsets["zero"], slice_.offsets["bottom"], slice_.offsets["top"])
+        early, late = slice_.trim_reach
+        below, above = reaches(slice_.zero, slice_.offsets["bottom"], slice_.offsets["top"])
         rows.append(f"{n:>5} {codes.pi[n]:>3} {codes.trim[n]:>4} {signed_dac(codes.dac[n]):>+4} "
                     f"{slice_.offsets['before'] * 1e3:>14.2f} {slice_.offsets['after'] * 1e3:>13.2f} "
                     f"{spread['before'][n]:>12.2f} {spread['after'][n]:>11.2f} "
@@ -829,7 +849,9 @@ def main():
     print("mismatch: offsets are slicer-input levels against the CTLE's output with the pad at VREF in the same "
           "draw, so a CTLE offset that the trained DAC cancels does not count; instants are the delays of a "
           "12 ps edge at the CTLE input at which a slice decides one and zero equally often, less n UI; "
-          "trim reaches are clock-edge moves from the trained code to codes 0 and 63", flush=True)
+          "trim reaches are clock-edge moves from the trained code to codes 0 and 63 on the draw's trim table; "
+          "DAC reaches count from the threshold at code 0, from the draw's threshold run unless measured here",
+          flush=True)
     per_seed = {}
     for seed in seeds:
         print(f"mismatch: {mismatch.describe(seed)}, {bench.drawn[f'chain_seed{seed}']} transistors drawn in its "

@@ -70,9 +70,9 @@ def test_seed_figures_take_the_worst_slice():
         figures = bench.SliceFigures()
         instant = 30e-12 + n * UI + [0.0, 0.4e-12, -0.3e-12, 0.2e-12][n]
         figures.instants["after"] = {"rise": instant + 1e-12, "fall": instant - 1e-12}
-        figures.clocks = {"after": 0.0, "early": early * 1e-12, "late": late * 1e-12}
-        figures.offsets = {"after": [0.5e-3, -1.5e-3, 0.2e-3, 1.0e-3][n], "zero": [3e-3, -2e-3, 0.0, 1e-3][n],
-                           "bottom": low * 1e-3, "top": high * 1e-3}
+        figures.trim_reach = bench.reaches(0.0, early * 1e-12, late * 1e-12)
+        figures.offsets = {"after": [0.5e-3, -1.5e-3, 0.2e-3, 1.0e-3][n], "bottom": low * 1e-3, "top": high * 1e-3}
+        figures.zero = [3e-3, -2e-3, 0.0, 1e-3][n]
         slices.append(figures)
     found = bench.seed_figures(slices)
     assert found["skew_after_ps"] == pytest.approx(0.7)
@@ -80,6 +80,38 @@ def test_seed_figures_take_the_worst_slice():
     # the DAC's range counts from code 0: slice 0 reaches 49 mV down and 44 up, slice 2 41 down
     assert found["offset_range_mv"] == pytest.approx(41.0)
     assert found["offset_after_mv"] == pytest.approx(1.5)
+
+
+def test_seed_figures_refuse_a_missing_reach():
+    figures = bench.SliceFigures()
+    figures.instants["after"] = {"rise": 0.0, "fall": 0.0}
+    figures.offsets = {"after": 0.0, "bottom": -40e-3, "top": 40e-3}
+    figures.trim_reach = (15e-12, 14e-12)
+    with pytest.raises(bench.MismatchBenchError):
+        bench.seed_figures([figures] * 4)
+
+
+# reaches from the draw's own runs
+def draw_params():
+    trim = np.tile(np.linspace(-16e-12, 15e-12, 64), (4, 1))
+    trim -= trim[:, [32]]
+    return SimpleNamespace(trim=trim, offset=np.array([0.51, 0.49, 0.5, 0.502]), reference=0.5)
+
+
+def test_trim_reach_is_read_at_the_trained_code():
+    params = draw_params()
+    found = bench.trim_reaches(params, codes())
+    for n, (early, late) in enumerate(found):
+        trim = codes().trim[n]
+        assert early == pytest.approx(params.trim[n, trim] - params.trim[n, 0])
+        assert late == pytest.approx(params.trim[n, 63] - params.trim[n, trim])
+        assert early + late == pytest.approx(31e-12)
+    # slice 2 is trained three codes late of mid-scale, so its early side is the longer
+    assert found[2][0] > found[2][1]
+
+
+def test_code_zero_threshold_is_the_draws_against_its_reference():
+    assert bench.zero_thresholds(draw_params()) == pytest.approx([10e-3, -10e-3, 0.0, 2e-3])
 
 
 # the search's step rule
@@ -144,6 +176,40 @@ def test_rising_edges_are_searched_in_even_cycles():
     segment = deck.segment("after", "instant")
     assert all(cycle % 2 == 0 for cycle in segment.decisions("rise"))
     assert all(cycle % 2 == 1 for cycle in segment.decisions("fall"))
+
+
+def test_the_chain_deck_does_not_step_the_trim():
+    deck = bench.chain_deck(1, codes(), [300e-12] * 4, {"after": [{"rise": 0, "fall": 0}] * 4})
+    assert [segment.name for segment in deck.segments] == ["after"]
+    assert [code for _, code in deck.changes("trim", 2)] == [codes().trim[2]]
+
+
+def test_code_zero_is_searched_for_make_cal_only():
+    plain = bench.offset_deck(1, codes(), {})
+    assert [segment.name for segment in plain.segments] == ["after", "top", "bottom"]
+    cal = bench.offset_deck(1, codes(), {}, before=True)
+    assert [segment.name for segment in cal.segments] == ["after", "zero", "before", "top", "bottom"]
+
+
+def test_range_searches_end_at_a_quarter_millivolt():
+    steps = bench.offset_deck(1, codes(), {}).segment("top", "offset").steps
+    assert steps[-1] == pytest.approx(0.25e-3)
+    assert steps[0] == bench.RANGE_FIRST_STEP
+
+
+@pytest.mark.parametrize("kind", ["chain", "offset"])
+def test_a_deck_stops_after_its_last_window_and_code_change(kind):
+    if kind == "chain":
+        deck = bench.chain_deck(1, codes(), [300e-12, 320e-12, 340e-12, 360e-12],
+                                {"after": [{"rise": 0, "fall": 0}] * 4})
+    else:
+        deck = bench.offset_deck(1, codes(), {})
+    last = deck.segments[-1]
+    for n in range(4):
+        decision = deck.decision_time(n, last.last)
+        assert decision + bench.WINDOW_START[kind] + bench.WINDOW < deck.stop()
+        assert deck.span(len(deck.segments) - 1, n)[1] <= deck.stop()
+    assert deck.stop() <= max(deck.decision_time(n, last.last) for n in range(4)) + bench.CYCLE * (1 + 1e-9)
 
 
 def test_codes_change_between_segments_only():

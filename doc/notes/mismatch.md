@@ -9,9 +9,9 @@ The mismatch bench (`benches/mismatch.py`) checks that the offset DACs and the s
 | Figure | Definition |
 |---|---|
 | `offset_after_trim_mv` | The slicer-input level at which a slice decides one and zero equally often, at its trained DAC and trim codes, less the CTLE's differential output with the pad at VREF in the same draw. The worst slice of all seeds, absolute |
-| `offset_range_mv` | The thresholds at DAC codes +31 and -31 less the threshold at code 0, each with the trim at its trained code. The smaller side of the worst slice |
+| `offset_range_mv` | The thresholds at DAC codes +31 and -31, each with the trim at its trained code, less the threshold at code 0 from the draw's own threshold run. The smaller side of the worst slice |
 | `skew_after_trim_ps` | A slice's instant is the delay of a 12 ps edge at the CTLE input at which the slice decides one and zero equally often, at all its trained codes, the mean of a rising and a falling edge. The figure is the largest difference between two slices' instants after n UI is taken out, worst seed |
-| `skew_range_ps` | The move of a slice's clock edge from its trained trim code to codes 0 and 63. The smaller side of the worst slice |
+| `skew_range_ps` | The move of a slice's clock edge from its trained trim code to codes 0 and 63, read on the draw's trim table, which the draw's own clock runs of the trim at 0, 32 and 63 anchor. The smaller side of the worst slice |
 | `cal_level_pad_mv`, `cal_level_slicer_mv` | R10: the line is held at VDDQ by the termination, then the cal switch closes. The pad against VREF and the slicer input against the reference, `cal_settle` (200 ns) later, with seed 1 |
 
 Because the offset is read against the same draw's CTLE output at VREF, a CTLE offset that the trained DAC cancels does not count against the slice. The bench also prints every slice's figures by seed, the skew from rising and from falling edges alone, each slice's aperture (its instant less its clock edge), the model's own offset and skew after training, and `cpu_seconds` (its own and its children's).
@@ -23,8 +23,8 @@ Each seed has three decks, and the bench runs them four at a time with one threa
 | Deck | Contents | Segments |
 |---|---|---|
 | `transfer_seed<k>` | CTLE and termination, the pad swept ±120 mV about VREF (DC) | the CTLE's differential output against the pad, and the reference at VREF |
-| `chain_seed<k>` | For each slice, its interpolator fed by the bench phases, its trim buffer, slicer and DAC, and its own copy of the pad, termination (off) and CTLE, driven through 25 ohm. rx_retime on the clocks, on the pins that carry a whole slice load | rising and falling edge searches at the trained codes (and at DAC 0, trim 32 for `make cal`), then two cycles at trim 0 and two at trim 63 |
-| `offsets_seed<k>` | For each slice, its trim buffer from ph0, slicer and DAC, and its own pad, termination and CTLE, the pad held at a level about VREF | threshold searches at the trained codes, at DAC 0, at +31 and at -31, the trim at its trained code |
+| `chain_seed<k>` | For each slice, its interpolator fed by the bench phases, its trim buffer, slicer and DAC, and its own copy of the pad, termination (off) and CTLE, driven through 25 ohm. rx_retime on the clocks, on the pins that carry a whole slice load | rising and falling edge searches at the trained codes (and at DAC 0, trim 32 for `make cal`) |
+| `offsets_seed<k>` | For each slice, its trim buffer from ph0, slicer and DAC, and its own pad, termination and CTLE, the pad held at a level about VREF | threshold searches at the trained codes, at +31 and at -31, the trim at its trained code (for `make cal` also at DAC 0, with the trim at its code and at 32) |
 | `cal_level_seed1` | Pad, 15 idle write legs, termination, CTLE and four idle slicers, the channel, an idle DRAM and the two aggressors idle | one transient of 202 ns |
 
 Every search is an integrator inside the deck that moves after each decision by a halving step toward the answer. Rising edge searches decide in even cycles and falling ones in odd cycles. The four slices of a deck decide in the same cycles. The first steps are 3 ps, 2 mV at the trained codes and 8 mV at the DAC's ends, and the last are 0.1875 ps, 0.125 mV and 0.25 mV. A search starts where the draw's model puts the answer. A search that stepped the same way every time ran to the end of its reach, so its deck fails and runs again with every first step doubled, up to twice. The bench checks that each window opens at least 85 ps after the slice's real clock edge and that the slicer holds its decision through it.
@@ -35,7 +35,19 @@ The chain deck keeps the slice's whole clock path with its real load, because th
 
 ## Cost
 
-The bench took 1,735 CPU s at tt, 1,712 at ss and 1,882 at ff, against the plan's 12 CPU minutes (720 s). At tt that was 578 s of block runs (the shapes and eight draws), 57 s of training and 1,100 s of transistor decks. Of the decks' wall time, the eight chain decks took 771 s, the eight offset decks 313 s and the cal level 16 s. A chain deck holds 978 drawn transistors and runs 17 cycles, an offset deck 458 transistors and 25 cycles. Device evaluation is over 90% of a deck's time, about 14 us a transistor a Newton iteration, so a deck costs its transistor count times its time points.
+The bench took 1,213 CPU s at tt in the run of the table below, against the plan's 12 CPU minutes (720 s). That was 545 s of block runs (the shapes and eight draws), 46 s of training and 622 s of transistor decks. Of the decks' wall time, the eight chain decks took 377 s, the eight offset decks 225 s and the cal level 16 s. A chain deck holds 978 drawn transistors and runs 12 cycles, an offset deck 458 transistors and 19 cycles. Device evaluation is over 90% of a deck's time, about 14 us a transistor a Newton iteration, so a deck costs its transistor count times its time points. The block runs alone take most of the plan's 720 s, so the bench can't meet it by its own decks.
+
+The earlier version of the bench took 1,735 CPU s at tt (578 s of block runs, 57 s of training, 1,100 s of decks, of which 771 s in chain decks of 17 cycles and 313 s in offset decks of 25 cycles), 1,712 at ss and 1,882 at ff. These changes to the decks took the tt figure to 1,213 s:
+
+| Change | Cycles removed | Effect on the figures at tt |
+|---|---|---|
+| The trim's reach read on the draw's trim table at the trained code, not from two cycles at trim 0 and two at 63 in the chain deck | 4 a chain deck | `skew_range_ps` 11.0 to 11.2 ps (seed 2). Across the 32 slices the table's reaches are within 0.23 ps of the chain decks' |
+| The DAC's reach counted from the draw's threshold at code 0, the search at code 0 left to `make cal` | 5 an offset deck | `offset_range_mv` 43.4 to 43.8 mV (seed 4) |
+| A deck stops one cycle after its last decisions, not two | 1 a deck | none |
+
+A chain deck's time fell by more than its cycle count (44 to 52 s a deck against about 96 s). The cycles at the trim's ends were not timed on their own, so their share of that is not known.
+
+Two cycles of warm-up stay in both decks. With the first decisions in cycle 1 at tt, the chain decks of seeds 1 to 4 moved instants by up to 0.75 ps and the offset decks of seeds 1 to 8 moved thresholds at the trained codes by up to 0.71 mV (seed 8 slice 1 at DAC code -6), so a slice is not settled by then. The searches at the DAC's ends keep their 8 mV first step. In this run they ended at most 5.25 mV of pad level from their starts (the searches at the trained codes 0.63 mV, the instants 1.69 ps), and in the earlier ss run 6.75 mV, which a 4 mV first step (reach 7.6 mV) would cover by only 0.9 mV. No search ran out of reach and no deck ran again.
 
 These changes brought a chain deck at tt without mismatch from 300 to 76 CPU s:
 
@@ -50,19 +62,19 @@ The last setting's instants agree with a run of PULSE phases at 1 ps and reltol 
 
 ## Figures
 
-Schematic netlists with mismatch, `python3 benches/mismatch.py` with CORNER set, on the tree of commit 0dd78b6 with this bench. The ss run drew its two rx_retime loads by their own instance paths, before they took the key `rx.retime`; they are gate loads only.
+Schematic netlists with mismatch, `python3 benches/mismatch.py` with CORNER set. The ss and ff columns come from the earlier version of the bench (trim ends and DAC code 0 measured in its own decks) on the tree of commit 0dd78b6. The tt column is this version, on the tree of commit 12a58e5 with the same netlists, and the earlier tt run gave 1.97 mV, 43.4 mV, 2.05 ps, 11.0 ps, -0.017 mV, -0.016 mV and 1,735 CPU s. The ss run drew its two rx_retime loads by their own instance paths, before they took the key `rx.retime`; they are gate loads only.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | `offset_after_trim_mv` | 1.97 (seed 7) | 4.37 (seed 3) | 1.27 (seed 5) | at most 6 |
-| `offset_range_mv` | 43.4 (seed 4) | 39.8 (seed 4) | 44.9 (seed 4) | at least 36 |
+| `offset_range_mv` | 43.8 (seed 4) | 39.8 (seed 4) | 44.9 (seed 4) | at least 36 |
 | `skew_after_trim_ps` | 2.05 (seed 8) | 4.46 (seed 3) | 1.21 (seed 6) | at most 2 |
-| `skew_range_ps` | 11.0 (seed 2) | 6.06 (seed 2) | 8.55 (seed 2) | at least 6 |
+| `skew_range_ps` | 11.2 (seed 2) | 6.06 (seed 2) | 8.55 (seed 2) | at least 6 |
 | `cal_level_pad_mv` | -0.017 | 1.92 | -0.028 | |
 | `cal_level_slicer_mv` | -0.016 | 1.65 | -0.029 | |
-| `cpu_seconds` | 1,735 | 1,712 | 1,882 | 720 |
+| `cpu_seconds` | 1,213 | 1,712 | 1,882 | 720 |
 
-`make cal SEED=3` at tt (schematic, seed 3, same tree, 435 CPU s). The skew after trim of the four slices is 1.11 ps.
+`make cal SEED=3` at tt (schematic, seed 3, the earlier version of the bench on the tree of commit 0dd78b6, 435 CPU s). The skew after trim of the four slices is 1.11 ps.
 
 | Slice | DAC | Trim | Offset before, mV | Offset after, mV | Skew before, ps | Skew after, ps |
 |---|---|---|---|---|---|---|
@@ -93,11 +105,11 @@ Fix, not applied, because the block runs and the logic are not this bench's: giv
 
 ### The DAC's reach depends on the trim
 
-With seed 1 at tt, the thresholds at DAC codes +31 and -31 of slices 0 to 2 moved toward code 0 by 0.5 to 1.0 mV when the trim went from 0 to 32, and by 0.9 to 1.0 mV more from 32 to 63. The trim's load slows the clock edge that reaches the slicer, and the DAC's shift depends on how fast the tail turns on. The offset deck therefore reads every DAC code with the trim at its trained code, and the chain deck reads the trim's ends on its own.
+With seed 1 at tt, the thresholds at DAC codes +31 and -31 of slices 0 to 2 moved toward code 0 by 0.5 to 1.0 mV when the trim went from 0 to 32, and by 0.9 to 1.0 mV more from 32 to 63. The trim's load slows the clock edge that reaches the slicer, and the DAC's shift depends on how fast the tail turns on. The offset deck therefore reads every DAC code with the trim at its trained code.
 
 ### The range from the trained code is short
 
-Read from each slice's trained threshold, the DAC's upper reach was 34.9 mV for seed 2 slice 1 at tt, whose raw offset of -10.2 mV the DAC cancels at code +7. From code 0 the same slice reaches 45.8 mV up and 48.7 mV down. The row counts the reach from code 0, the DAC's own range, so the offset deck reads code 0 too.
+Read from each slice's trained threshold, the DAC's upper reach was 34.9 mV for seed 2 slice 1 at tt, whose raw offset of -10.2 mV the DAC cancels at code +7. From code 0 the same slice reaches 45.8 mV up and 48.7 mV down. The row counts the reach from code 0, the DAC's own range. The threshold at code 0 is the draw's own (its threshold run with a mid-scale trim clock), which the offset deck's search at code 0 and the trained trim matched within 0.36 mV at tt, 0.97 mV at ss and 0.39 mV at ff in the runs of the earlier version of the bench, where that search started from the draw's value and ended in steps of 0.125 mV. `make cal` still searches code 0 and counts from that.
 
 ### The model's start points at ss and at the DAC's ends
 
