@@ -91,6 +91,10 @@ class ReachError(MismatchBenchError):
     pass
 
 
+class UnresolvedError(MismatchBenchError):
+    pass
+
+
 # searches and figures
 def search_steps(first, resolution):
     """Halving steps from first until a step is at or below resolution."""
@@ -185,7 +189,9 @@ class Deck:
             cycle += kind == "instant" and cycle % 2
             self.segments.append(Segment(name, kind, list(steps), list(dac), list(trim), cycle))
             cycle += self.segments[-1].cycles
-        self.cycles = cycle
+
+        # a spare cycle after the last decisions, because at ss the last window of an offset deck ends late
+        self.cycles = cycle + 1
 
     def decision_time(self, n, cycle):
         return self.clock[n] + cycle * CYCLE
@@ -208,7 +214,7 @@ class Deck:
         return next(item for item in self.segments if item.name == name and item.kind == kind)
 
     def stop(self):
-        """One cycle after the last decisions, which covers the last window and the code change after it."""
+        """Two cycles after the last decisions, which cover the last window and the code change after it."""
         return max(self.decision_time(n, self.cycles) for n in range(SLICES))
 
 
@@ -514,8 +520,8 @@ def check_windows(waves, deck, level):
                                                  f"{cycle}, under {EARLIEST_WINDOW * 1e12:.0f} ps")
                     held = np.interp([start, start + WINDOW], time_axis, waves[f"q{n}"])
                     if np.any(np.abs(held - level) < RESOLVED * 2 * level) or (held[0] > level) != (held[1] > level):
-                        raise MismatchBenchError(f"seed {deck.seed} slice {n}: the decision of cycle {cycle} in "
-                                                 f"{segment.kind} {segment.name} is not held through its window")
+                        raise UnresolvedError(f"seed {deck.seed} slice {n}: the decision of cycle {cycle} in "
+                                              f"{segment.kind} {segment.name} is not held through its window")
 
 
 def clock_edge(waves, n, deck, cycle, level):
@@ -702,12 +708,14 @@ def trained_codes(result, dq):
 
 
 def measured(bench, make, read, name):
-    """Run a deck and read it, and run it again with wider searches while a search runs out of reach."""
+    """Run a deck and read it, and run it again with wider searches while a search runs out of reach. A search
+    that ends so near a threshold that the slicer does not resolve in its window also runs again, because the
+    wider steps take another path to the same resolution."""
     for widen in range(WIDENINGS + 1):
         deck = make(widen)
         try:
             return read(bench.slices(deck, name if widen == 0 else f"{name}_wider{widen}"), deck)
-        except ReachError as error:
+        except (ReachError, UnresolvedError) as error:
             if widen == WIDENINGS:
                 raise
             print(f"mismatch: {error}; running {name} again with every first step doubled", flush=True)

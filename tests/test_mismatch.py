@@ -209,7 +209,7 @@ def test_a_deck_stops_after_its_last_window_and_code_change(kind):
         decision = deck.decision_time(n, last.last)
         assert decision + bench.WINDOW_START[kind] + bench.WINDOW < deck.stop()
         assert deck.span(len(deck.segments) - 1, n)[1] <= deck.stop()
-    assert deck.stop() <= max(deck.decision_time(n, last.last) for n in range(4)) + bench.CYCLE * (1 + 1e-9)
+    assert deck.stop() <= max(deck.decision_time(n, last.last) for n in range(4)) + 2 * bench.CYCLE * (1 + 1e-9)
 
 
 def test_codes_change_between_segments_only():
@@ -228,3 +228,23 @@ def test_dac_codes_are_sign_magnitude():
     assert [bench.signed_dac(bench.raw_dac(code)) for code in range(-31, 32)] == list(range(-31, 32))
     with pytest.raises(ValueError):
         bench.raw_dac(32)
+
+
+def test_an_unresolved_decision_runs_the_deck_again_wider():
+    class Runs:
+        names = []
+
+        def slices(self, deck, name):
+            self.names.append(name)
+            return deck
+
+    attempts = []
+
+    def read(waves, deck):
+        attempts.append(deck)
+        if len(attempts) == 1:
+            raise bench.UnresolvedError("seed 3 slice 0: the decision of cycle 18 is not held through its window")
+        return deck
+
+    assert bench.measured(Runs(), lambda widen: widen, read, "offsets_seed3") == 1
+    assert Runs.names == ["offsets_seed3", "offsets_seed3_wider1"]

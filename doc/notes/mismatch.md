@@ -114,3 +114,7 @@ Read from each slice's trained threshold, the DAC's upper reach was 34.9 mV for 
 ### The model's start points at ss and at the DAC's ends
 
 At ss the transistors' instants came 0.1 to 4.9 ps before the searches' start points from the draw's model (about 3 ps on average), where at tt they were within 1.25 ps. With a first step of 2 ps six of eight chain decks at ss ran to the end of a search and ran again. The first step is now 3 ps, which reaches 5.8 ps. The model also carries slice 0's DAC table without mismatch for every slice, and it put the thresholds at codes +31 and -31 up to 5.75 mV too far out (seed 4, tt), so the searches at the DAC's ends start with an 8 mV step.
+
+### A range search that ended on its threshold at ss
+
+The first sign-off run of the shortened bench stopped at ss with "seed 3 slice 0: the decision of cycle 18 in offset bottom is not held through its window". The search at DAC code -31 had come within its last step (0.25 mV) of the slice's threshold, and at ss the slicer did not resolve that overdrive within the window. A second run with the earlier end of the deck restored stopped in the same place, so the end of the deck was not the cause. A decision that is not held through its window now runs the deck again with every first step doubled, as a search that runs out of reach does, because the wider steps take another path to the same resolution.
