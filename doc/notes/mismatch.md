@@ -43,7 +43,7 @@ The earlier version of the bench took 1,735 CPU s at tt (578 s of block runs, 57
 |---|---|---|
 | The trim's reach read on the draw's trim table at the trained code, not from two cycles at trim 0 and two at 63 in the chain deck | 4 a chain deck | `skew_range_ps` 11.0 to 11.2 ps (seed 2). Across the 32 slices the table's reaches are within 0.23 ps of the chain decks' |
 | The DAC's reach counted from the draw's threshold at code 0, the search at code 0 left to `make cal` | 5 an offset deck | `offset_range_mv` 43.4 to 43.8 mV (seed 4) |
-| A deck stops one cycle after its last decisions, not two | 1 a deck | none |
+| A deck stops one cycle after its last decisions, not two (since restored to two, see the design failures) | 1 a deck | none |
 
 A chain deck's time fell by more than its cycle count (44 to 52 s a deck against about 96 s). The cycles at the trim's ends were not timed on their own, so their share of that is not known.
 
@@ -117,4 +117,4 @@ At ss the transistors' instants came 0.1 to 4.9 ps before the searches' start po
 
 ### A range search that ended on its threshold at ss
 
-The first sign-off run of the shortened bench stopped at ss with "seed 3 slice 0: the decision of cycle 18 in offset bottom is not held through its window". The search at DAC code -31 had come within its last step (0.25 mV) of the slice's threshold, and at ss the slicer did not resolve that overdrive within the window. A second run with the earlier end of the deck restored stopped in the same place, so the end of the deck was not the cause. A decision that is not held through its window now runs the deck again with every first step doubled, as a search that runs out of reach does, because the wider steps take another path to the same resolution.
+The first sign-off run of the shortened bench stopped at ss with "seed 3 slice 0: the decision of cycle 18 in offset bottom is not held through its window". The search at DAC code -31 had come within its last step (0.25 mV) of the slice's threshold, and at ss the slicer did not resolve that overdrive within the window. A second run with the deck's end moved back to two cycles after its last decisions stopped in the same place, so the end of the deck was not the cause. The two cycles stay. A decision that is not held through its window now runs the deck again with every first step doubled, as a search that runs out of reach does, because the wider steps take another path to the same resolution.
