@@ -245,31 +245,10 @@ def offset_deck(seed, codes, guesses, before=False, widen=0):
 
 
 # deck text
-def power_up(level):
-    return f"PWL(0 0 {POWER_UP * 1e12:g}p {level:.6g})"
-
-
-def supplies(levels):
-    lines = []
-    for node, level in levels.items():
-        lines += [f"V{node} {node}_source 0 {power_up(level)}", f"R{node} {node}_source {node} 0.05"]
-    return lines
-
-
 def code_sources(prefix, changes, vdd):
     """Six bit sources of a code that changes at the given instants, each bit through SOURCE_OHM."""
-    rise = sources.ramp(sources.EDGE)
-    lines = []
-    for bit in range(6):
-        level = (changes[0][1] >> bit & 1) * vdd
-        points = [(0.0, 0.0), (POWER_UP, level)]
-        for instant, code in changes[1:]:
-            new = (code >> bit & 1) * vdd
-            if new != level:
-                points += [(instant, level), (instant + rise, new)]
-                level = new
-        lines.append(sources.pwl_card(f"{prefix}_{bit}", f"{prefix}_{bit}", points, SOURCE_OHM).rstrip())
-    return lines
+    instants, values = zip(*changes)
+    return blocks.code_sources(f"{prefix}_", values, instants, vdd).rstrip()
 
 
 def code_nets(prefix):
@@ -397,7 +376,7 @@ class Bench:
             ".control", f"dc Vstep {-TRANSFER_SPAN:.6g} {TRANSFER_SPAN:.6g} {TRANSFER_STEP:.6g}",
             "set wr_singlescale", "wrdata transfer.dat v(outp)-v(outn) v(outp)+v(outn)", ".endc", ".end"]
         self.run(name, lines, seed, {"xctle": "rx.ctle", "xodt": "rx.odt"})
-        table = read_columns(self.folder / name / "transfer.dat", 2, rows=10)
+        table = blocks.read_table(self.folder / name / "transfer.dat", 2, rows=10)
         levels, outputs, common = table[:, 0], table[:, 1], table[:, 2] / 2
         return Transfer(levels, outputs, float(np.interp(0.0, levels, outputs)), float(np.interp(0.0, levels, common)))
 
@@ -405,8 +384,7 @@ class Bench:
     def slices(self, deck, name):
         vdd, vddq = self.vdd, self.vddq
         lines = self.head(f"{deck.kind} deck of seed {deck.seed}")
-        lines += supplies({"vdd": vdd, "vddq": vddq})
-        lines.append(sources.vref("vref", vddq).replace(f"DC {sources.volts(self.vref)}", power_up(self.vref)).rstrip())
+        lines += [blocks.supplies({"vdd": vdd, "vddq": vddq}).rstrip(), blocks.vref_card(vddq).rstrip()]
         lines.append(blocks.phase_cards(vdd, smooth=True).rstrip())
         lines += ["Vset_off off_source 0 0", f"Roff off_source off {SOURCE_OHM}"]
         aliases = {"xretime0": "rx.retime", "xretime1": "rx.retime"}
@@ -414,12 +392,12 @@ class Bench:
         for n in range(SLICES):
             aliases |= {f"xpi{n}": f"rx.s{n}.pi", f"xbuf{n}": f"rx.s{n}.trim", f"xsa{n}": f"rx.s{n}.sa",
                         f"xdac{n}": f"rx.s{n}.dac", f"xctle{n}": "rx.ctle", f"xodt{n}": "rx.odt"}
-            lines += code_sources(f"trim{n}", deck.changes("trim", n), vdd)
-            lines += code_sources(f"dac{n}", deck.changes("dac", n), vdd)
+            lines.append(code_sources(f"trim{n}", deck.changes("trim", n), vdd))
+            lines.append(code_sources(f"dac{n}", deck.changes("dac", n), vdd))
 
             # clock chain: the slice's interpolator in the chain deck, ph0 straight into the trim buffer else
             if deck.kind == "chain":
-                lines += code_sources(f"gray{n}", [(0.0, gray(deck.pi[n]))], vdd)
+                lines.append(code_sources(f"gray{n}", [(0.0, gray(deck.pi[n]))], vdd))
                 lines.append(f"xpi{n} {PHASE_PINS} {code_nets(f'gray{n}')} pi_out{n} vdd 0 pi")
                 lines.append(f"xbuf{n} pi_out{n} {code_nets(f'trim{n}')} clk{n} vdd 0 clkbuf_trim")
             else:
@@ -479,21 +457,8 @@ class Bench:
         lines += [f".save {vectors}", f".tran {MAX_STEP * 1e12:g}p {deck.stop():.6g} 0 {MAX_STEP * 1e12:g}p uic",
                   ".control", "set wr_singlescale", "run", "rusage all", f"wrdata wave.dat {vectors}", ".endc", ".end"]
         self.run(name, lines, deck.seed, aliases)
-        table = read_columns(self.folder / name / "wave.dat", len(saved))
+        table = blocks.read_table(self.folder / name / "wave.dat", len(saved))
         return {"time": table[:, 0]} | {node: table[:, 1 + k] for k, node in enumerate(saved)}
-
-
-def read_columns(path, columns, rows=50):
-    path = Path(path)
-    if not path.exists() or path.stat().st_size == 0:
-        raise MismatchBenchError(f"waveform file {path} is missing or empty")
-    try:
-        data = np.loadtxt(path)
-    except ValueError as error:
-        raise MismatchBenchError(f"waveform file {path} can't be parsed: {error}") from None
-    if data.ndim != 2 or data.shape[1] != columns + 1 or data.shape[0] < rows:
-        raise MismatchBenchError(f"waveform file {path} holds {data.shape}, not {columns + 1} columns")
-    return ngspice.increasing_times(data)
 
 
 # reading the decks
@@ -667,8 +632,7 @@ def cal_level(bench, seed, reference):
     rise = sources.ramp(sources.EDGE)
     vdd, vddq = bench.vdd, bench.vddq
     lines = bench.head(f"cal level, seed {seed}", method="gear", offchip=True)
-    lines += supplies({"vdd": vdd, "vddq": vddq})
-    lines.append(sources.vref("vref", vddq).replace(f"DC {sources.volts(bench.vref)}", power_up(bench.vref)).rstrip())
+    lines += [blocks.supplies({"vdd": vdd, "vddq": vddq}).rstrip(), blocks.vref_card(vddq).rstrip()]
     lines += ["Vidle idle_clk 0 0",
               sources.pwl_card("odt", "odt_en", [(0, 0), (POWER_UP, vdd), (CAL_START, vdd), (CAL_START + rise, 0)],
                                SOURCE_OHM).rstrip(),

@@ -114,6 +114,12 @@ def statics(levels):
     return "\n".join(lines) + "\n"
 
 
+def vref_card(vddq):
+    """The bench's VREF, rising with the supplies."""
+    level = sources.VREF_RATIO * vddq
+    return sources.vref("vref", vddq).replace(f"DC {sources.volts(level)}", power_up(level))
+
+
 def pwl(name, node, points, resistance=SOURCE_OHM):
     return sources.pwl_card(name, node, points, resistance)
 
@@ -230,7 +236,7 @@ def transient(lines, vectors, stop, step, data_file):
     return "\n".join(lines) + "\n"
 
 
-def read_table(path, columns):
+def read_table(path, columns, rows=50):
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise BlockError(f"waveform file {path} is missing or empty")
@@ -238,7 +244,7 @@ def read_table(path, columns):
         data = np.loadtxt(path)
     except ValueError as error:
         raise BlockError(f"waveform file {path} can't be parsed: {error}") from None
-    if data.ndim != 2 or data.shape[1] != columns + 1 or data.shape[0] < 50:
+    if data.ndim != 2 or data.shape[1] != columns + 1 or data.shape[0] < rows:
         raise BlockError(f"waveform file {path} holds {data.shape}, not {columns + 1} columns of a transient")
     return ngspice.increasing_times(data)
 
@@ -518,8 +524,7 @@ class Runner:
         return read_table(folder / data, len(vectors))
 
     def vref_card(self):
-        card = sources.vref("vref", self.vddq)
-        return card.replace(f"DC {sources.volts(self.vref)}", power_up(self.vref))
+        return vref_card(self.vddq)
 
     # operating point of the CTLE with the pad at VREF
     def reference(self, name="reference"):
