@@ -60,10 +60,14 @@ WALK_TRIM_GUARD = 10e-12
 WALK_STEP = 4e-12
 CLOCK_METHOD = "trap reltol=2e-3 klu"
 
-# each slice's own clock run, one code a sector and the trim at its ends, then at mid-scale for the rest
-SECTOR = 8
-SECTOR_TRIMS = [CODES - 1, 0] + [TRIM_MID] * 8
-SECTOR_FIRST = 2
+# each slice's own clock run, as (code less the slice's operating code, trim code) a hold. Every code after the
+# first is held for two cycles and read in the second, because at ss the first edge after a step of 8 codes
+# came 1.5 to 2.2 ps late while the weights settled. The codes only move forward, by at most 7, because a
+# step of 16 codes back lost an edge at ss. The trims are read at the operating code.
+SLICE_HOLDS = [(-8, TRIM_MID), (-1, TRIM_MID), (-1, TRIM_MID), (0, TRIM_MID), (0, TRIM_MID), (0, 24), (0, 31),
+               (0, 33), (0, 40), (0, CODES - 1), (0, 0), (1, TRIM_MID), (1, TRIM_MID), (8, TRIM_MID),
+               (8, TRIM_MID)]
+SLICE_FIRST = 2
 
 # threshold search, a halving step a cycle
 OFFSET_STEPS = [20e-3 / 2 ** k for k in range(9)]
@@ -89,6 +93,12 @@ APERTURE_FIRST = 4 * CYCLE
 APERTURE_SOURCE_OHM = 25
 APERTURE_RAMP = 12e-12
 APERTURE_WINDOW = 110e-12
+
+# decision instants of slicers driven straight at their inputs, against the ideal clock, a halving search for
+# rising edges in even cycles and one for falling edges in odd cycles. One search over both edges in turn put
+# the instant at ss 1.4 ps later at DAC code +16 and 0.1 ps later at -16, and the other way round at tt.
+INSTANT_STEPS = [8e-12 / 2 ** k for k in range(8)]
+INSTANT_START = 10e-12
 
 
 class BlockError(RuntimeError):
@@ -423,17 +433,40 @@ def corrected_trim(shape, ends):
 
 
 def slice_curves(shape_edges, shape_delays, codes, trims, edges, delays):
-    """One slice's pi and trim tables from the shapes and its own readings: interpolator edges at the holds
-    with mid-scale trim, and trim delays at every hold."""
+    """One slice's pi and trim tables from the shapes and its own readings. Only holds whose interpolator code
+    is the one before it, or the first hold, are read. Interpolator edges come from those at mid-scale trim,
+    and trim delays from those at the code held most often, against mid-scale there."""
     codes, trims = list(codes), list(trims)
-    middle = [k for k, trim in enumerate(trims) if trim == TRIM_MID]
-    if not middle:
-        raise ValueError("no hold at mid-scale trim")
+    settled = [k for k in range(len(codes)) if k == 0 or codes[k] == codes[k - 1]]
+    middle = [k for k in settled if trims[k] == TRIM_MID]
+    held = max(set(codes[k] for k in settled), key=lambda code: sum(codes[k] == code for k in settled))
+    own = [k for k in settled if codes[k] == held]
+    if not middle or not any(trims[k] == TRIM_MID for k in own):
+        raise ValueError("no settled hold at mid-scale trim at the code held most often")
     phases = corrected_phases(shape_edges, [codes[k] for k in middle], [edges[k] for k in middle])
-    delay = float(np.mean([delays[k] for k in middle]))
-    ends = {trim: delays[k] - delay for k, trim in enumerate(trims) if trim != TRIM_MID}
-    trim = corrected_trim(np.asarray(shape_delays) - shape_delays[TRIM_MID], ends)
+    delay = float(np.mean([delays[k] for k in own if trims[k] == TRIM_MID]))
+    ends = {}
+    for k in own:
+        if trims[k] != TRIM_MID:
+            ends.setdefault(trims[k], []).append(delays[k] - delay)
+    trim = corrected_trim(np.asarray(shape_delays) - shape_delays[TRIM_MID],
+                          {code: float(np.mean(values)) for code, values in ends.items()})
     return (phases + delay) % CYCLE, trim, delay
+
+
+def operating_code(shapes):
+    """Slice 0's interpolator code, 0 to 15, whose sampling instant at mid-scale trim lies nearest the centre
+    of the eye of the shapes' edge responses, half a UI after the mean of their crossings of the reference."""
+    level = (shapes.reference - shapes.low) / (shapes.high - shapes.low)
+    rise, fall = np.asarray(shapes.rise), np.asarray(shapes.fall)
+    if not (0 < level < 1 and rise.max() >= level and fall.max() >= 1 - level):
+        raise ValueError(f"the edge responses do not cross the reference at {level:.3f} of the swing")
+    time = np.arange(rise.size) * RESPONSE_DT
+    centre = DATA_START - PHASE_START + (time[np.argmax(rise >= level)] + time[np.argmax(fall >= 1 - level)]) / 2 \
+        + UI / 2
+    instants = np.asarray(shapes.edges) + shapes.delays[TRIM_MID] + shapes.aperture
+    miss = (instants - centre + UI / 2) % UI - UI / 2
+    return int(np.argmin(np.abs(miss))) % (CODES // SLICES)
 
 
 @dataclass
@@ -471,10 +504,13 @@ class Shapes:
     aperture: float
     aperture_rise_fall: list
     aperture_at_input: float
+    slicer_edge: list = field(default_factory=list)
+    instants: dict = field(default_factory=dict)
     runs: list = field(default_factory=list)
     wall: dict = field(default_factory=dict)
     drawn: dict = field(default_factory=dict)
     cpu_seconds: float = 0.0
+    operating_code: int = None
 
     @property
     def low(self):
@@ -490,6 +526,7 @@ class Shapes:
             if isinstance(value, np.ndarray):
                 data[name] = value.tolist()
         data["thresholds"] = {str(code): value for code, value in self.thresholds.items()}
+        data["instants"] = {str(code): value for code, value in self.instants.items()}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
         return path
 
@@ -686,6 +723,72 @@ print reference common
                                  f"search at {value * 1e3:+.2f} mV")
         return values
 
+    # the instants at which slicers decide, found with an edge at their inputs
+    def instants(self, name, slices, centres, common, edge):
+        """Decision instant of each (slice, signed DAC code) of slices against the ideal clock's rising edge:
+        the mean over rising and falling edges of the delay of a differential edge at the slicer inputs, of the
+        amplitude and whole-swing time of edge and about each centre, at which the slicer decides each way
+        equally often."""
+        amplitude, ramp = edge
+        clock = PHASE_START + IDEAL_CLOCK_MIDDLES[0]
+        lines = [head(self.includes, name.replace("_", " "), method=SEARCH_METHOD), ".option rshunt=1e9",
+                 supplies({"vdd": self.vdd}), self.clock_card("clk")]
+
+        # rising edges move later after a one, falling edges earlier
+        for variable, sign in (("rise", 1), ("fall", -1)):
+            window = [0.0, 0.0]
+            for k, step in enumerate(INSTANT_STEPS):
+                instant = PHASE_START + APERTURE_FIRST + (2 * k + (variable == "fall")) * CYCLE + APERTURE_WINDOW
+                rate = sign * step * 1e9 / 40e-12
+                window += [instant, 0.0, instant + 4e-12, rate, instant + 40e-12, rate, instant + 44e-12, 0.0]
+            points = " ".join(f"{value:.6g}" for value in window)
+            lines.append(f"Vwindow_{variable} window_{variable} 0 pwl({points})")
+
+        period = 2 * CYCLE
+        phase = f"(time - {clock:.9g} - {period:.6g} * floor((time - {clock:.9g} + {CYCLE / 2:.6g}) / {period:.6g}))"
+        aliases = {}
+        for k, ((n, signed), centre) in enumerate(zip(slices, centres)):
+            raw = abs(signed) | (0x20 if signed < 0 else 0)
+            dac_nets, dac_levels = code_nets(f"dac{k}_", raw)
+            lines += [statics({key: value * self.vdd for key, value in dac_levels.items()}),
+                      f"xsa{k} inp{k} inn{k} clk xp{k} xn{k} q{k} qb{k} vdd 0 strongarm",
+                      f"xdac{k} xp{k} xn{k} {dac_nets} vdd 0 offset_dac"]
+            aliases |= {f"xsa{k}": f"rx.s{n}.sa", f"xdac{k}": f"rx.s{n}.dac"}
+
+            # a rising edge about the threshold in even cycles and a falling one in odd cycles, each at its delay
+            up = f"max(0, min(1, ({phase} - v(rise{k}) * 1e-9) / {ramp:.6g} + 0.5))"
+            down = f"max(0, min(1, 0.5 - ({phase} - {CYCLE:.6g} - v(fall{k}) * 1e-9) / {ramp:.6g}))"
+            difference = f"({centre:.6g} + {2 * amplitude:.6g} * (({phase} < {CYCLE / 2:.6g} ? {up} : {down}) - 0.5))"
+            lines += [f"Bp{k} psource{k} 0 v = {common:.6g} + {difference} / 2",
+                      f"Bn{k} nsource{k} 0 v = {common:.6g} - {difference} / 2",
+                      f"Rinp{k} psource{k} inp{k} {OFFSET_LOAD}", f"Rinn{k} nsource{k} inn{k} {OFFSET_LOAD}"]
+            for variable in ("rise", "fall"):
+                lines += [f"Bsearch_{variable}{k} 0 {variable}{k} i = 1e-12 * v(window_{variable}) * "
+                          f"tanh(30 * (v(q{k}) - {self.vdd / 2}))",
+                          f"C{variable}{k} {variable}{k} 0 1p", f"R{variable}{k} {variable}{k} 0 1e12",
+                          f".ic v({variable}{k})={INSTANT_START * 1e9:.6g}"]
+        stop = PHASE_START + APERTURE_FIRST + 2 * len(INSTANT_STEPS) * CYCLE + CYCLE / 2
+        lines += [f".tran {SEARCH_STEP * 1e12:g}p {stop:.6g} 0 {SEARCH_STEP * 1e12:g}p uic", ".control", "run"]
+        lines += [f"meas tran {variable}{k} find v({variable}{k}) at={stop - 10e-12:.6g}"
+                  for k in range(len(slices)) for variable in ("rise", "fall")]
+        lines += [".endc", ".end"]
+        found = ngspice.measures(self.run(name, "\n".join(lines) + "\n", aliases))
+        missing = [f"{variable}{k}" for k in range(len(slices)) for variable in ("rise", "fall")
+                   if f"{variable}{k}" not in found]
+        if missing:
+            raise BlockError(f"run {name}: no {', '.join(missing)} in the log")
+
+        # a search that ran to the end of its reach found no instant
+        reach = sum(INSTANT_STEPS) - INSTANT_STEPS[-1]
+        values = []
+        for k, (n, signed) in enumerate(slices):
+            pair = [found[f"{variable}{k}"] * 1e-9 for variable in ("rise", "fall")]
+            if any(abs(value - INSTANT_START) >= reach for value in pair):
+                raise BlockError(f"run {name}: slicer {k} (slice {n}, code {signed:+d}) ran to the end of its "
+                                 f"search at {pair[0] * 1e12:+.2f} ps rising and {pair[1] * 1e12:+.2f} ps falling")
+            values.append(float(np.mean(pair)))
+        return values
+
     # the instant at which one slice decides, found with a fast edge at the CTLE input
     def aperture(self, n):
         low, high = 0.5 * self.vddq, self.vddq
@@ -722,6 +825,36 @@ print reference common
         data = self.run(f"aperture{n}", transient(lines, vectors, stop, SEARCH_STEP, "wave.dat"), aliases, vectors,
                         "wave.dat")
         return data, first, stop
+
+
+def slicer_edge(data, first, threshold):
+    """Half the swing of the CTLE output in an aperture run, and the time its edges would take over the whole
+    swing at their slope through the threshold, for an edge of the same shape at a slicer input."""
+    time, difference = data[:, 0], data[:, 2] - data[:, 3]
+    searched = time > first + APERTURE_FIRST
+    amplitude = float(np.percentile(difference[searched], 99) - np.percentile(difference[searched], 1)) / 2
+    crossings = measure.crossings(time[searched], difference[searched], threshold)
+    if crossings.size < 2 or amplitude <= 0:
+        raise ValueError("the CTLE output of the aperture run does not cross the threshold in the searched cycles")
+    slopes = np.abs(np.interp(crossings, time, np.gradient(difference, time)))
+    return amplitude, float(2 * amplitude / np.mean(slopes))
+
+
+def likely_codes(offsets, dac, level):
+    """Each slice's raw DAC code whose threshold lies nearest level, the code that offset training is expected
+    to find when the cal switch holds the slicer inputs at level."""
+    return [int(np.argmin(np.abs(offset + np.asarray(dac) - level))) for offset in offsets]
+
+
+def code_table(values):
+    """A figure at every raw DAC code, piecewise linear in the signed code through the measured signed codes
+    and held beyond the outermost."""
+    signed = sorted(values)
+    table = np.zeros(CODES)
+    for raw in range(CODES):
+        code = -(raw & 0x1F) if raw & 0x20 else raw & 0x1F
+        table[raw] = np.interp(code, signed, [values[code] for code in signed])
+    return table
 
 
 def aperture_instant(data, first, stop, threshold, vddq, vdd):
@@ -773,9 +906,14 @@ def walk_chain():
     return Chain(0, list(range(CODES + 1)), list(range(CODES)))
 
 
-def sector_chains():
-    holds = len(SECTOR_TRIMS)
-    return [Chain(n, [SECTOR * k + 16 * n for k in range(holds + 1)], SECTOR_TRIMS) for n in range(SLICES)]
+def slice_chains(code):
+    """Each slice's holds about its operating code, slice 0's code plus 16 n."""
+    chains = []
+    for n in range(SLICES):
+        start = code % (CODES // SLICES) + n * CODES // SLICES
+        positions = [start + step for step, _ in SLICE_HOLDS]
+        chains.append(Chain(n, positions + positions[-1:], [trim for _, trim in SLICE_HOLDS]))
+    return chains
 
 
 def shapes(folder, corner=None, seed=None):
@@ -788,15 +926,20 @@ def shapes(folder, corner=None, seed=None):
     reference, common = runner.reference()
     print(f"model: CTLE output {reference * 1e3:+.2f} mV with the pad at VREF, common mode {common:.3f} V", flush=True)
 
-    # every run at once, the longest first
+    # every run at once, the longest first, and slice 0's decision instants at the DAC codes once its
+    # thresholds and the CTLE output's edge are known
     with ThreadPoolExecutor(JOBS) as pool:
         walk = pool.submit(runner.clock_run, "clock_walk", [walk_chain()], WALK_FIRST)
         responses = pool.submit(runner.responses)
         dac = pool.submit(runner.thresholds, "dac", [(0, code) for code in DAC_CODES], common)
         aperture = pool.submit(runner.aperture, 0)
         cal = pool.submit(runner.cal_settling)
+        dac, aperture = dac.result(), aperture.result()
+        thresholds = dict(zip(DAC_CODES, dac))
+        edge = slicer_edge(aperture[0], aperture[1], thresholds[0])
+        instants = pool.submit(runner.instants, "instants", [(0, code) for code in DAC_CODES], dac, common, edge)
         (edges, delays), = walk.result()
-        responses, cal, dac, aperture = responses.result(), cal.result(), dac.result(), aperture.result()
+        responses, cal, instants = responses.result(), cal.result(), instants.result()
 
     # responses
     first, second, third, fourth = RESPONSE_EDGES
@@ -810,23 +953,28 @@ def shapes(folder, corner=None, seed=None):
     cal_level = final_level(time_axis, difference, CAL_LINEAR, tau)
 
     # slice 0
-    thresholds = dict(zip(DAC_CODES, dac))
     instant, rise_fall, at_input = aperture_instant(*aperture, thresholds[0], runner.vddq, runner.vdd)
     found = Shapes(corner=corner, seed=seed, reference=reference, common=common, rise=rise.tolist(),
                    fall=fall.tolist(), crosstalk=crosstalk.tolist(), levels=[low, high, high_again, low_again],
                    cal_tau=tau, cal_level=cal_level, cal_reached=float(difference[-1]), cal_pad_level=pad_level,
                    edges=edges.tolist(), delays=delays.tolist(), thresholds=thresholds,
                    dac=dac_table(thresholds).tolist(), aperture=instant, aperture_rise_fall=list(rise_fall),
-                   aperture_at_input=at_input, runs=sorted(runner.wall), wall=runner.wall, drawn=runner.drawn,
+                   aperture_at_input=at_input, slicer_edge=list(edge), instants=dict(zip(DAC_CODES, instants)),
+                   runs=sorted(runner.wall), wall=runner.wall, drawn=runner.drawn,
                    cpu_seconds=children_cpu() - started)
+    found.operating_code = operating_code(found)
+    print(f"model: slice 0 expected at interpolator code {found.operating_code} and every 16 codes on", flush=True)
+    print("model: slice 0's decision instants at DAC codes " +
+          ", ".join(f"{code:+d} {value * 1e12:.2f} ps" for code, value in found.instants.items()) +
+          f" (an edge of {edge[0] * 2e3:.0f} mV in {edge[1] * 1e12:.1f} ps at the slicer inputs)", flush=True)
     found.save(Path(folder) / (f"shapes_seed{seed}.json" if seed is not None else "shapes.json"))
     print(f"model: shapes at {corner}, {seed_text(seed)}: {found.cpu_seconds:.1f} CPU s", flush=True)
     return found
 
 
 def draw(folder, corner, seed, shapes):
-    """Each slice's own runs for one mismatch draw (its offset at DAC code 0, its interpolator at one code a
-    sector and its trim at its ends and mid-scale, the CTLE's reference), merged with the shapes."""
+    """Each slice's own runs for one mismatch draw (its offset at DAC code 0, its interpolator and trim about
+    its operating code, the CTLE's reference), merged with the shapes."""
     corner = corner_in_use(corner)
     if shapes.corner != corner:
         raise BlockError(f"shapes of corner {shapes.corner} can't serve a draw at {corner}")
@@ -842,11 +990,29 @@ def draw(folder, corner, seed, shapes):
         reference, common = runner.reference(f"reference{suffix}")
     shift = reference - shapes.reference
 
-    chains = sector_chains()
+    code = shapes.operating_code if shapes.operating_code is not None else operating_code(shapes)
+    chains = slice_chains(code)
+
+    # each slice's decision instant at the DAC code expected to cancel its offset, once the offset is known
+    def offsets_and_instants():
+        offsets = runner.thresholds(f"offsets{suffix}", [(n, 0) for n in range(SLICES)], common, True)
+        codes = likely_codes(offsets, shapes.dac, shapes.cal_level + shift)
+        slices = [(n, -(raw & 0x1F) if raw & 0x20 else raw) for n, raw in enumerate(codes)]
+        centres = [offset + shapes.dac[raw] for offset, raw in zip(offsets, codes)]
+        instants = runner.instants(f"instants{suffix}", slices, centres, common, shapes.slicer_edge)
+        return offsets, [signed for _, signed in slices], instants
+
     with ThreadPoolExecutor(min(JOBS, 2)) as pool:
-        clocks = pool.submit(runner.clock_run, f"slices{suffix}", chains, SECTOR_FIRST)
-        offsets = pool.submit(runner.thresholds, f"offsets{suffix}", [(n, 0) for n in range(SLICES)], common, True)
-        clocks, offsets = clocks.result(), offsets.result()
+        clocks = pool.submit(runner.clock_run, f"slices{suffix}", chains, SLICE_FIRST)
+        offsets = pool.submit(offsets_and_instants)
+        clocks, (offsets, aperture_codes, instants) = clocks.result(), offsets.result()
+
+    # each slice's aperture is slice 0's, moved by its decision instant against slice 0's at code 0
+    reference_instant = shapes.instants[0]
+    apertures = np.array([shapes.aperture + instant - reference_instant for instant in instants])
+    moved = code_table({code: value - reference_instant for code, value in shapes.instants.items()})
+    by_code = [(aperture - moved[abs(code) | (0x20 if code < 0 else 0)] + moved).tolist()
+               for aperture, code in zip(apertures, aperture_codes)]
 
     pi, trim, corrections = np.zeros((SLICES, CODES)), np.zeros((SLICES, CODES)), []
     for n, (chain, (edges, delays)) in enumerate(zip(chains, clocks)):
@@ -861,18 +1027,24 @@ def draw(folder, corner, seed, shapes):
                         reference=reference, cal_tau=shapes.cal_tau, cal_level=shapes.cal_level + shift,
                         launch=DATA_START - PHASE_START, offset=np.array(offsets),
                         dac=np.tile(shapes.dac, (SLICES, 1)), pi=pi, trim=trim,
-                        aperture=np.full(SLICES, shapes.aperture), runs=sorted(set(shapes.runs) | set(runner.wall)),
+                        aperture=apertures, runs=sorted(set(shapes.runs) | set(runner.wall)),
                         notes={"seed": seed, "mismatch": seed_text(seed), "shapes_seed": shapes.seed,
                                "drawn": shapes.drawn | runner.drawn,
                                "wall_seconds": shapes.wall | runner.wall, "shapes_cpu_seconds": shapes.cpu_seconds,
                                "draw_cpu_seconds": cpu, "cpu_seconds": cpu, "ctle_shift": shift,
                                "cal_level_reached": shapes.cal_reached + shift, "cal_pad_level": shapes.cal_pad_level,
                                "levels": levels.tolist(), "common": common,
-                               "aperture_rise_fall": [shapes.aperture_rise_fall] * SLICES,
-                               "aperture_at_ctle_input": [shapes.aperture_at_input] * SLICES,
+                               "aperture_rise_fall": [[value + moved_by for value in shapes.aperture_rise_fall]
+                                                      for moved_by in apertures - shapes.aperture],
+                               "aperture_at_ctle_input": (shapes.aperture_at_input + apertures
+                                                          - shapes.aperture).tolist(),
+                               "aperture_codes": aperture_codes, "slicer_instants": instants,
+                               "aperture_by_code": by_code,
                                "thresholds": {str(code): value for code, value in shapes.thresholds.items()},
-                               "slice_runs": corrections})
-    print(f"model: draw at {corner}, {seed_text(seed)}: {cpu:.1f} CPU s", flush=True)
+                               "operating_code": code, "slice_runs": corrections})
+    print(f"model: draw at {corner}, {seed_text(seed)}: apertures " +
+          ", ".join(f"{value * 1e12:.2f}" for value in apertures) +
+          f" ps at DAC codes {aperture_codes}, {cpu:.1f} CPU s", flush=True)
     return params
 
 

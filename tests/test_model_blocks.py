@@ -222,27 +222,124 @@ def test_trim_correction_through_the_ends():
         blocks.corrected_trim(shape, {32: 0.0})
 
 
-def test_slice_curves_add_the_mid_scale_delay_and_keep_the_shape_where_readings_agree():
+def test_slice_curves_read_only_settled_holds():
     shape_edges = (np.arange(CODES) * blocks.PI_STEP + 20e-12) % CYCLE
     shape_delays = 40e-12 + (np.arange(CODES) - 32) * 0.5e-12
-    chain = blocks.sector_chains()[1]
-    edges = np.array([shape_edges[c] for c in chain.codes]) + 0.7e-12
-    delays = np.array([shape_delays[t] for t in chain.trims]) + 2e-12
-    pi, trim, delay = blocks.slice_curves(shape_edges, shape_delays, chain.codes, chain.trims, edges, delays)
-    print(f"slice 1 codes {chain.codes}, trims {chain.trims}, mid-scale delay {delay * 1e12:.2f} ps")
+    chain = blocks.slice_chains(10)[1]
+    codes = chain.codes
+    settled = [k == 0 or codes[k] == codes[k - 1] for k in range(len(codes))]
+
+    # a hold just after a code step reads 2 ps late and its trim 1 ps long, which the tables must not take
+    edges = np.array([shape_edges[c] + (0.7e-12 if ok else 2.7e-12) for c, ok in zip(codes, settled)])
+    delays = np.array([shape_delays[t] + (2e-12 if ok else 3e-12) for t, ok in zip(chain.trims, settled)])
+    pi, trim, delay = blocks.slice_curves(shape_edges, shape_delays, codes, chain.trims, edges, delays)
+    print(f"slice 1 codes {codes}, trims {chain.trims}, mid-scale delay {delay * 1e12:.2f} ps")
     assert delay == pytest.approx(42e-12)
     assert blocks.circular(pi - (shape_edges + 0.7e-12 + 42e-12)) == pytest.approx(np.zeros(CODES), abs=1e-18)
     assert trim == pytest.approx(shape_delays - shape_delays[32], abs=1e-18)
 
 
-def test_sector_chains_hold_every_sector_at_mid_scale():
-    for n, chain in enumerate(blocks.sector_chains()):
-        middle = {code for code, trim in zip(chain.codes, chain.trims) if trim == 32}
-        assert middle == set(range(0, CODES, blocks.SECTOR))
-        assert {0, CODES - 1} <= set(chain.trims)
-        assert chain.slice == n and chain.codes[0] == 16 * n
-        steps = blocks.hold_steps(chain.positions, blocks.SECTOR_FIRST)
-        assert np.diff(steps) == pytest.approx(np.full(len(chain.trims), CYCLE + blocks.SECTOR * blocks.PI_STEP))
+def test_slice_curves_take_the_trims_at_the_code_held_most_often():
+    shape_edges = np.zeros(CODES)
+    shape_delays = (np.arange(CODES) - 32) * 0.5e-12
+    codes, trims = [5, 6, 6, 6, 6], [32, 32, 32, 40, 63]
+    delays = [50e-12, 51e-12, 51e-12, 56e-12, 68e-12]
+    _, trim, delay = blocks.slice_curves(shape_edges, shape_delays, codes, trims, np.zeros(5), delays)
+    assert delay == pytest.approx(51e-12)
+    assert trim[40] == pytest.approx(5e-12) and trim[63] == pytest.approx(17e-12)
+    with pytest.raises(ValueError):
+        blocks.slice_curves(shape_edges, shape_delays, [5, 6, 6], [40, 32, 63], np.zeros(3), np.zeros(3))
+
+
+def test_slice_chains_hold_each_slice_about_its_operating_code():
+    for n, chain in enumerate(blocks.slice_chains(27)):
+        start = 11 + 16 * n
+        codes = chain.codes
+        settled = [k == 0 or codes[k] == codes[k - 1] for k in range(len(codes))]
+        middle = {code for code, trim, ok in zip(codes, chain.trims, settled) if ok and trim == 32}
+        assert middle == {(start + step) % CODES for step in (-8, -1, 0, 1, 8)}
+        assert {trim for code, trim, ok in zip(codes, chain.trims, settled) if ok and code == start} == \
+            {0, 24, 31, 32, 33, 40, CODES - 1}
+        assert chain.slice == n and len(chain.trims) == len(blocks.SLICE_HOLDS)
+
+        # the code only moves forward, and by less than 8
+        assert all(0 <= step < 8 for step in np.diff(chain.positions))
+        assert np.all(np.diff(blocks.hold_steps(chain.positions, blocks.SLICE_FIRST)) > CYCLE - 1e-15)
+
+
+def test_operating_code_centres_the_eye_of_ramp_responses():
+    response = np.clip((np.arange(400) * blocks.RESPONSE_DT - 150e-12) / 20e-12 + 0.5, 0, 1)
+    shapes = type("Shapes", (), {})()
+    shapes.rise, shapes.fall, shapes.low, shapes.high, shapes.reference = response, response, -0.1, 0.1, 0.0
+    shapes.edges = (np.arange(CODES) * blocks.PI_STEP) % CYCLE
+    shapes.delays = np.full(CODES, 40e-12)
+    shapes.aperture = 10e-12
+
+    # the eye centre lies at 100 + 150 + 31.25 ps, so code 11 samples 0.78 ps early and code 12 3.13 ps late
+    code = blocks.operating_code(shapes)
+    print(f"operating code {code}")
+    assert code == 11
+    shapes.aperture = 8e-12
+    assert blocks.operating_code(shapes) == 12
+    shapes.reference = 0.2
+    with pytest.raises(ValueError):
+        blocks.operating_code(shapes)
+
+
+def test_likely_codes_cancel_each_offset():
+    dac = np.array([1.5e-3 * (-(raw & 0x1F) if raw & 0x20 else raw) for raw in range(CODES)])
+    codes = blocks.likely_codes([4.4e-3, -7.6e-3, 0.0], dac, 0.1e-3)
+    print(f"raw codes {codes}")
+    assert codes == [0x20 | 3, 5, 0]
+
+
+def test_code_table_runs_through_the_signed_codes_and_holds_beyond():
+    table = blocks.code_table({0: 0.0, 16: 0.8e-12, -16: 0.4e-12})
+    assert table[0] == 0.0 and table[16] == pytest.approx(0.8e-12) and table[0x20 | 16] == pytest.approx(0.4e-12)
+    assert table[8] == pytest.approx(0.4e-12) and table[0x20 | 4] == pytest.approx(0.1e-12)
+    assert table[31] == pytest.approx(0.8e-12) and table[0x20 | 31] == pytest.approx(0.4e-12)
+
+
+def test_slicer_edge_of_a_trapezoid_square_wave():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    first = 0.2e-9
+    folded = time % 500e-12
+    wave = 0.1 * np.clip((np.minimum(folded, 500e-12 - folded) - 125e-12) / 30e-12, -1, 1)
+    data = np.column_stack([time, np.zeros_like(time), wave / 2, -wave / 2])
+    amplitude, ramp = blocks.slicer_edge(data, first, 0.0)
+    print(f"half swing {amplitude * 1e3:.2f} mV, whole-swing time {ramp * 1e12:.2f} ps")
+    assert amplitude == pytest.approx(0.1, rel=1e-3) and ramp == pytest.approx(60e-12, rel=1e-2)
+    with pytest.raises(ValueError):
+        blocks.slicer_edge(data, first, 0.2)
+
+
+def test_instant_searches_take_rising_edges_in_even_cycles_and_falling_ones_in_odd(monkeypatch, tmp_path):
+    decks = []
+
+    def run(self, name, deck, aliases, vectors=None, data=None):
+        decks.append((deck, aliases))
+        return "rise0 = 1.2e-02\nfall0 = 1.0e-02\nrise1 = 1.1e-02\nfall1 = 1.1e-02\n"
+    monkeypatch.setattr(blocks.Runner, "run", run)
+    monkeypatch.setattr(blocks.ngspice, "header", lambda folder: Path(folder) / "header.spice")
+    monkeypatch.setattr(blocks.ngspice, "netlist", lambda folder, cells=None: Path(folder) / "cells.spice")
+    runner = blocks.Runner(tmp_path, "tt")
+    found = runner.instants("instants", [(2, 5), (3, -4)], [7.5e-3, -6e-3], 0.5, (0.2, 15e-12))
+    print(f"instants {np.round(np.array(found) * 1e12, 3)} ps")
+    assert found == pytest.approx([11e-12, 11e-12])
+    deck, aliases = decks[0]
+    assert aliases == {"xsa0": "rx.s2.sa", "xdac0": "rx.s2.dac", "xsa1": "rx.s3.sa", "xdac1": "rx.s3.dac"}
+
+    # each window opens in a cycle of its own parity, counted from the ideal clock's first edge
+    for variable, parity in (("rise", 0), ("fall", 1)):
+        line = next(line for line in deck.splitlines() if line.startswith(f"Vwindow_{variable}"))
+        values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+        opens = np.array(values[2::8]) - blocks.PHASE_START - blocks.APERTURE_WINDOW
+        assert np.round(opens / CYCLE) % 2 == pytest.approx(np.full(len(blocks.INSTANT_STEPS), parity))
+
+    # a search that ran out of reach is refused
+    monkeypatch.setattr(blocks.Runner, "run", lambda *args, **kwargs: "rise0 = 3e-02\nfall0 = 1e-02\n")
+    with pytest.raises(blocks.BlockError):
+        runner.instants("instants", [(0, 0)], [0.0], 0.5, (0.2, 15e-12))
 
 
 def test_hold_steps_match_the_walk():

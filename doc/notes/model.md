@@ -13,18 +13,19 @@ Every figure comes from transistor runs of the leaf cells at the corner (`model/
 | `reference` | `reference`: operating point of the CTLE with the pad at VREF | slicer-input voltage with the pad at VREF |
 | `cal_tau`, `cal_level` | `cal_settling`: the line held at VDDQ by the termination, then released to the cal switch | time constant of the pad's settling, and the slicer-input level it tends to, fitted from 6 ns on |
 | `pi`, `trim` (shape) | `clock_walk`: slice 0's interpolator, trim buffer, slicer and rx_retime load | each code held for one cycle and one code step, read from the last settled interpolator edge and the buffer delay behind it |
-| `pi`, `trim` (each slice) | `slices`: four interpolators, each with its trim buffer, slicer and rx_retime load | ten holds of a cycle and one sector: the trim at code 63 and 0, then at mid-scale with the interpolator at one code a sector (codes 8k + 16n for slice n) |
+| `pi`, `trim` (each slice) | `slices`: four interpolators, each with its trim buffer, slicer and rx_retime load | fifteen holds of a cycle about the slice's operating code (section Fidelity of a draw at the trained codes): the interpolator at the operating code and 1 and 8 codes either side with mid-scale trim, and the trim at codes 0, 24, 31, 33, 40 and 63 at the operating code |
 | `offset` | `offsets`: four slicers with their DACs at code 0, inputs driven through 250 ohm at the CTLE's output common mode | a bench integrator halves its step after each decision, from 20 mV down to 0.08 mV |
 | `dac` | `dac`: five copies of slice 0 at DAC codes 0, +16, -16, +31 and -31, each clocked from ph0 through its own trim buffer | the same search. Each side of the DAC is fitted through zero with a linear and a quadratic term |
-| `aperture` | `aperture0`: pad, CTLE and four slicers, slice 0 clocked through its trim buffer | a 2 GHz square wave at the CTLE input whose edges are moved by a halving search, down to 0.25 ps, until the slice decides each edge both ways. The figure is the mean over the last rising and falling edges of the instant at which the CTLE output crosses the slice's own threshold, against the slice's clock edge |
+| `aperture` (shape) | `aperture0`: pad, CTLE and four slicers, slice 0 clocked through its trim buffer | a 2 GHz square wave at the CTLE input whose edges are moved by a halving search, down to 0.25 ps, until the slice decides each edge both ways. The figure is the mean over the last rising and falling edges of the instant at which the CTLE output crosses the slice's own threshold, against the slice's clock edge |
+| `aperture` (each slice) | `instants` (slice 0 at DAC codes 0, +16, -16, +31 and -31) and `instants_seed<k>` (every slice at its expected DAC code): slicers and DACs with an ideal clock, inputs driven through 250 ohm | edges of the CTLE output's swing and slope in `aperture0`, about the slicer's threshold, rising and falling ones each moved by a halving search down to 0.0625 ps. A slice's aperture is the shape's plus its instant less slice 0's at code 0 in `instants` |
 
-Each slice's interpolator curve is the shape from the clock walk plus a correction of its own, which runs piecewise linearly around the cycle through the differences that `slices` reads at its eight sector codes. Each slice's trim curve is the shape plus a correction that runs linearly from zero at mid-scale to the differences read at codes 0 and 63. The DAC table and the aperture are slice 0's for every slice.
+Each slice's interpolator curve is the shape from the clock walk plus a correction of its own, which runs piecewise linearly around the cycle through the differences that `slices` reads at its five codes. Each slice's trim curve is the shape plus a correction that runs piecewise linearly from zero at mid-scale through the differences read at its six trim codes. The DAC table is slice 0's for every slice. Each slice's aperture is taken at the DAC code that is expected to cancel its offset, because `Parameters` holds one aperture a slice.
 
 A slice samples at its interpolator's phase at its code plus its trim delay plus its aperture. Slice 0's phase is unwrapped as its code moves, so the sample position moves the short way round the cycle as the interpolator does, and the other slices follow it within the cycle. Model time starts at the start of ph0's source ramp, and the DRAM launches its bits 100 ps later, as in the lane.
 
 ## Block runs with mismatch
 
-`blocks.parameters(folder, corner, seed)` runs `blocks.shapes(folder, corner, seed)` and then `blocks.draw(folder, corner, seed, shapes)`. The shapes are the runs whose figures do not depend on the slice: `reference`, `responses`, `cal_settling`, `clock_walk`, `dac` and `aperture0`. The draw is each slice's own runs, `slices` and `offsets` (named `slices_seed<k>` and `offsets_seed<k>` with a seed), which the mismatch bench repeats for every seed against one set of shapes taken without mismatch. A draw whose seed differs from that of its shapes also reruns `reference` with its own CTLE, and moves `low`, `high` and `cal_level` by the change in the CTLE's output, so that a trained DAC code cancels that draw's CTLE offset. Each call prints its CPU seconds, and `params.json` keeps them under `notes`.
+`blocks.parameters(folder, corner, seed)` runs `blocks.shapes(folder, corner, seed)` and then `blocks.draw(folder, corner, seed, shapes)`. The shapes are the runs whose figures do not depend on the slice: `reference`, `responses`, `cal_settling`, `clock_walk`, `dac`, `aperture0` and `instants`. The draw is each slice's own runs, `slices`, `offsets` and `instants` (named `slices_seed<k>`, `offsets_seed<k>` and `instants_seed<k>` with a seed), which the mismatch bench repeats for every seed against one set of shapes taken without mismatch. A draw whose seed differs from that of its shapes also reruns `reference` with its own CTLE, and moves `low`, `high` and `cal_level` by the change in the CTLE's output, so that a trained DAC code cancels that draw's CTLE offset. Each call prints its CPU seconds, and `params.json` keeps them under `notes`.
 
 With a seed, every deck goes through `almeye.mismatch.apply()` with the keys of the instances it holds, so a device gets the same `delvtrand` in every deck and in the lane.
 
@@ -41,7 +42,7 @@ In `dac` every copy carries slice 0's keys, so the five copies share one draw. T
 
 ### Against the full runs
 
-The split was checked at tt without mismatch against the full block runs of this tree (`make model-params` before the split: four-slice clock walk, five offset runs, four aperture runs, 600 CPU s). Both are schematic runs.
+The split was checked, with the earlier draw that read each interpolator at one code a sector, at tt without mismatch against the full block runs of this tree (`make model-params` before the split: four-slice clock walk, five offset runs, four aperture runs, 600 CPU s). Both are schematic runs.
 
 | Figure | Full runs | Split runs |
 |---|---|---|
@@ -57,6 +58,89 @@ The split was checked at tt without mismatch against the full block runs of this
 The DAC shifts differ because the full runs integrated the searches by Gear at 2 ps, and the slice-0 means because slice 0's clock there lacked a retiming dummy (both under design failures below). Trim code 63 is read at interpolator code 63 in the walk and at codes 16 n in `slices`, and the trim delay depends on the interpolator's edge by up to 0.5 ps, which the separate `pi` and `trim` tables of the model do not hold. The interpolator readings of `slices`, whose phases drive four interpolators as in the lane, lie 0.1 to 0.6 ps after those of the walk, whose phases drive one, and the correction carries that difference at the sector codes. At ss with seed 1 every slice's trim table steps back by 0.30 to 0.33 ps from code 56 to 57, as the walk read it (trim code 57 at interpolator code 57). The full runs were not repeated at ss to compare. On the regenerated `tests/cases/model_params_tt.json`, `python3 benches/logic.py` ended with no failure in 21 cases, skew after trim at most 1.01 ps and offset after trim at most 1.74 mV.
 
 A draw of seed 1 on shapes without mismatch was compared at tt with the parameters of seed 1 throughout. Offsets agreed exactly and trim tables within 0.09 ps, and the interpolator tables moved by one curve common to all slices (-0.58 to +0.17 ps), so the skews between slices did not change. The levels were 1.6 mV (low) and 0.8 mV (high) apart, and `cal_level` 0.03 mV. Slice 0's own DAC shift at +31 is 47.44 mV in that draw against 49.00 mV without mismatch, so a draw carries no DAC gain of its own. Slice 0's aperture with seed 1 is 10.24 ps against 7.80 ps. That shift comes from the CTLE and is common to all slices: the same aperture run with slice 2's slicer draw in place of slice 0's moved by 0.03 ps, and with another CTLE draw by 1.0 ps.
+
+## Fidelity of a draw at the trained codes
+
+The logic trains on a draw's model, and the mismatch bench measures the transistors at the codes it found, so the model's instant of each slice must hold at those codes. A slice's instant is its interpolator's phase at its code, plus its trim delay, plus its aperture, and a draw reads each part where training is expected to land.
+
+### Operating code
+
+`operating_code(shapes)` gives slice 0's interpolator code, modulo 16, whose instant at mid-scale trim lies nearest the eye centre. The eye centre is taken half a UI after the mean of the times at which the shapes' rising and falling responses cross the reference, counted from the DRAM's launch. On the shapes without mismatch of the mismatch bench's attempt-1 runs it gave codes 10, 12 and 3 at tt, ss and ff, where the byte logic had trained slice 0 to 58 (10 modulo 16) at tt, to 11 or 12 at ss and to 2 or 3 at ff. The shapes print the code, and slice n is expected 16 n codes on.
+
+### Clock holds of a slice
+
+`slices` holds each interpolator and trim buffer for a cycle at each of the codes below, counted from the slice's operating code p. Holds of the same interpolator code follow each other, and the model reads an interpolator edge only from the first hold or from a hold whose code the hold before it already had, so every reading comes at least one full cycle after its code changed.
+
+| Interpolator code | Trim codes | Read |
+|---|---|---|
+| p - 8 | 32 | interpolator edge (held from power-up) |
+| p - 1 | 32, 32 | interpolator edge in the second hold |
+| p | 32, 32, 24, 31, 33, 40, 63, 0 | interpolator edge and mid-scale delay in the second hold, then the trim delays against it |
+| p + 1 | 32, 32 | interpolator edge in the second hold |
+| p + 8 | 32, 32 | interpolator edge in the second hold |
+
+The interpolator curve is the clock walk's shape moved by a piecewise-linear correction through the five readings, and the trim curve is the walk's shape moved by a piecewise-linear correction through zero at code 32 and the six other trim readings. The codes only step forward, by at most 7.
+
+### Aperture of a slice
+
+The draw's `offsets` run finds each slice's threshold at DAC code 0. From it, `likely_codes()` takes the DAC code whose threshold lies nearest the level to which the cal switch settles the slicer inputs, which is the code offset training finds. `instants_seed<k>` then clocks the four slicers with the ideal clock, each at that code, and drives each slicer's inputs through 250 ohm with a 2 GHz differential square wave about its threshold. The wave has the half swing and the slope at the threshold of the CTLE output in `aperture0` (at ss 210 mV and 14.6 ps over the whole swing). One halving search moves the rising edges, in even cycles, and another the falling edges, in odd cycles, each from 8 ps down to 0.0625 ps, until the slicer decides each way equally often, and the instant is the mean of the two. The shapes run the same deck for slice 0 at DAC codes 0, +16, -16, +31 and -31 (`instants`), and a slice's aperture is the shape's aperture plus its instant less slice 0's at code 0. Without mismatch at ss, slice 0 decided at 11.29 ps at code 0, 12.13 and 12.07 ps at +16 and -16, and 13.08 and 13.07 ps at +31 and -31, about 0.05 ps a code of DAC magnitude near code 0.
+
+`Parameters` holds one aperture a slice, so the model keeps that aperture at every DAC code. The draw also writes `notes["aperture_by_code"]`, each slice's aperture at every raw DAC code (its own at the expected code, moved by slice 0's change between the codes, piecewise linear in the signed code). The section What a per-code aperture needs below gives the change that would use it.
+
+### Measured against the transistors
+
+The mismatch bench prints, for every slice, the clock edge of its chain deck against the model's `pi` plus `trim` at the trained codes (`clock_after_ps`) and its aperture (`aperture_after_rise_ps` and `aperture_after_fall_ps`, whose mean is set here against the model's `aperture`). The runs below are `CORNER=ss MODEL_JOBS=3 MISMATCH_JOBS=3 python3 benches/mismatch.py` (schematic, seeds 1 to 8, folders `build/skew/ss_a2` and `build/skew/ss_a3`). Attempt 1 is the earlier draw (one code a sector, trim at its ends and mid-scale, slice 0's aperture for every slice), from the run of this tree in `build/mismatch/ss`, read again from its waveforms with the bench's own reader. Its skews are those of the clean-clone sign-off run. An aperture here is the mean of the rising and falling figures.
+
+| At ss | Attempt 1 | Attempt 2 (clock holds) | Attempt 3 (and apertures) |
+|---|---|---|---|
+| Clock edge against the model, mean | -1.91 ps | +0.06 ps | +0.02 ps |
+| Clock edge against the model, rms about the mean | 1.03 ps | 0.16 ps | 0.21 ps |
+| Largest spread of the clock miss within a seed | 2.78 ps | 0.41 ps | 0.56 ps |
+| Aperture miss, rms about each seed's mean | 0.23 ps | 0.28 ps | 0.17 ps |
+| Largest spread of the aperture miss within a seed | 1.00 ps | 1.11 ps | 0.84 ps |
+| Instant miss (clock and aperture), rms about each seed's mean | 0.86 ps | 0.28 ps | 0.24 ps |
+| Largest spread of the instant miss within a seed | 3.18 ps | 0.98 ps | 0.97 ps |
+| Largest skew the model itself keeps after training | 1.68 ps | 2.64 ps (seed 4) | 2.43 ps (seed 4) |
+| `skew_after_trim_ps`, worst seed | 4.46 ps (seed 3) | 2.32 ps (seed 3) | 1.98 ps (seed 2) |
+| Seeds over 2 ps | 5 of 8 | 2 of 8 (2.32, 2.02) | none |
+| Draw, CPU s a seed | 58 s (seed 1, CPU time section) | 50 to 77 s | 75 to 110 s |
+| Bench `cpu_seconds` | 1,564 s (sign-off run) | 1,403 s | 1,822 s |
+
+Attempt 2 took the model's clock to within 0.56 ps of the transistors in every seed. Attempt 3 cut the aperture miss, and the model's apertures less their seed's mean correlated with the transistors' at 0.88. The transistors still put the six slices at negative DAC codes 0.20 ps later than their seed's mean, where the model has 0.06 ps. The draws' expected DAC codes matched the trained ones in 31 of 32 slices (the other was one code off). Attempt 3 met 2 ps at ss in every seed, by 0.02 ps in the worst. What is left of the skew is now mostly what training leaves on the model. In attempts 2 and 3 the logic placed slice 3 on average 1.3 to 1.6 ps before slice 0 on the model (1.0 ps in attempt 1), with trims up to 5 codes below the ones that line it up, and in attempt 3 seeds 2 and 4 kept 2.10 and 2.43 ps on the model. The training is not part of the block runs and was not changed.
+
+At tt the same bench with attempt 3 (`CORNER=tt`, folder `build/skew/tt_a3`) ended at 1.18 ps of skew after trim (seed 8), against 2.05 ps (seed 8) in the clean-clone sign-off run with attempt 1.
+
+| At tt, attempt 3 | Figure |
+|---|---|
+| Clock edge against the model, mean and rms about it | -0.25 and 0.26 ps (attempt 1: -0.03 and 0.38 ps) |
+| Largest spread of the clock miss within a seed | 0.89 ps (attempt 1: 1.18 ps) |
+| Aperture miss, rms about each seed's mean and largest spread within a seed | 0.10 and 0.44 ps (transistor apertures spread by up to 1.00 ps) |
+| Instant miss, rms about each seed's mean and largest spread within a seed | 0.25 and 0.96 ps |
+| Largest skew the model itself keeps after training | 0.72 ps (seed 2) |
+| `skew_after_trim_ps`, worst seed | 1.18 ps (seed 8) |
+| Bench `cpu_seconds` | 1,809 s |
+
+At ff (`CORNER=ff`, folder `build/skew/ff_a3`) attempt 3 ended at 1.64 ps (seed 3), against 1.21 ps in the sign-off run with attempt 1. Seed 3 kept 1.65 ps on the model itself, and the model's instants missed the transistors' by 0.12 ps rms about each seed's mean and by at most 0.38 ps within a seed (clock edge -0.14 ps on average, aperture miss at most 0.34 ps within a seed). The bench took 1,864 CPU s.
+
+CPU: the 15 holds make `slices` half as long again in simulated time as the 10 holds before it (at ss 40 to 62 s of wall time on a shared machine, against 43 s), and `instants_seed<k>` adds a run of 22 to 36 s a draw at ss, in series with `offsets` while `slices` runs, so a draw's wall time hardly grows. The shapes add `instants` (37 s at ss). The draws' CPU figures come from runs beside other work on the machine and vary by up to 25%.
+
+### Experiment that split the clock miss
+
+Attempt 2 followed a short experiment at ss on seed 3, the worst seed of attempt 1, with the trained codes of attempt 1 (interpolator codes 11, 27, 43 and 59, trims 40, 34, 32 and 32). One-off clock runs with the draw's mismatch (`Runner.clock_run`, decks not kept) held each slice at those codes. The chain deck's clock edges had missed the model by -1.07, -1.31, +0.03 and -2.66 ps.
+
+| Part of the miss, slices 0 to 3 | Figure |
+|---|---|
+| Interpolator at the trained code (mid-scale trim, code held still) against the model | -1.08, -1.44, +0.15, -2.64 ps |
+| Trim delay at the trained code against the model | +0.24, +0.25, +0.02, +0.10 ps |
+| Clock run holding its codes two cycles or more, against a run whose codes never change | within 0.06 ps, where the latter alternates by up to 0.18 ps from cycle to cycle |
+| The bench's chain deck against the run whose codes never change | -0.19, -0.12, -0.07, -0.16 ps |
+| Load slicer with inputs 50 mV apart instead of equal | within 0.01 ps |
+
+The miss is the interpolator curve itself. A second run held each code for two cycles. The first interpolator edge after a step of 8 codes came 1.54, 1.89, 1.57 and 2.22 ps later than the second, and its trim delay read about 1.1 ps long, while after a step of one code the first edge was within 0.41 ps. The earlier draw read every sector code on the first edge after a step of 8 codes and corrected 3 to 4 codes either side from there, which explains the mean of -1.9 ps at ss. The first edge's error differed by 0.7 ps between the slices, and the rest of the spread between slices (up to 2.8 ps) came with the correction 3 to 4 codes away from a reading. The two parts were not separated further. The trim curve near mid-scale missed by 0.5 ps at most (code 24), and code 31 missed by up to 0.3 ps less than codes 28 and 33, so the draw now also reads codes 24, 31, 33 and 40. Two hold orders were refused by the walk's reader at ss: a step of 48 codes forward and one of 16 codes back both lost an interpolator edge, which is why the codes only step forward by at most 7.
+
+### What a per-code aperture needs
+
+`Parameters.aperture` would become shape (4, 64), indexed by the raw DAC code as `dac` is (model/params.py, `SHAPES` and `ideal()`), and `Link._clock` would add `params.aperture[n, dac[n]]` (model/link.py). The table is ready in each draw's `notes["aperture_by_code"]`. `benches/model.py` prints one aperture a slice and would pick the trained code.
 
 ## Line modes
 
@@ -131,6 +215,10 @@ With Gear integration at the 2 ps step limit, the threshold of a slicer at DAC c
 
 With a 10 ps step limit the cal settling run stopped at 107 ps, at the end of the supply ramp ("trouble with node vdd"), and gear integration failed in the same way. A 5 ps limit runs.
 
+### One search over rising and falling edges for a slicer's instant
+
+The first `instants` deck moved one delay by one halving search, from 32 ps down to 0.0625 ps, on rising and falling edges in turn, and took the delay it ended at. Without mismatch it put slice 0's instant at ss 1.41 ps later at DAC code +16 than at code 0 and only 0.09 ps later at -16, and at tt 0.25 ps later at +16 and 1.37 ps later at -16. The cause was not isolated. With a search of its own for each edge, which the deck now has, the same runs gave 0.84 and 0.78 ps at ss for +16 and -16. The mismatch bench at ss with the first deck (attempt 3 in its first form, `build/skew/ss_a3_alternating`) ended at 2.69 ps of skew after trim, with an aperture miss of 0.88 ps at most within a seed.
+
 ### Compile time of the model
 
 The first compiled step took 24 s to compile, because of two-dimensional slice assignments in the history compaction. Explicit row loops compile in about 6 s.
@@ -146,16 +234,17 @@ The architecture (section Benches and sign-off) gives the lane 15 CPU minutes a 
 | `draw(folder, "tt", 1, shapes)` on shapes without mismatch | tt, 1 | | 46 s | |
 | `parameters(folder, "ss", 1)` | ss, 1 | 133 s | 58 s | 191 s |
 | `parameters(folder, "ff", 1)` | ff, 1 | 158 s | 73 s | 231 s |
+| `CORNER=tt python3 benches/model.py`, with the draw of section Fidelity of a draw at the trained codes | tt, 1 | 122 s | 69 s | 191 s |
 
 One run at a time at tt with seed 1 (MODEL_JOBS=1) took 42.4 s for `clock_walk`, 33.2 s for `dac`, 27.0 s for `responses`, 13.8 s for `aperture0`, 13.2 s for `cal_settling`, 50.8 s for `slices` and 16.5 s for `offsets`. The savings and what each costs in accuracy:
 
 | Change | CPU | Accuracy |
 |---|---|---|
-| One interpolator in the clock walk, and each slice's own at one code a sector with its trim at the ends and mid-scale | walk 353 s to 42 s, plus 35 to 51 s a draw | see Against the full runs |
+| One interpolator in the clock walk, and each slice's own at five codes about its operating code with seven trim codes | walk 353 s to 42 s, plus 40 to 62 s a draw at ss | see Against the full runs and Fidelity of a draw at the trained codes |
 | Behavioural phase sources of the same trapezoid in the clock runs, which set no breakpoints | about half of each clock run | edges 0.20 ps later on average, and the trim table within 0.22 ps, against PULSE sources (one-interpolator walk, tt) |
 | No DAC on the idle slicers of `responses`, `cal_settling` and `aperture0`, and no unused phase sources | responses 49 s to 27 s | within 0.003 mV and 0.01 ps |
 | Four slicers' offsets and five copies' DAC codes each in one deck, 9 halving steps from a one-cycle start | five runs of 27 to 37 s to 17 s a draw and 33 s a corner | resolution 0.078 mV |
 | A ramp clock in place of the trim buffers for the offsets | about a third of `offsets` | the same thresholds, to the 0.078 mV step, for seed 1 |
-| Slice 0's aperture for every slice | four runs of 21 to 27 s to one of 14 s | 0.03 ps for a slicer draw (seed 1) |
+| Slice 0's aperture through the CTLE for every slice, moved by each slice's decision instant with its inputs driven straight | four runs of 21 to 27 s to one of 14 s, plus 18 to 26 s a draw at ss | aperture miss within a seed 0.88 ps at most at ss, see Fidelity of a draw at the trained codes |
 
 Training and the eye figures add about a minute of Python. One receive cycle of eight links costs 0.28 ms of Python.
