@@ -26,6 +26,7 @@ DQS = 8
 CODES = 64
 TRIM_MID = 32
 SEEDS = list(range(1, 9))
+SHAPES_SEED = 1
 JOBS = min(4, int(os.environ.get("MISMATCH_JOBS", "4")))
 CELLS = ["rx_odt", "ctle", "strongarm", "offset_dac", "pi", "clkbuf_trim", "rx_retime", "pod_leg"]
 BENCH_PARTS = ["channel.sp", "dram.sp"]
@@ -764,8 +765,9 @@ def cal_table(seed, found, codes):
 
 
 def draws(folder, corner, seeds):
-    """Shapes once with no mismatch, then each seed's draw, two at a time since a draw runs two decks."""
-    shapes = blocks.shapes(folder / "shapes", corner, None)
+    """Shapes once with the lane's mismatch seed, whose runs the lane and the model bench make too, then each
+    seed's draw, two at a time since a draw runs two decks."""
+    shapes = blocks.shapes(folder / "shapes", corner, SHAPES_SEED)
     params, paths = {}, {}
     with ThreadPoolExecutor(max(1, JOBS // 2)) as pool:
         jobs = {seed: pool.submit(blocks.draw, folder / f"seed{seed}", corner, seed, shapes) for seed in seeds}
@@ -792,7 +794,7 @@ def main():
     for seed in seeds:
         print(f"mismatch: {mismatch.describe(seed)}", flush=True)
 
-    # block runs: shapes with no mismatch, then what each draw changes
+    # block runs: shapes with seed 1, then what each draw changes
     step = own_cpu()
     _, params, paths = draws(folder, corner, seeds)
     block_cpu = own_cpu() - step
