@@ -79,3 +79,9 @@ A single crossing of each sector boundary tests the decoder at one point of the 
 ## Switch gates held by 1-fin inverters
 
 At ss devices, 0.665 V and -40 C, a corner that the ranges allow beside the locked ones, the trim's step from code 31 to 32 was 1.11 ps against the plan's 1 ps (`benches/clkbuf.py`, schematic). Each transmission gate's PMOS half had its gate held by a 1-fin inverter, so the 32-fin PMOS of bit 5 coupled the edge on the middle node into its own gate, and the weak inverter let that gate move during the edge. Bit 5 then added 22.03 ps against 20.93 ps for bits 0 to 4 together. Each inverter now has the fins of its switch (1 to 32), with no change in device count. The same bench gave a largest step of 0.73 ps at ss -40 C, and spans of -10.50/+10.22 ps with a largest step of 0.36 ps at ff. The case stays as a row of `signoff/crossed.toml`.
+
+## An early/late crossbar for lower mismatch (not kept)
+
+In this interpolator units 1 to 3 move onto ph_odd in even sectors and units 7 to 5 onto ph_even in odd sectors, so codes 8 apart put different units and drivers on the later phase, and a device's threshold mismatch moves them by different amounts. `tools/pi_mismatch.py` holds four interpolators at every fourth code with mismatch seeds 1 and 2 (eight draws, delvtrand sigma 12 mV/sqrt(nfin)) and compares them with a run without mismatch. At ss the phase error changes over 8 codes by 0.41 ps rms (1.02 ps at most) at mid-sector codes and 0.61 ps rms (1.54 ps) at sector boundaries, and by 0.34 and 0.41 ps rms at tt, against the plan's 0.3 ps. Runs with the mismatch on one group of devices at a time put most of it at ss on the ph_even and ph_odd drivers, the units, the 1-fin ph_half tap and the tree pass gates.
+
+A version with a crossbar of four pass gates after the trees, switched by the sector parity, fed the sector's earlier phase to a ph_early driver and its later one to ph_late, so that every unit had the same role at codes 8 apart. With 8-fin tree pass gates, a 2-fin tap, unit 8 as one rvt fin and one output inverter (the transistors for the crossbar), it met the pi rows at tt, ss and ff (INL 3.97, 4.42 and 4.53 degrees) and cut the change over 8 codes at ss to 0.11 and 0.21 ps rms. The change from a boundary code to the mid-sector code 4 codes on grew from 0.96 to 1.49 ps rms at ss, because ph_half and the early and late drivers now came through different numbers of pass gates. In the mismatch bench at ss (seeds 1 to 8, schematic) the skew after trim then rose from 2.29 to 4.38 ps, with the model itself keeping up to 3.96 ps after training, since the trained codes do not sit exactly 8 codes from the codes at which the slices were trimmed. The interpolator stays as it was.
