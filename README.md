@@ -53,7 +53,7 @@ Other block figures come from the block benches, which are not sign-off benches.
 
 The plots are drawn by `tools/plots.py` from a tt lane run (`make lane CORNER=tt`) and from an ac run of the channel.
 
-The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: the skew after trim at tt and ss, because the model's sampling instants differ from the transistors' by up to about 2 ps at ss (each interpolator is read at one code a sector, and every slice gets slice 0's aperture at every DAC code), the planted fault in the cal switch makes training end in a flag, so the model bench gives no training time and signoff does not count it as caught, and the logic has no layout flow yet. `signoff/crossed.toml` holds one case from the crossed corners (slow devices at -40 C), and its run ends in its own verdict.
+The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: the skew after trim at ss, where the model now follows the transistors' sampling instants within about 0.2 ps a slice but the logic itself leaves up to 2.6 ps of skew on the model, because it trims the slices at an eye edge and then moves their interpolators to the eye centre; no circuit fault moves the model's training time with a value, so the planted cal-switch fault is judged on the logic bench run on a model of the patched circuit; and the logic has no layout flow yet. `signoff/crossed.toml` holds one case from the crossed corners (slow devices at -40 C), and its run ends in its own verdict.
 
 ## Getting started
 
@@ -69,7 +69,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run takes 13 to 15 CPU minutes at one corner (812, 767 and 862 s at tt, ss and ff in the sign-off run), block runs and training included, and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. A clean clone passed `.ci/run` up to both verdicts in 29 minutes on 8 cores, with an empty HOME.
+`make lane` builds the leaf netlists from the schematics first. A lane run takes 13 to 15 CPU minutes at one corner (812, 767 and 862 s at tt, ss and ff in the sign-off run), block runs and training included, and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. A block run that is identical to one that any bench of the same tree has made, deck and included files alike, is copied from `build/run_cache` instead of run again (`almeye/runcache.py`), so the lane, the model bench and the mismatch bench of a corner make their shared block runs once, and the CPU seconds that a bench prints leave the copied runs out. A clean clone passed `.ci/run` up to both verdicts in 29 minutes on 8 cores, with an empty HOME.
 
 ## Codes in the lane
 
@@ -77,7 +77,7 @@ The lane takes the offset DAC, trim and PI codes of every slice from the trainin
 
 ## Mismatch
 
-Mismatch is a `delvtrand` on every transistor, drawn with sigma 12 mV/sqrt(nfin) from a named seed (`almeye/mismatch.py`). A device's draw depends only on the seed and the device's place in the slice (slice n's slicer, DAC, interpolator and trim buffer, the CTLE, the termination), so the block runs, the lane and the mismatch bench see the same draw of the same device. The mismatch bench runs the block runs that do not depend on the slice once without mismatch, each seed's own runs (offsets, each interpolator at one code a sector, each trim at its ends), one training of the byte with seed k on DQ k-1, and then measures every slice on transistors at its trained codes. A slice's offset is the slicer-input level at which it decides one and zero equally often, against the CTLE's output with the pad at VREF in the same draw. Its sampling instant is the delay of a fast edge at the CTLE input at which it does so, with its whole clock path at the trained codes. The bench also reads the line against VREF at the end of `cal_settle` in cal mode from VDDQ.
+Mismatch is a `delvtrand` on every transistor, drawn with sigma 12 mV/sqrt(nfin) from a named seed (`almeye/mismatch.py`). A device's draw depends only on the seed and the device's place in the slice (slice n's slicer, DAC, interpolator and trim buffer, the CTLE, the termination), so the block runs, the lane and the mismatch bench see the same draw of the same device. The mismatch bench runs the block runs that do not depend on the slice once with seed 1, each seed's own runs (offsets, each interpolator settled about the operating code that the shapes predict, each trim near mid-scale and at its ends, each slicer's decision instant at its expected DAC code), one training of the byte with seed k on DQ k-1, and then measures every slice on transistors at its trained codes. A slice's offset is the slicer-input level at which it decides one and zero equally often, against the CTLE's output with the pad at VREF in the same draw. Its sampling instant is the delay of a fast edge at the CTLE input at which it does so, with its whole clock path at the trained codes. The bench also reads the line against VREF at the end of `cal_settle` in cal mode from VDDQ.
 
 ## Training
 

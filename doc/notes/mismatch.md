@@ -1,6 +1,6 @@
 # Mismatch bench design notes
 
-The mismatch bench (`benches/mismatch.py`) checks that the offset DACs and the switched-load trims make four interleaved slices with threshold mismatch behave as one. It works on transistors, at the codes that the byte logic finds on the model. It runs seeds 1 to 8 at one corner. The block runs that do not depend on the slice (`blocks.shapes`) are taken once without mismatch, and each seed's own runs (`blocks.draw`) give that seed's model. The logic then trains all eight DQ in one cocotb run, seed k on DQ k-1, and every seed's four slices are measured again on transistors at the codes of their DQ. Every transistor carries a `delvtrand` of sigma 12 mV/sqrt(nfin) from `almeye.mismatch`, keyed as in the lane, so a slice's slicer, DAC, interpolator and trim buffer have the same draw in the block runs, in this bench and in the lane.
+The mismatch bench (`benches/mismatch.py`) checks that the offset DACs and the switched-load trims make four interleaved slices with threshold mismatch behave as one. It works on transistors, at the codes that the byte logic finds on the model. It runs seeds 1 to 8 at one corner. The block runs that do not depend on the slice (`blocks.shapes`) are taken once with seed 1, the lane's seed, and each seed's own runs (`blocks.draw`) give that seed's model. The logic then trains all eight DQ in one cocotb run, seed k on DQ k-1, and every seed's four slices are measured again on transistors at the codes of their DQ. Every transistor carries a `delvtrand` of sigma 12 mV/sqrt(nfin) from `almeye.mismatch`, keyed as in the lane, so a slice's slicer, DAC, interpolator and trim buffer have the same draw in the block runs, in this bench and in the lane.
 
 `make cal SEED=3` runs the same chain for one seed. It trains the byte with that seed's model on every DQ, takes the codes of DQ SEED-1, measures each slice before trim (DAC code 0, trim 32) and after, and prints a table with a row a slice.
 
@@ -35,7 +35,14 @@ The chain deck keeps the slice's whole clock path with its real load, because th
 
 ## Cost
 
-The bench took 1,213 CPU s at tt in the run of the table below, against the plan's 12 CPU minutes (720 s). That was 545 s of block runs (the shapes and eight draws), 46 s of training and 622 s of transistor decks. Of the decks' wall time, the eight chain decks took 377 s, the eight offset decks 225 s and the cal level 16 s. A chain deck holds 978 drawn transistors and runs 12 cycles, an offset deck 458 transistors and 19 cycles. Device evaluation is over 90% of a deck's time, about 14 us a transistor a Newton iteration, so a deck costs its transistor count times its time points. The block runs alone take most of the plan's 720 s, so the bench can't meet it by its own decks.
+Before the draws changed, the bench took 1,213 CPU s at tt in the run of the table below, against the plan's 12 CPU minutes (720 s). That was 545 s of block runs (the shapes and eight draws), 46 s of training and 622 s of transistor decks. Of the decks' wall time, the eight chain decks took 377 s, the eight offset decks 225 s and the cal level 16 s. A chain deck holds 978 drawn transistors and runs 12 cycles, an offset deck 458 transistors and 19 cycles. Device evaluation is over 90% of a deck's time, about 14 us a transistor a Newton iteration, so a deck costs its transistor count times its time points. The block runs alone take most of the plan's 720 s, so the bench can't meet it by its own decks.
+
+The draws that keep the model on the transistors at the trained codes (the model notes, section Fidelity of a draw at the trained codes) cost 75 to 110 CPU s a seed, and the bench took 1,809, 1,822 and 1,864 CPU s at tt, ss and ff on a shared machine with shapes taken without mismatch. Two more attempts were made at the budget.
+
+- A short clock deck a seed (the four interpolators, trim buffers, slicers and DACs at the trained codes, about 4 cycles) and one search deck a seed (each trim buffer driven by a replay of its interpolator's output from the clock deck, the edge searches and then the threshold searches) took 9.5% fewer device evaluations than the chain and offset decks at tt. Its instants agreed with the chain deck's within 0.034 ps (seed 1) and 0.105 ps (seed 3) with fine searches. It was not kept, because the replayed interpolator output stands in the search deck for the slice's own clock path, and the saving does not reach the budget. Feeding the trim buffers from ph0 instead put the clock edges 2.4 to 3.5 ps before their estimate at ss.
+- The shapes are now taken with seed 1, the lane's seed, so that `almeye.runcache` copies them and seed 1's draw from the lane or the model bench of the same sign-off run. On its own at ss the bench took 1,716 CPU s (782 s of block runs, 67 s of training, 866 s of decks).
+
+The eight draws alone take about 600 CPU s, so the budget can't be met while each seed's runs are made on transistors.
 
 The earlier version of the bench took 1,735 CPU s at tt (578 s of block runs, 57 s of training, 1,100 s of decks, of which 771 s in chain decks of 17 cycles and 313 s in offset decks of 25 cycles), 1,712 at ss and 1,882 at ff. These changes to the decks took the tt figure to 1,213 s:
 
@@ -101,7 +108,7 @@ The skew after trim was 2.05 ps at tt (seed 8) and 4.46 ps at ss (seed 3, and fo
 
 The clock edge misses because the draw reads each interpolator at one code a sector and each trim at its ends and mid-scale, and corrects the shapes in between. The aperture misses because the model has slice 0's aperture without mismatch for every slice and every DAC code. Across the 32 slices at tt the aperture grows by 0.045 ps a code of DAC magnitude (correlation 0.39), which is R9's effect, and seed 8 slice 1 at code -6 sits 0.52 ps after its seed's mean.
 
-Fix, not applied, because the block runs and the logic are not this bench's: give each slice of a draw its own aperture at its DAC code, read the interpolator at more codes, and find why the clock runs at ss miss by 1.9 ps on average and 1.0 ps rms. The bench prints both parts of every slice's miss (`seed<k>.slice<n>.clock_after_ps` and `aperture_after_*`), so it shows whether a fix works.
+The clock runs missed at ss because the draw read every interpolator code on the first edge after a step of 8 codes, which came 1.5 to 2.2 ps late while the interpolator's weights settled. Fix: the draw reads each interpolator settled, at the operating code that the shapes predict and 1 and 8 codes either side, and each trim near mid-scale, and gives each slice its own aperture at the DAC code it is expected to train to. The model notes (section Fidelity of a draw at the trained codes) give the runs. With both, on shapes without mismatch, the skew after trim was 1.18, 1.98 and 1.64 ps at tt, ss and ff, and at ss on the shapes of seed 1, which the bench now takes, 2.29 ps (seed 2), so the row is still not met at ss. The skew that the logic itself leaves on the model is now the larger part at ss (up to 2.43 ps): the logic trims the slices with their interpolators at an eye edge and then moves every interpolator 8 codes to the eye centre, and the interpolators' phase change over those codes differs from slice to slice (on average slice 0 moves 0.7 ps later and slice 3 0.9 ps earlier than the others at ss).
 
 ### The DAC's reach depends on the trim
 
