@@ -25,25 +25,25 @@ Each figure was printed by the benches of `signoff run signoff/almeye.toml` in a
 |---|---|---|---|---|---|---|
 | PRBS7 read after trim, errors in bits compared | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | lane, seed 1 | schematic |
 | PRBS7 write, errors in bits compared | 0 in at least 127 | 0 in 130 | 0 in 130 | 0 in 130 | lane, seed 1 | schematic |
-| Eye height at the slicer inputs | at least 60 mV at ss | 267.2 mV | 245.5 mV | 259.1 mV | lane, seed 1 | schematic |
-| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.892 UI | 0.844 UI | 0.824 UI | lane, seed 1 | schematic |
-| Receiver energy, termination excluded | at most 0.8 pJ/bit at tt | 0.114 pJ/bit | 0.097 | 0.138 | lane, seed 1 | schematic |
+| Eye height at the slicer inputs | at least 60 mV at ss | 266.7 mV | 245.9 mV | 259.1 mV | lane, seed 1 | schematic |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.888 UI | 0.844 UI | 0.824 UI | lane, seed 1 | schematic |
+| Receiver energy, termination excluded | at most 0.8 pJ/bit at tt | 0.113 pJ/bit | 0.096 | 0.138 | lane, seed 1 | schematic |
 | Write driver pull-down at its code | 32 to 48 ohm | 40.7 (code 10) | 39.1 (code 13) | 41.3 (code 8) | driver | schematic |
 | Write driver pull-up at its code | 32 to 48 ohm | 40.7 | 38.8 | 41.6 | driver | schematic |
 | Interpolator steps that go backwards | 0 of 64 | 0 | 0 | 0 | pi | schematic |
 | Interpolator INL | at most 15 deg (stretch 8) | 3.7 deg | 3.3 deg | 5.6 deg | pi | schematic |
-| Training from reset, eight DQ | at most 20 us | 4.58 us | 4.05 us | 5.28 us | model, seed 1 | model |
+| Training from reset, eight DQ | at most 20 us | 4.53 us | 4.12 us | 5.41 us | model, seed 1 | model |
 | Model eye at the trained codes, worst DQ | (compared with the lane) | 271.0 mV, 0.888 UI | 255.8 mV, 0.852 UI | 254.2 mV, 0.832 UI | model, seed 1 | model |
-| Logic bench, failed cases of those run | 0, at least 6 cases | 0 of 21 (skew after trim 0.57 to 1.06 ps on the tt block-run parameters) | | | logic | model |
+| Logic bench, failed cases of those run | 0, at least 6 cases | 0 of 21 (skew after trim 0.58 to 1.10 ps on the tt block-run parameters) | | | logic | model |
 | Calibration beyond range ends in a flagged time-out | at least 1 | 1 | | | logic | model |
 | Unknown outputs after reset, clk_core still | 0 | 0 | | | logic | Icarus |
-| Offset after trim, worst slice | at most 6 mV | 1.97 mV (seed 7) | 4.37 mV (seed 3) | 1.27 mV (seed 5) | mismatch, seeds 1 to 8 | schematic |
-| Offset trim range, smaller side of the worst slice | at least 36 mV | 43.8 mV | 40.3 mV | 45.0 mV | mismatch, seeds 1 to 8 | schematic |
-| Skew after trim, worst seed | at most 2 ps | 2.05 ps (seed 8), not met | 4.46 ps (seed 3), not met | 1.13 ps | mismatch, seeds 1 to 8 | schematic |
-| Skew trim range, smaller side of the worst slice | at least 6 ps | 11.2 ps | 6.98 ps | 8.59 ps | mismatch, seeds 1 to 8 | schematic |
-| Model against transistors, eye height and width | at most 20% | 0.54%, 0% | 4.16%, 1.91% | 2.94%, 1.46% | lane, seed 1 | model and schematic |
+| Offset after trim, worst slice | at most 6 mV | 2.50 mV (seed 6) | 4.74 mV (seed 2) | 1.83 mV (seed 2) | mismatch, seeds 1 to 8 | schematic |
+| Offset trim range, smaller side of the worst slice | at least 36 mV | 43.3 mV | 40.8 mV | 45.4 mV | mismatch, seeds 1 to 8 | schematic |
+| Skew after trim, worst seed | at most 2 ps | 1.42 ps (seed 8) | 2.29 ps (seed 2), not met | 1.72 ps (seed 3) | mismatch, seeds 1 to 8 | schematic |
+| Skew trim range, smaller side of the worst slice | at least 6 ps | 11.2 ps | 6.93 ps | 7.48 ps | mismatch, seeds 1 to 8 | schematic |
+| Model against transistors, eye height and width | at most 20% | 0.71%, 0% | 4.02%, 1.91% | 2.93%, 1.46% | lane, seed 1 | model and schematic |
 
-The model's smallest decision margin at the trained codes is 93.2, 61.2 and 86.9 times the assumed noise and jitter at tt, ss and ff, so its error-rate estimate rounds to zero, and its bathtub is 0.70, 0.66 and 0.66 UI wide at an estimated 1e-12 (`make model`, seed 1). The lane took 812, 767 and 862 CPU s at tt, ss and ff, block runs and training included, and the mismatch bench 1,571, 1,564 and 1,645 CPU s, against the plan's 12 CPU minutes. With mismatch at R10's cal-mode run from VDDQ, the pad sits -0.02, 1.92 and -0.03 mV from VREF at the end of `cal_settle` (mismatch bench, seed 1).
+The model's smallest decision margin at the trained codes is 69.9, 61.5 and 86.4 times the assumed noise and jitter at tt, ss and ff, so its error-rate estimate rounds to zero, and its bathtub is 0.70, 0.66 and 0.65 UI wide at an estimated 1e-12 (`make model`, seed 1). The lane took 606, 532 and 631 CPU s at tt, ss and ff, training included and its block runs shared with the mismatch bench and the model bench of the same run, and the mismatch bench 1,771, 1,751 and 1,914 CPU s, against the plan's 12 CPU minutes. With mismatch at R10's cal-mode run from VDDQ, the pad sits -0.02, 1.92 and -0.03 mV from VREF at the end of `cal_settle` (mismatch bench, seed 1).
 
 The project's own rows hold the retiming and demux timing at every corner (bench `timing`, schematic). With the logic's clock root on clk2g, the demux setup margins are 28.5, 38.6 and 27.5 ps and the hold margins 50.9, 32.6 and 62.2 ps at tt, ss and ff. The retiming margins with a slice moved by 8 PI codes are at least 60 ps, two write slices of a byte whose ph0 differ by 10 ps put their words in the same UI, and no bit errs through the retiming, demux and write serializer.
 
@@ -69,7 +69,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run takes 13 to 15 CPU minutes at one corner (812, 767 and 862 s at tt, ss and ff in the sign-off run), block runs and training included, and prints its figures as `name = value` lines. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. A block run that is identical to one that any bench of the same tree has made, deck and included files alike, is copied from `build/run_cache` instead of run again (`almeye/runcache.py`), so the lane, the model bench and the mismatch bench of a corner make their shared block runs once, and the CPU seconds that a bench prints leave the copied runs out. A clean clone passed `.ci/run` up to both verdicts in 29 minutes on 8 cores, with an empty HOME.
+`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines. In the sign-off run it took 606, 532 and 631 CPU s at tt, ss and ff with its block runs copied from the other benches. On its own it also makes the block runs of seed 1, which took 176 CPU s for the shapes and 96 s for the draw at tt on a shared machine, so a lane on its own takes about 15 CPU minutes. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. A block run that is identical to one that any bench of the same tree has made, deck and included files alike, is copied from `build/run_cache` instead of run again (`almeye/runcache.py`), so the lane, the model bench and the mismatch bench of a corner make their shared block runs once, and the CPU seconds that a bench prints leave the copied runs out. A clean clone passed `.ci/run` up to both verdicts in 28 minutes on 8 cores, with an empty HOME.
 
 ## Codes in the lane
 
