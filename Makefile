@@ -3,6 +3,8 @@
 PYTHON ?= python3
 CORNER ?= tt
 SEED ?= 3
+DQ ?= 0
+SLICE ?= 0
 CELLS := rx_odt ctle strongarm offset_dac pi clkbuf_trim rx_retime rx_demux2 \
          tx_clkdiv tx_retime2 tx_mux4 pod_predriver pod_leg
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -55,8 +57,12 @@ pending:
 cal: netlists
 	CORNER=$(CORNER) $(PYTHON) benches/mismatch.py --seed $(SEED)
 
+# one slice's eye map from the logic's eye-scan engine on the model, after training
+scan:
+	$(PYTHON) logic_tb/scan.py --dq $(DQ) --slice $(SLICE)
+
 # targets of the specification that are not built yet
-scan wireload datasheet cal-sweep:
+wireload datasheet cal-sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

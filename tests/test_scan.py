@@ -1,0 +1,23 @@
+"""Tests of the eye map's text."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from logic_tb.scan import map_lines  # noqa: E402
+
+
+def test_map_rows_follow_dac_offsets_and_columns_pi_offsets():
+    lines = map_lines({"pi_offsets": [-1, 0, 1], "dac_offsets": [-4, 4], "errors": [[64, 0, 3], [12, 0, 65]]})
+    assert lines[0].split()[-3:] == ["-1", "+0", "+1"]
+    assert lines[1].split() == ["-4", "64", "0", "3"]
+    assert lines[2].split() == ["+4", "12", "0", "65"]
+
+
+def test_short_row_fails():
+    with pytest.raises(ValueError):
+        map_lines({"pi_offsets": [-1, 0, 1], "dac_offsets": [0], "errors": [[0, 0]]})
