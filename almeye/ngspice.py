@@ -69,6 +69,17 @@ def corner_value(name):
     return float(corner[name] if name in ("vdd", "temp") else corner["params"][name])
 
 
+def wire_scale():
+    """The factor on every estimated wire load, 1 unless WIRE_SCALE sets it (make wireload)."""
+    value = os.environ.get("WIRE_SCALE", "1")
+    try:
+        if float(value) <= 0:
+            raise ValueError
+    except ValueError:
+        raise SimulationError(f"WIRE_SCALE must be a positive number, not {value!r}") from None
+    return value
+
+
 def _init_folder(folder):
     if os.environ.get("SPICE_USERINIT_DIR"):
         return os.environ["SPICE_USERINIT_DIR"]

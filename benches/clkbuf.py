@@ -62,7 +62,7 @@ def trim_bits(code):
 def deck(header, cells):
     vdd = ngspice.corner_value("vdd")
     lines = [f"clkbuf_trim at every code, corner {ngspice.corner_name()}",
-             f".include {header}", f".include {cells}", ".param wire_scale=1", ".option method=gear",
+             f".include {header}", f".include {cells}", f".param wire_scale={ngspice.wire_scale()}", ".option method=gear",
              "", "* supplies, the mid-scale buffer apart for its power",
              f"Vdd vdd 0 {vdd}", f"Vmiddle vdd_middle 0 {vdd}", "Vss vss 0 0", "Vheld held 0 0.45",
              "", "* clock through 200 ohm for each buffer",
@@ -88,7 +88,7 @@ def slice_clocks_deck(header, cells):
     slicers, rx_retime on all four clocks and rx_demux2 on clk0."""
     vdd = ngspice.corner_value("vdd")
     lines = [f"four slice clocks with their loads, corner {ngspice.corner_name()}",
-             f".include {header}", f".include {cells}", ".param wire_scale=1", ".option method=gear",
+             f".include {header}", f".include {cells}", f".param wire_scale={ngspice.wire_scale()}", ".option method=gear",
              "", "* supplies", f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vheld held 0 0.45"]
     for n in range(4):
         lines += [f"Vph{n} source{n} 0 pulse(0 {vdd} {PERIOD / 2 + n * PERIOD / 4} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",

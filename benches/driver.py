@@ -95,7 +95,7 @@ def preamble(header, cells, title):
 .include "{header}"
 .include "{cells}"
 .include "{DRIVER}"
-.param wire_scale=1
+.param wire_scale={ngspice.wire_scale()}
 .option method=gear
 """
 

@@ -117,7 +117,7 @@ def figure(found, name, run):
 def preamble(folder, title):
     header = ngspice.header(folder)
     netlist = ngspice.netlist(folder, CELLS)
-    return f"* {title}\n.include {header}\n.include {netlist}\n.param wire_scale=1\n.option method=gear\n"
+    return f"* {title}\n.include {header}\n.include {netlist}\n.param wire_scale={ngspice.wire_scale()}\n.option method=gear\n"
 
 
 def slicer_loads(vdd):

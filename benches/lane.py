@@ -198,7 +198,7 @@ def includes(folder):
     lines = [f'.include "{header}"', f'.include "{cells}"']
     lines += [f'.include "{ROOT / "spice" / name}"' for name in UPPER_LEVELS]
     lines += [f'.include "{ROOT / "offchip" / name}"' for name in BENCH_PARTS]
-    wire_scale = os.environ.get("WIRE_SCALE", "1")
+    wire_scale = ngspice.wire_scale()
     # a charge tolerance of 100 fC, not 10 fC, takes a sixth off the CPU time and moved the tt eye by 0.3 mV
     lines += [f".param wire_scale={wire_scale}", ".option method=trap reltol=2e-3 chgtol=1e-13 klu"]
     return "\n".join(lines) + "\n"

@@ -351,7 +351,7 @@ class Bench:
         lines = [f"* almeye mismatch, {title}", f'.include "{self.header}"', f'.include "{self.cells}"']
         if offchip:
             lines += [f'.include "{ROOT / "offchip" / name}"' for name in BENCH_PARTS]
-        lines += [f".param wire_scale={os.environ.get('WIRE_SCALE', '1')}", f".option method={method}",
+        lines += [f".param wire_scale={ngspice.wire_scale()}", f".option method={method}",
                   ".option rshunt=1e9"]
         return lines
 

@@ -54,7 +54,7 @@ def bit_levels(code, vdd):
 
 
 def common(title, header, cells, vdd):
-    lines = [title, f".include {header}", f".include {cells}", ".param wire_scale=1", ".option method=trap",
+    lines = [title, f".include {header}", f".include {cells}", f".param wire_scale={ngspice.wire_scale()}", ".option method=trap",
              "", "* supplies, the interpolator apart for its power",
              f"Vdd vdd 0 {vdd}", f"Vpi vdd_pi 0 {vdd}", "Vss vss 0 0", "Vheld held 0 0.45",
              "", "* eight phases through 200 ohm"]

@@ -167,7 +167,7 @@ def receive_root():
 def header(folder):
     # The latches' operating point diverges at the cold corner, so every run starts from zero (uic) with a small gmin
     return (f"* serdes timing\n.include {ngspice.header(folder)}\n.include {ngspice.netlist(folder, CELLS)}\n"
-            ".param wire_scale=1\n.option method=gear gmin=1e-15\n")
+            f".param wire_scale={ngspice.wire_scale()}\n.option method=gear gmin=1e-15\n")
 
 
 CELLS = ["rx_retime", "rx_demux2", "tx_clkdiv", "tx_retime2", "tx_mux4"]

@@ -34,7 +34,7 @@ def deck_head(title, code="vss vss vss vss vss vss"):
     return f"""{title}
 .include {HEADER}
 .include {CELLS}
-.param wire_scale=1
+.param wire_scale={ngspice.wire_scale()}
 .option method=gear
 
 * The DAC's plates float while both their switches are open, and at ff the operating point then fails.
@@ -200,7 +200,7 @@ Rinn nsource inn 200
         deck = f"""slicer clock capacitance {phase}
 .include {HEADER}
 .include {CELLS}
-.param wire_scale=1
+.param wire_scale={ngspice.wire_scale()}
 .option rshunt=1e9
 Vdd vdd 0 {vdd}
 Vss vss 0 0

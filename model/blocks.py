@@ -157,7 +157,7 @@ def head(includes, title, method="trap reltol=2e-3 klu", offchip=False):
     lines = [f"* almeye model, {title}", *(f'.include "{path}"' for path in includes)]
     if offchip:
         lines += [f'.include "{ROOT / "offchip" / name}"' for name in BENCH_PARTS]
-    lines += [f".param wire_scale={os.environ.get('WIRE_SCALE', '1')}", f".option method={method}"]
+    lines += [f".param wire_scale={ngspice.wire_scale()}", f".option method={method}"]
     return "\n".join(lines) + "\n"
 
 
