@@ -61,8 +61,17 @@ cal: netlists
 scan:
 	$(PYTHON) logic_tb/scan.py --dq $(DQ) --slice $(SLICE)
 
+# every margin again with doubled wire loads, against the last sign-off run (doc/wireload.md)
+wireload: netlists
+	$(PYTHON) tools/wireload.py $(if $(wildcard build/signoff/almeye/spec),--baseline build/signoff/almeye/spec \
+	    --baseline-name "the last sign-off run (build/signoff/almeye/spec)")
+
+# the datasheet from the last sign-off run, the wire-load table and the plots (doc/datasheet.md)
+datasheet:
+	$(PYTHON) tools/datasheet.py
+
 # targets of the specification that are not built yet
-wireload datasheet cal-sweep:
+cal-sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -91,12 +91,66 @@ def write_eye(folder, out, vddq):
     eye_plot(offsets, traces, title, NOTE.format("the lane's write run, schematic, less VREF"), out)
 
 
+def eye_scan(result, out):
+    """One slice's eye map from the logic's eye-scan engine, as make scan leaves it."""
+    import json
+
+    found = json.loads(Path(result).read_text())["eye_map"]
+    errors = np.array(found["errors"], dtype=float)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    image = axis.imshow(errors, origin="lower", aspect="auto", cmap="magma_r",
+                        extent=[found["pi_offsets"][0] - 0.5, found["pi_offsets"][-1] + 0.5,
+                                found["dac_offsets"][0] - 0.5, found["dac_offsets"][-1] + 0.5])
+    figure.colorbar(image, ax=axis, label=f"errors in {found['words']} words")
+    axis.set_xlabel("PI code offset from trained")
+    axis.set_ylabel("DAC code offset from trained")
+    axis.set_title(f"Eye scan, DQ {found['dq']} slice {found['slice']}, link model at tt")
+    figure.text(0.01, 0.01, NOTE.format("make scan on the tt block-run parameters"), fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def bathtub(params_path, result, out):
+    """The model's error-rate estimate against a sampling offset common to the four slices of DQ 0, at the codes
+    that make scan's training found."""
+    import json
+
+    from model import estimate
+    from model.link import JITTER, NOISE, Codes, Link
+    from model.params import Parameters
+
+    codes = json.loads(Path(result).read_text())["codes"][0]
+    link = Link(Parameters.load(params_path), seed=1)
+    trained = Codes(pi=codes["pi"], trim=codes["trim"], dac=codes["dac"])
+    width, rates = estimate.bathtub_width(link, trained)
+    offsets = np.arange(rates.size) * 0.5e-12 - UI / 2
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.semilogy(offsets / UI, np.maximum(rates, 1e-30))
+    axis.axhline(1e-12, color="grey", linestyle=":")
+    axis.set_ylim(1e-30, 1)
+    axis.set_xlabel("sampling offset (UI)")
+    axis.set_ylabel("error rate estimate")
+    axis.set_title(f"Bathtub, DQ 0 at tt, {width:.2f} UI at 1e-12")
+    figure.text(0.01, 0.01, NOTE.format(f"the link model at tt with {NOISE * 1e3:g} mV rms noise and "
+                                        f"{JITTER * 1e12:g} ps rms jitter, codes of make scan"),
+                fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--lane", default=str(ROOT / "build/lane/tt"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--scan", help="only the eye-scan and bathtub plots, from this result.json of make scan")
     args = parser.parse_args()
     folder, out = Path(args.lane), Path(args.out)
+    if args.scan:
+        eye_scan(args.scan, out / "eye_scan.png")
+        bathtub(ROOT / "tests/cases/model_params_tt.json", args.scan, out / "bathtub.png")
+        return
     work = ROOT / "build/plots"
     work.mkdir(parents=True, exist_ok=True)
     channel_loss(work, out / "channel_loss.png")

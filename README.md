@@ -51,7 +51,7 @@ Other block figures come from the block benches, which are not sign-off benches.
 
 ![Slicer-input eye at tt](doc/read_eye.png) ![Write eye at the DRAM pad, tt](doc/write_eye.png) ![Channel loss](doc/channel_loss.png)
 
-The plots are drawn by `tools/plots.py` from a tt lane run (`make lane CORNER=tt`) and from an ac run of the channel.
+The plots are drawn by `tools/plots.py` from a tt lane run (`make lane CORNER=tt`) and from an ac run of the channel. The datasheet, `doc/datasheet.md`, adds the eye scan, the bathtub and the table of margins with doubled wire loads (`doc/wireload.md`).
 
 The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: the skew after trim at ss, where the model now follows the transistors' sampling instants within about 0.2 ps a slice but the logic itself leaves up to 2.6 ps of skew on the model, because it trims the slices at an eye edge and then moves their interpolators to the eye centre; no circuit fault moves the model's training time with a value, so the planted cal-switch fault is judged on the logic bench run on a model of the patched circuit; and the logic has no layout flow yet. `signoff/crossed.toml` holds one case from the crossed corners (slow devices at -40 C), and its run ends in its own verdict.
 
@@ -69,7 +69,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines. In the sign-off run it took 606, 532 and 631 CPU s at tt, ss and ff with its block runs copied from the other benches. On its own it also makes the block runs of seed 1, which took 176 CPU s for the shapes and 96 s for the draw at tt on a shared machine, so a lane on its own takes about 15 CPU minutes. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. A block run that is identical to one that any bench of the same tree has made, deck and included files alike, is copied from `build/run_cache` instead of run again (`almeye/runcache.py`), so the lane, the model bench and the mismatch bench of a corner make their shared block runs once, and the CPU seconds that a bench prints leave the copied runs out. A clean clone passed `.ci/run` up to both verdicts in 28 minutes on 8 cores, with an empty HOME.
+`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines. In the sign-off run it took 606, 532 and 631 CPU s at tt, ss and ff with its block runs copied from the other benches. On its own it also makes the block runs of seed 1, which took 176 CPU s for the shapes and 96 s for the draw at tt on a shared machine, so a lane on its own takes about 15 CPU minutes. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` reruns the lane, `make cal SEED=1` and the block benches at tt, ss and ff with every estimated wire load doubled and writes `doc/wireload.md`, the move of each margin against the last sign-off run. `make datasheet` writes `doc/datasheet.md` from the last sign-off run, that table and the plots. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. A block run that is identical to one that any bench of the same tree has made, deck and included files alike, is copied from `build/run_cache` instead of run again (`almeye/runcache.py`), so the lane, the model bench and the mismatch bench of a corner make their shared block runs once, and the CPU seconds that a bench prints leave the copied runs out. A clean clone passed `.ci/run` up to both verdicts in 28 minutes on 8 cores, with an empty HOME.
 
 ## Codes in the lane
 
