@@ -53,7 +53,7 @@ Other block figures come from the block benches, which are not sign-off benches.
 
 The plots are drawn by `tools/plots.py` from a tt lane run (`make lane CORNER=tt`) and from an ac run of the channel. The datasheet, `doc/datasheet.md`, adds the eye scan, the bathtub and the table of margins with doubled wire loads (`doc/wireload.md`).
 
-The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: the skew after trim at ss, where the model now follows the transistors' sampling instants within about 0.2 ps a slice but the logic itself leaves up to 2.6 ps of skew on the model, because it trims the slices at an eye edge and then moves their interpolators to the eye centre; no circuit fault moves the model's training time with a value, so the planted cal-switch fault is judged on the logic bench run on a model of the patched circuit; and the logic has no layout flow yet. `signoff/crossed.toml` holds one case from the crossed corners (slow devices at -40 C), and its run ends in its own verdict.
+The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: the skew after trim at ss, where the model now follows the transistors' sampling instants within about 0.2 ps a slice but the logic itself leaves up to 2.6 ps of skew on the model, because it trims the slices at an eye edge and then moves their interpolators to the eye centre; no circuit fault moves the model's training time with a value, so the planted cal-switch fault is judged on the logic bench run on a model of the patched circuit; and the logic's OpenROAD flow (`benches/flow.py`, not yet a sign-off bench) misses setup at the slow corner by about 1 ns on each DQ's slip-to-count path and does not fit CI at the logic's present size. `signoff/crossed.toml` holds one case from the crossed corners (slow devices at -40 C), and its run ends in its own verdict.
 
 ## Getting started
 
