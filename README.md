@@ -69,7 +69,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines. In the sign-off run it took 606, 532 and 631 CPU s at tt, ss and ff with its block runs copied from the other benches. On its own it also makes the block runs of seed 1, which took 176 CPU s for the shapes and 96 s for the draw at tt on a shared machine, so a lane on its own takes about 15 CPU minutes. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` reruns the lane, `make cal SEED=1` and the block benches at tt, ss and ff with every estimated wire load doubled and writes `doc/wireload.md`, the move of each margin against the last sign-off run. `make datasheet` writes `doc/datasheet.md` from the last sign-off run, that table and the plots. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. A block run that is identical to one that any bench of the same tree has made, deck and included files alike, is copied from `build/run_cache` instead of run again (`almeye/runcache.py`), so the lane, the model bench and the mismatch bench of a corner make their shared block runs once, and the CPU seconds that a bench prints leave the copied runs out. A clean clone passed `.ci/run` up to both verdicts in 28 minutes on 8 cores, with an empty HOME.
+`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines. In the sign-off run it took 606, 532 and 631 CPU s at tt, ss and ff with its block runs copied from the other benches. On its own it also makes the block runs of seed 1, which took 176 CPU s for the shapes and 96 s for the draw at tt on a shared machine, so a lane on its own takes about 15 CPU minutes. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` reruns the lane, `make cal SEED=1` and the block benches at tt, ss and ff with every estimated wire load doubled and writes `doc/wireload.md`, the move of each margin against the last sign-off run. `make datasheet` writes `doc/datasheet.md` from the last sign-off run, that table and the plots. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. A block run that is identical to one that any bench of the same tree has made, deck and included files alike, is copied from `build/run_cache` instead of run again (`almeye/runcache.py`), so the lane, the model bench and the mismatch bench of a corner make their shared block runs once, and the CPU seconds that a bench prints leave the copied runs out. A clean clone passed `.ci/run` up to both verdicts in 29 minutes on 8 cores, with an empty HOME.
 
 ## Codes in the lane
 
