@@ -18,6 +18,7 @@ import sources  # noqa: E402
 from almeye import measure, mismatch, ngspice  # noqa: E402
 from almeye.patterns import gray  # noqa: E402
 from model import blocks  # noqa: E402
+from model.params import dac_raw, dac_signed  # noqa: E402
 
 UI = 62.5e-12
 CYCLE = 4 * UI
@@ -133,17 +134,6 @@ def reaches(start, low_end, high_end):
     return start - low_end, high_end - start
 
 
-# codes
-def raw_dac(signed):
-    if not -31 <= signed <= 31:
-        raise ValueError(f"DAC code {signed} is outside -31 to 31")
-    return abs(signed) | (0x20 if signed < 0 else 0)
-
-
-def signed_dac(raw):
-    return -(raw & 0x1F) if raw & 0x20 else raw & 0x1F
-
-
 @dataclass
 class Segment:
     """Cycles in which every slice of a deck runs one kind of search at one set of codes: 'instant' (a rising
@@ -239,8 +229,8 @@ def offset_deck(seed, codes, guesses, before=False, widen=0):
     if before:
         rows += [("zero", "offset", trained, [0] * SLICES, codes.trim),
                  ("before", "offset", trained, [0] * SLICES, [TRIM_MID] * SLICES)]
-    rows += [("top", "offset", span, [raw_dac(31)] * SLICES, codes.trim),
-             ("bottom", "offset", span, [raw_dac(-31)] * SLICES, codes.trim)]
+    rows += [("top", "offset", span, [dac_raw(31)] * SLICES, codes.trim),
+             ("bottom", "offset", span, [dac_raw(-31)] * SLICES, codes.trim)]
     clock = [PHASE_START + sources.ramp(sources.EDGE) / 2 + BUFFER_DELAY] * SLICES
     return Deck(seed, "offset", list(codes.pi), clock, rows, guesses)
 
@@ -622,8 +612,8 @@ def offset_guesses(params, codes, transfer):
         return transfer.level(params.offset[n] + params.dac[n, raw] - params.reference)
     return {"after": [level(n, codes.dac[n]) for n in range(SLICES)],
             "zero": [level(n, 0) for n in range(SLICES)], "before": [level(n, 0) for n in range(SLICES)],
-            "top": [level(n, raw_dac(31)) for n in range(SLICES)],
-            "bottom": [level(n, raw_dac(-31)) for n in range(SLICES)]}
+            "top": [level(n, dac_raw(31)) for n in range(SLICES)],
+            "bottom": [level(n, dac_raw(-31)) for n in range(SLICES)]}
 
 
 # R10
@@ -724,7 +714,7 @@ def slice_lines(seed, n, figures, codes, clock):
     slice's clock edge."""
     prefix = f"seed{seed}.slice{n}"
     lines = [f"mismatch: seed {seed} slice {n} at pi {codes.pi[n]}, trim {codes.trim[n]}, "
-             f"dac {signed_dac(codes.dac[n]):+d}"]
+             f"dac {dac_signed(codes.dac[n]):+d}"]
     for name, value in sorted(figures.offsets.items()):
         lines.append(f"{prefix}.offset_{name}_mv = {value * 1e3:.3f}")
     for name, edges in sorted(figures.instants.items()):
@@ -757,7 +747,7 @@ def cal_table(seed, found, codes):
     for n, slice_ in enumerate(found):
         early, late = slice_.trim_reach
         below, above = reaches(slice_.zero, slice_.offsets["bottom"], slice_.offsets["top"])
-        rows.append(f"{n:>5} {codes.pi[n]:>3} {codes.trim[n]:>4} {signed_dac(codes.dac[n]):>+4} "
+        rows.append(f"{n:>5} {codes.pi[n]:>3} {codes.trim[n]:>4} {dac_signed(codes.dac[n]):>+4} "
                     f"{slice_.offsets['before'] * 1e3:>14.2f} {slice_.offsets['after'] * 1e3:>13.2f} "
                     f"{spread['before'][n]:>12.2f} {spread['after'][n]:>11.2f} "
                     f"{-early * 1e12:>7.2f} {late * 1e12:>+7.2f} {-below * 1e3:>7.2f} {above * 1e3:>+7.2f}")
@@ -812,7 +802,7 @@ def main():
     codes = {seed: trained_codes(result, dq_of[seed]) for seed in seeds}
     for seed in seeds:
         print(f"mismatch: seed {seed} on dq {dq_of[seed]}: pi {codes[seed].pi} trim {codes[seed].trim} "
-              f"dac {[signed_dac(code) for code in codes[seed].dac]}", flush=True)
+              f"dac {[dac_signed(code) for code in codes[seed].dac]}", flush=True)
 
     # transistors at the trained codes
     step = own_cpu()

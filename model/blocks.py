@@ -17,7 +17,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "offchip")]
 import sources  # noqa: E402
 from almeye import measure, mismatch, ngspice, runcache  # noqa: E402
 from almeye.patterns import gray  # noqa: E402
-from model.params import CODES, CYCLE, PI_STEP, SLICES, TRIM_MID, UI, Parameters  # noqa: E402
+from model.params import CODES, CYCLE, PI_STEP, SLICES, TRIM_MID, UI, Parameters, dac_raw, dac_signed  # noqa: E402
 
 CELLS = ["rx_odt", "ctle", "strongarm", "offset_dac", "pi", "clkbuf_trim", "rx_retime", "pod_leg"]
 BENCH_PARTS = ["channel.sp", "dram.sp"]
@@ -683,7 +683,7 @@ print reference common
             lines.append(statics({key: value * self.vdd for key, value in trim_levels.items()}))
         aliases = {}
         for k, (n, signed) in enumerate(slices):
-            raw = abs(signed) | (0x20 if signed < 0 else 0)
+            raw = dac_raw(signed)
             dac_nets, dac_levels = code_nets(f"dac{k}_", raw)
             lines.append(statics({key: value * self.vdd for key, value in dac_levels.items()}))
 
@@ -753,7 +753,7 @@ print reference common
         phase = f"(time - {clock:.9g} - {period:.6g} * floor((time - {clock:.9g} + {CYCLE / 2:.6g}) / {period:.6g}))"
         aliases = {}
         for k, ((n, signed), centre) in enumerate(zip(slices, centres)):
-            raw = abs(signed) | (0x20 if signed < 0 else 0)
+            raw = dac_raw(signed)
             dac_nets, dac_levels = code_nets(f"dac{k}_", raw)
             lines += [statics({key: value * self.vdd for key, value in dac_levels.items()}),
                       f"xsa{k} inp{k} inn{k} clk xp{k} xn{k} q{k} qb{k} vdd 0 strongarm",
@@ -857,8 +857,7 @@ def code_table(values):
     signed = sorted(values)
     table = np.zeros(CODES)
     for raw in range(CODES):
-        code = -(raw & 0x1F) if raw & 0x20 else raw & 0x1F
-        table[raw] = np.interp(code, signed, [values[code] for code in signed])
+        table[raw] = np.interp(dac_signed(raw), signed, [values[code] for code in signed])
     return table
 
 
@@ -1003,7 +1002,7 @@ def draw(folder, corner, seed, shapes):
     def offsets_and_instants():
         offsets = runner.thresholds(f"offsets{suffix}", [(n, 0) for n in range(SLICES)], common, True)
         codes = likely_codes(offsets, shapes.dac, shapes.cal_level + shift)
-        slices = [(n, -(raw & 0x1F) if raw & 0x20 else raw) for n, raw in enumerate(codes)]
+        slices = [(n, dac_signed(raw)) for n, raw in enumerate(codes)]
         centres = [offset + shapes.dac[raw] for offset, raw in zip(offsets, codes)]
         instants = runner.instants(f"instants{suffix}", slices, centres, common, shapes.slicer_edge)
         return offsets, [signed for _, signed in slices], instants
@@ -1017,7 +1016,7 @@ def draw(folder, corner, seed, shapes):
     reference_instant = shapes.instants[0]
     apertures = np.array([shapes.aperture + instant - reference_instant for instant in instants])
     moved = code_table({code: value - reference_instant for code, value in shapes.instants.items()})
-    by_code = [(aperture - moved[abs(code) | (0x20 if code < 0 else 0)] + moved).tolist()
+    by_code = [(aperture - moved[dac_raw(code)] + moved).tolist()
                for aperture, code in zip(apertures, aperture_codes)]
 
     pi, trim, corrections = np.zeros((SLICES, CODES)), np.zeros((SLICES, CODES)), []

@@ -34,6 +34,13 @@ def dac_signed(raw):
     return -magnitude if raw & 0x20 else magnitude
 
 
+def dac_raw(signed):
+    """The raw 6-bit DAC port value of a signed magnitude from -31 to 31, the sign in bit 5."""
+    if not -31 <= signed <= 31:
+        raise ParameterError(f"DAC code {signed} is outside -31 to 31")
+    return abs(signed) | (0x20 if signed < 0 else 0)
+
+
 @dataclass
 class Parameters:
     """Figures of one corner, in volts and seconds.

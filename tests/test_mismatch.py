@@ -216,7 +216,7 @@ def test_codes_change_between_segments_only():
     plan = bench.offset_deck(1, codes(), {name: [0.0] * 4 for name in ("after", "before", "top", "bottom")},
                              before=True)
     changes = plan.changes("dac", 1)
-    assert [code for _, code in changes] == [35, 0, bench.raw_dac(31), bench.raw_dac(-31)]
+    assert [code for _, code in changes] == [35, 0, bench.dac_raw(31), bench.dac_raw(-31)]
     for index, segment in enumerate(plan.segments):
         start, stop = plan.span(index, 1)
         decisions = [plan.decision_time(1, cycle) for cycle in segment.decisions("level")]
@@ -224,10 +224,10 @@ def test_codes_change_between_segments_only():
 
 
 def test_dac_codes_are_sign_magnitude():
-    assert bench.raw_dac(-31) == 63 and bench.raw_dac(31) == 31 and bench.raw_dac(0) == 0
-    assert [bench.signed_dac(bench.raw_dac(code)) for code in range(-31, 32)] == list(range(-31, 32))
+    assert bench.dac_raw(-31) == 63 and bench.dac_raw(31) == 31 and bench.dac_raw(0) == 0
+    assert [bench.dac_signed(bench.dac_raw(code)) for code in range(-31, 32)] == list(range(-31, 32))
     with pytest.raises(ValueError):
-        bench.raw_dac(32)
+        bench.dac_raw(32)
 
 
 def test_an_unresolved_decision_runs_the_deck_again_wider():
