@@ -54,7 +54,7 @@ def _expanded(text, base, seen=()):
         if not path.is_file():
             raise CacheError(f"{path} is included but does not exist")
         if path.suffix in (".pm", ".lib", ".osdi") or match.group(1).lower() == "lib":
-            lines.append(f"* file {_digest(path)} {match.group(4).strip()}")
+            lines.append(f".digest {_digest(path)} {match.group(4).strip()}")
         else:
             lines.append(_expanded(path.read_text(errors="replace"), path.parent, seen + (key,)))
     return "\n".join(lines)

@@ -64,3 +64,12 @@ def test_unused_subcircuits_and_comments_leave_the_key(tmp_path):
     assert runcache.key(padded, tmp_path) == runcache.key(base, tmp_path)
     used = padded.replace("xrc in out rc", "xrc in out rc\nxspare in 0 spare")
     assert runcache.key(used, tmp_path) != runcache.key(base, tmp_path)
+
+
+def test_changed_model_file_changes_the_key(tmp_path):
+    models = tmp_path / "devices.pm"
+    models.write_text(".model nch nmos level=1 vto=0.3\n")
+    text = deck(tmp_path, 1000).replace("* rc step\n", f"* rc step\n.include {models}\n")
+    before = runcache.key(text, tmp_path)
+    models.write_text(".model nch nmos level=1 vto=0.4\n")
+    assert runcache.key(text, tmp_path) != before
