@@ -68,7 +68,7 @@ def wireload(path):
 
 
 def pending(path):
-    """The rows and parts of the pending list, one bullet each, without their keys' prefixes."""
+    """The rows and parts of the pending list, one bullet each, with its key."""
     lines = []
     for line in read(path, "the pending list").splitlines():
         if not line.strip() or line.startswith("#"):

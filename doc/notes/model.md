@@ -221,6 +221,10 @@ With a 10 ps step limit the cal settling run stopped at 107 ps, at the end of th
 
 The first `instants` deck moved one delay by one halving search, from 32 ps down to 0.0625 ps, on rising and falling edges in turn, and took the delay it ended at. Without mismatch it put slice 0's instant at ss 1.41 ps later at DAC code +16 than at code 0 and only 0.09 ps later at -16, and at tt 0.25 ps later at +16 and 1.37 ps later at -16. The cause was not isolated. With a search of its own for each edge, which the deck now has, the same runs gave 0.84 and 0.78 ps at ss for +16 and -16. The mismatch bench at ss with the first deck (attempt 3 in its first form, `build/skew/ss_a3_alternating`) ended at 2.69 ps of skew after trim, with an aperture miss of 0.88 ps at most within a seed.
 
+### Clock walk with doubled wire loads at ss
+
+With every wire load doubled (`make wireload`, `WIRE_SCALE=2`) at ss, the clock walk stopped with "no clock edge within the trim hold from 4.47e-09 to 4.724e-09 s", so the lane and `make cal` did not run there. The interpolator's edge in that hold came 31 ps later and the trim delay 9 ps longer than with nominal loads (4659.5 and 4716.3 ps against 4628.4 and 4676.3 ps), so the clock edge fell 2.3 ps past the hold's 10 ps guard. The circuit still works; the walk's holds are placed for nominal delays. Fix, not yet applied: place each trim hold from the interpolator edge that the walk has just read, not from fixed times. The row `wireload_ss` in the pending list holds it.
+
 ### Compile time of the model
 
 The first compiled step took 24 s to compile, because of two-dimensional slice assignments in the history compaction. Explicit row loops compile in about 6 s.
