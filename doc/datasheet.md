@@ -242,22 +242,22 @@ The channel loss is from an ac run of the bench channel and the eyes from a tt l
 ## What is not met
 
 - `almeye:spec:skew_after_trim`: attempt 3 of 3, not met at ss: 2.29 ps (seed 2; seed 3 2.16 ps) in benches/mismatch.py at ss (schematic with mismatch, codes trained on each draw's model); 1.42 ps at tt (seed 8) and 1.72 ps at ff (seed 3) in the clean-clone sign-off run. Attempt 1 read each interpolator at one code a sector and gave every slice slice 0's aperture (4.46 ps at ss); attempt 2 reads each interpolator settled about the operating code that the shapes predict and each trim near mid-scale (2.32 ps); attempt 3 gives each slice its own aperture at its expected DAC code (1.98 ps on shapes without mismatch, 2.29 ps on seed 1's shapes). The model now follows the transistors within 0.24 ps rms a slice, and what is left is the skew that the logic itself leaves on the model, up to 2.6 ps at ss: it trims the slices with the interpolators at an eye edge and then moves them about 8 codes to the eye centre, and each interpolator's phase error changes over those codes by 0.41 to 0.61 ps rms at ss (tools/pi_mismatch.py). An interpolator that cut that change to 0.11 to 0.21 ps raised the error within a sector and the skew to 4.38 ps, and was not kept (doc/notes/clock.md, doc/notes/model.md)
-- `almeye:spec:flow_setup`: the logic's OpenROAD flow script is not built yet
-- `almeye:spec:flow_hold`: the logic's OpenROAD flow script is not built yet
-- `almeye:spec:flow_route`: the logic's OpenROAD flow script is not built yet
+- `almeye:spec:flow_setup`: benches/flow.py takes the logic through the stock flow but is not a sign-off bench yet: its one run stopped in global routing after about 50 minutes, and setup at the slow corner missed by 1.00 ns after placement and 1.19 to 1.27 ns with global-route wiring, on the slip-to-count path of each DQ (63 cells, 2.97 ns against 2 ns), which the RTL must pipeline (doc/notes/flow.md)
+- `almeye:spec:flow_hold`: not measured: the one run of benches/flow.py stopped in global routing (doc/notes/flow.md)
+- `almeye:spec:flow_route`: not measured: the one run of benches/flow.py stopped in global routing (doc/notes/flow.md)
 - `fault_model_row`: no circuit slip moves training_time, model_eye_height or model_eye_width across its limit with a value: a slip that lengthens training makes a slice hit its trim limit first, so training ends with a flag and the model bench prints no time (51 model cases and one circuit slip, at most 8.16 us), and the two eye rows come from the lane, whose rerun at three corners after the other benches CI's 30 minutes do not hold; the planted cal-switch fault is judged on logic_bench, which runs the logic on a model rebuilt from the patched CTLE (doc/notes/faults.md)
-- `flow`: the stock OpenROAD flow of the logic on ASAP7 at slow and fast corners with 5% derate is not built
+- `flow`: the flow's config, SDC and script are built (flow/almeye_byte, benches/flow.py), but the flow does not fit a 30-minute CI at the logic's present size (about 19 minutes to global routing from a clean start, 610 s of pin access in global routing), and its end (extraction and OpenSTA at each corner) has not run on a routed layout; SETUP_SLACK_MARGIN of -1100 ps lets repair pass the failing paths until they are pipelined
 - `wireload_ss`: with doubled wire loads at ss the block runs' clock walk found no clock edge within a trim hold (the interpolator's edge came 31 ps later and the trim delay 9 ps longer than with nominal loads, so the clock edge fell 2.3 ps past the hold's guard), so the lane and make cal were not measured there; of the margins measured, the demux hold margin fell from 32.6 to 4.3 ps at ss and the interpolator's largest step rose to 2.15 codes at ss against the plan's 2 (doc/wireload.md)
 - `make_datasheet`: make datasheet builds doc/datasheet.md from the last sign-off run, the wire-load table and the plots, but it has no training trace and no plot of the logic's layout (the flow is not built)
 - `make_cal_sweep`: make cal-sweep is not built
-- `fault_layout`: no flow exists yet, so the layout fault has nothing to plant in
+- `fault_layout`: the flow is not a sign-off bench yet, so the layout fault has nothing to plant in
 - `mismatch_cpu`: the mismatch bench took 1,771, 1,751 and 1,914 CPU s at tt, ss and ff in the clean-clone sign-off run (block runs 902, 913 and 967 s, decks 814, 780 and 882 s), and 1,716 s at ss on its own, against the plan's 12 CPU minutes; the draws that keep the model on the transistors at the trained codes (skew_after_trim, attempts 2 and 3) cost 75 to 110 CPU s a seed. Attempt 1 cut the decks (1,735 to 1,213 s at tt); attempt 2, a short clock deck and one search deck a seed, took 9.5% fewer device evaluations and was not kept, because it replays each interpolator's output into the search deck; attempt 3 takes the shapes with seed 1, so that the run cache (almeye/runcache.py) shares them and seed 1's draw with the lane and the model bench in a sign-off run. The eight draws alone are about 600 s, so the budget can't be met with each seed's runs on transistors (doc/notes/mismatch.md)
 - `ctle_linearity`: CTLE gain within 1 dB over VREF +/-200 mV at ss: the side above VREF compresses by 8.5 dB small-signal, 1.6 dB large-signal at VDDQ (benches/frontend.py, schematic); the side below stays within 0.6 dB
 - `odt_spread`: the termination is 49.3 ohm at ss and 33.1 ohm at ff, +23% and -17% against the +/-15% that the eye budget assumes (benches/frontend.py, schematic)
 - `slicer_kickback`: the slicer's peak kickback on each input is 10 mV at tt on a 200 ohm source, mostly common-mode, 0.04 mV one UI later (benches/slicer.py)
 - `pi_mismatch`: each interpolator's phase error changes over 8 codes by 0.41 ps rms (1.02 ps at most) at mid-sector codes and 0.61 ps rms (1.54 ps) at sector boundaries at ss, 0.34 and 0.41 ps at tt, against 0.3 ps (tools/pi_mismatch.py, eight draws, schematic); an early/late crossbar met it (0.11 and 0.21 ps at ss) but raised the error within a sector and the skew after trim, and was not kept (doc/notes/clock.md)
 - `logic_cpu`: the logic bench takes 478 CPU s for its 21 cases, 244 s wall with two simulations at a time (benches/logic.py), against the plan's 2 CPU minutes
-- `logic_area`: the byte logic synthesises to 51,490 cells and 6,863 flip-flops (Yosys with ABC onto the ASAP7 Liberty, no flow) against the plan's 10,000 cells; the per-DQ receive path alone holds about 2,700 flip-flops of the byte, so the budget needs calibration arithmetic shared among DQ, which lengthens training
+- `logic_area`: the byte logic synthesises to 51,490 cells and 6,863 flip-flops (Yosys with ABC onto the ASAP7 Liberty, no flow) against the plan's 10,000 cells; the per-DQ receive path alone holds about 2,700 flip-flops of the byte, so the budget needs calibration arithmetic shared among DQ, which lengthens training; the flow's synthesis onto the slow library gave 60,158 cells and placement 69,222 instances without taps
 - `cal_level`: with the cal switch closed from VDDQ, the pad sits 1.92 mV above VREF at ss (1.65 mV at the slicer input) at the end of cal_settle (200 ns), and -0.02 and -0.03 mV at tt and ff (benches/mismatch.py, transistors with seed 1), so the trained DAC codes carry that offset at ss; the cause is not found
 - `crossed_dac_step`: the offset DAC's largest step is 2.34 mV at ff devices, 0.665 V, 125 C, R and C -15% (benches/slicer.py at 0.45 V common mode, schematic; 2.42 mV at the CTLE's common mode, 2.11 mV at ff) against the plan's 2 mV; its gain follows the input pair's threshold, and a uniform scale of its capacitors cannot meet the step there and the 36 mV reach at ss -40 C together (doc/notes/corners.md)
 - `crossed_ctle_low_side`: the CTLE's gain changes by 1.36 dB over VREF - 200 mV to VREF at ss devices, 0.665 V, -40 C (benches/frontend.py, schematic) against the plan's 1 dB; over the pad's own low level (VREF - 166 mV) it is 0.55 dB
