@@ -4,6 +4,7 @@ module almeye_rx_word_tb;
 
     logic        clk = 1'b0, rx_clk = 1'b0, rst_n = 1'b0, rx_rst = 1'b1;
     logic [7:0]  rx_data = 8'd0;
+    logic [1:0]  word_phase = 2'd0;
     logic [31:0] word;
     logic        word_valid, fifo_error;
     int          phase_ps, stretch_ps, words, breaks;

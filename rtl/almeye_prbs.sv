@@ -8,16 +8,22 @@ module almeye_prbs_gen (
 );
 
     logic [14:0] state;
-    logic [14:0] next_state;
-    logic [31:0] next_word;
+    logic [14:0] next_state, state7, state15;
+    logic [31:0] next_word, word7, word15;
 
-    // run the LFSR 32 bits a cycle, first bit in bit 0
+    // Run each LFSR 32 bits a cycle, first bit in bit 0. The two are unrolled apart and selected at the end, so
+    // the selection is not in the 32-step chain.
     always @* begin
-        next_state = state;
+        state7 = state;
+        state15 = state;
         for (int i = 0; i < 32; i++) begin
-            next_word[i] = prbs15 ? (next_state[14] ^ next_state[13]) : (next_state[6] ^ next_state[5]);
-            next_state   = {next_state[13:0], next_word[i]};
+            word7[i]  = state7[6] ^ state7[5];
+            state7    = {state7[13:0], word7[i]};
+            word15[i] = state15[14] ^ state15[13];
+            state15   = {state15[13:0], word15[i]};
         end
+        next_word = prbs15 ? word15 : word7;
+        next_state = prbs15 ? state15 : state7;
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -48,9 +54,10 @@ module almeye_prbs_check (
     logic [1:0]  clean;
     logic [46:0] window;
     logic [31:0] predicted, self_errors, locked_errors;
-    logic [14:0] run;
+    logic [14:0] run, run7, run15;
+    logic [31:0] expected7, expected15;
     logic [5:0]  burst;
-    logic        following;
+    logic        following, burst_fits;
 
     assign window = {word, history};
     always @* begin
@@ -58,17 +65,24 @@ module almeye_prbs_check (
             predicted[i] = prbs15 ? (window[i + 1] ^ window[i]) : (window[i + 9] ^ window[i + 8]);
         self_errors = word ^ predicted;
 
-        run = reference;
+        // the two references are unrolled apart, as in the generator
+        run7 = reference;
+        run15 = reference;
         for (int i = 0; i < 32; i++) begin
-            locked_errors[i] = word[i] ^ (prbs15 ? (run[14] ^ run[13]) : (run[6] ^ run[5]));
-            run = {run[13:0], prbs15 ? (run[14] ^ run[13]) : (run[6] ^ run[5])};
+            expected7[i] = run7[6] ^ run7[5];
+            run7 = {run7[13:0], expected7[i]};
+            expected15[i] = run15[14] ^ run15[13];
+            run15 = {run15[13:0], expected15[i]};
         end
+        locked_errors = word ^ (prbs15 ? expected15 : expected7);
+        run = prbs15 ? run15 : run7;
 
         burst = 6'd0;
         for (int i = 0; i < 32; i++) burst = burst + {5'd0, locked_errors[i]};
 
-        // a burst of more than one slice's bits means the reference slipped, so lock again
-        following = locked && burst <= 6'd8;
+        // A burst of more than one slice's bits means the reference slipped, so lock again. The previous word's
+        // burst decides, which keeps the 32-bit count off the path into the slice counters.
+        following = locked && burst_fits;
         errors = !valid ? 32'd0 : following ? locked_errors : self_errors;
         errors_valid = valid;
     end
@@ -79,9 +93,11 @@ module almeye_prbs_check (
             reference    <= 15'd0;
             locked       <= 1'b0;
             clean        <= 2'd0;
+            burst_fits   <= 1'b0;
         end else begin
             if (valid) begin
                 history <= word[31:17];
+                burst_fits <= !locked || burst <= 6'd8;
                 if (following) reference <= run;
                 else begin
                     locked <= 1'b0;
