@@ -15,6 +15,7 @@ import serdes_timing  # noqa: E402
 import sources  # noqa: E402
 from almeye import measure, mismatch, ngspice  # noqa: E402
 from almeye.patterns import gray, prbs7  # noqa: E402
+from logic_tb.modes import ROWS  # noqa: E402
 from model import blocks  # noqa: E402
 from model.link import Codes, Link  # noqa: E402
 from model.params import ParameterError  # noqa: E402
@@ -30,6 +31,7 @@ PERIOD_BITS = 127
 SEED = 1
 NOISE_SEED = 1
 DQ = 0
+ENABLES = ("odt_en", "tx_en", "cal_en")
 
 # the bench's timing
 POWER_UP = 100e-12
@@ -223,8 +225,29 @@ def slice_instance():
             f"+ drv3 drv2 drv1 drv0 {writes} {data}\n+ clk2g clk2g_tx clk_core vdd_rx vdd_tx vddq_io 0 dq_slice\n")
 
 
-def common_cards(folder, vdd, vddq, codes, drv_code, mode, write_release):
-    read = mode == "read"
+def trained_enables(result, dq=DQ):
+    """The (odt_en, tx_en, cal_en) that the logic drives on one DQ in read and in write mode after training,
+    each of which must be its row of the Modes table."""
+    enables = result.get("enables")
+    rows = {}
+    for mode in ("read", "write"):
+        try:
+            row = tuple(int(bit) for bit in enables[mode])
+        except (KeyError, TypeError, ValueError):
+            raise LaneError(f"training returned no {mode} enables of DQ {dq}: {enables}") from None
+        if row != ROWS[mode]:
+            raise LaneError(f"the logic drives (odt_en, tx_en, cal_en) = {row} on DQ {dq} in {mode} mode, not the "
+                            f"Modes table's {mode} row {ROWS[mode]}")
+        rows[mode] = row
+    return rows
+
+
+def enable_levels(row, vdd):
+    """The lane's levels of odt_en, tx_en and cal_en for a row of the logic's enables."""
+    return {name: vdd if bit else 0.0 for name, bit in zip(ENABLES, row)}
+
+
+def common_cards(folder, vdd, vddq, codes, drv_code, mode, write_release, enables):
     lines = [f"* almeye lane, {mode}", includes(folder)]
 
     # supplies, phases and reference
@@ -232,8 +255,7 @@ def common_cards(folder, vdd, vddq, codes, drv_code, mode, write_release):
     lines.append(phase_cards(vdd))
     lines.append(vref_card(vddq))
 
-    # mode and resets
-    enables = {"odt_en": vdd if read else 0.0, "cal_en": 0.0, "tx_en": 0.0 if read else vdd}
+    # mode from the logic's enables, and resets
     lines.append(static_cards(enables))
     lines.append(reset_card("rx_rst", "rx_rst", vdd))
     lines.append(reset_card("tx_rst", "tx_rst", vdd, write_release))
@@ -285,12 +307,12 @@ def read_table(path, count):
     return ngspice.increasing_times(data)
 
 
-def read_run(folder, vdd, vddq, codes, drv_code, stop, write_release):
+def read_run(folder, vdd, vddq, codes, drv_code, stop, write_release, enables):
     count = int(np.ceil(stop / UI)) + 8
     sent = prbs7(count)
     run_folder = folder / "read"
     run_folder.mkdir(parents=True, exist_ok=True)
-    lines = common_cards(run_folder, vdd, vddq, codes, drv_code, "read", write_release)
+    lines = common_cards(run_folder, vdd, vddq, codes, drv_code, "read", write_release, enables)
     lines.append(data_card("dram", "dram_data", sent, UI, DATA_START, 0.0, vddq, run_folder))
     lines.append("xdram dram_data far vddq_io 0 dram_driver")
     lines.append(aggressor_cards(run_folder, vddq, count, far_side=True))
@@ -393,7 +415,7 @@ def clkdiv_edges(folder, vdd):
     return edges[0], cpu
 
 
-def write_run(folder, vdd, vddq, codes, drv_code, first_edge, stop):
+def write_run(folder, vdd, vddq, codes, drv_code, first_edge, stop, enables):
     count = int(np.ceil(stop / UI)) + 8
     sent = prbs7(count)
     run_folder = folder / "write"
@@ -403,7 +425,7 @@ def write_run(folder, vdd, vddq, codes, drv_code, first_edge, stop):
     edge = first_edge - WORD * np.floor((first_edge - RESET_END) / WORD)
     words = int((stop - edge) / WORD)
     launch = edge + WRITE_LAUNCH
-    lines = common_cards(run_folder, vdd, vddq, codes, drv_code, "write", first_edge + WRITE_LAUNCH)
+    lines = common_cards(run_folder, vdd, vddq, codes, drv_code, "write", first_edge + WRITE_LAUNCH, enables)
     for k in range(8):
         lane_bits = [sent[8 * word + k] for word in range(words)]
         lines.append(data_card(f"wd{k}", f"d{k}", lane_bits, WORD, launch, 0.0, vdd, run_folder))
@@ -436,7 +458,8 @@ def write_check(time, far, sent, vddq):
 
 
 def train_on_model(params_path, folder):
-    """Train the byte logic on the model of the draw, and return DQ 0's codes with the training time."""
+    """Train the byte logic on the model of the draw, and return DQ 0's codes, the training time and DQ 0's
+    enables in read and write mode."""
     try:
         from logic_tb.train import train
     except ImportError as error:
@@ -445,7 +468,7 @@ def train_on_model(params_path, folder):
     if result.get("flag"):
         raise LaneError(f"training ended with flag {result['flag']}")
     codes, drv = trained_codes(result)
-    return codes, drv, result.get("training_us")
+    return codes, drv, result.get("training_us"), trained_enables(result)
 
 
 def cpu_since(started):
@@ -483,7 +506,7 @@ def main():
         drv_code, _ = driver.closest_code(folder)
         print(f"lane: drv_code {drv_code} from the DC run", flush=True)
         first_edge, _ = clkdiv_edges(folder, vdd)
-        codes, logic_drv, training_us = training.result()
+        codes, logic_drv, training_us, enables = training.result()
     print(f"lane: training ended with no flag after {training_us} us of model time; training, driver and write "
           f"clock runs took {cpu_since(step):.0f} CPU s", flush=True)
     for n in range(SLICES):
@@ -491,12 +514,16 @@ def main():
               f"dac {codes.dac[n]:#04x}, to xdq.xrx.xs{n}", flush=True)
     print(f"lane: the logic drives drv_code {logic_drv} from its DRV register at reset, which training leaves alone; "
           f"the lane uses the DC run's code {drv_code}, as software writes it to DRV", flush=True)
+    for mode, row in enables.items():
+        print(f"lane: dq {DQ} {mode} mode (odt_en, tx_en, cal_en) = {row} from the logic", flush=True)
 
     # read and write at the trained codes
     step = os.times()
     with ThreadPoolExecutor(2) as pool:
-        read_job = pool.submit(read_run, folder, vdd, vddq, codes, drv_code, READ_STOP, first_edge + WRITE_LAUNCH)
-        write_job = pool.submit(write_run, folder, vdd, vddq, codes, drv_code, first_edge, WRITE_STOP)
+        read_job = pool.submit(read_run, folder, vdd, vddq, codes, drv_code, READ_STOP, first_edge + WRITE_LAUNCH,
+                               enable_levels(enables["read"], vdd))
+        write_job = pool.submit(write_run, folder, vdd, vddq, codes, drv_code, first_edge, WRITE_STOP,
+                                enable_levels(enables["write"], vdd))
         sent, time_axis, columns, _ = read_job.result()
         write_sent, write_time, far, _ = write_job.result()
     print(f"lane: read and write runs took {cpu_since(step):.0f} CPU s", flush=True)

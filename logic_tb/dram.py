@@ -67,6 +67,10 @@ class Dram:
             self.wait = 0
         return self.ack
 
+    def driving(self):
+        """Whether the DRAM drives the line: a pattern or user data, anything but HIZ."""
+        return self.data or self.pattern != HIZ
+
     def bit_at(self, pattern, ui):
         """The bit of a pattern in UI `ui` (an array of UIs)."""
         ui = np.asarray(ui)

@@ -8,9 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from logic_tb.codes import DQS, SLICES  # noqa: E402
+from logic_tb.params_file import PARAMS_FILE, load_block_parameters  # noqa: E402
 from logic_tb.runner import build, run_group  # noqa: E402
 
-PARAMS_FILE = ROOT / "tests" / "cases" / "model_params_tt.json"
+SCAN_REACH = 8
 
 
 def map_lines(eye_map):
@@ -24,6 +25,15 @@ def map_lines(eye_map):
     return lines
 
 
+def map_case(params, dq, slice_index, dac_step):
+    """The bench case that trains the byte and maps one slice over PI offsets within +-SCAN_REACH."""
+    return {"name": "eye_map", "params": str(params), "seed": 1, "delay_ps": [0.0] * DQS,
+            "offset_mv": [[0.0] * SLICES for _ in range(DQS)], "skew_ps": [[0.0] * SLICES for _ in range(DQS)],
+            "max_core_cycles": 12000,
+            "eye_map": {"dq": dq, "slice_index": slice_index, "pi_offsets": list(range(-SCAN_REACH, SCAN_REACH + 1)),
+                        "dac_offsets": list(range(-16, 16, dac_step))}}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dq", type=int, default=0, choices=range(DQS))
@@ -32,13 +42,15 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build" / "scan"))
     arguments = parser.parse_args()
 
-    params = str(PARAMS_FILE) if PARAMS_FILE.exists() else "ideal"
+    # take the block runs' parameters, and stop on a missing or garbled file
+    try:
+        load_block_parameters(PARAMS_FILE)
+    except ValueError as error:
+        print(f"eye scan: the model can't be loaded: {error}")
+        return 1
+    params = str(PARAMS_FILE)
     print(f"eye scan: training the byte on the model ({params}), then DQ {arguments.dq} slice {arguments.slice}")
-    case = {"name": "eye_map", "params": params, "seed": 1, "delay_ps": [0.0] * DQS,
-            "offset_mv": [[0.0] * SLICES for _ in range(DQS)], "skew_ps": [[0.0] * SLICES for _ in range(DQS)],
-            "max_core_cycles": 12000,
-            "eye_map": {"dq": arguments.dq, "slice_index": arguments.slice, "pi_offsets": list(range(-12, 13)),
-                        "dac_offsets": list(range(-16, 16, arguments.dac_step))}}
+    case = map_case(params, arguments.dq, arguments.slice, arguments.dac_step)
     build(arguments.folder)
     result = run_group(arguments.folder, "run", [case])[0]
     if "error" in result or result["flag"] is not None or "eye_map" not in result:

@@ -15,7 +15,9 @@ def train(params_path, folder, seed=1):
     parameters), or from a list of eight files, one for each DQ. Returns the flag (None when training ended
     without one), training_us from reset release to done (None with a flag), the codes of every DQ and slice,
     the model's worst offset (mV) and skew (ps) of every DQ at those codes where training ended with no flag,
-    and the trace of steps as (time_us, step). Raises RuntimeError when the simulation fails."""
+    the trace of steps as (time_us, step), and DQ 0's enables (odt_en, tx_en, cal_en) after training in read
+    mode and in write mode once CTRL.write is set (None with a flag). Raises RuntimeError when the simulation
+    fails."""
     if isinstance(params_path, (list, tuple)):
         if len(params_path) != DQS:
             raise ValueError(f"training takes one parameters file or {DQS}, not {len(params_path)}")
@@ -24,12 +26,14 @@ def train(params_path, folder, seed=1):
         params = parameters_name(params_path)
     case = {"name": "train", "params": params, "seed": int(seed), "delay_ps": [0.0] * DQS,
             "offset_mv": [[0.0] * SLICES for _ in range(DQS)], "skew_ps": [[0.0] * SLICES for _ in range(DQS)],
-            "max_core_cycles": 12000}
+            "max_core_cycles": 12000, "turnaround": True}
     build(folder)
     result = run_group(folder, "train_run", [case])[0]
     if "error" in result:
         raise RuntimeError(f"training simulation failed: {result['error']}")
     flag = result["flag"]
+    turnaround = result.get("turnaround")
+    enables = None if flag or not turnaround else {mode: turnaround.get(mode) for mode in ("read", "write")}
     return {"flag": flag, "training_us": None if flag else result["training_us"], "codes": result["codes"],
             "offset_after_mv": result.get("offset_after_mv"), "skew_after_ps": result.get("skew_after_ps"),
-            "trace": [tuple(item) for item in result["trace"]]}
+            "trace": [tuple(item) for item in result["trace"]], "enables": enables}

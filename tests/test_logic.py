@@ -176,10 +176,15 @@ def test_training_time_is_printed_only_without_a_flag():
     assert "case.flag = none" in lines
 
 
+def clean_modes():
+    return monitored([(0, 0, 0, 0, 0), (0, 0, 0, 1, 1), (0, 0, 0xFF, 1, 1), (0, 0, 0, 1, 2), (0xFF, 0, 0, 1, 2),
+                      (0xFF, 0, 0, 0, 0)]).summary()
+
+
 def clean_result(**changes):
     result = dict(planted(None), gray_violations=0, register_codes_match=True, dac_kept=True,
                   data={"words": 64, "misses": 0, "locked": True}, offset_after_mv=[0.5] * 8,
-                  skew_after_ps=[0.5] * 8, trace=[], fifo_errors=0,
+                  skew_after_ps=[0.5] * 8, trace=[], fifo_errors=0, modes=clean_modes(),
                   write_idle={"cycles_in_reset": 12, "all_ones_in_reset": True, "all_ones_cycles_after": 4,
                               "cycles_after": 68})
     result.update(changes)
@@ -235,23 +240,68 @@ def test_judge_takes_the_worst_dq(position):
 
 
 def scan_result(**changes):
-    scan = {"dq": 2, "slice": 1, "errors": {"0,0": 0, "8,0": 0, "9,0": 14, "-8,0": 40, "0,15": 0},
-            "other_slices": {"0,0": [0, 0, 0], "9,0": [0, 0, 0]}, "edges": {"right": 9, "left": -8},
-            "restored": True}
+    scan = {"dq": 2, "slice": 1, "errors": {"0,0": 0, "5,0": 0, "8,0": 14, "-5,0": 0, "-8,0": 40, "0,15": 0},
+            "other_slices": {"0,0": [0, 0, 0], "8,0": [0, 0, 0]}, "edges": {"right": 8, "left": -8},
+            "restored": True, "refused_while_running": True, "valid_while_moved": 0, "points_without_low": [],
+            "valid_after": True,
+            "model_errors": {"8": 30, "-8": 12}, "outside": [8, -8],
+            "refusal": {"pi_offset": 10, "pslverr": True, "fields_kept": True, "result_kept": True,
+                        "codes_still": True, "rd_valid_kept": True}}
     scan.update(changes)
     return scan
 
 
-def test_judge_wants_both_edges_of_the_scanned_eye():
+def test_judge_of_the_eye_scan_within_eight_codes():
     case = dict(logic.zero_case("nominal", "ideal"), scan=True)
     assert logic.judge(case, clean_result(scan=scan_result())) == []
-    assert logic.judge(case, clean_result(scan=scan_result(edges={"right": 9})))
-    assert logic.judge(case, clean_result(scan=scan_result(edges={"left": -8})))
-    assert logic.judge(case, clean_result(scan=scan_result(errors={"0,0": 3, "9,0": 14, "-8,0": 40})))
-    assert logic.judge(case, clean_result(scan=scan_result(errors={"9,0": 14, "-8,0": 40})))
-    assert logic.judge(case, clean_result(scan=scan_result(other_slices={"9,0": [0, 2, 0]})))
+    assert logic.judge(case, clean_result(scan=scan_result(refused_while_running=False)))
+    assert logic.judge(case, clean_result(scan=scan_result(valid_while_moved=1)))
+
+    # an eye wider than the reach finds no edge, which passes where the model agrees
+    wide = scan_result(errors={"0,0": 0, "8,0": 0, "-8,0": 40}, edges={"left": -8}, outside=[-8])
+    assert logic.judge(case, clean_result(scan=wide)) == []
+    assert logic.judge(case, clean_result(scan=scan_result(errors={"0,0": 0, "8,0": 0, "-8,0": 40})))
+    assert logic.judge(case, clean_result(scan=scan_result(errors={"0,0": 0, "8,0": 14, "-8,0": 0})))
+    assert logic.judge(case, clean_result(scan=scan_result(errors={"0,0": 3, "8,0": 14, "-8,0": 40})))
+    assert logic.judge(case, clean_result(scan=scan_result(errors={"8,0": 14, "-8,0": 40})))
+    assert logic.judge(case, clean_result(scan=scan_result(errors={"0,0": 0, "8,0": 14, "-10,0": 40})))
+    assert logic.judge(case, clean_result(scan=scan_result(edges={"right": 10})))
+    assert logic.judge(case, clean_result(scan=scan_result(other_slices={"8,0": [0, 2, 0]})))
     assert logic.judge(case, clean_result(scan=scan_result(restored=False)))
+    assert logic.judge(case, clean_result(scan=scan_result(valid_while_moved=1)))
+    assert logic.judge(case, clean_result(scan=scan_result(points_without_low=["8,0"])))
+    assert logic.judge(case, clean_result(scan=scan_result(valid_after=False)))
     assert logic.judge(case, clean_result())
+
+
+@pytest.mark.parametrize("field", ["pslverr", "fields_kept", "result_kept", "codes_still", "rd_valid_kept"])
+def test_judge_wants_the_wide_scan_point_refused(field):
+    case = dict(logic.zero_case("nominal", "ideal"), scan=True)
+    scan = scan_result()
+    scan["refusal"] = dict(scan["refusal"], **{field: False})
+    assert logic.judge(case, clean_result(scan=scan))
+    del scan["refusal"]
+    assert logic.judge(case, clean_result(scan=scan))
+
+
+def test_scan_control_packs_signed_offsets():
+    from logic_tb.harness import scan_control
+
+    assert scan_control(2, 1, 8, 0) == 0x0815
+    assert scan_control(2, 1, -8, 0) == 0x1815
+    assert scan_control(0, 0, 10, -1) == 0x1F0A01
+    assert scan_control(7, 3, -1, 15) == 0x0F1F3F
+
+
+@pytest.mark.parametrize("common, expected", [(0, {8: 65, -8: 0}), (8, {8: 0, -8: 65})])
+def test_model_point_errors_on_the_ideal_link(common, expected):
+    from logic_tb.harness import model_point_errors
+    from model.params import Parameters
+
+    # noiseless edges cross at mid-swing, so a slice is wrong exactly when it samples past the crossing, and then
+    # at every transition of its PRBS7 bits (65 of 128 decisions)
+    codes = {"pi": [common + 16 * n for n in range(4)], "trim": [32] * 4, "dac": [0] * 4}
+    assert model_point_errors(Parameters.ideal(), codes, 1, (8, -8)) == expected
 
 
 def residual_link(skew_ps=(0, 0, 0, 0)):
@@ -366,3 +416,279 @@ def test_fifo_testbench_wants_a_phase(fifo_image):
 
     run = subprocess.run(["vvp", "-n", str(fifo_image)], capture_output=True, text=True)
     assert "fifo_words" not in run.stdout
+
+
+# modes
+READ, WRITE, CAL, OFF = (0xFF, 0, 0), (0, 0xFF, 0), (0, 0, 0xFF), (0, 0, 0)
+
+
+def monitored(samples):
+    """A mode monitor fed (odt_en, tx_en, cal_en, busy, step) once a core cycle."""
+    from logic_tb.modes import ModeMonitor
+
+    monitor = ModeMonitor()
+    for cycle, (odt, tx, cal, busy, step) in enumerate(samples):
+        monitor.sample(cycle, odt, tx, cal, busy, step)
+    return monitor
+
+
+def test_modes_of_a_clean_training_and_both_turnarounds():
+    samples = [(*OFF, 0, 0), (*OFF, 1, 1), (*CAL, 1, 1), (*CAL, 1, 1), (*OFF, 1, 2), (*READ, 1, 2), (*READ, 1, 6),
+               (*READ, 0, 0), (*OFF, 0, 0), (*WRITE, 0, 0), (*WRITE, 0, 0), (*OFF, 0, 0), (*READ, 0, 0)]
+    monitor = monitored(samples)
+    assert monitor.summary()["total"] == 0
+    assert monitor.turnarounds() == ["cal>read", "read>write", "write>read"]
+    assert monitor.turnarounds(since=4) == ["read>write", "write>read"]
+    assert monitor.turnarounds(since=6) == ["write>read"]
+    assert [mode for _, mode in monitor.changes] == ["off", "cal", "off", "read", "off", "write", "off", "read"]
+
+
+@pytest.mark.parametrize("samples, kind", [
+    ([(*READ, 0, 0), (*WRITE, 0, 0)], "no_off_between"),
+    ([(*WRITE, 0, 0), (*READ, 0, 0)], "no_off_between"),
+    ([(*CAL, 1, 1), (*READ, 1, 2)], "no_off_between"),
+    ([(0xFF, 0xFF, 0, 0, 0)], "not_a_row"),
+    ([(0xFF, 0, 0xFF, 1, 1)], "not_a_row"),
+    ([(0x7F, 0, 0, 0, 0)], "dq_disagree"),
+    ([(0, 0x80, 0, 0, 0)], "dq_disagree"),
+    ([(*WRITE, 1, 3)], "tx_while_busy"),
+    ([(*CAL, 1, 2)], "cal_outside_step1"),
+    ([(*CAL, 0, 0)], "cal_outside_step1"),
+    ([(*CAL, 0, 6)], "cal_outside_step1"),
+    ([(*READ, 1, 1)], "step_mode"),
+])
+def test_modes_count_each_violation(samples, kind):
+    summary = monitored(samples).summary()
+    assert summary["violations"][kind] == 1
+    assert summary["total"] >= 1
+    assert kind in summary["first"]
+
+
+@pytest.mark.parametrize("cal, driving, count", [(0xFF, True, 1), (0xFF, False, 0), (0, True, 0)])
+def test_modes_count_the_dram_driving_against_the_cal_switch(cal, driving, count):
+    from logic_tb.modes import ModeMonitor
+
+    monitor = ModeMonitor()
+    monitor.sample(0, 0, 0, cal, 1, 1)
+    monitor.line(0, cal, driving)
+    assert monitor.summary()["violations"]["dram_while_cal"] == count
+
+
+def test_dram_drives_anything_but_hiz():
+    from logic_tb.dram import CLK1010, HIZ, Dram
+
+    dram = Dram()
+    assert not dram.driving()
+    dram.pattern = CLK1010
+    assert dram.driving()
+    dram.pattern = HIZ
+    dram.data = True
+    assert dram.driving()
+
+
+def test_cal_en_after_step_1_counts_once():
+    summary = monitored([(*CAL, 1, 1), (*CAL, 1, 2)]).summary()
+    assert summary["total"] == 1 and summary["violations"]["cal_outside_step1"] == 1
+
+
+def test_judge_misses_a_case_with_a_mode_violation():
+    case = logic.zero_case("step_timeout", "ideal")
+    case["expect"] = "step=OFFSET dq=15 slice=7"
+    flagged = clean_result(flag=case["expect"])
+    assert logic.judge(case, flagged) == []
+    modes = monitored([(*READ, 0, 0), (*WRITE, 0, 0)]).summary()
+    misses = logic.judge(case, clean_result(flag=case["expect"], modes=modes))
+    assert misses and "no_off_between 1" in misses[0]
+    assert logic.judge(case, clean_result(flag=case["expect"], modes=None))
+    assert logic.judge(case, clean_result(flag=case["expect"], modes=dict(modes, total=0, cycles=0)))
+
+
+@pytest.mark.parametrize("last, passes", [("read", True), ("cal", False), ("off", False), ("write", False)])
+def test_judge_wants_read_mode_after_a_flag(last, passes):
+    case = dict(logic.zero_case("step_timeout", "ideal"), expect="step=OFFSET dq=15 slice=7")
+    result = clean_result(flag=case["expect"], modes=dict(clean_modes(), last=last))
+    assert (logic.judge(case, result) == []) == passes
+
+
+def turnaround_result(**changes):
+    turnaround = {"read": [1, 0, 0], "write": [0, 1, 0], "read_again": [1, 0, 0],
+                  "turnarounds": ["read>write", "write>read"]}
+    turnaround.update(changes)
+    return turnaround
+
+
+@pytest.mark.parametrize("changes", [{"write": [1, 1, 0]}, {"write": [1, 0, 0]}, {"read": [0, 1, 0]},
+                                     {"read_again": [0, 1, 0]}, {"read": [1, 0, 1]},
+                                     {"turnarounds": ["read>write"]}, {"turnarounds": ["write>read"]}])
+def test_judge_wants_the_read_and_write_rows_after_training(changes):
+    case = dict(logic.zero_case("nominal", "ideal"), turnaround=True)
+    assert logic.judge(case, clean_result(turnaround=turnaround_result())) == []
+    assert logic.judge(case, clean_result(turnaround=turnaround_result(**changes)))
+    assert logic.judge(case, clean_result())
+
+
+# abort and retry
+def retry_codes(dac=0, trim=32, pi_start=0):
+    return [{"pi": [pi_start + 16 * n for n in range(4)], "trim": [trim] * 4, "dac": [dac] * 4, "drv": 10}] * 8
+
+
+def retried(**changes):
+    trace = [[0.0, "idle"], [0.1, "offset"], [1.2, "coarse"], [2.0, "skew"], [2.4, "offset"], [3.5, "coarse"],
+             [4.3, "skew"], [5.5, "centre"], [6.0, "align"], [6.7, "check"], [7.4, "idle"]]
+    retry = {"flag": "step=SKEW dq=3 slice=2", "trace_index": 4, "step1_codes": retry_codes(),
+             "before_step2_codes": retry_codes(dac=5, trim=32), "start_us": 2.4, "step1_us": 2.41,
+             "control": 0x12, "start_enables": [0, 1, 0], "end_enables": [0, 1, 0]}
+    retry.update(changes)
+    return clean_result(trace=trace, retry=retry)
+
+
+def test_judge_of_a_retry_after_a_skew_flag(tmp_path):
+    from model.params import Parameters
+
+    case = next(case for case in logic.cases("ideal", Parameters.ideal(), tmp_path) if case["name"] == "abort_retry")
+    assert case["registers"] == {"0x014": logic.SHORT_TRIM_LIMITS}
+    assert (logic.SHORT_TRIM_LIMITS >> 8) & 0xFF == 1 and (logic.DEFAULT_LIMITS >> 8) & 0xFF == 40
+    assert case["retry"] == {"0x014": logic.DEFAULT_LIMITS}
+    assert logic.judge(case, retried()) == []
+    assert logic.judge(case, retried(flag="step=OFFSET dq=15 slice=7"))
+    assert logic.judge(case, retried(flag=None))
+    assert logic.judge(case, retried(trace_index=5))
+    assert logic.judge(case, retried(step1_codes=retry_codes(dac=1)))
+    assert logic.judge(case, retried(step1_codes=retry_codes(trim=33)))
+    assert logic.judge(case, retried(step1_codes=None))
+    assert logic.judge(case, retried(before_step2_codes=retry_codes(pi_start=1)))
+    assert logic.judge(case, retried(before_step2_codes=None))
+    assert case["retry_control"] == 0x12
+    assert logic.judge(case, retried(end_enables=[1, 0, 0]))
+    assert logic.judge(case, retried(end_enables=None))
+    assert logic.judge(case, retried(start_enables=[1, 0, 0]))
+    assert logic.judge(case, retried(control=0x02))
+    assert logic.judge(case, retried(control=0x02, start_enables=[1, 0, 0], end_enables=[1, 0, 0])) == []
+    assert logic.judge(case, clean_result())
+
+    # a retry that itself ends with a flag misses as any case does
+    assert logic.judge(case, dict(retried(), flag="step=SKEW dq=0 slice=0"))
+
+
+# inputs of the bench
+def test_the_committed_parameters_name_their_generator():
+    from logic_tb.params_file import PARAMS_FILE, load_block_parameters
+
+    params = load_block_parameters(PARAMS_FILE)
+    assert "tools/model_params.py" in params.notes["generated_by"]
+    assert logic.load_parameters()[0] == str(PARAMS_FILE)
+
+
+def test_model_params_tool_writes_the_generator():
+    text = (ROOT / "tools" / "model_params.py").read_text()
+    assert 'found.notes["generated_by"] = f"python3 tools/model_params.py' in text
+
+
+def params_copy(tmp_path, change):
+    import json
+
+    from logic_tb.params_file import PARAMS_FILE
+
+    data = json.loads(PARAMS_FILE.read_text())
+    change(data)
+    path = tmp_path / "model_params_tt.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("change", [lambda data: data["notes"].pop("generated_by"),
+                                    lambda data: data["notes"].update(generated_by="by hand"),
+                                    lambda data: data.update(notes=[])])
+def test_parameters_without_their_generator_are_refused(tmp_path, change):
+    from logic_tb.params_file import load_block_parameters
+    from model.params import ParameterError
+
+    with pytest.raises(ParameterError, match="generator"):
+        load_block_parameters(params_copy(tmp_path, change))
+
+
+def test_missing_or_garbled_parameters_stop_the_bench(tmp_path, monkeypatch, capsys):
+    from logic_tb.params_file import load_block_parameters
+    from model.params import ParameterError
+
+    missing = tmp_path / "missing.json"
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt", "dt": ')
+    short = params_copy(tmp_path, lambda data: data.pop("rise"))
+    for path in (missing, garbled, short):
+        with pytest.raises(ParameterError):
+            load_block_parameters(path)
+        with pytest.raises(ParameterError):
+            logic.load_parameters(path)
+
+    # the bench stops before any case runs
+    def no_cases(*arguments, **keywords):
+        raise AssertionError("cases ran without parameters")
+
+    monkeypatch.setattr(logic, "run_cases", no_cases)
+    monkeypatch.setattr(logic, "load_parameters", lambda: logic.load_block_parameters(garbled))
+    monkeypatch.setattr(sys, "argv", ["logic.py", "--folder", str(tmp_path / "run")])
+    assert logic.main() == 1
+    assert "can't be loaded" in capsys.readouterr().out
+
+
+# the lane's enables from the logic
+def trained_run(enables):
+    codes = [{"pi": [3, 19, 35, 51], "trim": [30, 31, 32, 33], "dac": [0, 1, 33, 2], "drv": 10}] * 8
+    turnaround = None if enables is None else dict(enables, read_again=enables["read"], turnarounds=[])
+    return {"name": "train", "flag": None, "training_us": 6.5, "codes": codes, "trace": [[0.0, "idle"]],
+            "offset_after_mv": [1.0] * 8, "skew_after_ps": [0.5] * 8, "turnaround": turnaround}
+
+
+def test_train_returns_the_enables_of_dq0(tmp_path, monkeypatch):
+    from logic_tb import train as training
+
+    cases = []
+    monkeypatch.setattr(training, "build", lambda folder: None)
+    monkeypatch.setattr(training, "run_group", lambda folder, name, group: cases.extend(group) or
+                        [trained_run({"read": [1, 0, 0], "write": [0, 1, 0]})])
+    result = training.train("ideal", tmp_path)
+    assert cases[0]["turnaround"] is True
+    assert result["enables"] == {"read": [1, 0, 0], "write": [0, 1, 0]}
+
+    # no enables after a flag
+    monkeypatch.setattr(training, "run_group", lambda folder, name, group: [
+        dict(trained_run({"read": [1, 0, 0], "write": [0, 1, 0]}), flag="step=SKEW dq=0 slice=1")])
+    assert training.train("ideal", tmp_path)["enables"] is None
+
+
+def lane_module():
+    sys.path.insert(0, str(ROOT / "offchip"))
+    import lane
+
+    return lane
+
+
+def test_lane_takes_its_enables_from_training(tmp_path, monkeypatch):
+    from logic_tb import train as training
+
+    lane = lane_module()
+    monkeypatch.setattr(training, "build", lambda folder: None)
+    monkeypatch.setattr(training, "run_group", lambda folder, name, group: [
+        trained_run({"read": [1, 0, 0], "write": [0, 1, 0]})])
+    codes, drv, training_us, enables = lane.train_on_model("params.json", tmp_path)
+    assert codes.pi == [3, 19, 35, 51] and training_us == 6.5
+    assert enables == {"read": (1, 0, 0), "write": (0, 1, 0)}
+    assert lane.enable_levels(enables["read"], 0.7) == {"odt_en": 0.7, "tx_en": 0.0, "cal_en": 0.0}
+    assert lane.enable_levels(enables["write"], 0.7) == {"odt_en": 0.0, "tx_en": 0.7, "cal_en": 0.0}
+
+
+@pytest.mark.parametrize("enables", [{"read": [1, 1, 0], "write": [0, 1, 0]},
+                                     {"read": [1, 0, 0], "write": [1, 1, 0]},
+                                     {"read": [0, 1, 0], "write": [1, 0, 0]},
+                                     {"read": [1, 0, 0], "write": [0, 1, 1]},
+                                     {"read": [1, 0, 0]}, {"read": [1, 0], "write": [0, 1, 0]},
+                                     {"read": "1,0,0", "write": [0, 1, 0]}, None])
+def test_lane_fails_on_enables_outside_the_modes_table(tmp_path, monkeypatch, enables):
+    from logic_tb import train as training
+
+    lane = lane_module()
+    monkeypatch.setattr(training, "build", lambda folder: None)
+    monkeypatch.setattr(training, "run_group", lambda folder, name, group: [trained_run(enables)])
+    with pytest.raises(lane.LaneError):
+        lane.train_on_model("params.json", tmp_path)
