@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -94,6 +95,10 @@ class ReachError(MismatchBenchError):
 
 
 class UnresolvedError(MismatchBenchError):
+    pass
+
+
+class TrainingFlagError(MismatchBenchError):
     pass
 
 
@@ -654,12 +659,66 @@ def own_cpu():
     return used.user + used.system + used.children_user + used.children_system
 
 
+def seed_layout(seeds, paths):
+    """The DQ that each seed trains on and the parameters files of the byte's eight DQs. Seeds take DQs from 0
+    up in the order given. Every DQ without a seed of its own trains on the first seed's draw as a filler, so a
+    single seed fills the byte with its own draw and a flag on any DQ is a flag of a draw that was asked for."""
+    seeds = list(seeds)
+    if not 1 <= len(seeds) <= DQS:
+        raise MismatchBenchError(f"the byte trains 1 to {DQS} seeds, not {len(seeds)}: {seeds}")
+    for seed in seeds:
+        if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 1:
+            raise MismatchBenchError(f"a seed must be a positive integer, not {seed!r}")
+    if len(set(seeds)) != len(seeds):
+        raise MismatchBenchError(f"a seed is repeated in {seeds}")
+    missing = [seed for seed in seeds if seed not in paths]
+    if missing:
+        raise MismatchBenchError(f"no parameters file for seeds {missing}")
+    dq_of = {seed: dq for dq, seed in enumerate(seeds)}
+    files = [paths[seed] for seed in seeds] + [paths[seeds[0]]] * (DQS - len(seeds))
+    return dq_of, files
+
+
+def layout_text(dq_of):
+    seeds = list(dq_of)
+    text = ", ".join(f"seed {seed} on dq {dq}" for seed, dq in dq_of.items())
+    if len(seeds) < DQS:
+        text += f", dq {len(seeds)} to {DQS - 1} on seed {seeds[0]}'s draw as fillers"
+    return text
+
+
 def trained_codes(result, dq):
     from model.link import Codes
 
     entry = result["codes"][dq]
-    return Codes(pi=[int(c) for c in entry["pi"]], trim=[int(c) for c in entry["trim"]],
-                 dac=[int(c) for c in entry["dac"]])
+    found = {name: [int(c) for c in entry[name]] for name in ("pi", "trim", "dac")}
+    for name, values in found.items():
+        if len(values) != SLICES or not all(0 <= value < CODES for value in values):
+            raise MismatchBenchError(f"training gave dq {dq} no {SLICES} {name} codes in 0 to {CODES - 1}: {values}")
+    return Codes(**found)
+
+
+def unflagged_codes(result, dq_of):
+    """Each seed's trained codes. Training that ended in a flag stops the bench before any code is read,
+    because a flagged DQ keeps the codes of the step where it stopped, and the DQs that ended with it were
+    stopped mid-step."""
+    if "flag" not in result:
+        raise MismatchBenchError("training gave no flag entry, so it can't tell whether it ended with one")
+    flag = result["flag"]
+    if flag is not None:
+        on = ""
+        match = re.search(r"\bdq=(\d+)", str(flag))
+        if match:
+            dq = int(match.group(1))
+            owners = [seed for seed, own in dq_of.items() if own == dq]
+            seeds = list(dq_of)
+            on = f" (dq {dq} trains seed {owners[0]})" if owners else \
+                f" (dq {dq} trains a filler of seed {seeds[0]}'s draw)"
+        raise TrainingFlagError(f"training ended with flag {flag}{on}, so no figures are taken")
+    codes = result.get("codes")
+    if not isinstance(codes, list) or len(codes) != DQS:
+        raise MismatchBenchError(f"training gave no codes for its {DQS} DQs")
+    return {seed: trained_codes(result, dq) for seed, dq in dq_of.items()}
 
 
 def measured(bench, make, read, name):
@@ -775,10 +834,13 @@ def main():
     started = time.time()
     cpu_start = own_cpu()
     corner = ngspice.corner_name()
-    seeds = [arguments.seed] if arguments.seed else SEEDS
     before = arguments.seed is not None
+    seeds = [arguments.seed] if before else SEEDS
     default = ROOT / "build" / ("cal" if before else "mismatch") / corner / (f"seed{seeds[0]}" if before else "")
     folder = Path(os.environ.get("SIGNOFF_DIR") or default)
+
+    # check the seeds before any run
+    dq_of, _ = seed_layout(seeds, {seed: folder / f"seed{seed}" / "params.json" for seed in seeds})
     folder.mkdir(parents=True, exist_ok=True)
     print(f"mismatch: corner {corner}, seeds {seeds}, runs in {folder}, {JOBS} at a time", flush=True)
     for seed in seeds:
@@ -789,17 +851,17 @@ def main():
     _, params, paths = draws(folder, corner, seeds)
     block_cpu = own_cpu() - step
 
-    # train the byte, seed k on DQ k-1, or one seed on every DQ
+    # train the byte and stop on a flag
     from logic_tb.train import train
 
     step = own_cpu()
-    dq_of = {seed: seed - 1 for seed in seeds}
-    files = [paths[seeds[0]]] * DQS if len(seeds) == 1 else [paths[seed] for seed in seeds]
-    print(f"mismatch: training the byte logic on the models of seeds {seeds}", flush=True)
+    dq_of, files = seed_layout(seeds, paths)
+    print(f"mismatch: training the byte logic with {layout_text(dq_of)}", flush=True)
     result = train(files, folder / "train", seed=1)
     training_cpu = own_cpu() - step
-    flag = result.get("flag")
-    codes = {seed: trained_codes(result, dq_of[seed]) for seed in seeds}
+    print(f"mismatch: training took {training_cpu:.0f} CPU s", flush=True)
+    codes = unflagged_codes(result, dq_of)
+    print("mismatch: training ended with no flag", flush=True)
     for seed in seeds:
         print(f"mismatch: seed {seed} on dq {dq_of[seed]}: pi {codes[seed].pi} trim {codes[seed].trim} "
               f"dac {[dac_signed(code) for code in codes[seed].dac]}", flush=True)
@@ -838,9 +900,6 @@ def main():
               "from a line at VDDQ", flush=True)
         report("cal_level_pad_mv", levels[0] * 1e3)
         report("cal_level_slicer_mv", levels[1] * 1e3)
-    print(f"mismatch: training ended with flag {flag}" if flag else "mismatch: training ended with no flag",
-          flush=True)
-    report("training_flagged", int(bool(flag)))
     report("block_cpu_seconds", block_cpu)
     report("training_cpu_seconds", training_cpu)
     report("transistor_cpu_seconds", measure_cpu)

@@ -248,3 +248,166 @@ def test_an_unresolved_decision_runs_the_deck_again_wider():
 
     assert bench.measured(Runs(), lambda widen: widen, read, "offsets_seed3") == 1
     assert Runs.names == ["offsets_seed3", "offsets_seed3_wider1"]
+
+
+# seeds on the byte's DQs
+def files_of(seeds):
+    return {seed: Path(f"seed{seed}") / "params.json" for seed in seeds}
+
+
+def test_a_seed_above_eight_trains_on_dq_0_with_its_own_draw_as_filler():
+    dq_of, files = bench.seed_layout([11], files_of([11]))
+    assert dq_of == {11: 0}
+    assert files == [files_of([11])[11]] * 8
+
+
+def test_seeds_1_to_8_take_dqs_0_to_7_with_no_filler():
+    seeds = list(range(1, 9))
+    dq_of, files = bench.seed_layout(seeds, files_of(seeds))
+    assert dq_of == {seed: seed - 1 for seed in seeds}
+    assert files == [files_of(seeds)[seed] for seed in seeds]
+
+
+@pytest.mark.parametrize("seed", range(1, 9))
+def test_a_single_seed_of_1_to_8_fills_the_byte(seed):
+    dq_of, files = bench.seed_layout([seed], files_of([seed]))
+    assert dq_of == {seed: 0}
+    assert files == [files_of([seed])[seed]] * 8
+
+
+def test_seeds_take_dqs_in_the_order_given_and_the_first_fills():
+    paths = files_of([3, 5])
+    dq_of, files = bench.seed_layout([3, 5], paths)
+    assert dq_of == {3: 0, 5: 1}
+    assert files == [paths[3], paths[5]] + [paths[3]] * 6
+    dq_of, files = bench.seed_layout([5, 3], paths)
+    assert dq_of == {5: 0, 3: 1}
+    assert files == [paths[5], paths[3]] + [paths[5]] * 6
+
+
+@pytest.mark.parametrize("seeds", [[0], [-3], [4, 4], list(range(1, 10)), [], [2.0], [True], [1, 0, 2]])
+def test_a_garbled_seed_list_is_refused(seeds):
+    with pytest.raises(bench.MismatchBenchError):
+        bench.seed_layout(seeds, {seed: Path("params.json") for seed in seeds})
+
+
+def test_a_seed_without_a_parameters_file_is_refused():
+    with pytest.raises(bench.MismatchBenchError, match="seeds \\[12\\]"):
+        bench.seed_layout([11, 12], files_of([11]))
+
+
+# training results
+def byte_codes():
+    return [{"pi": [dq, 16 + dq, 32 + dq, 48 + dq], "trim": [30, 31, 32, 33], "dac": [0, 1, 33, 2 + dq], "drv": 7}
+            for dq in range(8)]
+
+
+def test_codes_are_read_from_each_seeds_own_dq():
+    found = bench.unflagged_codes({"flag": None, "codes": byte_codes()}, {6: 0, 2: 1})
+    assert found[6].pi == [0, 16, 32, 48]
+    assert found[2].pi == [1, 17, 33, 49]
+    assert found[2].dac == [0, 1, 33, 3]
+
+
+@pytest.mark.parametrize("flag, named", [
+    ("step=CENTRE dq=0 slice=2", "dq 0 trains seed 11"),
+    ("step=SKEW dq=5 slice=1", "dq 5 trains a filler of seed 11's draw"),
+    ("bench: training did not end within 12000 core cycles", "12000 core cycles")])
+def test_a_flagged_training_is_refused_and_named(flag, named):
+    with pytest.raises(bench.TrainingFlagError) as error:
+        bench.unflagged_codes({"flag": flag, "codes": byte_codes()}, {11: 0})
+    assert flag in str(error.value) and named in str(error.value)
+
+
+def test_a_flag_names_the_seed_of_its_dq():
+    with pytest.raises(bench.TrainingFlagError, match="dq 3 trains seed 4"):
+        bench.unflagged_codes({"flag": "step=OFFSET dq=3 slice=0", "codes": byte_codes()},
+                              {seed: seed - 1 for seed in range(1, 9)})
+
+
+def test_a_training_result_without_a_flag_entry_or_codes_is_refused():
+    with pytest.raises(bench.MismatchBenchError, match="no flag entry"):
+        bench.unflagged_codes({"codes": byte_codes()}, {1: 0})
+    with pytest.raises(bench.MismatchBenchError):
+        bench.unflagged_codes({"flag": None, "codes": byte_codes()[:7]}, {1: 0})
+    garbled = byte_codes()
+    garbled[0]["trim"] = [30, 31, 64, 33]
+    with pytest.raises(bench.MismatchBenchError):
+        bench.unflagged_codes({"flag": None, "codes": garbled}, {1: 0})
+    garbled[0]["trim"] = [30, 31, 32]
+    with pytest.raises(bench.MismatchBenchError):
+        bench.unflagged_codes({"flag": None, "codes": garbled}, {1: 0})
+
+
+# the bench's output on a planted flag
+ROW_FIGURES = ("offset_after_trim_mv", "offset_range_mv", "skew_after_trim_ps", "skew_range_ps")
+
+
+def planted_bench(monkeypatch, tmp_path, seed, flag):
+    """The bench's main with block runs and training replaced: training ends with the given flag and codes
+    that would be out of range if anything read them."""
+    monkeypatch.setenv("CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["mismatch.py"] + ([] if seed is None else ["--seed", str(seed)]))
+    trained = []
+
+    def draws(folder, corner, seeds):
+        paths = {seed: Path(folder) / f"seed{seed}" / "params.json" for seed in seeds}
+        return None, {seed: SimpleNamespace() for seed in seeds}, paths
+
+    def train(files, folder, seed=1):
+        trained.append(files)
+        codes = [{"pi": [99] * 4, "trim": [99] * 4, "dac": [99] * 4, "drv": 0}] * 8
+        return {"flag": flag, "training_us": None, "codes": codes, "trace": []}
+
+    def never(*arguments, **keywords):
+        raise AssertionError("the bench went on past a flagged training")
+
+    monkeypatch.setattr(bench, "draws", draws)
+    monkeypatch.setitem(sys.modules, "logic_tb.train", SimpleNamespace(train=train))
+    for name in ("trained_codes", "measure_seeds", "Bench", "seed_figures"):
+        monkeypatch.setattr(bench, name, never)
+    return trained
+
+
+@pytest.mark.parametrize("flag", ["step=CENTRE dq=0 slice=3", "step=SKEW dq=6 slice=1",
+                                  "bench: training did not end within 12000 core cycles"])
+def test_a_planted_flag_ends_the_bench_with_no_row_figures(monkeypatch, tmp_path, capsys, flag):
+    trained = planted_bench(monkeypatch, tmp_path, 11, flag)
+    with pytest.raises(bench.TrainingFlagError) as error:
+        bench.main()
+    assert flag in str(error.value)
+    assert trained == [[tmp_path / "seed11" / "params.json"] * 8]
+    printed = capsys.readouterr().out
+    assert "seed 11 on dq 0" in printed
+    for name in ROW_FIGURES:
+        assert name not in printed
+    assert "pi [99" not in printed and "no flag" not in printed
+
+
+def test_a_planted_flag_on_the_eight_seed_byte_names_its_seed(monkeypatch, tmp_path, capsys):
+    trained = planted_bench(monkeypatch, tmp_path, None, "step=CENTRE dq=3 slice=0")
+    with pytest.raises(bench.TrainingFlagError, match="dq 3 trains seed 4"):
+        bench.main()
+    assert trained == [[tmp_path / f"seed{seed}" / "params.json" for seed in range(1, 9)]]
+    printed = capsys.readouterr().out
+    assert not any(name in printed for name in ROW_FIGURES)
+
+
+def test_the_bench_refuses_seed_zero_before_any_run(monkeypatch, tmp_path):
+    planted_bench(monkeypatch, tmp_path, 0, None)
+    monkeypatch.setattr(bench, "draws", lambda *arguments: pytest.fail("block runs started for seed 0"))
+    with pytest.raises(bench.MismatchBenchError, match="positive integer"):
+        bench.main()
+
+
+def test_the_script_exits_non_zero_on_a_garbled_seed(tmp_path):
+    import os
+    import subprocess
+
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "mismatch.py"), "--seed", "-2"],
+                          capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"),
+                                                                   CORNER="tt"))
+    assert done.returncode != 0
+    assert "positive integer" in done.stderr
+    assert not (tmp_path / "run").exists()

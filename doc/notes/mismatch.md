@@ -2,7 +2,7 @@
 
 The mismatch bench (`benches/mismatch.py`) checks that the offset DACs and the switched-load trims make four interleaved slices with threshold mismatch behave as one. It works on transistors, at the codes that the byte logic finds on the model. It runs seeds 1 to 8 at one corner. The block runs that do not depend on the slice (`blocks.shapes`) are taken once with seed 1, the lane's seed, and each seed's own runs (`blocks.draw`) give that seed's model. The logic then trains all eight DQ in one cocotb run, seed k on DQ k-1, and every seed's four slices are measured again on transistors at the codes of their DQ. Every transistor carries a `delvtrand` of sigma 12 mV/sqrt(nfin) from `almeye.mismatch`, keyed as in the lane, so a slice's slicer, DAC, interpolator and trim buffer have the same draw in the block runs, in this bench and in the lane.
 
-`make cal SEED=3` runs the same chain for one seed. It trains the byte with that seed's model on every DQ, takes the codes of DQ SEED-1, measures each slice before trim (DAC code 0, trim 32) and after, and prints a table with a row a slice.
+`make cal SEED=3` runs the same chain for one seed, and any positive seed can be given. The seeds go to DQ 0 upward in the order given, and a DQ without a seed of its own trains on the first seed's model, so one seed trains on DQ 0 with its own model on every DQ. The bench measures each slice before trim (DAC code 0, trim 32) and after, and prints a table with a row a slice. A training that ends in a flag ends the bench with an error and no row figures.
 
 ## What is measured
 
