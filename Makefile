@@ -9,7 +9,7 @@ CELLS := rx_odt ctle strongarm offset_dac pi clkbuf_trim rx_retime rx_demux2 \
          tx_clkdiv tx_retime2 tx_mux4 pod_predriver pod_leg
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane corners pi driver model logic model-params test signoff pending \
+.PHONY: all netlists lane corners pi driver model logic synth model-params test signoff pending \
         cal scan wireload datasheet cal-sweep clean
 
 all: netlists
@@ -36,6 +36,11 @@ model: netlists
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# the byte logic mapped onto the slow ASAP7 Liberty and timed at the slow corner (SYNTH_HIERARCHICAL=1 keeps
+# large modules and counts cells by module)
+synth:
+	$(PYTHON) tools/synth.py $(if $(filter 1,$(SYNTH_HIERARCHICAL)),--hierarchical)
 
 # the logic bench's model parameters, from block runs at tt; rerun after a circuit change
 model-params: netlists

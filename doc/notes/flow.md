@@ -33,7 +33,45 @@ After routing, the bench extracts the layout once with OpenRCX (the platform's `
 | `cells`, `registers` | Routed instances without fill and tap cells, and flip-flops |
 | `time_STAGE_s`, `cpu_STAGE_s` | Wall and CPU seconds of each stage, summed from the step logs |
 
-## Run of this session
+## Synthesis alone
+
+`make synth` maps the byte logic onto the slow ASAP7 library and times the mapped netlist at the slow corner, without the rest of the flow. It runs `tools/synth.py` in `build/synth/`, which it empties first, and it copies `rtl/*.sv` there so that a source edited during the run does not reach it.
+
+The script asks the flow for its settings (`make print-NAME` in `$FLOW_HOME` with the design config above), so the Liberty files, the dont_use cells, the ABC script and the tie and buffer cells are the flow's own. It then runs two tools, each on a script that it writes into the run folder and prints.
+
+| Step | Command | What it does |
+|---|---|---|
+| Synthesis | `yosys -c synth.tcl`, with `TMPDIR=/tmp` | The steps of the flow's synthesis script: `read_slang` with the flow's slang options, `synth -flatten`, adder, latch and flip-flop mapping, then `abc` with the flow's speed script (`abc_speed.script`) on the five slow (SS) NLDM Liberty files, with the dont_use cells `*x1p*_ASAP7*`, `*xp*_ASAP7*`, `SDF*` and `ICG*`, a `BUFx2_ASAP7_75t_R` driver and a load of 3.898 fF |
+| Timing | `sta sta.tcl` | The same Liberty files, the mapped netlist and the committed SDC with its derate of 5 %, with ideal clocks and no wire load (the ASAP7 Liberty files define no wire-load model, and there are no parasitics) |
+
+ABC gets no clock period, as in the flow. The flow takes the period from the first `-period` in the SDC, which here is the Tcl variable `$core_period`, so its `clock_period.txt` is empty and its `abc` runs without `-D`. The script passes a period only where the flow would.
+
+While it runs, the script prints each command, the lines of both scripts and each Yosys pass as it starts. It ends with these figures.
+
+| Figure | Meaning |
+|---|---|
+| `cells` | Cells in Yosys's `stat` after mapping, tie cells and buffers included |
+| `flip_flops`, `latches` | Cells whose Liberty entry has an `ff` or a `latch` group. OpenSTA's count of edge-triggered registers must agree with `flip_flops` |
+| `area_um2` | Cell area from `stat` |
+| `setup_slack_ns` | Worst setup slack at the slow corner, over every path group but the asynchronous one |
+| `worst_start`, `worst_end`, `worst_group` | Start point, end point and path group of that path |
+| `recovery_slack_ns`, `recovery_start`, `recovery_end` | Worst recovery check of the asynchronous resets |
+
+The recovery slack is kept apart because before placement the core reset drives about 6,000 asynchronous pins through one unbuffered net, which misses by tens of nanoseconds until the flow buffers it. Setup paths through other high-fanout nets are unbuffered too, so `setup_slack_ns` is pessimistic against the placed design.
+
+`make synth SYNTH_HIERARCHICAL=1` keeps each module above the flow's `SYNTH_MINIMUM_KEEP_SIZE` (1,000 NAND2 equivalents), as the flow's hierarchical option does, and adds a table of cells for each module with its instance count. Logic is then not optimised across the kept boundaries, so the counts differ from the flat run. `read_slang` makes one module for each instance (`almeye_dq$almeye_byte.dq[0].lane` and so on), so ABC still maps every DQ and the run is hardly shorter.
+
+A missing tool or file, a failed Yosys or OpenSTA run, and a report line that the script cannot read all stop it with a message and a non-zero exit. `tests/test_synth.py` checks the parsing of `stat`, of the Liberty groups and of OpenSTA's reports on typed texts, garbled ones included.
+
+| RTL | Cells | Flip-flops | `setup_slack_ns` | Wall |
+|---|---|---|---|---|
+| The byte of the flow run below | 60,953 | 6,863 | -1.146 | 6 min 11 s of synthesis, then 11 s of timing run by hand |
+| A later byte with a training block (`almeye_train`) | 47,899 | 5,986 | -2.019 | 4 min 30 s |
+| The same, with `SYNTH_HIERARCHICAL=1` | 45,663 | 5,921 | -1.800 | 4 min 4 s |
+
+The first two runs were flat. All ran on one core of a machine shared with other benches, and ABC took about 2 to 3 minutes of each. The flow run below read the sources with `read_verilog`, since the config leaves `SYNTH_HDL_FRONTEND` empty, and gave 60,158 cells from the same byte, 1.3 % fewer than `read_slang` in `make synth`.
+
+## First run on the old logic
 
 One run was made with four threads, on a machine shared with other benches, whose load rose from 2 to 23 on its 8 cores during global routing, so the later times are long. Synthesis and the first three stages ran with the setup margin at 0 and the stage reports on. The stopped clock-tree step below was then rerun with the settings of the table above.
 
@@ -56,7 +94,7 @@ Synthesis gave 60,158 cells (7,650 um2), of which 6,863 are flip-flops (5,839 `D
 | The clock-tree step with the stock setup repair did not finish | repair_timing worked through 820 failing endpoints, with WNS stuck at -1.02 ns after 280 iterations (about 6 minutes) | Stopped. `SETUP_SLACK_MARGIN = -1100` lets repair pass those paths and fix hold alone, and the step then took 106 s. The bench still prints the true setup slack |
 | The fast Liberty files do not match the slow ones arc for arc | `BC_NLDM_LIB_FILES` lists `asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407`, which has XOR, XNOR and half-adder arcs that the slow `211120` file lacks (STA-1111 in the multi-corner session) | Each corner is timed alone at the end, so the warning does not touch the figures. The flow's own repair sees those arcs at one corner only |
 | `check_setup` reported `rst_n` without an input delay | The SDC bounded the reset with `set_max_delay` alone | `rst_n` has an input delay of 0 on `clk_core`. The flow of this run read the SDC before this line was added |
-| Repair after global routing did not converge either | With global-route parasitics the same paths miss by 1.19 to 1.27 ns, beyond the margin of -1100 ps, and repair_timing stayed between -1.19 and -1.27 ns on 47 endpoints for 540 iterations (about 10 minutes) | The run was stopped there at the session's end, so detailed routing and the STA of the bench did not run and no figure was printed. The margin cannot be widened to hide this, because the cure is in the RTL |
+| Repair after global routing did not converge either | With global-route parasitics the same paths miss by 1.19 to 1.27 ns, beyond the margin of -1100 ps, and repair_timing stayed between -1.19 and -1.27 ns on 47 endpoints for 540 iterations (about 10 minutes) | The run was stopped there, so detailed routing and the STA of the bench did not run and no figure was printed. The margin cannot be widened to hide this, because the cure is in the RTL |
 | Floorplan setup repair spends 114 s on a 32.8 ns miss | The core reset drives about 6,000 asynchronous pins before any buffering, and repair in the floorplan cannot buffer | None needed. The buffering of placement removes it |
 
 ## Fitting a CI of 30 minutes
