@@ -3,8 +3,9 @@ Design review
 
 The plan of almeye was reviewed before design work, from the requirements and the plan alone, by working concrete
 cases through it. Each finding below was shown with a failing case. A second review of the plan added the cases S1 to
-S6, a review of the first-cut lane added T1 to T3, and a review of the byte logic's plan added L1 to L5, and a review of the changes made while building the
-lane's repairs and the logic added C1 to C4. The table gives the case, its severity, the fix, and the test or run that covers it. Where nothing covers a finding
+S6, a review of the first-cut lane added T1 to T3, a review of the byte logic's plan added L1 to L5, and a review of the changes made while building the
+lane's repairs and the logic added C1 to C4. A review of the byte logic, the model and the mismatch bench added U1 to U6, and a read-only review of the
+byte logic rebuilt for U2 added V1 to V5. The table gives the case, its severity, the fix, and the test or run that covers it. Where nothing covers a finding
 yet, the entry says so and gives the reason, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -240,3 +241,97 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - low
      - The list was rewritten from the runs of this tree.
      - ``signoff/pending``.
+   * - U1
+     - After training the controller sets write mode. ``tx_en`` follows the write bit while ``odt_en`` stays set, so
+       the 40.7 ohm driver pulls against the local 40.3 ohm termination and the DRAM's 40 ohm. The pad's low level
+       rises from 0.353 to 0.469 V at tt, and a start written with the write bit keeps ``tx_en`` high through step 1.
+     - high
+     - ``odt_en``, ``tx_en`` and ``cal_en`` are three flip-flops of one mode state (OFF, CAL, READ, WRITE). Every
+       change between two modes passes through OFF for a core cycle, ``tx_en`` is low while training runs, and
+       ``cal_en`` is high only in step 1.
+     - The logic bench checks the three enables against the Modes table in every core cycle of every case, with a
+       turnaround from read to write and back after training (model). The lane takes its read and write enables
+       from the logic after training and fails if they are not the table's rows (schematic).
+   * - U2
+     - The byte logic synthesised to 60,158 cells and 6,863 flip-flops against the plan's 10,000 cells, and missed
+       setup at the slow corner by about 1.15 ns on each DQ's path from the bit slip to the slice counts.
+     - high
+     - One evaluation engine for the byte takes the 32 slices in turn through a three-stage pipeline, each DQ counts
+       on the FIFO word before the aligner, the 1:4 stage slips at 8-bit granularity, and the count path has its own
+       register stage. The word delay stays a delay line (doc/notes/logic.md, section The shared evaluation engine).
+     - ``make synth`` (flow synthesis onto the slow library, OpenSTA at the slow corner with the 5% derate, no wire
+       load) prints cells, flip-flops and setup slack. The slack is met. The cell count is not, and stands in
+       ``signoff/pending`` as ``logic_area`` with its figure. The flow rows wait for the flow bench.
+   * - U3
+     - Step 3 trims each slice at a 1010 crossing and step 4 then moves every interpolator about 8 codes to the eye
+       centre, where each interpolator's phase error differs. The result was 2.29 ps of skew at ss against 2 ps.
+     - high
+     - The second trim search runs at the next crossing, 16 codes on, with every slice's slope inverted, so the two
+       searches bracket the operating code. Each slice then takes the lower or upper code around the mean of its
+       two trims by a vote at both crossings.
+     - The sign-off bench ``mismatch`` at tt, ss and ff, seeds 1 to 8 (row skew_after_trim, transistors at the
+       trained codes). One run at ss on this logic gave 1.775 ps at worst (seed 4), and the model 1.548 ps.
+   * - U4
+     - The mismatch bench used the codes of a training that ended in a flag, and ``make cal`` with one seed above 8
+       asked for a DQ that does not exist.
+     - medium
+     - The bench ends with an error and no row figures when training flags. Seeds go to DQ in the order given,
+       and DQ without a seed of their own train on the first seed's draw.
+     - ``tests/test_mismatch.py`` plants a flag through the bench's main for seed 11 and for seeds 1 to 8 and
+       checks that no row figure is printed, and tests the seed layout for seed 11, seeds 1 to 8 and garbled lists.
+       ``make cal SEED=11 CORNER=tt`` ran to its figures.
+   * - U5
+     - A step time-out fired while the DQ engines were still looping, and a start after the flag was lost on an
+       engine that was still waiting, which then raised ``done`` for step 1 with its old codes.
+     - medium
+     - One sequencer drives the shared engine, so a flag or a start ends everything at once. A start resets every
+       code and restarts training from step 1, and every sub-step has its own time-out.
+     - The logic bench's case ``abort_retry`` flags in the middle of step 3 on purpose, starts again and checks
+       that the retry runs from step 1 with every DAC code 0, every trim 32 and every common PI code back at 0, and
+       then trains with no flag.
+   * - U6
+     - SCAN_CTRL accepted PI offsets from -16 to +15 codes while the retiming rows cover 8, and ``rd_valid`` stayed
+       high while a scan point ran, so 65 errors in 128 decisions reached ``rd_word`` as valid data.
+     - medium
+     - A PI offset outside -8 to +8 answers ``pslverr`` and starts no point, and ``rd_valid`` is low while a point
+       runs.
+     - The nominal case of the logic bench scans one slice at +8 and -8, asks for +10 and checks the refusal,
+       ``rd_valid`` and the other slices' counts.
+   * - V1
+     - The sub-step time-out's count came after the sequencer's case in the same block, so it overrode every
+       restart. A clean training of about 8,430 core cycles (inside 20 us) would end in flag CHECK.
+     - high
+     - The count comes before the case, so a sub-step's restart wins, and the flag check comes after it.
+     - The logic bench's case ``substep_timeouts`` sets the step time-out to 1,500 core cycles, above every
+       sub-step of a clean training and below the whole training, and must end with no flag.
+   * - V2
+     - ``rd_valid`` rose as soon as the scanned slice's codes were back, while 6 to 9 words sampled at the moved
+       codes were still in the data path.
+     - medium
+     - A scan point waits ``settle`` core cycles after the walk back before it ends, and ``rd_valid`` stays low
+       until then.
+     - The nominal case checks the user words on every DQ right after a scan point.
+   * - V3
+     - The scanned slice was read live from SCAN_CTRL, so a write during a point moved two interpolators by 8 codes
+       in one core cycle.
+     - medium
+     - The point keeps its own slice and DQ, and a SCAN_CTRL write while a point or training runs answers
+       ``pslverr``.
+     - The nominal case writes SCAN_CTRL during a point and checks the refusal. Every case counts core cycles in
+       which a PI code changes by more than one Gray bit.
+   * - V4
+     - The eye scan never asked the DRAM for its pattern, so after training every point would count errors on an
+       undriven line. The testbench hid it by setting the pattern itself.
+     - medium
+     - A point asks the DRAM for PRBS7 (PRBS15 with ``CTRL.prbs15``) by the handshake, runs in read mode, and asks
+       for HIZ again at its end.
+     - The testbench's DRAM drives only what the handshake asks for. The nominal case's point at the trained codes
+       must count no error.
+   * - V5
+     - Leaving step 1, the DRAM was asked for CLK1010 while ``cal_en`` was still high, so its driver pulled against
+       the cal switch for about 10 ns, and ``cal_settle`` was counted from before ``cal_en`` rose.
+     - low
+     - The mode goes to OFF before the handshake of step 2, and ``cal_settle`` counts from the cycle ``cal_en`` is
+       high.
+     - The logic bench's mode check counts every core cycle in which the DRAM drives a pattern while ``cal_en`` is
+       high.

@@ -69,7 +69,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines. In the sign-off run it took 606, 532 and 631 CPU s at tt, ss and ff with its block runs copied from the other benches. On its own it also makes the block runs of seed 1, which took 176 CPU s for the shapes and 96 s for the draw at tt on a shared machine, so a lane on its own takes about 15 CPU minutes. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` reruns the lane, `make cal SEED=1` and the block benches at tt, ss and ff with every estimated wire load doubled and writes `doc/wireload.md`, the move of each margin against the last sign-off run. `make datasheet` writes `doc/datasheet.md` from the last sign-off run, that table and the plots. `make logic` runs the logic bench, and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. A block run that is identical to one that any bench of the same tree has made, deck and included files alike, is copied from `build/run_cache` instead of run again (`almeye/runcache.py`), so the lane, the model bench and the mismatch bench of a corner make their shared block runs once, and the CPU seconds that a bench prints leave the copied runs out. A clean clone passed `.ci/run` up to both verdicts in 29 minutes on 8 cores, with an empty HOME.
+`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines. In the sign-off run it took 606, 532 and 631 CPU s at tt, ss and ff with its block runs copied from the other benches. On its own it also makes the block runs of seed 1, which took 176 CPU s for the shapes and 96 s for the draw at tt on a shared machine, so a lane on its own takes about 15 CPU minutes. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` reruns the lane, `make cal SEED=1` and the block benches at tt, ss and ff with every estimated wire load doubled and writes `doc/wireload.md`, the move of each margin against the last sign-off run. `make datasheet` writes `doc/datasheet.md` from the last sign-off run, that table and the plots. `make logic` runs the logic bench, `make synth` maps the byte logic onto the slow ASAP7 library with the flow's own synthesis and times it at the slow corner (cells, flip-flops and setup slack, about 4 minutes), and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. A block run that is identical to one that any bench of the same tree has made, deck and included files alike, is copied from `build/run_cache` instead of run again (`almeye/runcache.py`), so the lane, the model bench and the mismatch bench of a corner make their shared block runs once, and the CPU seconds that a bench prints leave the copied runs out. A clean clone passed `.ci/run` up to both verdicts in 29 minutes on 8 cores, with an empty HOME.
 
 ## Codes in the lane
 
@@ -81,7 +81,7 @@ Mismatch is a `delvtrand` on every transistor, drawn with sigma 12 mV/sqrt(nfin)
 
 ## Training
 
-The byte logic (`rtl/`, guide in `doc/logic.rst`) trains all eight DQ in parallel from reset. It first trims each slice's offset with the line tied to VREF, then finds the data crossings with 1010 and 0101, trims each slice's clock onto its crossing, centres the common phase in the PRBS7 eye, aligns the words of the eight DQ on a marker and checks PRBS7. Each step has a time-out, and a step that runs out ends training with a flag that names the step, the DQ and the slice. The DRAM is asked for each pattern by a request and acknowledgement.
+The byte logic (`rtl/`, guide in `doc/logic.rst`) trains all eight DQ in parallel from reset. It first trims each slice's offset with the line tied to VREF, then finds the data crossings with 1010 and 0101, and trims each slice's clock at one crossing and again at the next crossing 16 codes on, with the slope inverted, so that the two searches bracket the code at which the slices run. Each slice keeps the lower or upper code around the mean of its two trims by a vote at both crossings. The logic then centres the common phase in the PRBS7 eye, aligns the words of the eight DQ on a marker and checks PRBS7. Every sub-step has its own time-out, and a sub-step that runs out ends training with a flag that names the step, the DQ and the slice. A start while training runs aborts it and trains again from step 1 with every code at its reset value. The DRAM is asked for each pattern by a request and acknowledgement. One evaluation engine serves the byte, taking the 32 slices in turn, while every DQ counts its slices' decisions in parallel. The termination, the driver and the cal switch follow one mode state, so the driver is never on while the termination or the cal switch is.
 
 The link model (`model/`) builds the slicer-input waveform from the edge responses of pad, channel, termination and CTLE at full swing, rising and falling, with the aggressors' crosstalk, and decides each bit at each slice's own instant against its own threshold. Its parameters are measured at the corner by the block runs of `model/blocks.py`: the edge responses, each slice's offset and DAC transfer, each interpolator's and trim's code-to-delay curve, each slice's aperture, and the line's settling through the cal switch.
 

@@ -62,3 +62,20 @@ The byte is still more than five times the 10,000 cells of the plan. Before the 
 ## Model interface
 
 The model gives `Link.SLICE_OF_BIT = (0, 1, 2, 3, 0, 1, 2, 3)`, but rx_demux2 delivers slice 1 as `data[0]` (see the timing notes). The harness reorders the model's bits by the rotation that its own table gives (one bit, with one cycle of delay), so the RTL sees the demux's order. If the model changes its table to the demux's order, the harness takes the bits as they are.
+
+## The shared evaluation engine
+
+The byte logic was rebuilt around one evaluation engine for the byte (`rtl/almeye_train.sv`). Every DQ keeps its receive path, its PRBS checker and four slice counters, and all eight count in parallel. The engine holds the codes and a small state array of every slice and every DQ, and takes the 32 slices (or the 8 DQ) in turn through a three-stage pipeline: the DQ's counts are captured, then the figures of one slice or DQ are registered (its count against half the window, its vote, the summed vote, the mean trim), and then its next state is written through one write port of each array. The count path runs on the FIFO word before the aligner, so the bit slip is no longer on it, and the slip itself moved into the 1:4 stage at 8-bit granularity, with a bit slip of 0 to 7 after the FIFO. `make synth` gives the figures of the whole byte (`tools/synth.py`, the flow's own synthesis onto the slow library, OpenSTA at the slow corner without wire load).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The first engine was 17,234 cells on 1,679 flip-flops (synthesis of the module alone) | Every array element was written from several places of the sequencer (the step 1 search, the trim moves, the final vote, the re-centring's restore, the start), so each bit got a chain of multiplexers | Each array has one write port, fed by one next-state block for the slice in the pipeline and one for the DQ. The re-centring restores and restarts its slices in a pass of its own through the slice port (12,240 cells) |
+| Setup missed by 1.72 ns at the slow corner, from the sub-step register through the half window, the summed vote and its magnitude into the DQ's next PI target | The evaluation computed the figures and the next state in one cycle | A figure stage between the captured counts and the next state, and the half window registered when counting starts (-0.33 ns) |
+| Setup missed by 0.33 ns from the polynomial select through the PRBS checker into the slice counts | The unrolled 32-bit LFSR had the PRBS7 or PRBS15 choice in every one of its 32 steps, so the chain was 32 multiplexers deep | Both polynomials are unrolled apart and chosen at the end, in the checker and the generator, and each DQ has its own copy of the select (-0.24 ns) |
+| Setup still missed by 0.24 ns through the checker's 32-bit burst count | The count that decides whether the locked reference slipped was on the path into the counters | The previous word's burst decides. A slipped reference counts one more word in locked mode, which changes no zero-error measurement |
+| Setup missed by 0.22 ns in every receive path at 2 GHz | The FIFO's write enable carried the receive reset, whose flip-flop also drives about 60 asynchronous reset pins | The reset holds the 1:4 phase at 0, so the enable no longer needs it |
+| Setup missed by 0.21 ns from the scanned slice to `prdata` | The scanned slice's DAC code went through a 32:1 multiplexer, the DAC arithmetic, the output multiplexer and the APB read multiplexer in one cycle | The scanned code is registered, and the scan applies it only after the DRAM has acknowledged its pattern |
+
+A read-only review of the rebuilt logic found five faults, all mended before any bench ran on them (V1 to V5 of the design review): the sub-step time-out never restarted, because the count after the sequencer's case overrode the restart, `rd_valid` rose while the data path still carried the scanned bits, the scanned slice was read live from the register, the eye scan never asked the DRAM for its pattern, and leaving step 1 asked the DRAM to drive while `cal_en` was still on.
+
+The word delay stays a delay line after the aligner and did not become an offset of the FIFO's read pointer. A read pointer offset of up to three words needs three more FIFO entries of 32 bits, which must hold their value for four words, and a held flip-flop costs about three cells in this library where the delay line shifts every cycle.

@@ -126,6 +126,18 @@ At ff (`CORNER=ff`, folder `build/skew/ff_a3`) attempt 3 ended at 1.64 ps (seed 
 
 CPU: the 15 holds make `slices` half as long again in simulated time as the 10 holds before it (at ss 40 to 62 s of wall time on a shared machine, against 43 s), and `instants_seed<k>` adds a run of 22 to 36 s a draw at ss, in series with `offsets` while `slices` runs, so a draw's wall time hardly grows. The shapes add `instants` (37 s at ss). The draws' CPU figures come from runs beside other work on the machine and vary by up to 25%.
 
+### Attempt 4: a trim that brackets the operating code
+
+Attempts 1 to 3 brought the model to within about 0.2 ps of the transistors, and what was left was the skew that training itself leaves when it trims at an eye edge and then moves the interpolators 8 codes to the centre. Attempt 4 changed the training, not the model: step 3 now trims each slice at the crossing and again 16 codes on with the slope inverted, and takes the lower or upper code around the mean of the two by a vote at both crossings (the byte logic's guide, section Training). One run of the mismatch bench at ss on the rebuilt logic (`CORNER=ss python3 benches/mismatch.py`, schematic, seeds 1 to 8, no block run copied) ended at 1.775 ps of skew after trim at worst (seed 4), against 2.29 ps in attempt 3, and training ended with no flag.
+
+| Seed at ss | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Skew after trim, transistors (ps) | 1.09 | 1.178 | 1.132 | 1.775 | 1.76 | 1.375 | 1.124 | 0.514 |
+| Skew after trim, model (ps) | 1.25 | 1.164 | 1.892 | 1.548 | 1.928 | 1.348 | 0.586 | 0.897 |
+| Offset after trim, transistors (mV) | 3.799 | 4.742 | 4.358 | 4.67 | 4.304 | 3.698 | 4.351 | 4.416 |
+
+The figures at tt and ff come from the sign-off run, which runs the bench at every corner.
+
 ### Experiment that split the clock miss
 
 Attempt 2 followed a short experiment at ss on seed 3, the worst seed of attempt 1, with the trained codes of attempt 1 (interpolator codes 11, 27, 43 and 59, trims 40, 34, 32 and 32). One-off clock runs with the draw's mismatch (`Runner.clock_run`, decks not kept) held each slice at those codes. The chain deck's clock edges had missed the model by -1.07, -1.31, +0.03 and -2.66 ps.
