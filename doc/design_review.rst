@@ -270,7 +270,7 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
        searches bracket the operating code. Each slice then takes the lower or upper code around the mean of its
        two trims by a vote at both crossings.
      - The sign-off bench ``mismatch`` at tt, ss and ff, seeds 1 to 8 (row skew_after_trim, transistors at the
-       trained codes). One run at ss on this logic gave 1.775 ps at worst (seed 4), and the model 1.548 ps.
+       trained codes): 1.14, 1.80 and 1.27 ps at worst in the clean-clone sign-off run of af828cb.
    * - U4
      - The mismatch bench used the codes of a training that ended in a flag, and ``make cal`` with one seed above 8
        asked for a DQ that does not exist.

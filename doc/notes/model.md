@@ -128,15 +128,20 @@ CPU: the 15 holds make `slices` half as long again in simulated time as the 10 h
 
 ### Attempt 4: a trim that brackets the operating code
 
-Attempts 1 to 3 brought the model to within about 0.2 ps of the transistors, and what was left was the skew that training itself leaves when it trims at an eye edge and then moves the interpolators 8 codes to the centre. Attempt 4 changed the training, not the model: step 3 now trims each slice at the crossing and again 16 codes on with the slope inverted, and takes the lower or upper code around the mean of the two by a vote at both crossings (the byte logic's guide, section Training). One run of the mismatch bench at ss on the rebuilt logic (`CORNER=ss python3 benches/mismatch.py`, schematic, seeds 1 to 8, no block run copied) ended at 1.775 ps of skew after trim at worst (seed 4), against 2.29 ps in attempt 3, and training ended with no flag.
+Attempts 1 to 3 brought the model to within about 0.2 ps of the transistors, and what was left was the skew that training itself leaves when it trims at an eye edge and then moves the interpolators 8 codes to the centre. Attempt 4 changed the training, not the model: step 3 now trims each slice at the crossing and again 16 codes on with the slope inverted, and takes the lower or upper code around the mean of the two by a vote at both crossings (the byte logic's guide, section Training). In the clean-clone sign-off run of commit af828cb (bench `mismatch`, schematic, seeds 1 to 8) the skew after trim was 1.142, 1.798 and 1.272 ps at worst at tt, ss and ff, against 2 ps, where attempt 3 had left 2.29 ps at ss. An earlier run at ss alone, on the rebuilt logic before its timing repairs (`CORNER=ss python3 benches/mismatch.py`, no block run copied), gave 1.775 ps (seed 4).
 
-| Seed at ss | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|
-| Skew after trim, transistors (ps) | 1.09 | 1.178 | 1.132 | 1.775 | 1.76 | 1.375 | 1.124 | 0.514 |
-| Skew after trim, model (ps) | 1.25 | 1.164 | 1.892 | 1.548 | 1.928 | 1.348 | 0.586 | 0.897 |
-| Offset after trim, transistors (mV) | 3.799 | 4.742 | 4.358 | 4.67 | 4.304 | 3.698 | 4.351 | 4.416 |
+| Skew after trim (ps), transistors / model | tt | ss | ff |
+|---|---|---|---|
+| Seed 1 | 0.985 / 0.500 | 0.853 / 0.827 | 0.364 / 0.695 |
+| Seed 2 | 0.682 / 0.247 | 0.747 / 0.797 | 0.621 / 0.208 |
+| Seed 3 | 1.005 / 0.086 | 1.478 / 1.925 | 0.957 / 0.637 |
+| Seed 4 | 0.460 / 0.529 | 1.798 / 1.540 | 0.595 / 0.214 |
+| Seed 5 | 1.142 / 0.779 | 1.354 / 1.499 | 0.613 / 0.988 |
+| Seed 6 | 0.941 / 0.694 | 1.375 / 1.348 | 1.272 / 1.456 |
+| Seed 7 | 0.483 / 0.675 | 1.213 / 1.254 | 0.679 / 0.492 |
+| Seed 8 | 0.743 / 0.370 | 0.514 / 0.897 | 0.550 / 0.902 |
 
-The figures at tt and ff come from the sign-off run, which runs the bench at every corner.
+At ss the model's worst seed (seed 3, 1.925 ps) is not the transistors' worst (seed 4), and the model keeps up to 1.9 ps of skew on its own draws, so the margin of the row at ss is mostly what the training leaves on the model.
 
 ### Experiment that split the clock miss
 
