@@ -278,14 +278,21 @@ class Bench:
             raise RuntimeError(f"APB write of {address:#05x} returned pslverr")
         return bool(error)
 
-    async def scan_point(self, dq, slice_index, pi_offset, dac_offset, limit=400):
-        """Errors of one eye-scan point, read from SCAN_RESULT."""
-        await self.apb_write(0x024, scan_control(dq, slice_index, pi_offset, dac_offset))
+    async def point_result(self, limit=400):
+        """SCAN_RESULT once its bit 16 shows a point ended, or None after `limit` reads."""
         for _ in range(limit):
             result = await self.apb_read(0x028)
             if result >> 16 & 1:
-                return result & 0xFFFF
-        raise RuntimeError(f"eye-scan point ({pi_offset}, {dac_offset}) did not end within {limit} reads")
+                return result
+        return None
+
+    async def scan_point(self, dq, slice_index, pi_offset, dac_offset, limit=400):
+        """Errors of one eye-scan point, read from SCAN_RESULT."""
+        await self.apb_write(0x024, scan_control(dq, slice_index, pi_offset, dac_offset))
+        result = await self.point_result(limit)
+        if result is None:
+            raise RuntimeError(f"eye-scan point ({pi_offset}, {dac_offset}) did not end within {limit} reads")
+        return result & 0xFFFF
 
     async def scan_check(self, dq=2, slice_index=1, first=5, refused_offset=10):
         """Errors of one slice at its trained codes, at PI offsets from +-first to +-SCAN_REACH (the edge on each
@@ -318,9 +325,7 @@ class Bench:
         watch["point"], watch["start"] = f"{first},0 twice", self.core_cycles
         await self.apb_write(0x024, scan_control(dq, slice_index, first, 0))
         running_refused = await self.apb_write(0x024, scan_control(dq, slice_index, -first, 0), refusal_expected=True)
-        for _ in range(400):
-            if await self.apb_read(0x028) >> 16 & 1:
-                break
+        await self.point_result()
 
         # a point beyond the reach must be refused and must not start
         control_before, result_before = await self.apb_read(0x024), await self.apb_read(0x028)
@@ -338,9 +343,7 @@ class Bench:
                    "result_kept": result_after == result_before, "codes_still": still, "rd_valid_kept": valid_kept}
 
         # let a point that was not refused end before the codes are compared
-        for _ in range(400):
-            if await self.apb_read(0x028) >> 16 & 1:
-                break
+        await self.point_result()
         for _ in range(20):
             await RisingEdge(dut.clk_core)
         await ReadOnly()

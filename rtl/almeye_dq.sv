@@ -40,8 +40,8 @@ module almeye_dq (
         .word(fifo_word), .word_valid(fifo_valid), .fifo_error(fifo_error)
     );
 
-    // check PRBS on the FIFO word, whose bit i always comes from slice (i + 1) mod 4; a local copy of the
-    // polynomial select keeps the byte-wide register off the checker's paths
+    // Check PRBS on the FIFO word, whose bit i always comes from slice (i + 1) mod 4. The polynomial select is
+    // registered here, so the top's gating of it is off the checker's paths; synthesis merges the eight copies.
     logic        prbs15_here;
     logic [31:0] bit_errors;
     logic        checked_valid;
