@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "offchip")]
 
 import sources  # noqa: E402
-from almeye import measure, mismatch, ngspice, runcache  # noqa: E402
+from almeye import measure, mismatch, ngspice  # noqa: E402
 from almeye.patterns import gray  # noqa: E402
 from model.params import CODES, CYCLE, PI_STEP, SLICES, TRIM_MID, UI, Parameters, dac_raw, dac_signed  # noqa: E402
 
@@ -509,7 +509,6 @@ class Shapes:
     runs: list = field(default_factory=list)
     wall: dict = field(default_factory=dict)
     drawn: dict = field(default_factory=dict)
-    copied: list = field(default_factory=list)
     cpu_seconds: float = 0.0
     operating_code: int = None
 
@@ -545,7 +544,6 @@ class Runner:
         self.vref = sources.VREF_RATIO * self.vddq
         self.wall = {}
         self.drawn = {}
-        self.copied = []
 
     def run(self, name, deck, aliases, vectors=None, data=None):
         """Run a deck, with this runner's mismatch draw on every transistor below its instances."""
@@ -555,12 +553,9 @@ class Runner:
             deck, self.drawn[name] = mismatch.apply(deck, self.seed, aliases)
             drawn = f", {self.drawn[name]} transistors drawn"
         folder = self.folder / name
-        log, _, copied = runcache.run(deck, folder, name)
+        log, _ = ngspice.run(deck, folder, name)
         self.wall[name] = time.time() - started
-        if copied:
-            self.copied.append(name)
-        source = ", copied from an identical run" if copied else ""
-        print(f"model: run {name} done in {self.wall[name]:.1f} s{drawn}{source}", flush=True)
+        print(f"model: run {name} done in {self.wall[name]:.1f} s{drawn}", flush=True)
         if vectors is None:
             return log
         return read_table(folder / data, len(vectors))
@@ -964,7 +959,7 @@ def shapes(folder, corner=None, seed=None):
                    edges=edges.tolist(), delays=delays.tolist(), thresholds=thresholds,
                    dac=dac_table(thresholds).tolist(), aperture=instant, aperture_rise_fall=list(rise_fall),
                    aperture_at_input=at_input, slicer_edge=list(edge), instants=dict(zip(DAC_CODES, instants)),
-                   runs=sorted(runner.wall), wall=runner.wall, drawn=runner.drawn, copied=runner.copied,
+                   runs=sorted(runner.wall), wall=runner.wall, drawn=runner.drawn,
                    cpu_seconds=children_cpu() - started)
     found.operating_code = operating_code(found)
     print(f"model: slice 0 expected at interpolator code {found.operating_code} and every 16 codes on", flush=True)
@@ -972,8 +967,8 @@ def shapes(folder, corner=None, seed=None):
           ", ".join(f"{code:+d} {value * 1e12:.2f} ps" for code, value in found.instants.items()) +
           f" (an edge of {edge[0] * 2e3:.0f} mV in {edge[1] * 1e12:.1f} ps at the slicer inputs)", flush=True)
     found.save(Path(folder) / (f"shapes_seed{seed}.json" if seed is not None else "shapes.json"))
-    print(f"model: shapes at {corner}, {seed_text(seed)}: {found.cpu_seconds:.1f} CPU s, "
-          f"{len(runner.copied)} of {len(runner.wall)} runs copied from identical runs", flush=True)
+    print(f"model: shapes at {corner}, {seed_text(seed)}: {found.cpu_seconds:.1f} CPU s in {len(runner.wall)} runs",
+          flush=True)
     return found
 
 
@@ -1034,7 +1029,7 @@ def draw(folder, corner, seed, shapes):
                         dac=np.tile(shapes.dac, (SLICES, 1)), pi=pi, trim=trim,
                         aperture=apertures, runs=sorted(set(shapes.runs) | set(runner.wall)),
                         notes={"seed": seed, "mismatch": seed_text(seed), "shapes_seed": shapes.seed,
-                               "drawn": shapes.drawn | runner.drawn, "copied": shapes.copied + runner.copied,
+                               "drawn": shapes.drawn | runner.drawn,
                                "wall_seconds": shapes.wall | runner.wall, "shapes_cpu_seconds": shapes.cpu_seconds,
                                "draw_cpu_seconds": cpu, "cpu_seconds": cpu, "ctle_shift": shift,
                                "cal_level_reached": shapes.cal_reached + shift, "cal_pad_level": shapes.cal_pad_level,
@@ -1049,8 +1044,7 @@ def draw(folder, corner, seed, shapes):
                                "operating_code": code, "slice_runs": corrections})
     print(f"model: draw at {corner}, {seed_text(seed)}: apertures " +
           ", ".join(f"{value * 1e12:.2f}" for value in apertures) +
-          f" ps at DAC codes {aperture_codes}, {cpu:.1f} CPU s, {len(runner.copied)} of {len(runner.wall)} runs "
-          "copied from identical runs", flush=True)
+          f" ps at DAC codes {aperture_codes}, {cpu:.1f} CPU s in {len(runner.wall)} runs", flush=True)
     return params
 
 
