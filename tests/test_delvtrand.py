@@ -14,6 +14,9 @@ CELLS = ["rx_odt", "ctle", "strongarm", "offset_dac", "pi", "clkbuf_trim", "rx_r
          "tx_clkdiv", "tx_retime2", "tx_mux4", "pod_predriver", "pod_leg"]
 DRAWN = re.compile(r"nfin=(\S+).*delvtrand=(\S+)$")
 
+# threshold mismatch of the specification, in volts for one fin
+ONE_FIN_SIGMA = 0.012
+
 
 def built(cell):
     path = ROOT / "build/netlist" / f"{cell}.spice"
@@ -47,10 +50,26 @@ def test_spread_of_a_large_netlist():
     text, count = mismatch.apply(byte_deck(8), seed=1)
     values = draws(text)
     assert count == len(values) > 10000
-    normal = values[:, 1] / mismatch.sigma(values[:, 0])
+    normal = values[:, 1] / (ONE_FIN_SIGMA / np.sqrt(values[:, 0]))
     print(f"{count} transistors, normalised mean {normal.mean():+.4f}, sigma {normal.std():.4f}")
     assert abs(normal.mean()) < 4 / np.sqrt(count)
     assert abs(normal.std() - 1) < 0.03
+
+
+def test_spread_falls_as_square_root_of_fins():
+    text, _ = mismatch.apply(byte_deck(8), seed=2)
+    values = draws(text)
+    fins, counts = np.unique(values[:, 0], return_counts=True)
+    judged = 0
+    for nfin, count in zip(fins, counts):
+        if count < 400:
+            continue
+        spread = values[values[:, 0] == nfin, 1].std()
+        expected = ONE_FIN_SIGMA / np.sqrt(nfin)
+        print(f"nfin {nfin:g}: {count} transistors, sigma {spread * 1e3:.3f} mV against {expected * 1e3:.3f} mV")
+        assert abs(spread / expected - 1) < 5 / np.sqrt(2 * count)
+        judged += 1
+    assert judged >= 3
 
 
 def test_same_seed_same_draw_other_seed_other_draw():

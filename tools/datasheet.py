@@ -5,6 +5,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,14 +31,42 @@ def diagram():
     return found.group(1).rstrip("\n")
 
 
-def values(path):
-    """{row: {corner: (value, unit)}} of the sign-off run's values.csv."""
+def limits(path):
+    """{row: (min, max)} of a sign-off configuration and the files it includes."""
+    found = {}
+    try:
+        config = tomllib.loads(read(path, "the sign-off configuration"))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"unreadable configuration {path}: {error}") from None
+    if "include" in config:
+        found.update(limits(ROOT / config["include"]))
+    for row in config.get("spec", []):
+        found[row["name"]] = (row.get("min"), row.get("max"))
+    return found
+
+
+def margin(value, bounds):
+    low, high = bounds
+    gaps = [value - low] if low is not None else []
+    gaps += [high - value] if high is not None else []
+    return min(gaps)
+
+
+def values(path, bounds):
+    """{row: {corner: (value, unit)}} of the sign-off run's values.csv, the worst value where a row has several."""
     rows = {}
     for entry in csv.DictReader(read(path, "the sign-off values").splitlines()):
         try:
-            rows.setdefault(entry["row"], {})[entry["where"]] = (float(entry["value"]), entry["unit"])
-        except (KeyError, ValueError) as error:
+            row, corner, value, unit = entry["row"], entry["where"], float(entry["value"]), entry["unit"]
+        except (KeyError, TypeError, ValueError) as error:
             raise DatasheetError(f"unreadable line in {path}: {entry} ({error})") from None
+        if row not in bounds or bounds[row] == (None, None):
+            raise DatasheetError(f"row {row} of {path} has no limit in the configuration")
+
+        # keep the value with the least margin
+        kept = rows.setdefault(row, {}).get(corner)
+        if kept is None or margin(value, bounds[row]) < margin(kept[0], bounds[row]):
+            rows[row][corner] = (value, unit)
     if not rows:
         raise DatasheetError(f"{path} holds no values")
     return rows
@@ -88,7 +117,7 @@ def main():
     run = Path(arguments.run)
 
     try:
-        rows = values(run / "values.csv")
+        rows = values(run / "values.csv", limits(ROOT / "signoff" / "almeye.toml"))
         fields = {
             "diagram": diagram(),
             "run": arguments.run_name,

@@ -24,4 +24,4 @@ A DC sweep that stepped the register code took about 50 s of CPU, because every 
 
 ## Pre-driver as a leaf
 
-The input chain, the group enables and the group gates were first written as transistors in the SPICE level of pod_driver, with their wire loads typed in by hand. They are now the xschem leaf pod_predriver (ports d, drv_code[3:0], tx_en, pu_b[3:0], pd[3:0], vdd, vddq, vss), so pod_driver holds instances only and the netlist build adds every wire load. The build gives each leg gate net one local load for every leg of its group and dleg one for each of the fifteen legs, as the hand-typed loads did. The driver bench at tt gave 40.66 ohm pull-down and 40.68 ohm pull-up at code 10, as before the move.
+The input chain, the group enables and the group gates were first written as transistors in the SPICE level of pod_driver, with their wire loads written into the deck. They are now the xschem leaf pod_predriver (ports d, drv_code[3:0], tx_en, pu_b[3:0], pd[3:0], vdd, vddq, vss), so pod_driver holds instances only and the netlist build adds every wire load. The build gives each leg gate net one local load for every leg of its group and dleg one for each of the fifteen legs, as the loads written into the deck did. The driver bench at tt gave 40.66 ohm pull-down and 40.68 ohm pull-up at code 10, as before the move.

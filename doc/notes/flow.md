@@ -23,7 +23,7 @@ The SDC is in ps and fF, like the platform's.
 
 A derate of 5 % (0.95 early, 1.05 late) applies to cells and nets, with 20 ps setup and 10 ps hold uncertainty. Every input is driven by `BUFx4_ASAP7_75t_R` and every output carries 2 fF. `tx_clk` and `clk_core` come from one divider, so the word crossing into the write lanes is timed as synchronous. Each `rx_clk` crosses to the core through the Gray-coded FIFO, so both directions keep a bound of one lane period (`set_max_delay -ignore_clock_latency`) and have no hold check. `rst_n` is synchronised in the core and is bounded to one core period.
 
-After routing, the bench extracts the layout once with OpenRCX (the platform's `rcx_patterns.rules`) and then runs OpenSTA at the slow and at the fast corner, each in its own session with only that corner's Liberty, the committed SDC and propagated clocks. It prints the worst of both corners.
+After routing, the bench extracts the layout once with OpenRCX (the platform's `rcx_patterns.rules`) and then runs OpenSTA at the slow and at the fast corner, each in its own OpenSTA process with only that corner's Liberty, the committed SDC and propagated clocks. It prints the worst of both corners.
 
 | Figure | Meaning |
 |---|---|
@@ -65,7 +65,7 @@ A missing tool or file, a failed Yosys or OpenSTA run, and a report line that th
 
 | RTL | Cells | Flip-flops | `setup_slack_ns` | Wall |
 |---|---|---|---|---|
-| The byte of the flow run below | 60,953 | 6,863 | -1.146 | 6 min 11 s of synthesis, then 11 s of timing run by hand |
+| The byte of the flow run below | 60,953 | 6,863 | -1.146 | 6 min 11 s of synthesis, then 11 s of OpenSTA on the mapped netlist |
 | A later byte with a training block (`almeye_train`) | 47,899 | 5,986 | -2.019 | 4 min 30 s |
 | The same, with `SYNTH_HIERARCHICAL=1` | 45,663 | 5,921 | -1.800 | 4 min 4 s |
 
@@ -92,7 +92,7 @@ Synthesis gave 60,158 cells (7,650 um2), of which 6,863 are flip-flops (5,839 `D
 |---|---|---|
 | Setup at the slow corner misses by 1.00 ns after placement (ideal clocks, TNS -305 ns) | The slip to count path of each DQ (`dq[2].lane.slip[0]` to `dq[2].lane.counts[2][10]`) selects the slice's count of ones through the bit slip and adds it to the 12-bit count in one core cycle. That is 63 cells deep, 21 of them full or half adders, and 2.97 ns at the slow corner against a period of 2 ns | Unmet. The RTL needs a pipeline stage in the slip and count path, or a cheaper count. No flow setting reaches it |
 | The clock-tree step with the stock setup repair did not finish | repair_timing worked through 820 failing endpoints, with WNS stuck at -1.02 ns after 280 iterations (about 6 minutes) | Stopped. `SETUP_SLACK_MARGIN = -1100` lets repair pass those paths and fix hold alone, and the step then took 106 s. The bench still prints the true setup slack |
-| The fast Liberty files do not match the slow ones arc for arc | `BC_NLDM_LIB_FILES` lists `asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407`, which has XOR, XNOR and half-adder arcs that the slow `211120` file lacks (STA-1111 in the multi-corner session) | Each corner is timed alone at the end, so the warning does not touch the figures. The flow's own repair sees those arcs at one corner only |
+| The fast Liberty files do not match the slow ones arc for arc | `BC_NLDM_LIB_FILES` lists `asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407`, which has XOR, XNOR and half-adder arcs that the slow `211120` file lacks (STA-1111 in the multi-corner run) | Each corner is timed alone at the end, so the warning does not touch the figures. The flow's own repair sees those arcs at one corner only |
 | `check_setup` reported `rst_n` without an input delay | The SDC bounded the reset with `set_max_delay` alone | `rst_n` has an input delay of 0 on `clk_core`. The flow of this run read the SDC before this line was added |
 | Repair after global routing did not converge either | With global-route parasitics the same paths miss by 1.19 to 1.27 ns, beyond the margin of -1100 ps, and repair_timing stayed between -1.19 and -1.27 ns on 47 endpoints for 540 iterations (about 10 minutes) | The run was stopped there, so detailed routing and the STA of the bench did not run and no figure was printed. The margin cannot be widened to hide this, because the cure is in the RTL |
 | Floorplan setup repair spends 114 s on a 32.8 ns miss | The core reset drives about 6,000 asynchronous pins before any buffering, and repair in the floorplan cannot buffer | None needed. The buffering of placement removes it |

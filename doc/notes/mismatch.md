@@ -40,7 +40,7 @@ Before the draws changed, the bench took 1,213 CPU s at tt in the run of the tab
 The draws that keep the model on the transistors at the trained codes (the model notes, section Fidelity of a draw at the trained codes) cost 75 to 110 CPU s a seed, and the bench took 1,809, 1,822 and 1,864 CPU s at tt, ss and ff on a shared machine with shapes taken without mismatch. Two more attempts were made at the budget.
 
 - A short clock deck a seed (the four interpolators, trim buffers, slicers and DACs at the trained codes, about 4 cycles) and one search deck a seed (each trim buffer driven by a replay of its interpolator's output from the clock deck, the edge searches and then the threshold searches) took 9.5% fewer device evaluations than the chain and offset decks at tt. Its instants agreed with the chain deck's within 0.034 ps (seed 1) and 0.105 ps (seed 3) with fine searches. It was not kept, because the replayed interpolator output stands in the search deck for the slice's own clock path, and the saving does not reach the budget. Feeding the trim buffers from ph0 instead put the clock edges 2.4 to 3.5 ps before their estimate at ss.
-- The shapes are now taken with seed 1, the lane's seed, so that `almeye.runcache` copies them and seed 1's draw from the lane or the model bench of the same sign-off run. On its own at ss the bench took 1,716 CPU s (782 s of block runs, 67 s of training, 866 s of decks).
+- The shapes were taken with seed 1, the lane's seed, so that a run cache could copy them and seed 1's draw from the lane or the model bench of the same sign-off run. The cache was removed, because every bench must stand on its own runs, so the bench makes these runs itself again. On its own at ss, with the shapes of seed 1, it took 1,716 CPU s (782 s of block runs, 67 s of training, 866 s of decks).
 
 The eight draws alone take about 600 CPU s, so the budget can't be met while each seed's runs are made on transistors.
 

@@ -27,7 +27,7 @@ A slice samples at its interpolator's phase at its code plus its trim delay plus
 
 `blocks.parameters(folder, corner, seed)` runs `blocks.shapes(folder, corner, seed)` and then `blocks.draw(folder, corner, seed, shapes)`. The shapes are the runs whose figures do not depend on the slice: `reference`, `responses`, `cal_settling`, `clock_walk`, `dac`, `aperture0` and `instants`. The draw is each slice's own runs, `slices`, `offsets` and `instants` (named `slices_seed<k>`, `offsets_seed<k>` and `instants_seed<k>` with a seed), which the mismatch bench repeats for every seed against one set of shapes taken with seed 1, as the lane and the model bench take them. A draw whose seed differs from that of its shapes also reruns `reference` with its own CTLE, and moves `low`, `high` and `cal_level` by the change in the CTLE's output, so that a trained DAC code cancels that draw's CTLE offset. Each call prints its CPU seconds, and `params.json` keeps them under `notes`.
 
-Every run goes through `almeye.runcache`, which copies the results of an identical earlier run of any bench of the same tree instead of running ngspice again, and waits while such a run is in progress. Two runs are identical when the simulator, its start-up file and the deck with every file it includes agree, leaving out comments and subcircuits that no instance reaches. In a sign-off run the lane, the model bench and the mismatch bench of a corner take the same shapes and the same draw of seed 1, so these runs are made once a corner. A run prints "copied from an identical run" where it was copied, and the CPU seconds that a bench prints leave the copied runs out.
+Every bench makes its own block runs in its own run folder and reads no other bench's results, so the lane, the model bench and the mismatch bench of a corner each run the shapes and the draw of seed 1. The CPU seconds that a bench prints are those of its own runs.
 
 With a seed, every deck goes through `almeye.mismatch.apply()` with the keys of the instances it holds, so a device gets the same `delvtrand` in every deck and in the lane.
 

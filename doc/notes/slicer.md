@@ -45,3 +45,7 @@ Each pass PMOS now has an NMOS in parallel, gated by the opposite select, so a t
 With every switch gate driven at all times, the hold capacitors of 1 fF a switch fin came out. Without them the offset at code 0 is still -0.02 mV at tt, ss and ff, one search step. The range at tt fell from about 47.0 to 46.5 mV.
 
 The threshold search moved by two steps (0.04 mV) at ff when it began 1.5 ns later in the run, with or without a change of code. The released bit check therefore compares with a run of the same timing and not with the ordinary offset run.
+
+## Kickback
+
+The slicer's input pair couples the clock edge back onto its inputs. With each input on a 200 ohm source at tt, the peak kickback is 10.26 mV on each input, but only 0.68 mV of it is differential, and one UI later, at the next slice's sampling instant, 0.04 mV remains (`CORNER=tt python3 benches/slicer.py`, schematic, 91 CPU s). The plan allows 3 mV at the next slice's instant, so the common-mode spike needs no further work.
