@@ -80,7 +80,13 @@ def eye_figures(params, codes):
     return min(heights), min(widths), max(rates), min(sigmas), min(bathtubs)
 
 
+def cpu_since(started):
+    now = os.times()
+    return sum(now[:4]) - sum(started[:4])
+
+
 def main():
+    started = os.times()
     corner = ngspice.corner_name()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/model" / corner)
     folder.mkdir(parents=True, exist_ok=True)
@@ -110,7 +116,16 @@ def main():
     result = train(path, folder / "train", seed=1)
     for instant, step in result.get("trace", []):
         print(f"model: {instant:8.3f} us {step}", flush=True)
+    flag = result.get("flag")
+    print(f"model: training ended with flag {flag}" if flag else "model: training ended with no flag", flush=True)
     codes = trained_codes(result)
+
+    # End with exit code 0 and no training_us after a flag, so that the row fails for want of a value. A non-zero
+    # exit would mark the run as broken and not the circuit as failing, and a flagged training's codes give no eye.
+    if flag:
+        print("model: no eye and no training time are taken on the codes of a flagged training", flush=True)
+        report("cpu_seconds", cpu_since(started))
+        return
 
     # eye and error estimate at the trained codes
     height, width, rate, sigma, bathtub = eye_figures(params, codes)
@@ -121,12 +136,11 @@ def main():
     report("model_ber_estimate", rate)
     report("model_margin_sigma", sigma)
     report("model_bathtub_ui", bathtub)
-    if result.get("flag"):
-        raise ModelBenchError(f"training ended with flag {result['flag']}")
     training = result.get("training_us")
     if training is None or not np.isfinite(float(training)):
         raise ModelBenchError(f"training ended with no flag and no training time: {training!r}")
     report("training_us", float(training))
+    report("cpu_seconds", cpu_since(started))
 
 
 if __name__ == "__main__":

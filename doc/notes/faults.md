@@ -1,14 +1,17 @@
 # Circuit faults on the training time
 
-Sign-off plants each `[[fault]]` in a copy of the project and reruns the row it names at tt, ss and ff. A run that
-prints no figure is an error, not a catch, so the fault must make the row fail with a value. The model bench prints
-`training_us` only when training ends with no flag (review R12), and the row `training_time` holds it to at most 20
-us. It was 4.58, 4.05 and 5.28 us at tt, ss and ff in the clean-clone sign-off run at commit 30cc937.
+Sign-off plants each `[[fault]]` in a copy of the project and reruns the row it names at tt, ss and ff. The fault
+is caught when an item of that row goes from pass to fail. A bench that exits with a non-zero code voids its run,
+which is an error and no catch, but a bench that ends normally without the row's figure leaves the row with no value,
+and that fails. The model bench prints `training_us` only when training ends with no flag (review R12), and the row
+`training_time` holds it to at most 20 us. It was 4.58, 4.05 and 5.28 us at tt, ss and ff in the clean-clone sign-off
+run at commit 30cc937, and 6.95 us at tt with the bench as it now stands.
 
-The planted fault `ctle_cal_switch_gate` ends training with flag OFFSET at every corner, so it gives no value and is
-not caught. This note records the search for a circuit slip that lengthens training past 20 us with no flag. None
-was found. The bounds below leave no room for one in `clkbuf_trim` or the front end, and very little in the
-interpolator.
+The bench used to exit with a non-zero code after a flag, so a slip that ended training in a flag could not be caught
+by this row. The sections below first record the search for a circuit slip that lengthens training past 20 us with
+no flag. None was found. The bounds below leave no room for one in `clkbuf_trim` or the front end, and very little
+in the interpolator. The bench now prints the flag and ends with exit code 0, and the last section describes the
+fault that this row catches by its missing value.
 
 ## How long training can take
 
@@ -93,17 +96,52 @@ Training ended with no flag at every corner, at most 8.13 us. The model bench pr
 at tt (14.3 to 14.8 ps in the sign-off run), and the model eye at the trained codes did not move (271 mV and 0.884
 UI at tt, 255.8 mV and 0.852 UI at ss, 254.2 mV and 0.832 UI at ff).
 
+## Cal switch source on vss
+
+The fault `ctle_cal_switch_source` puts the source of the NMOS half of the CTLE's calibration switch (N6, 60 fins) on
+vss in place of vref. The NMOS is drawn like a pull-down, whose lower pin goes to vss, and outside cal mode its gate
+is low, so a read or write run sees only its off-state leakage. With the patch the CTLE output with the pad at VREF
+was -1.42 mV at tt, and the levels, trim spans and DAC reach kept their clean values. Only the slices' apertures
+moved, from between 8.29 and 8.47 ps to between 9.85 and 9.97 ps, because the draw takes them at the DAC codes that
+the cal level calls for, which became -31.
+
+In cal mode the NMOS half pulls the pad toward ground against the PMOS half, and the line settles far below VREF.
+The offset step trims each slice to the level that the line reaches, which lies outside the DAC's reach of about 47
+mV. The successive approximation ends at full scale, the tracking loop finds no reversal within track_max, and
+training ends with flag OFFSET. The model bench prints that flag, no eye and no `training_us`, and ends with exit code
+0, so `training_time` has no value and fails.
+
+The patch was applied with `patch -p1` to a copy of the tree, the CTLE netlist was rebuilt with the fault's build,
+`python3 tools/netlist.py ctle`, and the rest with `make netlists`. The model bench was run there with
+`CORNER=<corner> MODEL_JOBS=2 SIGNOFF_DIR=<folder> python3 benches/model.py` (mismatch seed 1, schematic netlists),
+and the same way at tt on the unpatched tree.
+
+| Tree | Corner | Cal level at the slicer input | DAC reach, smaller side | Training | Bench CPU |
+|---|---|---|---|---|---|
+| Patched | tt | -228.2 mV | 46.97 mV | flag step=OFFSET dq=0 slice=0 | 143 s |
+| Patched | ss | -213.9 mV | 44.36 mV | flag step=OFFSET dq=0 slice=0 | 125 s |
+| Patched | ff | -243.4 mV | 48.37 mV | flag step=OFFSET dq=0 slice=0 | 126 s |
+| Clean | tt | -0.60 mV | 46.97 mV | no flag, `training_us = 6.948` | 178 s |
+
+After the flag every slice of every DQ held DAC code 63, the negative end of the scale.
+
+A scaled-down offset DAC array was considered first and not planted. The block runs find each DAC threshold by a
+search that starts at 1.5 mV a code and reaches 39.8 mV either way, and a search that runs to its end stops the block
+runs with an error. The slices of mismatch seed 1 need at most 3.2 mV of correction at tt (offsets of -3.52 to +2.58
+mV against a cal level of -0.60 mV). An array small enough to leave that uncovered puts the threshold at code 31
+below about 7 mV, outside the search, so the bench would end in an error and not a catch. A larger array still
+covers the offsets.
+
 ## Outcome
 
 No circuit slip was found that moves `training_time` across its limit with a value. In every case tried, a slip that
-lengthened the skew step further made a slice hit a trim limit first, and training stopped with a flag. The rows
-`model_eye_height` and `model_eye_width` come from the lane bench, at about 14 CPU minutes a corner, and a fault on
-them reruns the lane at three corners after every other bench has ended, which CI's 30 minutes do not hold. No slip
-was tried against them.
+lengthened the skew step further made a slice hit a trim limit first, and training stopped with a flag. The row
+catches such slips by their missing value, as `ctle_cal_switch_source` shows. The rows `model_eye_height` and
+`model_eye_width` come from the lane bench, at about 14 CPU minutes a corner, and a fault on them reruns the lane at
+three corners after every other bench has ended, which CI's 30 minutes do not hold. No slip was tried against them.
 
-`ctle_cal_switch_gate` is therefore judged on `logic_bench`, the row of the byte logic's self-checking bench, which
-runs on the model. The fault's build, `make model-params`, rebuilds the CTLE netlist and then the logic bench's model
-parameters from the block runs at tt, so the logic trains on a model of the patched CTLE.
-On a patched copy at tt this took 186 CPU s of block runs, and the logic bench then failed 19 of its 21 cases (105
-CPU s), every normal case with flag OFFSET at DQ 0 slice 0. The two cases that expect a flag passed. The row that
-names the model's own figures, `training_time`, still has no fault that moves it with a value, and that stays listed.
+`ctle_cal_switch_gate` is judged on `logic_bench`, the row of the byte logic's self-checking bench, which runs on the
+model. The fault's build, `make model-params`, rebuilds the CTLE netlist and then the logic bench's model parameters
+from the block runs at tt, so the logic trains on a model of the patched CTLE. On a patched copy at tt this took 186
+CPU s of block runs, and the logic bench then failed 19 of its 21 cases (105 CPU s), every normal case with flag
+OFFSET at DQ 0 slice 0. The two cases that expect a flag passed.
