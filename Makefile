@@ -10,7 +10,7 @@ CELLS := rx_odt ctle strongarm offset_dac pi clkbuf_trim rx_retime rx_demux2 \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists lane corners pi driver model logic synth model-params test signoff pending \
-        cal scan wireload datasheet cal-sweep clean
+        cal scan wireload plots datasheet cal-sweep clean
 
 all: netlists
 
@@ -70,6 +70,12 @@ scan:
 wireload: netlists
 	$(PYTHON) tools/wireload.py $(if $(wildcard build/signoff/almeye/spec),--baseline build/signoff/almeye/spec \
 	    --baseline-name "the last sign-off run (build/signoff/almeye/spec)")
+
+# channel loss and the read and write eyes from a lane run's folder (make lane first, or LANE=<its folder>)
+LANE ?= build/lane/$(CORNER)
+LANE_RUN ?= make lane CORNER=$(CORNER)
+plots:
+	$(PYTHON) tools/plots.py --lane $(LANE) --corner $(CORNER) --run-name "$(LANE_RUN)"
 
 # the datasheet from the last sign-off run, the wire-load table and the plots (doc/datasheet.md)
 datasheet:

@@ -507,7 +507,7 @@ def main():
         print(f"lane: drv_code {drv_code} from the DC run", flush=True)
         first_edge, _ = clkdiv_edges(folder, vdd)
         codes, logic_drv, training_us, enables = training.result()
-    print(f"lane: training ended with no flag after {training_us} us of model time; training, driver and write "
+    print(f"lane: training ended with no flag after {training_us:.3f} us of model time; training, driver and write "
           f"clock runs took {cpu_since(step):.0f} CPU s", flush=True)
     for n in range(SLICES):
         print(f"lane: dq {DQ} slice {n} pi {codes.pi[n]} (Gray {gray(codes.pi[n]):#04x}), trim {codes.trim[n]}, "

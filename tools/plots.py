@@ -65,21 +65,23 @@ def eye_plot(offsets, traces, title, note, out, scale=1e3, unit="mV"):
     print(f"plots: {out.name}")
 
 
-def read_eye(folder, out, vdd):
+def read_eye(folder, out, run_name):
+    """Differential slicer input over the lane's read run at its trained codes."""
     names = lane.SAVED_READ + ["ivdd_rx"]
-    data = lane.read_table(folder / "read.dat", len(names))
+    data = lane.read_table(folder / "read" / "read.dat", len(names))
     columns = {name: data[:, 1 + index] for index, name in enumerate(names)}
     sent = prbs7(int(np.ceil(lane.READ_STOP / UI)) + 8)
-    found, latency, first, last = lane.slicer_eye(data[:, 0], columns, sent, vdd)
     difference = columns["xdq.xrx.outp"] - columns["xdq.xrx.outn"]
+    found, latency, first, last = lane.slicer_eye(data[:, 0], difference, sent)
     offsets, traces = fold(data[:, 0], difference, latency, first, last)
-    title = f"Slicer input, tt: {found.height * 1e3:.0f} mV, {found.width:.2f} UI ({last - first} bits)"
-    eye_plot(offsets, traces, title, NOTE.format("the lane's read run, schematic"), out)
+    title = f"Slicer input: {found.height * 1e3:.0f} mV, {found.width:.2f} UI ({last - first} bits)"
+    eye_plot(offsets, traces, title, NOTE.format(f"the read run of {run_name}, schematic"), out)
 
 
-def write_eye(folder, out, vddq):
-    data = lane.read_table(folder / "write.dat", len(lane.SAVED_WRITE) + 1)
-    time, far = data[:, 0], data[:, 2] - 0.75 * vddq
+def write_eye(folder, out, vddq, run_name):
+    """DRAM pad less VREF over the lane's write run."""
+    data = lane.read_table(folder / "write" / "write.dat", len(lane.SAVED_WRITE) + 1)
+    time, far = data[:, 0], data[:, 2] - lane.sources.VREF_RATIO * vddq
     sent = prbs7(int(np.ceil(lane.WRITE_STOP / UI)) + 8)
     usable = int((time[-1] - lane.DATA_START) / UI) - 40
     latency = measure.find_latency(time, far, UI, sent[:usable], earliest=lane.RESET_END, latest=lane.RESET_END + 3e-9)
@@ -87,8 +89,8 @@ def write_eye(folder, out, vddq):
     last = int((time[-1] - latency) / UI) - 2
     found = measure.eye(time, far, UI, sent[first:last], latency + first * UI)
     offsets, traces = fold(time, far, latency, first, last)
-    title = f"DRAM pad on write, tt: {found.height * 1e3:.0f} mV, {found.width:.2f} UI ({last - first} bits)"
-    eye_plot(offsets, traces, title, NOTE.format("the lane's write run, schematic, less VREF"), out)
+    title = f"DRAM pad on write: {found.height * 1e3:.0f} mV, {found.width:.2f} UI ({last - first} bits)"
+    eye_plot(offsets, traces, title, NOTE.format(f"the write run of {run_name}, schematic, less VREF"), out)
 
 
 def eye_scan(result, out):
@@ -142,7 +144,9 @@ def bathtub(params_path, result, out):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--lane", default=str(ROOT / "build/lane/tt"))
+    parser.add_argument("--lane", default=str(ROOT / "build/lane/tt"), help="a lane run's folder")
+    parser.add_argument("--corner", default="tt", help="the corner of that lane run")
+    parser.add_argument("--run-name", default="make lane CORNER=tt", help="how the plots name the lane run")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--scan", help="only the eye-scan and bathtub plots, from this result.json of make scan")
     args = parser.parse_args()
@@ -154,8 +158,9 @@ def main():
     work = ROOT / "build/plots"
     work.mkdir(parents=True, exist_ok=True)
     channel_loss(work, out / "channel_loss.png")
-    read_eye(folder, out / "read_eye.png", ngspice.corners()["tt"]["vdd"])
-    write_eye(folder, out / "write_eye.png", ngspice.corners()["tt"]["params"]["vddq"])
+    read_eye(folder, out / "read_eye.png", f"{args.run_name} at {args.corner}")
+    write_eye(folder, out / "write_eye.png", ngspice.corners()[args.corner]["params"]["vddq"],
+              f"{args.run_name} at {args.corner}")
 
 
 if __name__ == "__main__":
