@@ -16,6 +16,11 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
                     r"is not a valid .* line|could not find a valid modelname|unknown subckt", re.I | re.M)
 
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(?!=)\s*(.*?)\s*$")
+MEASURE_VALUE = re.compile(rf"({NUMBER})(?:\s+[A-Za-z_]\w*\s*=\s*{NUMBER})*")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -111,10 +116,21 @@ def run(deck, folder, name):
 
 
 def measures(log):
-    """{name: value} of the 'name = number' lines that meas and print write."""
+    """{name: value} of the 'name = number' lines that meas and print write.
+
+    A meas line may go on with its own 'word= number' pairs (from, to, targ, trig). A line that begins like
+    one of these, with a name and an equals sign, but holds anything else raises SimulationError naming it,
+    because a failed or garbled measurement must not read as a missing one.
+    """
     found = {}
-    for key, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\b", log):
-        found[key.lower()] = float(value)
+    for number, line in enumerate(log.splitlines(), 1):
+        candidate = MEASURE_LINE.match(line)
+        if not candidate:
+            continue
+        value = MEASURE_VALUE.fullmatch(candidate.group(2))
+        if not value:
+            raise SimulationError(f"line {number} of the log can't be parsed as a measurement: {line.strip()!r}")
+        found[candidate.group(1).lower()] = float(value.group(1))
     return found
 
 
@@ -129,10 +145,27 @@ def read_wrdata(path, names):
     if not path.exists() or path.stat().st_size == 0:
         raise SimulationError(f"waveform file {path} is missing or empty")
     try:
-        data = np.loadtxt(path)
-    except ValueError as error:
-        raise SimulationError(f"waveform file {path} can't be parsed: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 2 * len(names):
-        raise SimulationError(f"waveform file {path} has {data.shape} columns, not {2 * len(names)}")
+        data = np.loadtxt(path, comments=None, ndmin=2)
+    except ValueError:
+        raise SimulationError(f"waveform file {path} can't be parsed: {unparsed_line(path)}") from None
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"waveform file {path} has {data.shape[1]} columns, not {2 * len(names)}")
     data = increasing_times(data)
     return {name: (data[:, 2 * i], data[:, 2 * i + 1]) for i, name in enumerate(names)}
+
+
+def unparsed_line(path):
+    """The first line of a table file that is not a row of numbers as long as the first, named by number."""
+    width = None
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            return f"line {number} is not a row of numbers: {line.strip()!r}"
+        width = width or len(values)
+        if len(values) != width:
+            return f"line {number} has {len(values)} fields, not {width}: {line.strip()!r}"
+    return "no line is at fault, so the file as a whole is not a table"

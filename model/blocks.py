@@ -58,6 +58,10 @@ WALK_SETTLED = 140e-12
 WALK_LATE = 20e-12
 WALK_TRIM_GUARD = 10e-12
 WALK_STEP = 4e-12
+
+# A run whose holds can't be read is repeated with its holds moved only if the edges came at least this far from
+# their typical place, because a smaller move would repeat the same run.
+WALK_MOVE_LEAST = 2e-12
 CLOCK_METHOD = "trap reltol=2e-3 klu"
 
 # each slice's own clock run, as (code less the slice's operating code, trim code) a hold. Every code after the
@@ -352,6 +356,20 @@ def walk_edges(time, interpolated, clock, level, steps, trim_steps):
     return np.array(edges), np.array(delays)
 
 
+def lateness(time, interpolated, level, steps):
+    """How much later than expected at typical the interpolator edges of a clock run come, folded into the
+    cycle: the median over the holds of the last rising edge in each hold against the edge expected there."""
+    rising = measure.crossings(time, interpolated, level)
+    late = []
+    for start, stop in zip(steps[:-1], steps[1:]):
+        inside = rising[(rising > start) & (rising <= stop)]
+        if inside.size:
+            late.append(float(circular(inside[-1] - start - WALK_LEAD)))
+    if not late:
+        raise ValueError(f"no interpolator edge from {steps[0]:.4g} to {steps[-1]:.4g} s")
+    return float(np.median(late))
+
+
 def hold_steps(positions, first=WALK_FIRST):
     """Instants at which the codes change for holds at the given unwrapped interpolator codes, one hold a
     cycle after the first `first` cycles, the last position closing the final hold."""
@@ -629,11 +647,37 @@ print reference common
 
     # interpolators and trim buffers held at codes a cycle at a time
     def clock_run(self, name, chains, first):
-        """Each chain's interpolator edge and trim delay at each of its holds."""
+        """Each chain's interpolator edge and trim delay at each of its holds.
+
+        The holds are placed for the edges at typical. Where a chain's holds can't be read, the run is repeated
+        once as name_moved with each chain's holds moved by the lateness of its interpolator edges in the first
+        run, so that the holds follow the edges wherever they land in the cycle.
+        """
+        data, steps = self.clock_deck_run(name, chains, first, [0.0] * len(chains))
+        try:
+            return self.clock_readings(name, chains, data, steps)
+        except BlockError as error:
+            moves = []
+            for index in range(len(chains)):
+                try:
+                    moves.append(lateness(data[:, 0], data[:, 1 + 2 * index], self.vdd / 2, steps[index]))
+                except ValueError as why:
+                    raise BlockError(f"{error}, and chain {index}'s edges can't be placed: {why}") from None
+            if max(abs(move) for move in moves) < WALK_MOVE_LEAST:
+                raise
+            print(f"model: {error}. The interpolator edges came " +
+                  ", ".join(f"{move * 1e12:+.1f}" for move in moves) +
+                  f" ps from their typical place, so the holds move by that in run {name}_moved", flush=True)
+        data, steps = self.clock_deck_run(f"{name}_moved", chains, first, moves)
+        return self.clock_readings(f"{name}_moved", chains, data, steps)
+
+    def clock_deck_run(self, name, chains, first, moves):
+        """One clock run with each chain's holds moved by its entry of moves. Returns the waveforms and the
+        instants at which each chain's interpolator codes change."""
         lines = [head(self.includes, name.replace("_", " "), method=CLOCK_METHOD), supplies({"vdd": self.vdd}),
                  phase_cards(self.vdd, smooth=True), statics({"held": 0.45})]
         aliases = {"xretime": "rx.retime", "xretime0": "rx.retime"}
-        steps = [hold_steps(chain.positions, first) for chain in chains]
+        steps = [hold_steps(chain.positions, first) + move for chain, move in zip(chains, moves)]
         for index, chain in enumerate(chains):
             pi_nets, _ = code_nets(f"gray{index}_", 0)
             trim_nets, _ = code_nets(f"trim{index}_", 0)
@@ -647,6 +691,9 @@ print reference common
         stop = max(step[-1] for step in steps) + WALK_TRIM_SHIFT + 10e-12
         vectors = [f"v({node}{k})" for k in range(len(chains)) for node in ("pi_out", "clk")]
         data = self.run(name, transient(lines, vectors, stop, WALK_STEP, "wave.dat"), aliases, vectors, "wave.dat")
+        return data, steps
+
+    def clock_readings(self, name, chains, data, steps):
         found = []
         for index, chain in enumerate(chains):
             try:

@@ -357,3 +357,64 @@ def test_decks_name_every_instance_that_a_draw_needs():
     assert "xdac0" in deck and "xdac1" not in deck
     loads = blocks.clock_loads(4)
     assert "xretime0 0 0 0 0 0 0 clk0 0" in loads and "xretime 0 0 0 0 clk3 clk2 clk1 0" in loads
+
+
+@pytest.mark.parametrize("late", [64e-12, -110e-12, 120e-12])
+def test_lateness_finds_the_edges_wherever_they_land(late):
+    steps = blocks.walk_steps(0)[:9]
+    time = np.arange(steps[0] - 300e-12, steps[-1] + 600e-12, 0.25e-12)
+    phases = steps[:-1] + blocks.WALK_LEAD + late + np.array([0, 1, -1, 2, 0, 1, -2, 0]) * 1e-12
+    found = blocks.lateness(time, square(time, phases), 0.35, steps)
+    # an edge that lands after the next step is taken against that hold, one code step off
+    assert found == pytest.approx(late, abs=blocks.PI_STEP + 0.5e-12)
+
+
+def test_holds_moved_by_the_lateness_read_a_late_edge():
+    steps = blocks.walk_steps(0)[:9]
+    time = np.arange(steps[0] - 300e-12, steps[-1] + 800e-12, 0.25e-12)
+    late, delay = 64e-12, 80e-12
+    phases = steps[:-1] + blocks.WALK_LEAD + late
+    interpolated, clock = square(time, phases), square(time, phases + delay)
+    with pytest.raises(ValueError):
+        blocks.walk_edges(time, interpolated, clock, 0.35, steps, steps + blocks.WALK_TRIM_SHIFT)
+    moved = steps + blocks.lateness(time, interpolated, 0.35, steps)
+    edges, delays = blocks.walk_edges(time, interpolated, clock, 0.35, moved, moved + blocks.WALK_TRIM_SHIFT)
+    assert edges == pytest.approx(phases, abs=0.05e-12)
+    assert delays == pytest.approx(np.full(8, delay), abs=0.05e-12)
+
+
+def test_clock_run_repeats_once_with_moved_holds(tmp_path, monkeypatch):
+    chain = blocks.Chain(0, list(range(9)), [32] * 8)
+    runner = blocks.Runner.__new__(blocks.Runner)
+    runner.vdd = 0.7
+    runs = []
+
+    def deck_run(name, chains, first, moves):
+        steps = [blocks.hold_steps(chain.positions, first) + move for chain, move in zip(chains, moves)]
+        time = np.arange(steps[0][0] - 300e-12, steps[0][-1] + 800e-12, 0.25e-12)
+        phases = blocks.hold_steps(chain.positions, first)[:-1] + blocks.WALK_LEAD + 64e-12
+        runs.append((name, moves))
+        return np.column_stack([time, square(time, phases), square(time, phases + 80e-12)]), steps
+    monkeypatch.setattr(runner, "clock_deck_run", deck_run, raising=False)
+    (edges, delays), = runner.clock_run("walk", [chain], 3)
+    assert [name for name, _ in runs] == ["walk", "walk_moved"]
+    assert runs[1][1][0] == pytest.approx(64e-12, abs=1e-12)
+    assert delays == pytest.approx(np.full(8, 80e-12), abs=0.05e-12)
+
+
+def test_clock_run_does_not_repeat_a_run_whose_edges_are_in_place(monkeypatch):
+    chain = blocks.Chain(0, list(range(9)), [32] * 8)
+    runner = blocks.Runner.__new__(blocks.Runner)
+    runner.vdd = 0.7
+    runs = []
+
+    def deck_run(name, chains, first, moves):
+        steps = [blocks.hold_steps(chain.positions, first) + move for chain, move in zip(chains, moves)]
+        time = np.arange(steps[0][0] - 300e-12, steps[0][-1] + 800e-12, 0.25e-12)
+        phases = steps[0][:-1] + blocks.WALK_LEAD
+        runs.append(name)
+        return np.column_stack([time, square(time, phases), np.zeros_like(time)]), steps
+    monkeypatch.setattr(runner, "clock_deck_run", deck_run, raising=False)
+    with pytest.raises(blocks.BlockError, match="no clock edge within the trim hold"):
+        runner.clock_run("walk", [chain], 3)
+    assert runs == ["walk"]

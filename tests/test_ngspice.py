@@ -1,5 +1,6 @@
 """Tests of the waveform reader."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -36,10 +37,23 @@ def test_read_wrdata_rejects_bad_files(tmp_path):
         read_wrdata(wide, ["a"])
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("0.0 1.0\n1e-12 x\n")
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match=r"line 2 is not a row of numbers: '1e-12 x'"):
         read_wrdata(garbled, ["a"])
+    short = tmp_path / "short.txt"
+    short.write_text("0.0 1.0 0.0 2.0\n1e-12 1.1 1e-12\n")
+    with pytest.raises(SimulationError, match="line 2 has 3 fields, not 4"):
+        read_wrdata(short, ["a", "b"])
 
 
-def test_measures_reads_name_value_lines():
-    found = measures("delay = 1.5e-11\nnoise here\n  gain_db = -3.2\nbad = \n")
-    assert found == {"delay": 1.5e-11, "gain_db": -3.2}
+def test_measures_reads_meas_and_print_lines():
+    log = ("Circuit: * bench\nNo. of Data Rows : 2825\ndelay = 1.5e-11\n  gain_db = -3.2\n"
+           "current             =  -1.600039e-05 from=  1.250000e-09 to=  4.251500e-09\n"
+           "skew = 2.0e-12 targ= 3.1e-09 trig= 3.0e-09\n")
+    assert measures(log) == {"delay": 1.5e-11, "gain_db": -3.2, "current": -1.600039e-05, "skew": 2.0e-12}
+
+
+@pytest.mark.parametrize("line", ["bad = ", "delay = failed", "gain_db = -nan", "delay = 1.5e-11 ps",
+                                  "delay = 1.5e-11 targ= x"])
+def test_measures_fails_on_a_garbled_line(line):
+    with pytest.raises(SimulationError, match="line 3 of the log .*" + re.escape(repr(line.strip()))):
+        measures(f"delay_ok = 1.0\nnoise here\n{line}\n")

@@ -45,11 +45,27 @@ BENCHES = [
         ("trim_span_pos_ps", "Clock trim span, late side", "ps"),
         ("trim_step_max_ps", "Clock trim largest step", "ps")]),
 ]
-FIGURE = re.compile(r"(?m)^([a-z][a-z0-9_]*) = ([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$")
+FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*)\s*=(.*)")
+NUMBER = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
 
 
-def figures(text):
-    return {name: float(value) for name, value in FIGURE.findall(text)}
+class WireloadError(RuntimeError):
+    pass
+
+
+def figures(text, source="the bench output"):
+    """{name: value} of the 'name = number' lines of a bench's output. A line that begins with a name and an
+    equals sign but holds no plain number raises WireloadError naming it."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        figure = FIGURE_LINE.fullmatch(line.rstrip())
+        if not figure:
+            continue
+        value = NUMBER.fullmatch(figure.group(2))
+        if not value:
+            raise WireloadError(f"line {number} of {source} can't be parsed as a figure: {line.strip()!r}")
+        found[figure.group(1)] = float(value.group(1))
+    return found
 
 
 def run(bench, command, corner, scale, folder, timeout):
@@ -67,10 +83,14 @@ def run(bench, command, corner, scale, folder, timeout):
     (folder / "command.log").write_text(done.stdout + done.stderr)
     print(f"wireload: {bench} at {corner}, wire_scale {scale}: exit {done.returncode} in {time.time() - started:.0f} s",
           flush=True)
+    try:
+        found = figures(done.stdout, f"the output of {bench} at {corner}, wire_scale {scale}")
+    except WireloadError as error:
+        return {}, str(error)
     if done.returncode != 0:
         last = (done.stderr or done.stdout).strip().splitlines()
-        return figures(done.stdout), f"exit {done.returncode}: {last[-1] if last else 'no output'}"
-    return figures(done.stdout), None
+        return found, f"exit {done.returncode}: {last[-1] if last else 'no output'}"
+    return found, None
 
 
 def baseline(folder, bench, corner):
@@ -78,7 +98,7 @@ def baseline(folder, bench, corner):
     if folder is None or bench is None:
         return None
     log = Path(folder) / bench / corner / "command.log"
-    return figures(log.read_text()) if log.is_file() else None
+    return figures(log.read_text(), str(log)) if log.is_file() else None
 
 
 def table(results, failures, baseline_folder):
@@ -116,7 +136,10 @@ def main():
     results, failures, runs = {}, {}, []
     for bench, command, signoff_bench, _ in BENCHES:
         for corner in CORNERS:
-            found = baseline(arguments.baseline, signoff_bench, corner)
+            try:
+                found = baseline(arguments.baseline, signoff_bench, corner)
+            except WireloadError as error:
+                sys.exit(f"wireload: the baseline can't be read: {error}")
             if found is not None:
                 results[(bench, corner, "1")] = found
             for scale in SCALES:

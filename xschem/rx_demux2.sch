@@ -200,24 +200,24 @@ C {lab_pin.sym} 260 1440 0 0 {name=l132 lab=vss}
 T {clk2g port buffer} 0 1560 0 0 0.35 0.35 {}
 T {a branch of its own from the divider, rising with clk_capture} 0 1600 0 0 0.2 0.2 {}
 T {drives the logic's clock root, a BUFx12f input of 2.4 fF and about 5 fF of route} 0 1630 0 0 0.2 0.2 {}
-C {pfet7.sym} 80 1760 0 0 {name=N34 model=pmos_lvt nfin=2}
+C {pfet7.sym} 80 1760 0 0 {name=N34 model=pmos_lvt nfin=3}
 C {lab_pin.sym} 100 1730 0 0 {name=l133 lab=clk_port_b}
 C {lab_pin.sym} 60 1760 0 0 {name=l134 lab=half}
 C {lab_pin.sym} 100 1790 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 100 1760 0 0 {name=l136 lab=vdd}
-T {2 fin: 16 fins of the port inverter} 20 1680 0 0 0.15 0.15 {}
-C {nfet7.sym} 80 1960 0 0 {name=N35 model=nmos_lvt nfin=2}
+T {3 fin: 24 fins of the port inverter} 20 1680 0 0 0.15 0.15 {}
+C {nfet7.sym} 80 1960 0 0 {name=N35 model=nmos_lvt nfin=3}
 C {lab_pin.sym} 100 1930 0 0 {name=l137 lab=clk_port_b}
 C {lab_pin.sym} 60 1960 0 0 {name=l138 lab=half}
 C {lab_pin.sym} 100 1990 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 100 1960 0 0 {name=l140 lab=vss}
-C {pfet7.sym} 240 1760 0 0 {name=N36 model=pmos_lvt nfin=8}
+C {pfet7.sym} 240 1760 0 0 {name=N36 model=pmos_lvt nfin=12}
 C {lab_pin.sym} 260 1730 0 0 {name=l141 lab=clk2g}
 C {lab_pin.sym} 220 1760 0 0 {name=l142 lab=clk_port_b}
 C {lab_pin.sym} 260 1790 0 0 {name=l143 lab=vdd}
 C {lab_pin.sym} 260 1760 0 0 {name=l144 lab=vdd}
-T {8 fin: about 9 fF with its own wire} 180 1680 0 0 0.15 0.15 {}
-C {nfet7.sym} 240 1960 0 0 {name=N37 model=nmos_lvt nfin=8}
+T {12 fin: 9 fF, and 15 fF with the route doubled, still with clk_capture} 180 1680 0 0 0.15 0.15 {}
+C {nfet7.sym} 240 1960 0 0 {name=N37 model=nmos_lvt nfin=12}
 C {lab_pin.sym} 260 1930 0 0 {name=l145 lab=clk2g}
 C {lab_pin.sym} 220 1960 0 0 {name=l146 lab=clk_port_b}
 C {lab_pin.sym} 260 1990 0 0 {name=l147 lab=vss}

@@ -51,3 +51,32 @@ ngspice.run reports the CPU seconds of the children that finished while it ran, 
 At tt the slicer inputs settle by 0.9 ns, the first correct demux word comes at the clk2g edge of 1.9 ns, and the first written bit reaches the far end at 2.0 ns, at ss at 2.0 ns too. The slicer eye now starts at 1.2 ns and the write check at 2.1 ns, after the first two written bits, which still carry the long run of ones that the pad holds through tx_rst. The write run ends at 10.35 ns.
 
 The read run first ended at 9.5 ns, and at ss it compared 120 bits. clk2g's phase follows slice 0's clock, so it moves with the trained PI code: the first sampled word after 1.8 ns came at 1.902 ns at tt (code 58) and at 2.045 ns at ss (code 11), so at ss only 15 words fell before 9.5 ns. The read run now ends 16 words and the sampling delay after 1.8 ns, at 9.85 ns, which holds 16 words at any phase.
+
+## The clock walk with doubled wire loads at ss
+
+With every wire load doubled (`WIRE_SCALE=2`) at ss, the clock walk of the block runs stopped with no clock edge within the trim hold from 4.216 to 4.47 ns, so neither the lane nor `make cal` ran there. Its holds were placed for the interpolator edges at typical, and there the edges came 64.3 ps late (33 ps with nominal loads) and the trim delays 44 to 81 ps after them, so from code 13 on the clock edges fell inside the next trim code's hold. The circuit still works.
+
+Each clock run now reads its holds as before and, where a hold can't be read, runs once more as `<name>_moved` with each chain's holds moved by the lateness of its interpolator edges in the first run. The lateness is the median over the holds of the last interpolator edge in each hold against the edge expected there, folded into the cycle, so the holds follow the edges wherever they land. Where the first run reads, as at tt, ss and ff with nominal loads, nothing is repeated and the readings are those of the first run. A second run is not made where the edges lie within 2 ps of their typical place, because it would repeat the first. With the holds moved by 64.3 ps, the ss walk with doubled loads read all 64 holds. Its trim codes then change 7 to 13 ps before the interpolator output falls, and every clock edge ends 47 ps or more before the next trim code. With nominal loads the trim codes change from 4 ps after to 2 ps before that fall at tt, 34 to 39 ps before it at ss and 21 to 29 ps after it at ff.
+
+| Clock walk | tt, nominal loads | ss, nominal loads | ss, doubled loads |
+|---|---|---|---|
+| Runs | one | one | two, the second moved by 64.3 ps |
+| Edges against the earlier walk | identical | identical | not read before |
+| Trim delay at codes 0, 32 and 63, ps | 25.8, 42.2, 57.1 | 36.5, 59.8, 74.9 | 44.2, 68.8, 80.7 |
+| Trim span from code 32, early and late, ps | 16.4 and 14.8 | 23.3 and 15.1 | 24.6 and 11.9 |
+
+With doubled loads the walk reads the late trim span 4.7 ps shorter than the static trim bench (`CORNER=ss WIRE_SCALE=2 python3 benches/clkbuf.py`, 22.46 and 16.56 ps, every step forward, the largest 0.85 ps). From code 47 on, the walk's trim steps run from -1.2 to +1.9 ps, in both the first and the moved run, so the placement is not the cause. The walk holds each trim code for one cycle after it changes, and the static bench holds it for the whole run. The difference was not looked into further, so do not take the walk's trim table above code 47 at ss with doubled loads for the settled buffer.
+
+With the moved holds the lane and `make cal` run at ss with doubled loads, as `tools/wireload.py` runs them (`CORNER=ss WIRE_SCALE=2 MODEL_JOBS=2 python3 benches/lane.py`, and `benches/mismatch.py --seed 1` with `MISMATCH_JOBS=2`). The clock walk was moved by 62.8 ps with seed 1's draw, and the four chains of the slice runs by 59.4 to 62.4 ps.
+
+| Figure at ss, doubled wire loads | Value |
+|---|---|
+| PRBS7 read errors | 0 in 128 bits |
+| Slicer-input eye | 247.2 mV, 0.844 UI |
+| Model against transistors, eye height | 3.30% |
+| PRBS7 write errors | 25 in 130 bits |
+| Offset after trim, worst slice of seed 1 | 3.80 mV |
+| Skew after trim, seed 1 | 2.52 ps |
+| Skew trim range, smaller side | -0.18 ps (slice 3 late, at trim code 38) |
+
+The transmit run of the timing bench also had 4 bit errors at ss with doubled loads, so the write path itself loses bits there. The clock walk feeds only the read side's model. The write errors were not looked into further.

@@ -240,7 +240,7 @@ The first `instants` deck moved one delay by one halving search, from 32 ps down
 
 ### Clock walk with doubled wire loads at ss
 
-With every wire load doubled (`make wireload`, `WIRE_SCALE=2`) at ss, the clock walk stopped with "no clock edge within the trim hold from 4.47e-09 to 4.724e-09 s", so the lane and `make cal` did not run there. The interpolator's edge in that hold came 31 ps later and the trim delay 9 ps longer than with nominal loads (4659.5 and 4716.3 ps against 4628.4 and 4676.3 ps), so the clock edge fell 2.3 ps past the hold's 10 ps guard. The circuit still works; the walk's holds are placed for nominal delays. Fix, not yet applied: place each trim hold from the interpolator edge that the walk has just read, not from fixed times. The row `wireload_ss` in the pending list holds it.
+With every wire load doubled (`make wireload`, `WIRE_SCALE=2`) at ss, the clock walk stopped with "no clock edge within the trim hold from 4.47e-09 to 4.724e-09 s", so the lane and `make cal` did not run there. The interpolator's edge in that hold came 31 ps later and the trim delay 9 ps longer than with nominal loads (4659.5 and 4716.3 ps against 4628.4 and 4676.3 ps), so the clock edge fell 2.3 ps past the hold's 10 ps guard, because the walk's holds were placed for nominal delays. Fix: a clock run that can't read a hold runs once more with each chain's holds moved by the lateness of its interpolator edges (the integration notes, section The clock walk with doubled wire loads at ss).
 
 ### Compile time of the model
 

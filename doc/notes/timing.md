@@ -1,6 +1,6 @@
 # Timing cells: design and design failures
 
-These notes cover rx_retime, rx_demux2, tx_clkdiv, tx_retime2 and tx_mux4. The schematics are kept by hand in xschem, with the reason for each size beside its device or at the head of its group. Each failure entry gives what failed, the cause and the fix, so that you do not repeat it when you resize or redraw a cell. Every failure was found with benches/serdes_timing.py.
+These notes cover rx_retime, rx_demux2, tx_clkdiv, tx_retime2 and tx_mux4. The schematics are drawn in xschem and have no generator. Each carries the reason for each size beside its device or at the head of its group. Each failure entry gives what failed, the cause and the fix, so that you do not repeat it when you resize or redraw a cell. Every failure was found with benches/serdes_timing.py.
 
 ## Device count
 
@@ -20,7 +20,7 @@ A TSPC flip-flop has no local clock inverter. Its output is the inverse of its i
 
 ## Capture clock and clk2g port
 
-The capture flip-flops and latches of rx_demux2 run on clk_capture and clk2g_b, two inverters after the divider, which nothing outside the cell loads. The clk2g port has a branch of its own from the divider, 2 and 8 fins, sized for the receive logic's clock root (a BUFx12f input of 2.44 fF and about 5 fF of route), and rises with clk_capture. The logic's load on clk2g therefore never moves the capture edge. The timing bench loads clk2g with that root and route.
+The capture flip-flops and latches of rx_demux2 run on clk_capture and clk2g_b, two inverters after the divider, which nothing outside the cell loads. The clk2g port has a branch of its own from the divider, 3 and 12 fins, sized for the receive logic's clock root (a BUFx12f input of 2.44 fF and about 5 fF of route, or 10 fF with the route doubled), and rises with clk_capture. The logic's load on clk2g therefore never moves the capture edge. The timing bench loads clk2g with that root and route.
 
 ## One write clock divider for the byte
 
@@ -100,3 +100,29 @@ At ff the operating point of the static latches did not converge (a NaN appeared
 ## Slice 0 between a scanned clk0 and a scanned clk3
 
 Slice 0 is launched on clk0, retimed on clk3 and captured on clk0 divided by two, so a move of clk0 and an opposite move of clk3 both come off its demux setup. The first timing bench with moved clocks moved clk0 31 ps early and clk3 31 ps late together. At tt slice 0 then had 7.5 ps of demux setup after the flip-flop's own setup, and one bit came out wrong. The eye scan moves one slice at a time by at most 8 codes, and a trim moves a clock by less than 10 ps, so the bench now moves one of the two clocks by 31 ps and the other by 10 ps the other way, in four runs. The worst demux setup is then 28.5 ps at tt, 38.6 ps at ss and 27.5 ps at ff (clk0 early), and the worst hold 32.6 ps at ss (clk0 late), with no bit error at any of the three corners (bench `timing`, after the flip-flop's own setup and hold). The circuit was not changed. Do not let the logic scan clk0 and clk3 at the same time.
+
+## Demux hold with doubled wire loads
+
+With every wire load doubled (`WIRE_SCALE=2`), the demux hold margin at ss fell from 32.6 ps to 4.3 ps. The worst input was q[3] in the run with clk0 31 ps late and clk3 10 ps early. Slices 1 and 2 pass hold latches that open when clk0 falls, so their inputs move with clk0. q[3] comes from the retimer on clk2 and does not, so a late clk0 takes its hold directly. The bench measures every demux input against the clk2g port.
+
+A copy of that receive deck with the divider and capture nodes saved gave these times after the clk0 edge at ss. The capture clock came 23 ps later with doubled loads, and clk2g 32 ps later, 17 ps behind clk_capture, because the port branch drives the logic's route, which doubles to 10 fF. q[3] after the retime edge and q1_held after its hold latch moved by only 2 to 8 ps.
+
+| Rising edge or change, ps after clk0 | Nominal loads | Doubled loads | Doubled loads, port branch of 3 and 12 fins |
+|---|---|---|---|
+| clk_capture | 63.4 | 86.2 | 87.5 |
+| clk2g | 70.9 | 103.1 | 86.0 |
+| q[3], first change | 111.0 | 114.9 | 114.9 |
+| q1_held, first change | 153.8 | 162.0 | 162.0 |
+
+The port branch (clk_port_b and clk2g) now has 3 and 12 fins instead of 2 and 8, so clk2g rises with clk_capture again, within 2.7 ps with nominal loads and 1.5 ps with doubled loads. The capture clock comes 1.3 ps later from the larger load on `half`. Against clk_capture, q[3] keeps 27 ps before the flip-flop's own hold at ss with doubled loads.
+
+The margins below come after the flip-flop's own setup and hold, from `SIGNOFF_DIR=<folder> python3 benches/serdes_timing.py tt ss ff` with and without `WIRE_SCALE=2`, schematic. The retime margins, the serializer window and the bit errors of the receive path did not change. At ss with doubled loads the transmit path had 4 bit errors before and after the change.
+
+| Figure, ps | Wire loads | Before, tt | Before, ss | Before, ff | After, tt | After, ss | After, ff |
+|---|---|---|---|---|---|---|---|
+| Demux hold | nominal | 50.93 | 32.56 | 62.16 | 56.34 | 41.55 | 65.38 |
+| Demux setup | nominal | 28.49 | 38.57 | 27.48 | 23.34 | 29.72 | 24.53 |
+| Demux hold | doubled | 33.85 | 4.30 | 52.11 | 44.14 | 21.41 | 58.20 |
+| Demux setup | doubled | 40.08 | 52.98 | 29.07 | 30.00 | 35.88 | 23.26 |
+
+The earlier port clock takes the same amount off the demux setup, which stays above 23 ps. With nominal loads clk2g now comes 43.8, 62.2 and 31.8 ps after clk0 at tt, ss and ff, against 49.2, 71.2 and 35.0 ps before, and the demux draws 34.1, 33.1 and 36.0 uW, 0.9 to 1.3 uW more. The planted fault that feeds slice 1 to the capture flip-flops ahead of its latch still applies to the new schematic and gave 27 bit errors at each of tt, ss and ff.
