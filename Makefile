@@ -66,10 +66,9 @@ cal: netlists
 scan:
 	$(PYTHON) logic_tb/scan.py --dq $(DQ) --slice $(SLICE)
 
-# every margin again with doubled wire loads, against the last sign-off run (doc/wireload.md)
+# every margin with nominal and with doubled wire loads at tt, ss and ff (doc/wireload.md)
 wireload: netlists
-	$(PYTHON) tools/wireload.py $(if $(wildcard build/signoff/almeye/spec),--baseline build/signoff/almeye/spec \
-	    --baseline-name "the last sign-off run (build/signoff/almeye/spec)")
+	$(PYTHON) tools/wireload.py
 
 # channel loss and the read and write eyes from a lane run's folder (make lane first, or LANE=<its folder>)
 LANE ?= build/lane/$(CORNER)

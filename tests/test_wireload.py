@@ -27,7 +27,7 @@ def test_a_garbled_bench_output_fails_its_run(tmp_path, monkeypatch):
     class Done:
         returncode, stdout, stderr = 0, "inl_deg = 3.7\nlargest_step_codes = see log\n", ""
     monkeypatch.setattr(wireload.subprocess, "run", lambda *args, **kwargs: Done())
-    found, failure = wireload.run("pi", ["benches/pi.py"], "ss", "2", tmp_path / "pi", 10)
+    found, failure = wireload.run("pi", ["benches/pi.py"], "ss", "2", tmp_path / "pi")
     assert found == {}
     assert "line 2 of the output of pi at ss, wire_scale 2" in failure and "'largest_step_codes = see log'" in failure
 
@@ -35,24 +35,15 @@ def test_a_garbled_bench_output_fails_its_run(tmp_path, monkeypatch):
 def test_table_gives_change_and_missing_runs():
     results = {("pi", "tt", "1"): {"inl_deg": 3.7}, ("pi", "tt", "2"): {"inl_deg": 3.2},
                ("pi", "ss", "1"): {"inl_deg": 3.2}}
-    text = wireload.table(results, {("pi", "ss", "2"): "exit 1: no edge"}, None)
+    text = wireload.table(results, {("pi", "ss", "2"): "exit 1: no edge"}, "0123abc")
+    assert "on the tree of commit 0123abc" in text
     assert "| Interpolator INL | tt | 3.7 deg | 3.2 deg | -0.5 | pi |" in text
     assert "| Interpolator INL | ss | 3.2 deg | none | not measured | pi |" in text
     assert "- pi at ss, wire_scale 2: exit 1: no edge" in text
 
 
-def test_baseline_needs_the_bench_log(tmp_path):
-    log = tmp_path / "pi" / "tt" / "command.log"
-    log.parent.mkdir(parents=True)
-    log.write_text("inl_deg = 3.727\n")
-    assert wireload.baseline(tmp_path, "pi", "tt") == {"inl_deg": 3.727}
-    assert wireload.baseline(tmp_path, "pi", "ss") is None
-    assert wireload.baseline(tmp_path, None, "tt") is None
-
-
-def test_a_garbled_baseline_fails(tmp_path):
-    log = tmp_path / "pi" / "tt" / "command.log"
-    log.parent.mkdir(parents=True)
-    log.write_text("inl_deg = 3.727\nlargest_step_codes = 1.39 codes\n")
-    with pytest.raises(wireload.WireloadError, match=re.escape(f"line 2 of {log}")):
-        wireload.baseline(tmp_path, "pi", "tt")
+def test_table_rows_only_for_the_corners_run():
+    text = wireload.table({("pi", "ss", "1"): {"inl_deg": 3.2}, ("pi", "ss", "2"): {"inl_deg": 7.7}}, {}, "0123abc",
+                          ["ss"])
+    assert "| Interpolator INL | ss | 3.2 deg | 7.7 deg | +4.5 | pi |" in text
+    assert "| Interpolator INL | tt |" not in text
