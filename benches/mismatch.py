@@ -42,7 +42,9 @@ SOURCE_OHM = 200
 FIRST_CYCLE = 2
 SETTLE_CYCLES = 2
 WINDOW = 44e-12
-MAX_STEP = 3e-12
+# The chain deck steps at 1.5 ps, because at 3 ps its clock edges came up to 0.16 ps late at ss and seed 2's
+# skew after trim moved by 0.22 ps against runs at 1 ps
+MAX_STEP = {"chain": 1.5e-12, "offset": 3e-12}
 RESOLVED = 0.4
 
 # Each window opens this long after a slice's expected clock edge, and codes change this long after it. The
@@ -450,7 +452,8 @@ class Bench:
                   "xretime1 0 0 0 0 0 0 clk3 0 rq1_3 rq1_2 rq1_1 rq1_0 vdd 0 rx_retime"]
 
         vectors = " ".join(f"v({node})" for node in saved)
-        lines += [f".save {vectors}", f".tran {MAX_STEP * 1e12:g}p {deck.stop():.6g} 0 {MAX_STEP * 1e12:g}p uic",
+        step = MAX_STEP[deck.kind] * 1e12
+        lines += [f".save {vectors}", f".tran {step:g}p {deck.stop():.6g} 0 {step:g}p uic",
                   ".control", "set wr_singlescale", "run", "rusage all", f"wrdata wave.dat {vectors}", ".endc", ".end"]
         self.run(name, lines, deck.seed, aliases)
         table = blocks.read_table(self.folder / name / "wave.dat", len(saved))

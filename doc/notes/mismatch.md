@@ -65,7 +65,40 @@ These changes brought a chain deck at tt without mismatch from 300 to 76 CPU s:
 | Interpolators fed with the phases turned by two a slice, so that the four slices decide together | 144 |
 | Behavioural phases and windows that set no breakpoints, trapezoidal rule, 3 ps largest step | 76 |
 
-The last setting's instants agree with a run of PULSE phases at 1 ps and reltol 1e-4 within that run's 0.25 ps steps. A largest step of 5 ps under Gear put the instants 1.0 ps late and the trim's early reach 1.1 ps short, and 6 ps in the offset deck moved a threshold by 0.48 mV, so neither is used.
+The last setting's instants agreed with a run of PULSE phases at 1 ps and reltol 1e-4 within that run's 0.25 ps steps at tt. At ss it moved seed 2's skew after trim by 0.22 ps, so the chain deck now steps at 1.5 ps (section Time step of the skew decks). A largest step of 5 ps under Gear put the instants 1.0 ps late and the trim's early reach 1.1 ps short, and 6 ps in the offset deck moved a threshold by 0.48 mV, so neither is used.
+
+## Time step of the skew decks
+
+The instants come from the chain deck alone, so its time step sets how finely the skew is resolved. Seed 2 at ss was run with `CORNER=ss MISMATCH_JOBS=2 MODEL_JOBS=2 python3 benches/mismatch.py --seed 2`, once with the chain and offset decks at a largest step of 3 ps and ngspice's default reltol of 1e-3 (the decks set none), and once at 1 ps with `reltol=1e-4`. The block runs were unchanged, so both runs trained to the same codes.
+
+| Slice | Instant after trim at 3 ps, ps | At 1 ps and reltol 1e-4, ps | Move, ps | Clock edge move, ps |
+|---|---|---|---|---|
+| 0 | 198.411 | 198.135 | -0.276 | -0.148 |
+| 1 | 198.092 | 197.810 | -0.282 | -0.131 |
+| 2 | 197.345 | 197.294 | -0.051 | -0.116 |
+| 3 | 197.965 | 197.536 | -0.429 | -0.145 |
+
+The skew after trim went from 1.066 to 0.841 ps. At 3 ps every clock edge came 0.12 to 0.15 ps late and every pad crossing up to 0.1 ps late, nearly alike in the four slices. An edge search ends on its start plus a sum of halving steps, so its answers lie 0.375 ps apart, and such a shift turns the last decision of any search that ended near its turning point. Four of the eight searches after trim turned (slice 0 falling, slice 1 rising, slice 3 both), and each turn moved its slice by 0.19 ps.
+
+Further runs of the same command, with only the decks' step and reltol changed, show that the step is what matters:
+
+| Largest step | reltol | Skew after trim, ps | Move, ps | Largest instant move, ps | Chain deck Newton iterations | Analysis time, s |
+|---|---|---|---|---|---|---|
+| 3 ps | 1e-3 | 1.066 | +0.225 | 0.429 | 7,817 | 54 |
+| 3 ps | 1e-4 | 1.068 | +0.227 | 0.412 | 9,911 | 79 |
+| 2 ps | 1e-3 | 1.025 | +0.184 | 0.208 | 10,431 | 65 |
+| 1.5 ps | 1e-3 | 0.847 | +0.005 | 0.012 | 13,034 | 60 |
+| 1 ps | 1e-3 | 0.847 | +0.006 | 0.004 | 18,815 | 108 |
+| 1 ps | 1e-4 | 0.841 | | | 19,340 | 109 |
+| 0.5 ps | 1e-4 | 0.845 | +0.003 | 0.004 | 37,216 | 296 |
+
+Moves are against the run at 1 ps and reltol 1e-4. The analysis times are ngspice's for the chain deck on a shared machine, where the same deck varied by a third. The chain deck now steps at 1.5 ps, the coarsest setting that moved the skew by less than 0.1 ps, with the default reltol. The offset deck keeps 3 ps, since its thresholds were not studied here.
+
+Across seeds 1 to 8 at ss (the same command without `--seed`), 1.5 ps against 3 ps kept every code and moved each seed's skew after trim by -0.22 to +0.38 ps. `skew_after_trim_ps` went from 1.798 ps (seed 4) to 1.853 ps (seed 3), each chain deck took 1.7 times the Newton iterations, and the bench took 994 CPU s against 790 s.
+
+No step makes the figure exact. At 0.5 ps the clock edges moved by under 0.02 ps from 1 ps, yet slice 0's rising search before trim turned its last decision, and the skew before trim moved by 0.18 ps. Seed 3's slice 1 rising search ended 0.77 ps apart at 3 ps and at 1.5 ps, two steps of the grid, while its clock edge moved by 0.10 ps. You should therefore read a skew as good to a few tenths of a picosecond.
+
+The model's block runs reach the instants through the codes that the logic trains to, and through the expected clock edges and search starts that the interpolator and trim tables and the aperture give each chain deck. With the block runs' clock runs at 1 ps and reltol 1e-4 (in place of 4 ps and 2e-3) and their threshold, instant and aperture runs at 1 ps and reltol 1e-4 (in place of 2 ps and 1e-3), seed 2's slice 2 trained to trim 27 in place of 26 and sampled 0.51 ps later, and the skew after trim became 0.434 ps in place of 0.841 ps, with the chain deck at 1 ps and reltol 1e-4 in both. The other three slices kept their codes and moved by -0.10 to +0.16 ps, because their expected clock edges moved by 0.2 to 0.5 ps and put their answers on another grid.
 
 ## Figures
 
