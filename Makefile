@@ -1,6 +1,9 @@
 # almeye build and benches
 
 PYTHON ?= python3
+
+# keep Python from writing bytecode caches beside the sources
+export PYTHONDONTWRITEBYTECODE := 1
 CORNER ?= tt
 SEED ?= 3
 DQ ?= 0
@@ -47,7 +50,7 @@ model-params: netlists
 	$(PYTHON) tools/model_params.py --corner tt
 
 test: netlists
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: netlists
 	for config in signoff/*.toml; do \
