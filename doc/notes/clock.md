@@ -36,7 +36,7 @@ The code walk failed with a time step too small at a phase input, with Gear inte
 
 ## Interpolator of 130 transistors
 
-The interpolator now has 130 transistors in place of 256, because every BSIM-CMG device costs the same simulation time whatever its size and the lane holds four interpolators. xschem/pi.sch is kept by hand, with the reason for each size at the head of its group. Pass-gate trees pick the even and odd phases, and each is buffered by a 2-fin inverter with a slew capacitor. A third buffered phase, ph_half, is ph_odd while gray2 is high and ph_even otherwise. Units 1 to 3 take ph_odd or ph_half and units 5 to 7 take ph_even or ph_half, by selects decoded from gray[1:0] alone. Unit 4 always takes ph_half and unit 8 takes ph_odd in odd sectors. One code step still moves exactly one unit, and the decoder with the Gray complements needs 34 transistors. The sections above on decoder settling describe the earlier 256-transistor decoder.
+The interpolator now has 130 transistors in place of 256, because every BSIM-CMG device costs the same simulation time whatever its size and the lane holds four interpolators. The schematic xschem/pi.sch has no generator, and the reason for each size stands at the head of its group. Pass-gate trees pick the even and odd phases, and each is buffered by an inverter with a slew capacitor (2 fins at first, 8 fins since the scaling described below). A third buffered phase, ph_half, is ph_odd while gray2 is high and ph_even otherwise. Units 1 to 3 take ph_odd or ph_half and units 5 to 7 take ph_even or ph_half, by selects decoded from gray[1:0] alone. Unit 4 always takes ph_half and unit 8 takes ph_odd in odd sectors. One code step still moves exactly one unit, and the decoder with the Gray complements needs 34 transistors. The sections above on decoder settling describe the earlier 256-transistor decoder.
 
 ## Unit inputs chosen by pass gates
 
@@ -85,3 +85,76 @@ At ss devices, 0.665 V and -40 C, a corner that the ranges allow beside the lock
 In this interpolator units 1 to 3 move onto ph_odd in even sectors and units 7 to 5 onto ph_even in odd sectors, so codes 8 apart put different units and drivers on the later phase, and a device's threshold mismatch moves them by different amounts. `tools/pi_mismatch.py` holds four interpolators at every fourth code with mismatch seeds 1 and 2 (eight draws, delvtrand sigma 12 mV/sqrt(nfin)) and compares them with a run without mismatch. At ss the phase error changes over 8 codes by 0.41 ps rms (1.02 ps at most) at mid-sector codes and 0.61 ps rms (1.54 ps) at sector boundaries, and by 0.34 and 0.41 ps rms at tt, against the plan's 0.3 ps. Runs with the mismatch on one group of devices at a time put most of it at ss on the ph_even and ph_odd drivers, the units, the 1-fin ph_half tap and the tree pass gates.
 
 A version with a crossbar of four pass gates after the trees, switched by the sector parity, fed the sector's earlier phase to a ph_early driver and its later one to ph_late, so that every unit had the same role at codes 8 apart. With 8-fin tree pass gates, a 2-fin tap, unit 8 as one rvt fin and one output inverter (the transistors for the crossbar), it met the pi rows at tt, ss and ff (INL 3.97, 4.42 and 4.53 degrees) and cut the change over 8 codes at ss to 0.11 and 0.21 ps rms. The change from a boundary code to the mid-sector code 4 codes on grew from 0.96 to 1.49 ps rms at ss, because ph_half and the early and late drivers now came through different numbers of pass gates. In the mismatch bench at ss (seeds 1 to 8, schematic) the skew after trim then rose from 2.29 to 4.38 ps, with the model itself keeping up to 3.96 ps after training, since the trained codes do not sit exactly 8 codes from the codes at which the slices were trimmed. The interpolator stays as it was.
+
+## Clock buffer output stage for the slice load
+
+The output stage of clkbuf_trim had 4 P and 4 N fins and drove about 85 fins of slicer, retiming and dummy clock gates, a fan-out of about 13. At ss and mid-scale trim its output rose from 20 to 80% in 39.7 ps and fell in 30.0 ps, so each slicer's sampling instant moved with every threshold in its clock path. With 16 P and 16 N fins, which cost no simulation time, the same edges took 17.4 and 13.7 ps (waveforms of `CORNER=ss python3 benches/clkbuf.py`). The trim span then shrank from -10.50/+10.22 ps to -8.20/+8.78 ps at ff, below the 9.41 ps that the interpolator's largest step asked for. The weak stage had turned the slower middle node at high codes into extra delay, which the strong stage no longer adds. The units grew from 0.65 fF to 0.8 fF (-9.37/+10.24 ps at ff), then to 0.85 fF (-10.08/+10.97 ps) and to 0.9 fF, which keeps 0.7 ps above the need of the final interpolator at ff.
+
+The strong stage also lengthened the slicer clock's high time behind the interpolator. With 16 and 16 fins the pi bench gave a worst duty of 55.22% at ss against the 55% limit. The interpolator's own output duty fell from 52.4% to 51.2% on average at ss, but the buffer added 1.7 points where the weak stage had taken 1.1 away. With 14 P and 18 N fins the worst duty in the pi bench is 47.22%, 53.58% and 46.87% at tt, ss and ff. The final 14P/18N stage with 0.9 fF units gives edges of 20.8 ps rising and 14.6 ps falling at ss and mid-scale trim.
+
+| Figure, `benches/clkbuf.py` | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| Trim span, early side, 4P/4N and 0.65 fF | 15.41 ps | 21.73 ps | 10.50 ps | |
+| Trim span, late side, 4P/4N and 0.65 fF | 14.81 ps | 16.48 ps | 10.22 ps | |
+| Largest step, 4P/4N and 0.65 fF | 0.534 ps | 0.744 ps | 0.361 ps | |
+| Trim span, early side, 14P/18N and 0.9 fF | 15.09 ps | 19.30 ps | 10.48 ps | 18.93 ps |
+| Trim span, late side, 14P/18N and 0.9 fF | 15.47 ps | 13.60 ps | 11.45 ps | 16.75 ps |
+| Largest step, 14P/18N and 0.9 fF | 0.580 ps | 0.709 ps | 0.394 ps | 0.703 ps |
+| Duty at code 32, 14P/18N and 0.9 fF | 48.75% | 50.26% | 48.64% | 48.71% |
+| Buffer power at code 32, 4P/4N and 0.65 fF | 77.0 uW | 73.0 uW | 80.9 uW | |
+| Buffer power at code 32, 14P/18N and 0.9 fF | 98.6 uW | 92.2 uW | 102.5 uW | 91.5 uW |
+
+The ss_cold column is the crossed corner of `signoff/crossed.toml` (ss devices, 0.665 V, -40 C), run with the bench's environment as signoff sets it. With doubled wire loads (`WIRE_SCALE=2`) the final buffer still has no step that goes backwards at tt, ss or ff, with largest steps of 0.630, 0.737 and 0.433 ps.
+
+## Interpolator at four times the fins
+
+Every transistor of pi now has four times its fins, so each threshold's sigma is half of what it was and the device count stays at 130. The slew capacitors grew so that each phase node keeps its time constant with its 1 fF wire estimate, which does not scale: 13 fF on ph_even and ph_odd for 2.5 fF, and 6.2 fF on ph_half for 0.8 fF. The NMOS of the output buffer's first inverter took 10 fins, not 12, because 12 put the slicer clock duty at 55.78% at ss behind the 16P/16N buffer. `tools/pi_mismatch.py` then gave these changes of phase error over 8 codes at ss, against 0.3 ps.
+
+| Figure at ss, seeds 1 and 2 | 2-fin units | 8-fin units, final |
+|---|---|---|
+| Change at mid-sector codes, rms | 0.41 ps | 0.185 ps |
+| Change at mid-sector codes, largest | 1.02 ps | 0.47 ps |
+| Change at sector boundaries, rms | 0.61 ps | 0.194 ps |
+| Change at sector boundaries, largest | 1.54 ps | 0.50 ps |
+| Change at the slicer clock, mid-sector and boundary, rms | | 0.196 and 0.206 ps |
+
+Scaled straight, with 3 fF on ph_mix and the 14P/18N buffer, the interpolator's INL rose from 3.7 to 5.7 degrees at tt and its largest step at ff from 1.75 to 2.30 codes, against 2. The steps at tt were 4.2, 5.8, 6.3 and 4.6 ps in the first half of each sector and 3.8, 2.6, 2.0 and 2.0 ps in the second, so ph_half came too early. The attempts below, each a pi bench run at ff (`CORNER=ff python3 benches/pi.py`, buffer units of 0.85 fF), set the final values.
+
+| ph_even, ph_odd | ph_half | ph_mix | Largest step at ff | INL at ff | Reversals |
+|---|---|---|---|---|---|
+| 13 fF | 6.2 fF | 3 fF | 2.30 codes | 6.90 deg | 0 |
+| 13 fF | 7.3 fF | 6 fF | 2.07 codes | 7.20 deg | 0 |
+| 13 fF | 8.5 fF | 3 fF | 2.07 codes | 7.08 deg | 0 |
+| 13 fF | 8.5 fF | 6 fF | 1.93 codes | 7.26 deg | 0 |
+| 13 fF | 8.5 fF | 9 fF | 1.83 codes | 6.81 deg | 1 |
+| 13 fF | 11 fF | 3 fF | 1.80 codes | 6.84 deg | 1 |
+| 16 fF | 10.5 fF | 3 fF | 1.99 codes | 6.93 deg | 1 |
+| 16 fF | 10.5 fF | 6 fF | 1.98 codes | 6.71 deg | 1 |
+
+The ph_mix capacitor is new. It stands for the part of the mixing node that the 1 fF wire estimate no longer supplies at four times the unit fins. The row with 8.5 fF and 6 fF is kept. A unit 4 of 3 rvt fins in place of 4 gave 1.94 codes and 7.13 degrees at ff and was not kept. The interpolator draws 205, 185 and 242 uW at tt, ss and ff in the pi bench, against 60, 54 and 70 uW before and the plan's 0.5 mW.
+
+With the 14P/18N buffer and 0.9 fF units, the pi bench (`CORNER=x python3 benches/pi.py`) gives these rows.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Nonmonotonic steps | 0 | 0 | 0 |
+| INL | 4.30 deg | 3.61 deg | 7.26 deg |
+| Largest step of the code walk | 1.40 codes | 1.57 codes | 1.92 codes |
+| Worst slicer clock duty | 47.22% | 53.58% | 46.87% |
+| Edges gained or lost | 0 | 0 | 0 |
+
+At ff the INL stays under the 8 degree stretch by 0.74 degree and the largest step under 2 codes by 0.08 code, against 5.62 degrees and 1.75 codes before. `tools/pi_mismatch.py` at tt gives 0.205 ps rms at mid-sector codes and 0.152 ps at sector boundaries, against 0.34 and 0.41 ps before, and 0.156 and 0.103 ps at ff.
+
+## Skew after trim with the sharper slice clocks
+
+The mismatch bench (`CORNER=x MISMATCH_JOBS=3 python3 benches/mismatch.py`, seeds 1 to 8, schematic) gives these figures with the 14P/18N buffer and the interpolator of 8-fin units.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| skew_after_trim_ps, before | at most 2 | 1.142 | 1.798 | 1.272 |
+| skew_after_trim_ps | at most 2 | 1.047 | 1.117 | 1.313 |
+| skew_range_ps | at least 6 | 13.23 | 8.772 | 8.178 |
+| offset_after_trim_mv | at most 6 | 2.294 | 4.447 | 2.672 |
+| offset_range_mv | at least 36 | 48.16 | 44.96 | 49.43 |
+
+The worst skew at ss fell by 0.68 ps, and every corner is under 1.5 ps. At ff it rose by 0.04 ps. There the model itself keeps 0.38 to 1.17 ps of skew after training (model_skew_after_ps of each seed), against 0.21 to 0.95 ps at ss, and slice 3 (interpolator code 7) decides 0.58 to 1.18 ps later than slice 0 in every seed. A skew that the model keeps after training comes from the trained codes and not from the clock path, so look at the skew step of the training before you resize the clock path again. The offset after trim at ss fell from 4.742 to 4.447 mV, and the stretch of 3 mV is still missed there.
