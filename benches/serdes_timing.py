@@ -137,10 +137,10 @@ def best_lag(time, first, second, level, largest, step=0.5e-12):
     return float(lags[int(np.argmin(mismatch))])
 
 
-# Byte clock trees, estimated. A tx_retime2 clock pin is 6 fins, about 0.4 fF, behind a 1 fF stub, and the
-# balanced route across the byte about 20 fF. The core's clock root is a BUFx12f_ASAP7_75t_L, whose input
-# is 2.44 fF in the flow platform's asap7sc7p5t_INVBUF_LVT_TT_nldm_220122 Liberty. The receive logic's root
-# is the same buffer, with about 5 fF of route to rx_demux2.
+# Byte clock trees, estimated. A tx_retime2 clock pin of 2 fins is taken as 0.4 fF, which covers it with
+# margin, behind a 1 fF stub, and the balanced route across the byte about 20 fF. The core's clock root is a
+# BUFx12f_ASAP7_75t_L, whose input is 2.44 fF in the flow platform's asap7sc7p5t_INVBUF_LVT_TT_nldm_220122
+# Liberty. The receive logic's root is the same buffer, with about 5 fF of route to rx_demux2.
 TREE_ROUTE = "20f"
 WRITE_PIN = 0.4e-15
 ROOT_BUFFER = "2.44f"

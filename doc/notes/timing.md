@@ -11,7 +11,7 @@ The lane simulates at a cost set by the number of transistors, so these cells us
 | rx_retime | 50 | four true single-phase (TSPC) flip-flops, each with an output inverter, and dummy clock loads on clk[1] to clk[3] |
 | rx_demux2 | 149 | TSPC synchroniser and divider, TSPC hold latches, C2MOS flip-flop and latch on the rising edge of the capture clock, TSPC flip-flop on the falling edge, clk2g port buffer |
 | tx_clkdiv | 78 | TSPC synchroniser, divider and core clock flip-flop, two-stage Johnson counter on the falling edge of clk2g_tx, three-stage drivers of the byte's clock trees |
-| tx_retime2 | 160 | TSPC flip-flops with a pass-gate select in front of each lane, lane flip-flops reset by rst |
+| tx_retime2 | 169 | TSPC flip-flops with a pass-gate select in front of each lane, lane flip-flops reset by rst |
 | tx_mux4 | 50 | none, unchanged |
 
 A reset applied again in the middle of operation, for 2.1 ns and released between clock edges, brought clk2g, clk2g_tx and clk_core back in step (a separate run at ss and ff, made before the capture clock and the tree drivers below were added, and not repeated since). clk_core then rises within 3 ps of clk2g_tx, on the second clock edge after the release is sampled.
@@ -40,18 +40,19 @@ data[0] is the earliest bit. data[0] to data[3] are taken on the rising edge of 
 
 ## Write path timing
 
-Times are from W, the ph0 edge on which clk2g_tx rises. Loaded by the byte's tree, tx_clkdiv delays clk2g_tx by 34 ps after ph0 at ff, 48 ps at tt and 70 ps at ss (bench `timing`), and the write logic launches d 60 ps after clk2g_tx, so d moves at about W + 95 to W + 130 ps.
+Times are from W, the ph0 edge on which clk2g_tx rises. Loaded by the byte's tree, tx_clkdiv delays clk2g_tx by 34 ps after ph0 at ff, 48 ps at tt and 70 ps at ss (bench `timing`), and the write logic launches d 60 ps after clk2g_tx, so d moves at about W + 95 to W + 130 ps. With doubled wire loads clk2g_tx comes 105 ps after ph0 at ss.
 
 | Signal | Taken at | Used at |
 |---|---|---|
 | word6, clk2g_tx sampled on ph6 | W + 187 ps, 97 ps or more from either clk2g_tx edge | lane 0 and lane 3 selects |
-| word4, word6 sampled on ph4 | W + 375 ps | lane 2 select and capture_clk |
+| word2, word6 sampled on ph2 | W + 312 ps | lane 1 select and capture_clk |
+| word4, word6 sampled on ph4 | W + 375 ps | lane 2 select |
 | d[0] | lane 0 on ph4 at W + 375 ps | sent from W + 500 ps |
 | d[1] | lane 1 on ph6 at W + 437 ps | sent from W + 562 ps |
 | d[2] | held2 on ph4 at W + 375 ps, lane 2 on ph0 at W + 500 ps | sent from W + 625 ps |
-| d[3] to d[7] | capture_clk, the rising edge of word4, at about W + 420 ps | lanes at W + 562 ps to W + 812 ps |
+| d[3] to d[7] | capture_clk, the rising edge of word2, at W + 343 ps at ff to W + 373 ps at ss, and W + 397 ps at ss with doubled loads | lanes at W + 562 ps to W + 812 ps |
 
-Each lane flip-flop takes the first half of the word on one edge and the second half 250 ps later. Its select comes from the write clock chain itself (word6, clk2g_tx or word4) and changed 79 ps or more away from the lane's clock edge in a run at ss and ff with the selects saved, made with the earlier tx_clkdiv, whose clk2g_tx came 16 to 38 ps after ph0. That run has not been repeated with the tree drivers. The lane outputs move 15 to 39 ps after their phase, so they stay 77 ps or more outside their window in tx_mux4.
+Each lane flip-flop takes the first half of the word on one edge and the second half 250 ps later. Its select is word6, word2 or word4, each taken on a phase that the lane's own clock does not share. In copies of the transmit decks of bench `timing` with the selects saved, every select changed 71 ps or more away from its lane's clock edges at tt, ss and ff, with nominal and with doubled wire loads. The lane outputs stay 77 ps or more outside their window in tx_mux4 with nominal loads, and 64 ps or more with doubled loads (serializer window margin).
 
 ## Three-high clocked inverters in tx_mux4
 
@@ -126,3 +127,46 @@ The margins below come after the flip-flop's own setup and hold, from `SIGNOFF_D
 | Demux setup | doubled | 40.08 | 52.98 | 29.07 | 30.00 | 35.88 | 23.26 |
 
 The earlier port clock takes the same amount off the demux setup, which stays above 23 ps. With nominal loads clk2g now comes 43.8, 62.2 and 31.8 ps after clk0 at tt, ss and ff, against 49.2, 71.2 and 35.0 ps before, and the demux draws 34.1, 33.1 and 36.0 uW, 0.9 to 1.3 uW more. The planted fault that feeds slice 1 to the capture flip-flops ahead of its latch still applies to the new schematic and gave 27 bit errors at each of tt, ss and ff.
+
+## Write serializer with doubled wire loads
+
+With every wire load doubled (`WIRE_SCALE=2`), the write path failed at ss. Bench `timing` counted 4 wrong bits in 80, two in each slice, and the lane wrote 25 errors in 130 bits. The serializer window margin was still 30 ps, and the lanes of tx_retime2 already held the wrong bits, so tx_mux4 was not the cause. With nominal loads every corner passed.
+
+A copy of the transmit deck with the nodes of tx_retime2 saved showed two late paths. clk2g_tx came 105 ps after ph0 instead of 70 ps, and the doubled wire on each internal node slowed every one-fin stage of the cell.
+
+Lane 1 took d[1] or held5 through pass gates on clk2g_tx and clk2g_tx_b. clk2g_tx_b came from a one-fin inverter, whose output the netlist loads with 1 fF of clock wire, 2 fF when doubled. It rose 61 ps after clk2g_tx fell, and until then its PMOS pass gate held lane1_d at held5 against d[1]. lane1_d moved only 6.7 ps before ph6, so lane 1 kept held5 in place of d[1].
+
+capture_clk followed word4, taken on ph4, and rose 459 ps after W. held3 changed 61 ps later and lane3_d 10 ps after that, 32.6 ps before ph2. The first stage of the lane 3 flip-flop, a stack of three one-fin PMOS, reached only 0.52 V before ph2 rose, and lane 3 sent the previous bit.
+
+A TSPC flip-flop now samples word6 on ph2, 125 ps after ph6, into word2. capture_clk follows word2 instead of word4, about 62 ps earlier, and word2 and its inverse select lane 1 in place of clk2g_tx and clk2g_tx_b. The clk2g_tx_b inverter is gone, so tx_retime2 has 169 transistors instead of 160, and its clk2g_tx pin drives 2 fins instead of 6. The benches still count 0.4 fF for each pin. Each lane select now comes from a flip-flop on a phase other than the lane's own, and word2 changes 91 ps or more away from the ph6 edges.
+
+The same copy of the deck gave these times at ss with doubled loads, the worst over five words.
+
+| Time, ps | Before | After |
+|---|---|---|
+| clk2g_tx after W | 105.0 | 104.9 |
+| capture_clk after W | 459.4 | 396.6 |
+| lane1_d settled before ph6 | 6.7 | 65.3 |
+| lane3_d settled before ph2 | 32.6 | 63.9 |
+
+The earlier capture_clk brings held7 closer to the ph2 edge that still takes the previous held7. At ff with nominal loads it now changes 51 ps after that edge, against 114 ps before, which is still far beyond the flip-flop's own hold.
+
+The figures below come from `CORNER=<corner> SIGNOFF_DIR=<folder> python3 benches/serdes_timing.py <corner>`, with and without `WIRE_SCALE=2`, schematic. The capture margins come after the retiming flip-flop's setup and hold, as the bench gives them. The receive figures did not change, and tx_retime2 draws 1.4 to 2.4 uW more.
+
+| Figure | Wire loads | Before, tt | Before, ss | Before, ff | After, tt | After, ss | After, ff |
+|---|---|---|---|---|---|---|---|
+| Write bit errors in 80 | nominal | 0 | 0 | 0 | 0 | 0 | 0 |
+| Write bit errors in 80 | doubled | 0 | 4 | 0 | 0 | 0 | 0 |
+| Serializer window margin, ps | nominal | 82.12 | 86.46 | 77.58 | 82.17 | 86.47 | 77.65 |
+| Serializer window margin, ps | doubled | 86.95 | 30.01 | 80.42 | 87.01 | 63.99 | 80.49 |
+| Capture setup, ps | nominal | 255.0 | 233.1 | 273.7 | 234.5 | 231.0 | 241.1 |
+| Capture setup, ps | doubled | 234.1 | 192.3 | 256.5 | 227.3 | 192.5 | 232.3 |
+| Capture hold, ps | nominal | 172.4 | 176.0 | 170.7 | 214.9 | 236.7 | 201.2 |
+| Capture hold, ps | doubled | 179.7 | 188.6 | 174.6 | 235.8 | 250.9 | 213.4 |
+
+The lane, from `CORNER=<corner> MODEL_JOBS=2 SIGNOFF_DIR=<folder> python3 benches/lane.py` with the same loads, gave these write figures. The devices of tx_retime2 after the word4 flip-flop were renumbered, so their mismatch draws in the lane differ from the earlier ones.
+
+| Corner and wire loads | Before | After |
+|---|---|---|
+| ss, doubled | 25 errors in 130 bits, eye closed (-164.0 mV, 0 UI) | 0 errors in 130 bits, 114.9 mV, 0.668 UI |
+| tt, nominal | 0 errors in 130 bits, 133.7 mV, 0.768 UI | 0 errors in 130 bits, 133.7 mV, 0.768 UI |
