@@ -597,7 +597,7 @@ def params_copy(tmp_path, change):
 
 
 @pytest.mark.parametrize("change", [lambda data: data["notes"].pop("generated_by"),
-                                    lambda data: data["notes"].update(generated_by="by hand"),
+                                    lambda data: data["notes"].update(generated_by="a text editor"),
                                     lambda data: data.update(notes=[])])
 def test_parameters_without_their_generator_are_refused(tmp_path, change):
     from logic_tb.params_file import load_block_parameters

@@ -383,19 +383,29 @@ def test_holds_moved_by_the_lateness_read_a_late_edge():
     assert delays == pytest.approx(np.full(8, delay), abs=0.05e-12)
 
 
-def test_clock_run_repeats_once_with_moved_holds(tmp_path, monkeypatch):
-    chain = blocks.Chain(0, list(range(9)), [32] * 8)
+def fake_runner(monkeypatch, late, clock_delay):
+    """A runner whose clock runs return square edges `late` after the holds' expected place, and the names of its
+    runs. The edges stay where the first run found them, whatever the holds' move. With clock_delay None the trim
+    output never moves."""
     runner = blocks.Runner.__new__(blocks.Runner)
     runner.vdd = 0.7
     runs = []
 
     def deck_run(name, chains, first, moves):
-        steps = [blocks.hold_steps(chain.positions, first) + move for chain, move in zip(chains, moves)]
+        placed = [blocks.hold_steps(chain.positions, first) for chain in chains]
+        steps = [hold + move for hold, move in zip(placed, moves)]
         time = np.arange(steps[0][0] - 300e-12, steps[0][-1] + 800e-12, 0.25e-12)
-        phases = blocks.hold_steps(chain.positions, first)[:-1] + blocks.WALK_LEAD + 64e-12
+        phases = placed[0][:-1] + blocks.WALK_LEAD + late
+        clock = square(time, phases + clock_delay) if clock_delay is not None else np.zeros_like(time)
         runs.append((name, moves))
-        return np.column_stack([time, square(time, phases), square(time, phases + 80e-12)]), steps
+        return np.column_stack([time, square(time, phases), clock]), steps
     monkeypatch.setattr(runner, "clock_deck_run", deck_run, raising=False)
+    return runner, runs
+
+
+def test_clock_run_repeats_once_with_moved_holds(monkeypatch):
+    chain = blocks.Chain(0, list(range(9)), [32] * 8)
+    runner, runs = fake_runner(monkeypatch, 64e-12, 80e-12)
     (edges, delays), = runner.clock_run("walk", [chain], 3)
     assert [name for name, _ in runs] == ["walk", "walk_moved"]
     assert runs[1][1][0] == pytest.approx(64e-12, abs=1e-12)
@@ -404,17 +414,7 @@ def test_clock_run_repeats_once_with_moved_holds(tmp_path, monkeypatch):
 
 def test_clock_run_does_not_repeat_a_run_whose_edges_are_in_place(monkeypatch):
     chain = blocks.Chain(0, list(range(9)), [32] * 8)
-    runner = blocks.Runner.__new__(blocks.Runner)
-    runner.vdd = 0.7
-    runs = []
-
-    def deck_run(name, chains, first, moves):
-        steps = [blocks.hold_steps(chain.positions, first) + move for chain, move in zip(chains, moves)]
-        time = np.arange(steps[0][0] - 300e-12, steps[0][-1] + 800e-12, 0.25e-12)
-        phases = steps[0][:-1] + blocks.WALK_LEAD
-        runs.append(name)
-        return np.column_stack([time, square(time, phases), np.zeros_like(time)]), steps
-    monkeypatch.setattr(runner, "clock_deck_run", deck_run, raising=False)
+    runner, runs = fake_runner(monkeypatch, 0.0, None)
     with pytest.raises(blocks.BlockError, match="no clock edge within the trim hold"):
         runner.clock_run("walk", [chain], 3)
-    assert runs == ["walk"]
+    assert [name for name, _ in runs] == ["walk"]

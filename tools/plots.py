@@ -93,7 +93,7 @@ def write_eye(folder, out, vddq, run_name):
     eye_plot(offsets, traces, title, NOTE.format(f"the write run of {run_name}, schematic, less VREF"), out)
 
 
-def eye_scan(result, out):
+def eye_scan(result, out, run_name):
     """One slice's eye map from the logic's eye-scan engine, as make scan leaves it."""
     import json
 
@@ -107,13 +107,13 @@ def eye_scan(result, out):
     axis.set_xlabel("PI code offset from trained")
     axis.set_ylabel("DAC code offset from trained")
     axis.set_title(f"Eye scan, DQ {found['dq']} slice {found['slice']}, link model at tt")
-    figure.text(0.01, 0.01, NOTE.format("make scan on the tt block-run parameters"), fontsize=6, color="grey")
+    figure.text(0.01, 0.01, NOTE.format(f"{run_name} on the tt block-run parameters"), fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
 
 
-def bathtub(params_path, result, out):
+def bathtub(params_path, result, out, run_name):
     """The model's error-rate estimate against a sampling offset common to the four slices of DQ 0, at the codes
     that make scan's training found."""
     import json
@@ -134,8 +134,8 @@ def bathtub(params_path, result, out):
     axis.set_xlabel("sampling offset (UI)")
     axis.set_ylabel("error rate estimate")
     axis.set_title(f"Bathtub, DQ 0 at tt, {width:.2f} UI at 1e-12")
-    figure.text(0.01, 0.01, NOTE.format(f"the link model at tt with {NOISE * 1e3:g} mV rms noise and "
-                                        f"{JITTER * 1e12:g} ps rms jitter, codes of make scan"),
+    figure.text(0.01, 0.01, NOTE.format(f"the tt link model, {NOISE * 1e3:g} mV and {JITTER * 1e12:g} ps rms, "
+                                        f"codes of {run_name}"),
                 fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(out)
@@ -149,11 +149,12 @@ def main():
     parser.add_argument("--run-name", default="make lane CORNER=tt", help="how the plots name the lane run")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--scan", help="only the eye-scan and bathtub plots, from this result.json of make scan")
+    parser.add_argument("--scan-name", default="make scan", help="how the plots name that make scan run")
     args = parser.parse_args()
     folder, out = Path(args.lane), Path(args.out)
     if args.scan:
-        eye_scan(args.scan, out / "eye_scan.png")
-        bathtub(ROOT / "tests/cases/model_params_tt.json", args.scan, out / "bathtub.png")
+        eye_scan(args.scan, out / "eye_scan.png", args.scan_name)
+        bathtub(ROOT / "tests/cases/model_params_tt.json", args.scan, out / "bathtub.png", args.scan_name)
         return
     work = ROOT / "build/plots"
     work.mkdir(parents=True, exist_ok=True)
