@@ -19,41 +19,57 @@ almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and tr
 
 The transistor figures below are from ngspice on the schematic netlists (no layout exists), with junction areas and estimated wire loads. The training time and the model's eye come from the link model, whose every parameter was measured by transistor block runs at the same corner. A short transient proves no low error rate, so each error count is given with the number of bits compared, and an error rate from the model is an estimate that assumes 1 mV rms of noise at the slicer input and 1 ps rms of random jitter.
 
-Each figure was printed by the benches of `signoff run signoff/almeye.toml` in the clean-clone CI run of commit af828cb, whose tree differs from this one in the documents that quote that run, in one RTL comment and in the harness's wait for a scan point's end, made one method of three copies (the nominal case passed again on it, no CI run), and the same figures come from `make lane`, `make model`, `make logic` and `make cal` at a corner. Every transistor carries a threshold mismatch of sigma 12 mV/sqrt(nfin). The lane uses mismatch seed 1: its block runs give the link model of that draw, the byte logic trains on it, and the transistor lane runs at the codes that the logic found for DQ 0. The mismatch bench does the same for seeds 1 to 8 and measures each slice again on transistors at its trained codes.
+Each figure was printed by the benches of `signoff run signoff/almeye.toml` in the clean-clone CI run of commit 0a76b05. The tree of this README differs from it only in the documents, the plots and the pending list that quote that run. The same figures come from `make lane`, `make model`, `make logic` and `make cal` at a corner. Every transistor carries a threshold mismatch of sigma 12 mV/sqrt(nfin). The lane uses mismatch seed 1: its block runs give the link model of that draw, the byte logic trains on it, and the transistor lane runs at the codes that the logic found for DQ 0. The mismatch bench does the same for seeds 1 to 8 and measures each slice again on transistors at its trained codes.
 
 | Row of the specification | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 read after trim, errors in bits compared | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | lane, seed 1 | schematic |
 | PRBS7 write, errors in bits compared | 0 in at least 127 | 0 in 130 | 0 in 130 | 0 in 130 | lane, seed 1 | schematic |
-| Eye height at the slicer inputs | at least 60 mV at ss | 267.0 mV | 245.9 mV | 259.1 mV | lane, seed 1 | schematic |
+| Eye height at the slicer inputs | at least 60 mV at ss | 266.6 mV | 243.6 mV | 258.9 mV | lane, seed 1 | schematic |
 | Eye width at the slicer inputs | at least 0.45 UI at ss | 0.892 UI | 0.844 UI | 0.824 UI | lane, seed 1 | schematic |
-| Receiver energy, termination excluded | at most 0.8 pJ/bit at tt | 0.114 pJ/bit | 0.096 | 0.138 | lane, seed 1 | schematic |
+| Receiver energy, termination excluded | at most 0.8 pJ/bit at tt | 0.149 pJ/bit | 0.133 | 0.183 | lane, seed 1 | schematic |
 | Write driver pull-down at its code | 32 to 48 ohm | 40.7 (code 10) | 39.1 (code 13) | 41.3 (code 8) | driver | schematic |
 | Write driver pull-up at its code | 32 to 48 ohm | 40.7 | 38.8 | 41.6 | driver | schematic |
 | Interpolator steps that go backwards | 0 of 64 | 0 | 0 | 0 | pi | schematic |
-| Interpolator INL | at most 15 deg (stretch 8) | 3.7 deg | 3.2 deg | 5.6 deg | pi | schematic |
-| Training from reset, eight DQ | at most 20 us | 6.95 us | 7.02 us | 8.77 us | model, seed 1 | model |
-| Model eye at the trained codes, worst DQ | (compared with the lane) | 271.0 mV, 0.888 UI | 255.8 mV, 0.852 UI | 254.2 mV, 0.832 UI | model, seed 1 | model |
+| Interpolator INL | at most 15 deg (stretch 8) | 4.3 deg | 3.6 deg | 7.3 deg | pi | schematic |
+| Training from reset, eight DQ | at most 20 us | 6.04 us | 7.48 us | 8.00 us | model, seed 1 | model |
+| Model eye at the trained codes, worst DQ | (compared with the lane) | 271.0 mV, 0.884 UI | 255.8 mV, 0.852 UI | 254.2 mV, 0.836 UI | model, seed 1 | model |
 | Logic bench, failed cases of those run | 0, at least 6 cases | 0 of 23 | | | logic | model |
 | Calibration beyond range ends in a flagged time-out | at least 1 | 1 | | | logic | model |
 | Unknown outputs after reset, clk_core still | 0 | 0 | | | logic | Icarus |
-| Offset after trim, worst slice | at most 6 mV (stretch 3) | 2.61 mV (seed 6) | 4.74 mV (seed 2) | 1.83 mV (seed 2) | mismatch, seeds 1 to 8 | schematic |
-| Offset trim range, smaller side of the worst slice | at least 36 mV | 43.3 mV | 40.8 mV | 45.4 mV | mismatch, seeds 1 to 8 | schematic |
-| Skew after trim, worst seed | at most 2 ps | 1.14 ps (seed 5) | 1.80 ps (seed 4) | 1.27 ps (seed 6) | mismatch, seeds 1 to 8 | schematic |
-| Skew trim range, smaller side of the worst slice | at least 6 ps | 10.6 ps | 7.42 ps | 7.76 ps | mismatch, seeds 1 to 8 | schematic |
-| Model against transistors, eye height and width | at most 20% | 0.63%, 0% | 3.99%, 1.43% | 2.93%, 1.46% | lane, seed 1 | model and schematic |
+| Offset after trim, worst slice | at most 6 mV (stretch 3) | 2.29 mV (seed 7) | 4.45 mV (seed 3) | 2.67 mV (seed 6) | mismatch, seeds 1 to 8 | schematic |
+| Offset trim range, smaller side of the worst slice | at least 36 mV | 48.2 mV | 45.0 mV | 49.4 mV | mismatch, seeds 1 to 8 | schematic |
+| Skew after trim, worst seed | at most 2 ps | 0.99 ps (seed 6) | 1.37 ps (seed 2) | 1.12 ps (seed 6) | mismatch, seeds 1 to 8 | schematic |
+| Skew trim range, smaller side of the worst slice | at least 6 ps | 13.2 ps | 8.77 ps | 8.18 ps | mismatch, seeds 1 to 8 | schematic |
+| Model against transistors, eye height and width | at most 20% | 0.79%, 0% | 4.98%, 1.91% | 2.91%, 0.97% | lane, seed 1 | model and schematic |
 
-The model's smallest decision margin at the trained codes is 89.6, 61.6 and 69.1 times the assumed noise and jitter at tt, ss and ff, so its error-rate estimate rounds to zero, and its bathtub is 0.70, 0.65 and 0.65 UI wide at an estimated 1e-12 (bench `model`, seed 1). The lane read and wrote with the enables that the logic drives after training, (odt_en, tx_en, cal_en) = (1, 0, 0) in read mode and (0, 1, 0) in write mode. The lane took 756, 838 and 959 CPU s at tt, ss and ff, training included and some of its block runs copied from the mismatch bench and the model bench of the same run, and the mismatch bench 2,359, 2,187 and 2,379 CPU s, against the plan's 12 CPU minutes. The logic bench took 1,193 CPU s (888 s wall). With mismatch at R10's cal-mode run from VDDQ, the pad sits -0.02, 1.92 and -0.03 mV from VREF at the end of `cal_settle` (mismatch bench, seed 1). The byte logic maps to 45,257 cells and 5,989 flip-flops with +0.057 ns of setup slack at the slow corner before placement (`make synth`, run on the same tree before the CI run).
+The model's smallest decision margin at the trained codes is 77.7, 72.5 and 85.7 times the assumed noise and jitter at tt, ss and ff, so its error-rate estimate rounds to zero, and its bathtub is 0.70, 0.67 and 0.65 UI wide at an estimated 1e-12 (bench `model`, seed 1). The lane read and wrote with the enables that the logic drives after training, (odt_en, tx_en, cal_en) = (1, 0, 0) in read mode and (0, 1, 0) in write mode. With mismatch at R10's cal-mode run from VDDQ, the pad sits -0.02, 1.92 and -0.03 mV from VREF at the end of `cal_settle` (mismatch bench, seed 1). The byte logic maps to 45,257 cells and 5,989 flip-flops with +0.057 ns of setup slack at the slow corner before placement (`make synth` on the same RTL, run before the CI run, not in CI).
 
-The project's own rows hold the retiming and demux timing at every corner (bench `timing`, schematic). With the logic's clock root on clk2g, the demux setup margins are 28.5, 38.6 and 27.5 ps and the hold margins 50.9, 32.6 and 62.2 ps at tt, ss and ff. The retiming margins with a slice moved by 8 PI codes are at least 60 ps, two write slices of a byte whose ph0 differ by 10 ps put their words in the same UI, and no bit errs through the retiming, demux and write serializer.
+The project's own rows hold the retiming and demux timing at every corner (bench `timing`, schematic). With the logic's clock root on clk2g, the demux setup margins are 23.3, 29.7 and 24.5 ps and the hold margins 56.3, 41.6 and 65.4 ps at tt, ss and ff. The retiming margins with a slice moved by 8 PI codes are at least 60.0 ps, the write lane data is stable at least 77.7 ps outside its 4:1 mux window, two write slices of a byte whose ph0 differ by 10 ps put their words in the same UI, and no bit errs through the retiming, demux and write serializer.
 
-Other block figures come from the block benches, which are not sign-off benches. At tt the CTLE peaks by 5.0 dB at 8 GHz with -0.35 dB of DC gain at 0.99 mW, the termination is 40.3 ohm, the cal switch is at most 165 ohm (243.5 ohm at ss), and the offset DAC spans +/-46.5 mV in steps of at most 1.8 mV (`benches/frontend.py`, `benches/slicer.py`). With a whole slice clock load, the clock trim spans -15.4/+14.8 ps at tt, -21.7/+16.5 ps at ss and -10.5/+10.2 ps at ff in steps of at most 0.74 ps, and the four slice clocks agree within 0.15 ps (`benches/clkbuf.py`).
+Other block figures come from the block benches, which are not sign-off benches, on the tree of this README. At tt the CTLE peaks by 5.0 dB at 8 GHz with -0.35 dB of DC gain at 0.99 mW, the termination is 40.3 ohm, the cal switch is at most 165 ohm (243.5 ohm at ss), and the offset DAC spans +/-46.5 mV in steps of at most 1.8 mV (`benches/frontend.py`, `benches/slicer.py`). With a whole slice clock load, the clock trim spans -15.1/+15.5 ps at tt, -19.3/+13.6 ps at ss and -10.5/+11.5 ps at ff in steps of at most 0.71 ps (`benches/clkbuf.py`). Each interpolator's phase error changes over 8 codes by 0.19 ps rms at ss and at most 0.21 ps rms at tt and ff, against the plan's 0.3 ps (`tools/pi_mismatch.py`, seeds 1 and 2).
+
+Every margin was measured again with every estimated wire load doubled (`make wireload` on the tree of c6c6043, whose circuits and benches are those of 0a76b05). No run failed. The eye, the error counts, the driver and the interpolator barely move, the receiver energy rises by at most 0.018 pJ/bit, the skew trim range at ss falls from 9.4 to 7.5 ps (seed 1) and the demux hold margin at ss from 41.6 to 21.4 ps (`doc/wireload.md`).
 
 ![Slicer-input eye at tt](doc/read_eye.png) ![Write eye at the DRAM pad, tt](doc/write_eye.png) ![Channel loss](doc/channel_loss.png)
 
-The plots are drawn by `tools/plots.py` from a tt lane run (`make lane CORNER=tt`) and from an ac run of the channel. The datasheet, `doc/datasheet.md`, adds the eye scan, the bathtub and the table of margins with doubled wire loads (`doc/wireload.md`).
+The eyes are drawn by `make plots` (`tools/plots.py`) from the lane's read and write runs at tt in the CI run of 0a76b05, at the codes that training found, and the channel loss from an ac run of the channel. The datasheet, `doc/datasheet.md`, adds the eye scan, the bathtub and the table of margins with doubled wire loads.
 
-The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, with 34 of 37 spec items passed and all three planted faults caught, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: the logic's OpenROAD flow is not yet a sign-off bench, so its three rows have no figure, and the byte logic, rebuilt around one shared evaluation engine, is 45,257 cells against the plan's 10,000; no circuit fault moves the model's training time with a value, so the planted cal-switch fault is judged on the logic bench run on a model of the patched circuit; and the stretch row of 3 mV offset after trim is missed at ss (4.74 mV). `signoff/crossed.toml` holds one case from the crossed corners (slow devices at -40 C), and its run ended in `SIGNOFF PASS`.
+The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. In the CI run of 0a76b05 it ended in `SIGNOFF OPEN`, with 34 of 37 spec items passed and all four planted faults caught, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: the logic's OpenROAD flow is not yet a sign-off bench, so its three rows have no figure, and the layout fault, `make cal-sweep`, and the datasheet's training trace and layout plot are not built; the byte logic, rebuilt around one shared evaluation engine, is 45,257 cells against the plan's 10,000; the mismatch bench and the logic bench take more CPU than the plan allows; the CTLE's gain above VREF compresses at ss by more than the plan's 1 dB, and the termination spreads by +23% and -17% against +/-15%; the cal-mode line sits 1.92 mV above VREF at ss for a cause not found; at the crossed corners the offset DAC's largest step is 2.34 mV against 2 mV and the CTLE's gain below VREF changes by 1.36 dB against 1 dB; and the stretch row of 3 mV offset after trim is missed at ss (4.45 mV). `signoff/crossed.toml` holds one case from the crossed corners (slow devices at -40 C), and its run ended in `SIGNOFF PASS`.
+
+## CI
+
+A clean clone of 0a76b05 passed `.ci/run` in 16 minutes 19 seconds of wall time on 8 cores (114 CPU minutes), starting from an empty HOME: it installed its packages, 467 tests passed, `signoff/almeye.toml` ended `SIGNOFF OPEN` with 34 of 37 spec items met (faults 4 of 4 caught in 183 s) and `signoff/crossed.toml` `SIGNOFF PASS`. Every bench made its own block runs and read no other bench's results. The CPU seconds that each bench printed in that run are below, against the plan's budget for one corner.
+
+| Bench | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| lane | 423 | 412 | 454 | 720 |
+| mismatch, seeds 1 to 8 | 1,026 | 981 | 1,070 | 720 |
+| model | 173 | 205 | 187 | 300 |
+| pi | 61 | 59 | 45 | 120 |
+| driver | 2.8 | 2.8 | 2.8 | 60 |
+| timing | 84 | 80 | 82 | |
+| logic, once | 296 | | | 120 |
 
 ## Getting started
 
@@ -69,7 +85,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines. In the sign-off run it took 756, 838 and 959 CPU s at tt, ss and ff with some of its block runs copied from the other benches. On its own it also makes the block runs of seed 1, which took 176 CPU s for the shapes and 96 s for the draw at tt on a shared machine, so a lane on its own takes about 15 CPU minutes. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 200 CPU s, three ngspice jobs at a time), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` reruns the lane, `make cal SEED=1` and the block benches at tt, ss and ff with every estimated wire load doubled and writes `doc/wireload.md`, the move of each margin against the last sign-off run. `make datasheet` writes `doc/datasheet.md` from the last sign-off run, that table and the plots. `make logic` runs the logic bench, `make synth` maps the byte logic onto the slow ASAP7 library with the flow's own synthesis and times it at the slow corner (cells, flip-flops and setup slack, about 4 minutes), and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. A block run that is identical to one that any bench of the same tree has made, deck and included files alike, is copied from `build/run_cache` instead of run again (`almeye/runcache.py`), so the lane, the model bench and the mismatch bench of a corner make their shared block runs once, and the CPU seconds that a bench prints leave the copied runs out. A clean clone of af828cb passed `.ci/run` up to both verdicts in 41 minutes 47 seconds of wall time on 8 cores (256 CPU minutes), with an empty HOME: 451 tests passed, `signoff/almeye.toml` ended `SIGNOFF OPEN` and `signoff/crossed.toml` `SIGNOFF PASS`.
+`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines and its own CPU seconds, about 410 to 450 CPU s at a corner, block runs of seed 1 and training included. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 110 CPU s), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the flag that training ended with, the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` runs the lane, `make cal SEED=1` and the block benches at tt, ss and ff with nominal and with doubled wire loads and writes `doc/wireload.md`, the move of each margin (36 runs, about 20 minutes on 8 cores). `make plots` draws the channel loss and the eyes from a lane run's folder (`LANE=`, `build/lane/tt` by default), and `make datasheet` writes `doc/datasheet.md` from the last sign-off run, the wire-load table and the plots. `make logic` runs the logic bench, `make synth` maps the byte logic onto the slow ASAP7 library with the flow's own synthesis and times it at the slow corner (cells, flip-flops and setup slack, about 4 minutes), and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. Every bench makes its own runs in its own folder, and nothing in the project keeps a cache.
 
 ## Codes in the lane
 
@@ -96,7 +112,7 @@ The link model (`model/`) builds the slicer-input waveform from the edge respons
 | Pad | 200 fF of ESD as two ideal capacitors, 100 fF to VDDQ and 100 fF to VSS |
 | Channel | the project's own coupled RLGC ladders (`offchip/channel.sp`): controller package, 50 mm trace and DRAM package, with skin and dielectric branches, 6.0 dB of loss at 8 GHz, and two aggressor lines. No standard's channel is used or claimed |
 | Sources | clock phases, data and codes through 200 ohm with 15 ps edges; supplies behind 50 milliohm, rising at power-up |
-| Transient | trapezoidal integration with a 3 ps step limit and a relative tolerance of 2e-3, started from zero with the supplies rising over 100 ps and the resets released at 0.7 ns |
+| Transient | trapezoidal integration with a 3 ps step limit (1.5 ps in the mismatch bench's chain decks, which give the skew) and a relative tolerance of 2e-3, started from zero with the supplies rising over 100 ps and the resets released at 0.7 ns |
 
 ngspice's devices are noiseless in transient, so no error rate is inferred from these runs.
 

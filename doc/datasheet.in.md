@@ -74,7 +74,7 @@ No analog block is drawn, so the layout step of this slice is a rerun with every
 
 ![Channel loss](channel_loss.png) ![Slicer-input eye at tt](read_eye.png) ![Write eye at the DRAM pad, tt](write_eye.png) ![Eye scan](eye_scan.png) ![Bathtub](bathtub.png)
 
-The channel loss is from an ac run of the bench channel and the eyes from a tt lane run (`make lane`, schematic). The eye scan and the bathtub are from the link model at tt without mismatch (`tests/cases/model_params_tt.json`), at the codes that `make scan`'s training found for DQ 0. The bathtub's error rate is an estimate with 1 mV rms of noise at the slicer input and 1 ps rms of random jitter, over a sampling offset common to the four slices. `python3 tools/plots.py` draws every plot.
+The channel loss is from an ac run of the bench channel. The eyes are from the read and write runs of the lane at tt, at the codes that training found on the model of mismatch seed 1 (schematic), and each plot names its run. The eye scan and the bathtub are from the link model at tt without mismatch (`tests/cases/model_params_tt.json`), at the codes that `make scan`'s training found for DQ 0. The bathtub's error rate is an estimate with 1 mV rms of noise at the slicer input and 1 ps rms of random jitter, over a sampling offset common to the four slices. `make plots` (`python3 tools/plots.py`) draws every plot.
 
 ## What is not met
 
