@@ -115,6 +115,12 @@ def run(deck, folder, name):
     return log, cpu
 
 
+def process_cpu():
+    """CPU seconds of this process and of its finished children so far."""
+    used = os.times()
+    return used.user + used.system + used.children_user + used.children_system
+
+
 def measures(log):
     """{name: value} of the 'name = number' lines that meas and print write.
 

@@ -471,13 +471,6 @@ def train_on_model(params_path, folder):
     return codes, drv, result.get("training_us"), trained_enables(result)
 
 
-def cpu_since(started):
-    """CPU seconds of this process and of its finished children since a snapshot of os.times()."""
-    ended = os.times()
-    return sum(getattr(ended, name) - getattr(started, name)
-               for name in ("user", "system", "children_user", "children_system"))
-
-
 def percent_error(model, transistors):
     if not transistors > 0:
         raise LaneError(f"the transistors' eye is closed ({transistors:.4g}), so there is no error to give")
@@ -485,7 +478,7 @@ def percent_error(model, transistors):
 
 
 def main():
-    started = os.times()
+    started = ngspice.process_cpu()
     corner = ngspice.corner_name()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/lane" / corner)
     folder.mkdir(parents=True, exist_ok=True)
@@ -500,7 +493,7 @@ def main():
 
     # train on the model while the driver and the write clock run
     print("lane: training the byte logic on the model", flush=True)
-    step = os.times()
+    step = ngspice.process_cpu()
     with ThreadPoolExecutor(1) as pool:
         training = pool.submit(train_on_model, params_path, folder / "train")
         drv_code, _ = driver.closest_code(folder)
@@ -508,7 +501,7 @@ def main():
         first_edge, _ = clkdiv_edges(folder, vdd)
         codes, logic_drv, training_us, enables = training.result()
     print(f"lane: training ended with no flag after {training_us:.3f} us of model time; training, driver and write "
-          f"clock runs took {cpu_since(step):.0f} CPU s", flush=True)
+          f"clock runs took {ngspice.process_cpu() - step:.0f} CPU s", flush=True)
     for n in range(SLICES):
         print(f"lane: dq {DQ} slice {n} pi {codes.pi[n]} (Gray {gray(codes.pi[n]):#04x}), trim {codes.trim[n]}, "
               f"dac {codes.dac[n]:#04x}, to xdq.xrx.xs{n}", flush=True)
@@ -518,7 +511,7 @@ def main():
         print(f"lane: dq {DQ} {mode} mode (odt_en, tx_en, cal_en) = {row} from the logic", flush=True)
 
     # read and write at the trained codes
-    step = os.times()
+    step = ngspice.process_cpu()
     with ThreadPoolExecutor(2) as pool:
         read_job = pool.submit(read_run, folder, vdd, vddq, codes, drv_code, READ_STOP, first_edge + WRITE_LAUNCH,
                                enable_levels(enables["read"], vdd))
@@ -526,7 +519,7 @@ def main():
                                 enable_levels(enables["write"], vdd))
         sent, time_axis, columns, _ = read_job.result()
         write_sent, write_time, far, _ = write_job.result()
-    print(f"lane: read and write runs took {cpu_since(step):.0f} CPU s", flush=True)
+    print(f"lane: read and write runs took {ngspice.process_cpu() - step:.0f} CPU s", flush=True)
 
     # read
     difference = columns["xdq.xrx.outp"] - columns["xdq.xrx.outn"]
@@ -568,7 +561,7 @@ def main():
     width_error = percent_error(model_eye.width, transistor_eye.width)
 
     # figures
-    cpu = cpu_since(started)
+    cpu = ngspice.process_cpu() - started
     figures = {"drv_code": drv_code, "pi_code": codes.pi[0], "read_bits": read_bits, "read_errors": read_errors,
                "write_bits": write_bits, "write_errors": write_errors,
                "eye_height_mv": found.height * 1e3, "eye_width_ui": found.width,

@@ -657,11 +657,6 @@ def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
-def own_cpu():
-    used = os.times()
-    return used.user + used.system + used.children_user + used.children_system
-
-
 def seed_layout(seeds, paths):
     """The DQ that each seed trains on and the parameters files of the byte's eight DQs. Seeds take DQs from 0
     up in the order given. Every DQ without a seed of its own trains on the first seed's draw as a filler, so a
@@ -835,7 +830,7 @@ def main():
     parser.add_argument("--seed", type=int, help="one seed, with every slice's figures before trim too")
     arguments = parser.parse_args()
     started = time.time()
-    cpu_start = own_cpu()
+    cpu_start = ngspice.process_cpu()
     corner = ngspice.corner_name()
     before = arguments.seed is not None
     seeds = [arguments.seed] if before else SEEDS
@@ -850,18 +845,18 @@ def main():
         print(f"mismatch: {mismatch.describe(seed)}", flush=True)
 
     # block runs: shapes with seed 1, then what each draw changes
-    step = own_cpu()
+    step = ngspice.process_cpu()
     _, params, paths = draws(folder, corner, seeds)
-    block_cpu = own_cpu() - step
+    block_cpu = ngspice.process_cpu() - step
 
     # train the byte and stop on a flag
     from logic_tb.train import train
 
-    step = own_cpu()
+    step = ngspice.process_cpu()
     dq_of, files = seed_layout(seeds, paths)
     print(f"mismatch: training the byte logic with {layout_text(dq_of)}", flush=True)
     result = train(files, folder / "train", seed=1)
-    training_cpu = own_cpu() - step
+    training_cpu = ngspice.process_cpu() - step
     print(f"mismatch: training took {training_cpu:.0f} CPU s", flush=True)
     codes = unflagged_codes(result, dq_of)
     print("mismatch: training ended with no flag", flush=True)
@@ -870,10 +865,10 @@ def main():
               f"dac {[dac_signed(code) for code in codes[seed].dac]}", flush=True)
 
     # transistors at the trained codes
-    step = own_cpu()
+    step = ngspice.process_cpu()
     bench = Bench(folder / "transistors", corner)
     found, transfers, levels = measure_seeds(bench, seeds, params, codes, before, None if before else seeds[0])
-    measure_cpu = own_cpu() - step
+    measure_cpu = ngspice.process_cpu() - step
 
     print("mismatch: offsets are slicer-input levels against the CTLE's output with the pad at VREF in the same "
           "draw, so a CTLE offset that the trained DAC cancels does not count; instants are the delays of a "
@@ -914,7 +909,7 @@ def main():
     report("offset_range_mv", min(figures["offset_range_mv"] for figures in per_seed.values()))
     report("skew_after_trim_ps", max(figures["skew_after_ps"] for figures in per_seed.values()))
     report("skew_range_ps", min(figures["skew_range_ps"] for figures in per_seed.values()))
-    report("cpu_seconds", own_cpu() - cpu_start)
+    report("cpu_seconds", ngspice.process_cpu() - cpu_start)
     print(f"mismatch: {time.time() - started:.0f} s wall", flush=True)
 
 

@@ -80,13 +80,8 @@ def eye_figures(params, codes):
     return min(heights), min(widths), max(rates), min(sigmas), min(bathtubs)
 
 
-def cpu_since(started):
-    now = os.times()
-    return sum(now[:4]) - sum(started[:4])
-
-
 def main():
-    started = os.times()
+    started = ngspice.process_cpu()
     corner = ngspice.corner_name()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/model" / corner)
     folder.mkdir(parents=True, exist_ok=True)
@@ -124,7 +119,7 @@ def main():
     # exit would mark the run as broken and not the circuit as failing, and a flagged training's codes give no eye.
     if flag:
         print("model: no eye and no training time are taken on the codes of a flagged training", flush=True)
-        report("cpu_seconds", cpu_since(started))
+        report("cpu_seconds", ngspice.process_cpu() - started)
         return
 
     # eye and error estimate at the trained codes
@@ -140,7 +135,7 @@ def main():
     if training is None or not np.isfinite(float(training)):
         raise ModelBenchError(f"training ended with no flag and no training time: {training!r}")
     report("training_us", float(training))
-    report("cpu_seconds", cpu_since(started))
+    report("cpu_seconds", ngspice.process_cpu() - started)
 
 
 if __name__ == "__main__":
