@@ -11,6 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from almeye.ngspice import NUMBER as NUMBER_TEXT  # noqa: E402
+
 CORNERS = ["tt", "ss", "ff"]
 SCALES = ["1", "2"]
 
@@ -46,7 +49,7 @@ BENCHES = [
         ("trim_step_max_ps", "Clock trim largest step", "ps")]),
 ]
 FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*)\s*=(.*)")
-NUMBER = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
+NUMBER = re.compile(rf"\s*({NUMBER_TEXT})\s*")
 
 
 class WireloadError(RuntimeError):
@@ -112,9 +115,11 @@ def commit_name():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise WireloadError(f"git can't name the commit: {done.stderr.strip()}")
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                             text=True).stdout.strip()
-    return done.stdout.strip() + (" with uncommitted changes" if changed else "")
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                            text=True)
+    if status.returncode != 0:
+        raise WireloadError(f"git can't tell whether the tree has changes: {status.stderr.strip()}")
+    return done.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
 def main():
