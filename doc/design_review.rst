@@ -162,7 +162,7 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - The sign-off bench ``timing`` and the lane load clk2g with the input of an ASAP7 BUFx12f clock buffer
        (2.44 fF) and about 5 fF of route. At tt, ss and ff the demux setup margins are 23.3, 29.7 and 24.5 ps and the
        hold margins 56.3, 41.6 and 65.4 ps (rows demux_setup and demux_hold, schematic, clean-clone CI sign-off run
-       of 0a76b05). With every wire load doubled the hold margin is 44.1, 21.4 and 58.2 ps (``make wireload``).
+       of 809b787). With every wire load doubled the hold margin is 44.1, 21.4 and 58.2 ps (``make wireload``).
    * - T3
      - clk0 carried 87 fins against 65 on clk1 to clk3, which delayed slice 0 by about 4 ps at ff and used up the trim's
        reserve for the interpolator step.
@@ -271,7 +271,7 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
        searches bracket the operating code. Each slice then takes the lower or upper code around the mean of its
        two trims by a vote at both crossings.
      - The sign-off bench ``mismatch`` at tt, ss and ff, seeds 1 to 8 (row skew_after_trim, transistors at the
-       trained codes): 0.99, 1.37 and 1.12 ps at worst in the clean-clone CI sign-off run of 0a76b05, with the
+       trained codes): 0.99, 1.37 and 1.12 ps at worst in the clean-clone CI sign-off run of 809b787, with the
        slicer clock buffer sized for its load and the interpolator at four times its fins.
    * - U4
      - The mismatch bench used the codes of a training that ended in a flag, and ``make cal`` with one seed above 8

@@ -19,7 +19,7 @@ almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and tr
 
 The transistor figures below are from ngspice on the schematic netlists (no layout exists), with junction areas and estimated wire loads. The training time and the model's eye come from the link model, whose every parameter was measured by transistor block runs at the same corner. A short transient proves no low error rate, so each error count is given with the number of bits compared, and an error rate from the model is an estimate that assumes 1 mV rms of noise at the slicer input and 1 ps rms of random jitter.
 
-Each figure was printed by the benches of `signoff run signoff/almeye.toml` in the clean-clone CI run of commit 0a76b05. The tree of this README differs from it only in the documents, the plots and the pending list that quote that run. The same figures come from `make lane`, `make model`, `make logic` and `make cal` at a corner. Every transistor carries a threshold mismatch of sigma 12 mV/sqrt(nfin). The lane uses mismatch seed 1: its block runs give the link model of that draw, the byte logic trains on it, and the transistor lane runs at the codes that the logic found for DQ 0. The mismatch bench does the same for seeds 1 to 8 and measures each slice again on transistors at its trained codes.
+Each figure was printed by the benches of `signoff run signoff/almeye.toml` in the clean-clone CI run of commit 809b787. The tree of this README differs from it only in the documents, the plots and the pending list that quote that run. The same figures come from `make lane`, `make model`, `make logic` and `make cal` at a corner. Every transistor carries a threshold mismatch of sigma 12 mV/sqrt(nfin). The lane uses mismatch seed 1: its block runs give the link model of that draw, the byte logic trains on it, and the transistor lane runs at the codes that the logic found for DQ 0. The mismatch bench does the same for seeds 1 to 8 and measures each slice again on transistors at its trained codes.
 
 | Row of the specification | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -47,29 +47,29 @@ The model's smallest decision margin at the trained codes is 77.7, 72.5 and 85.7
 
 The project's own rows hold the retiming and demux timing at every corner (bench `timing`, schematic). With the logic's clock root on clk2g, the demux setup margins are 23.3, 29.7 and 24.5 ps and the hold margins 56.3, 41.6 and 65.4 ps at tt, ss and ff. The retiming margins with a slice moved by 8 PI codes are at least 60.0 ps, the write lane data is stable at least 77.7 ps outside its 4:1 mux window, two write slices of a byte whose ph0 differ by 10 ps put their words in the same UI, and no bit errs through the retiming, demux and write serializer.
 
-Other block figures come from the block benches, which are not sign-off benches, on the tree of this README. At tt the CTLE peaks by 5.0 dB at 8 GHz with -0.35 dB of DC gain at 0.99 mW, the termination is 40.3 ohm, the cal switch is at most 165 ohm (243.5 ohm at ss), and the offset DAC spans +/-46.5 mV in steps of at most 1.8 mV (`benches/frontend.py`, `benches/slicer.py`). With a whole slice clock load, the clock trim spans -15.1/+15.5 ps at tt, -19.3/+13.6 ps at ss and -10.5/+11.5 ps at ff in steps of at most 0.71 ps (`benches/clkbuf.py`). Each interpolator's phase error changes over 8 codes by 0.19 ps rms at ss and at most 0.21 ps rms at tt and ff, against the plan's 0.3 ps (`tools/pi_mismatch.py`, seeds 1 and 2).
+Other block figures come from the block benches, which are not sign-off benches, run on the schematic netlists of the circuits of this tree. At tt the CTLE peaks by 5.0 dB at 8 GHz with -0.35 dB of DC gain at 0.99 mW, the termination is 40.3 ohm, the cal switch is at most 165 ohm (243.5 ohm at ss), and the offset DAC spans +/-46.5 mV in steps of at most 1.8 mV (`benches/frontend.py`, `benches/slicer.py`). With a whole slice clock load, the clock trim spans -15.1/+15.5 ps at tt, -19.3/+13.6 ps at ss and -10.5/+11.5 ps at ff in steps of at most 0.71 ps (`benches/clkbuf.py`). Each interpolator's phase error changes over 8 codes by 0.19 ps rms at ss and at most 0.21 ps rms at tt and ff, against the plan's 0.3 ps (`tools/pi_mismatch.py`, seeds 1 and 2).
 
-Every margin was measured again with every estimated wire load doubled (`make wireload` on the tree of c6c6043, whose circuits and benches are those of 0a76b05). No run failed. The eye, the error counts, the driver and the interpolator barely move, the receiver energy rises by at most 0.018 pJ/bit, the skew trim range at ss falls from 9.4 to 7.5 ps (seed 1) and the demux hold margin at ss from 41.6 to 21.4 ps (`doc/wireload.md`).
+Every margin was measured again with every estimated wire load doubled (`make wireload` on the tree of c6c6043, whose circuits and bench settings are those of 809b787). No run failed. The eye, the error counts, the driver and the interpolator barely move, the receiver energy rises by at most 0.018 pJ/bit, the skew trim range at ss falls from 9.4 to 7.5 ps (seed 1) and the demux hold margin at ss from 41.6 to 21.4 ps (`doc/wireload.md`).
 
 ![Slicer-input eye at tt](doc/read_eye.png) ![Write eye at the DRAM pad, tt](doc/write_eye.png) ![Channel loss](doc/channel_loss.png)
 
-The eyes are drawn by `make plots` (`tools/plots.py`) from the lane's read and write runs at tt in the CI run of 0a76b05, at the codes that training found, and the channel loss from an ac run of the channel. The datasheet, `doc/datasheet.md`, adds the eye scan, the bathtub and the table of margins with doubled wire loads.
+The eyes are drawn by `make plots` (`tools/plots.py`) from the lane's read and write runs at tt in the CI run of 809b787, at the codes that training found, and the channel loss from an ac run of the channel. The datasheet, `doc/datasheet.md`, adds the eye scan, the bathtub and the table of margins with doubled wire loads.
 
-The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. In the CI run of 0a76b05 it ended in `SIGNOFF OPEN`, with 34 of 37 spec items passed and all four planted faults caught, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: the logic's OpenROAD flow is not yet a sign-off bench, so its three rows have no figure, and the layout fault, `make cal-sweep`, and the datasheet's training trace and layout plot are not built; the byte logic, rebuilt around one shared evaluation engine, is 45,257 cells against the plan's 10,000; the mismatch bench and the logic bench take more CPU than the plan allows; the CTLE's gain above VREF compresses at ss by more than the plan's 1 dB, and the termination spreads by +23% and -17% against +/-15%; the cal-mode line sits 1.92 mV above VREF at ss for a cause not found; at the crossed corners the offset DAC's largest step is 2.34 mV against 2 mV and the CTLE's gain below VREF changes by 1.36 dB against 1 dB; and the stretch row of 3 mV offset after trim is missed at ss (4.45 mV). `signoff/crossed.toml` holds one case from the crossed corners (slow devices at -40 C), and its run ended in `SIGNOFF PASS`.
+The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. In the CI run of 809b787 it ended in `SIGNOFF OPEN`, with 34 of 37 spec items passed and all four planted faults caught, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: the logic's OpenROAD flow is not yet a sign-off bench, so its three rows have no figure, and the layout fault, `make cal-sweep`, and the datasheet's training trace and layout plot are not built; the byte logic, rebuilt around one shared evaluation engine, is 45,257 cells against the plan's 10,000; the mismatch bench and the logic bench take more CPU than the plan allows; the CTLE's gain above VREF compresses at ss by more than the plan's 1 dB, and the termination spreads by +23% and -17% against +/-15%; the cal-mode line sits 1.92 mV above VREF at ss for a cause not found; at the crossed corners the offset DAC's largest step is 2.34 mV against 2 mV and the CTLE's gain below VREF changes by 1.36 dB against 1 dB; and the stretch row of 3 mV offset after trim is missed at ss (4.45 mV). `signoff/crossed.toml` holds one case from the crossed corners (slow devices at -40 C), and its run ended in `SIGNOFF PASS`.
 
 ## CI
 
-A clean clone of 0a76b05 passed `.ci/run` in 16 minutes 19 seconds of wall time on 8 cores (114 CPU minutes), starting from an empty HOME: it installed its packages, 467 tests passed, `signoff/almeye.toml` ended `SIGNOFF OPEN` with 34 of 37 spec items met (faults 4 of 4 caught in 183 s) and `signoff/crossed.toml` `SIGNOFF PASS`. Every bench made its own block runs and read no other bench's results. The CPU seconds that each bench printed in that run are below, against the plan's budget for one corner.
+A clean clone of 809b787 passed `.ci/run` in 15 minutes 10 seconds of wall time on 8 cores (108 CPU minutes), starting from an empty HOME: it installed its packages, 467 tests passed, `signoff/almeye.toml` ended `SIGNOFF OPEN` with 34 of 37 spec items met (faults 4 of 4 caught in 157 s) and `signoff/crossed.toml` `SIGNOFF PASS`. Every bench made its own block runs and read no other bench's results. The CPU seconds that each bench printed in that run are below, against the plan's budget for one corner.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| lane | 423 | 412 | 454 | 720 |
-| mismatch, seeds 1 to 8 | 1,026 | 981 | 1,070 | 720 |
-| model | 173 | 205 | 187 | 300 |
-| pi | 61 | 59 | 45 | 120 |
-| driver | 2.8 | 2.8 | 2.8 | 60 |
-| timing | 84 | 80 | 82 | |
-| logic, once | 296 | | | 120 |
+| lane | 384 | 367 | 402 | 720 |
+| mismatch, seeds 1 to 8 | 999 | 952 | 1,013 | 720 |
+| model | 188 | 174 | 174 | 300 |
+| pi | 48 | 45 | 70 | 120 |
+| driver | 3.5 | 4.4 | 4.7 | 60 |
+| timing | 77 | 76 | 77 | |
+| logic, once | 313 | | | 120 |
 
 ## Getting started
 
@@ -85,7 +85,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines and its own CPU seconds, about 410 to 450 CPU s at a corner, block runs of seed 1 and training included. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 110 CPU s), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the flag that training ended with, the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` runs the lane, `make cal SEED=1` and the block benches at tt, ss and ff with nominal and with doubled wire loads and writes `doc/wireload.md`, the move of each margin (36 runs, about 20 minutes on 8 cores). `make plots` draws the channel loss and the eyes from a lane run's folder (`LANE=`, `build/lane/tt` by default), and `make datasheet` writes `doc/datasheet.md` from the last sign-off run, the wire-load table and the plots. `make logic` runs the logic bench, `make synth` maps the byte logic onto the slow ASAP7 library with the flow's own synthesis and times it at the slow corner (cells, flip-flops and setup slack, about 4 minutes), and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. Every bench makes its own runs in its own folder, and nothing in the project keeps a cache.
+`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines and its own CPU seconds, about 370 to 400 CPU s at a corner, block runs of seed 1 and training included. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 110 CPU s), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the flag that training ended with, the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` runs the lane, `make cal SEED=1` and the block benches at tt, ss and ff with nominal and with doubled wire loads and writes `doc/wireload.md`, the move of each margin (36 runs, about 20 minutes on 8 cores). `make plots` draws the channel loss and the eyes from a lane run's folder (`LANE=`, `build/lane/tt` by default), and `make datasheet` writes `doc/datasheet.md` from the last sign-off run, the wire-load table and the plots. `make logic` runs the logic bench, `make synth` maps the byte logic onto the slow ASAP7 library with the flow's own synthesis and times it at the slow corner (cells, flip-flops and setup slack, about 4 minutes), and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. Every bench makes its own runs in its own folder, and nothing in the project keeps a cache.
 
 ## Codes in the lane
 

@@ -159,4 +159,4 @@ The mismatch bench (`CORNER=x MISMATCH_JOBS=3 python3 benches/mismatch.py`, seed
 
 The worst skew at ss fell by 0.68 ps, and every corner is under 1.5 ps. At ff it rose by 0.04 ps. There the model itself keeps 0.38 to 1.17 ps of skew after training (model_skew_after_ps of each seed), against 0.21 to 0.95 ps at ss, and slice 3 (interpolator code 7) decides 0.58 to 1.18 ps later than slice 0 in every seed. A skew that the model keeps after training comes from the trained codes and not from the clock path, so look at the skew step of the training before you resize the clock path again. The offset after trim at ss fell from 4.742 to 4.447 mV, and the stretch of 3 mV is still missed there.
 
-The mismatch bench's chain decks then moved to a 1.5 ps step (the mismatch notes, section Time step of the skew decks). In the clean-clone CI sign-off run of 0a76b05, on the same circuits with that step, the worst skew after trim was 0.994 ps at tt (seed 6), 1.365 ps at ss (seed 2) and 1.117 ps at ff (seed 6), and the receiver took 0.149 pJ/bit at tt in the lane, against 0.114 pJ/bit with the 4-fin buffer and 2-fin interpolator units.
+The mismatch bench's chain decks then moved to a 1.5 ps step (the mismatch notes, section Time step of the skew decks). In the clean-clone CI sign-off run of 809b787, on the same circuits with that step, the worst skew after trim was 0.994 ps at tt (seed 6), 1.365 ps at ss (seed 2) and 1.117 ps at ff (seed 6), and the receiver took 0.149 pJ/bit at tt in the lane, against 0.114 pJ/bit with the 4-fin buffer and 2-fin interpolator units.

@@ -137,7 +137,7 @@ covers the offsets.
 No circuit slip was found that moves `training_time` across its limit with a value. In every case tried, a slip that
 lengthened the skew step further made a slice hit a trim limit first, and training stopped with a flag. The row
 catches such slips by their missing value, as `ctle_cal_switch_source` shows. The rows `model_eye_height` and
-`model_eye_width` come from the lane bench, at about 410 to 450 CPU s a corner in the CI run of 0a76b05, and a fault on them
+`model_eye_width` come from the lane bench, at about 370 to 400 CPU s a corner in the CI run of 809b787, and a fault on them
 reruns the lane at three corners after every other bench has ended. No slip was tried against them.
 
 `ctle_cal_switch_gate` is judged on `logic_bench`, the row of the byte logic's self-checking bench, which runs on the
@@ -146,4 +146,4 @@ from the block runs at tt, so the logic trains on a model of the patched CTLE. O
 CPU s of block runs, and the logic bench then failed 19 of its 21 cases (105 CPU s), every normal case with flag
 OFFSET at DQ 0 slice 0. The two cases that expect a flag passed.
 
-In the clean-clone CI sign-off run of 0a76b05 all four faults were caught in 183 s. With `ctle_cal_switch_source` planted, the model bench ended training with flag OFFSET at DQ 0 slice 0 at tt, ss and ff and printed no `training_us` (103 to 130 CPU s a corner).
+In the clean-clone CI sign-off run of 809b787 all four faults were caught in 157 s. With `ctle_cal_switch_source` planted, the model bench ended training with flag OFFSET at DQ 0 slice 0 at tt, ss and ff and printed no `training_us` (102 to 104 CPU s a corner).
