@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Link model bench"""
 
+import csv
 import os
 import sys
 from pathlib import Path
@@ -104,13 +105,22 @@ def main():
 
     # train all eight DQ on the model
     try:
-        from logic_tb.train import train
+        from logic_tb.train import CODE_COLUMNS, train
     except ImportError as error:
         raise ModelBenchError(f"training can't run, logic_tb.train is not importable: {error}") from None
     print("model: training the byte logic on the model", flush=True)
-    result = train(path, folder / "train", seed=1)
+    result = train(path, folder / "train", seed=1, code_trace=True)
     for instant, step in result.get("trace", []):
         print(f"model: {instant:8.3f} us {step}", flush=True)
+
+    # write every DQ's codes through training, flagged or not
+    trace_path = folder / "training_trace.csv"
+    with trace_path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(CODE_COLUMNS)
+        writer.writerows(result["code_trace"])
+    print(f"model: {len(result['code_trace'])} rows of codes during training written to {trace_path}", flush=True)
+
     flag = result.get("flag")
     print(f"model: training ended with flag {flag}" if flag else "model: training ended with no flag", flush=True)
     codes = trained_codes(result)

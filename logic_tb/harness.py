@@ -17,6 +17,7 @@ if str(ROOT) not in sys.path:
 from logic_tb.codes import DQS, SLICES, TRACE_NAMES, bit_shift, flag_text, gray_steps, slice_codes  # noqa: E402
 from logic_tb.dram import Dram  # noqa: E402
 from logic_tb.modes import ModeMonitor  # noqa: E402
+from model.params import dac_signed  # noqa: E402
 
 CORE_PS = 2000
 RX_PS = 500
@@ -65,6 +66,8 @@ class Bench:
         self.core_cycles = 0
         self.release_ps = None
         self.trace = []
+        self.code_trace = [] if case.get("code_trace") else None
+        self.traced_codes = [None] * DQS
         self.step_now = None
         self.offset_codes = None
         self.pi_at_step = {}
@@ -127,12 +130,15 @@ class Bench:
                 self.follow_retry(step, cal)
             if self.scan_watch is not None:
                 self.follow_scan(gray)
-            if step != self.step_now:
+            boundary = step != self.step_now
+            if boundary:
                 if self.step_now == 1:
                     self.offset_codes = [list(c["dac"]) for c in self.codes]
                 self.pi_at_step[TRACE_NAMES.get(step, f"step{step}")] = [c["pi"][0] for c in self.codes]
                 self.trace.append((round(self.now_us(), 4), TRACE_NAMES.get(step, f"step{step}")))
                 self.step_now = step
+            if self.code_trace is not None and not self.ended:
+                self.note_codes(TRACE_NAMES.get(step, f"step{step}"), boundary)
 
             # note every DQ whose common PI code moves within a step
             name = TRACE_NAMES.get(step, f"step{step}")
@@ -144,6 +150,16 @@ class Bench:
             req, sel = value(dut.pattern_req), value(dut.pattern_sel)
             await FallingEdge(dut.clk_core)
             dut.pattern_ack.value = self.dram.handshake(req, sel)
+
+    def note_codes(self, step_name, boundary):
+        """Add a row of (time_us, step, dq, common PI code, four signed DAC codes, four trim codes) for every DQ
+        whose codes moved since its last row, and for every DQ at a step boundary."""
+        instant = round(self.now_us(), 4)
+        for dq, codes in enumerate(self.codes):
+            row = [codes["pi"][0], *(dac_signed(code) for code in codes["dac"]), *codes["trim"]]
+            if boundary or row != self.traced_codes[dq]:
+                self.code_trace.append([instant, step_name, dq, *row])
+                self.traced_codes[dq] = row
 
     def follow_retry(self, step, cal):
         """Codes of a retry at its first core cycle of step 1, when cal_en first rises, and in the last core
@@ -571,6 +587,8 @@ async def train_one(dut, case, rx_ready):
     result["requests"] = bench.dram.requests
     result["pi_at_step"] = bench.pi_at_step
     result["pi_moved"] = bench.pi_moved
+    if bench.code_trace is not None:
+        result["code_trace"] = bench.code_trace
     if result["flag"] is None:
         result["data"] = await bench.data_check()
         if case.get("turnaround"):

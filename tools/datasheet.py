@@ -107,6 +107,23 @@ def pending(path):
     return "\n".join(lines) or "Every row is met."
 
 
+def plot_source(path):
+    """The run that a plot names in its PNG's Source text, as tools/plots.py writes it."""
+    from PIL import Image, UnidentifiedImageError
+
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"the plot is missing: {path}")
+    try:
+        with Image.open(path) as image:
+            source = image.text.get("Source", "").strip()
+    except (OSError, UnidentifiedImageError) as error:
+        raise DatasheetError(f"unreadable plot {path}: {error}") from None
+    if not source:
+        raise DatasheetError(f"{path} names no run; draw it again with tools/plots.py")
+    return source
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "almeye" / "spec"),
@@ -126,6 +143,7 @@ def main():
             "training": figure(rows, "training_time", "us"),
             "energy": figure(rows, "rx_energy", "pJ/bit"),
             "wireload": wireload(ROOT / "doc" / "wireload.md"),
+            "trace_run": plot_source(ROOT / "doc" / "training_trace.png"),
             "pending": pending(ROOT / "signoff" / "pending"),
         }
         text = read(ROOT / "doc" / "datasheet.in.md", "the datasheet source")

@@ -72,9 +72,9 @@ No analog block is drawn, so the layout step of this slice is a rerun with every
 
 ## Plots
 
-![Channel loss](channel_loss.png) ![Slicer-input eye at tt](read_eye.png) ![Write eye at the DRAM pad, tt](write_eye.png) ![Eye scan](eye_scan.png) ![Bathtub](bathtub.png)
+![Channel loss](channel_loss.png) ![Slicer-input eye at tt](read_eye.png) ![Write eye at the DRAM pad, tt](write_eye.png) ![Eye scan](eye_scan.png) ![Bathtub](bathtub.png) ![Training trace of DQ 0](training_trace.png)
 
-The channel loss is from an ac run of the bench channel. The eyes are from the read and write runs of the lane at tt, at the codes that training found on the model of mismatch seed 1 (schematic), and each plot names its run. The eye scan and the bathtub are from the link model at tt without mismatch (`tests/cases/model_params_tt.json`), at the codes that `make scan`'s training found for DQ 0. The bathtub's error rate is an estimate with 1 mV rms of noise at the slicer input and 1 ps rms of random jitter, over a sampling offset common to the four slices. `make plots` (`python3 tools/plots.py`) draws every plot.
+The channel loss is from an ac run of the bench channel. The eyes are from the read and write runs of the lane at tt, at the codes that training found on the model of mismatch seed 1 (schematic), and each plot names its run. The eye scan and the bathtub are from the link model at tt without mismatch (`tests/cases/model_params_tt.json`), at the codes that `make scan`'s training found for DQ 0. The bathtub's error rate is an estimate with 1 mV rms of noise at the slicer input and 1 ps rms of random jitter, over a sampling offset common to the four slices. The training trace follows DQ 0 from reset release to the end of training on the model, with each step shaded. It shows the common PI code, the four signed DAC codes and the four trim codes each time one of them moved, and it is drawn from the training_trace.csv of the run that its title names, {{trace_run}}. `make plots` (`python3 tools/plots.py`) draws the channel loss and the eyes, `--scan` draws the eye scan and the bathtub, and `--trace` with `--trace-name` draws the training trace.
 
 ## What is not met
 
