@@ -12,13 +12,13 @@ C {opin.sym} -700 -140 0 0 {name=p5 lab=outn}
 C {iopin.sym} -700 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -700 -60 0 0 {name=p7 lab=vss}
 T {Loads} -40 -420 0 0 0.2 0.2 {}
-C {res_ideal.sym} 0 -360 0 0 {name=R1 value=250}
+C {res_ideal.sym} 0 -360 0 0 {name=R1 value=240}
 C {lab_pin.sym} 0 -390 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -330 0 0 {name=l2 lab=outn}
-C {res_ideal.sym} 240 -360 0 0 {name=R2 value=250}
+C {res_ideal.sym} 240 -360 0 0 {name=R2 value=240}
 C {lab_pin.sym} 240 -390 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 240 -330 0 0 {name=l4 lab=outp}
-T {250 ohm: 0.17 V drop, 0.53 V common mode at typical} 280 -380 0 0 0.2 0.2 {}
+T {240 ohm: 0.18 V drop, 0.52 V common mode at typical} 280 -380 0 0 0.2 0.2 {}
 T {Input pair} -40 -280 0 0 0.2 0.2 {}
 C {nfet7.sym} -20 -220 0 0 {name=N1 model=nmos_slvt nfin=110}
 C {lab_pin.sym} 0 -250 0 0 {name=l5 lab=outn}
@@ -30,15 +30,15 @@ C {lab_pin.sym} 280 -250 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 240 -220 0 0 {name=l10 lab=vref}
 C {lab_pin.sym} 280 -190 0 0 {name=l11 lab=source_ref}
 C {lab_pin.sym} 280 -220 0 0 {name=l12 lab=vss}
-T {110 fins slvt: 37% of its current left at vref - 200 mV at ss} 320 -240 0 0 0.2 0.2 {}
+T {110 fins slvt: 39% of its current left at vref - 200 mV at ss} 320 -240 0 0 0.2 0.2 {}
 T {Degeneration} -40 -120 0 0 0.2 0.2 {}
-C {res_ideal.sym} 120 -60 0 0 {name=R3 value=270}
+C {res_ideal.sym} 120 -60 0 0 {name=R3 value=260}
 C {lab_pin.sym} 120 -90 0 0 {name=l13 lab=source_dq}
 C {lab_pin.sym} 120 -30 0 0 {name=l14 lab=source_ref}
 C {cap_ideal.sym} 180 -60 0 0 {name=C1 value=240f}
 C {lab_pin.sym} 180 -90 0 0 {name=l15 lab=source_dq}
 C {lab_pin.sym} 180 -30 0 0 {name=l16 lab=source_ref}
-T {270 ohm: 0 dB at DC. 65 ps zero: 5 dB peaking at 8 GHz} 220 -80 0 0 0.2 0.2 {}
+T {260 ohm: -0.4 dB at DC. 62 ps zero: 4.9 dB peaking at 8 GHz} 220 -80 0 0 0.2 0.2 {}
 T {Tails} -40 20 0 0 0.2 0.2 {}
 C {nfet7.sym} -20 80 0 0 {name=N3 model=nmos_slvt nfin=300}
 C {lab_pin.sym} 0 50 0 0 {name=l17 lab=source_dq}
@@ -50,9 +50,9 @@ C {lab_pin.sym} 280 50 0 0 {name=l21 lab=source_ref}
 C {lab_pin.sym} 240 80 0 0 {name=l22 lab=bias}
 C {lab_pin.sym} 280 110 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 280 80 0 0 {name=l24 lab=vss}
-T {300 fins: 0.67 mA each, 0.09 V across at vref - 200 mV at ss} 320 60 0 0 0.2 0.2 {}
+T {300 fins: 0.77 mA each, 0.084 V across at vref - 200 mV at ss} 320 60 0 0 0.2 0.2 {}
 T {Bias reference} 960 -40 0 0 0.2 0.2 {}
-C {res_ideal.sym} 1000 20 0 0 {name=R4 value=7k}
+C {res_ideal.sym} 1000 20 0 0 {name=R4 value=6k}
 C {lab_pin.sym} 1000 -10 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1000 50 0 0 {name=l26 lab=bias}
 C {nfet7.sym} 980 120 0 0 {name=N5 model=nmos_slvt nfin=30}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 1000 90 0 0 {name=l27 lab=bias}
 C {lab_pin.sym} 960 120 0 0 {name=l28 lab=bias}
 C {lab_pin.sym} 1000 150 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 1000 120 0 0 {name=l30 lab=vss}
-T {7 kohm into 30 fins: 67 uA, mirrored 1:10} 1040 100 0 0 0.2 0.2 {}
+T {6 kohm into 30 fins: 77 uA, mirrored 1:10. Keeps the low side linear at ss and -40 C} 1040 100 0 0 0.2 0.2 {}
 T {Calibration switch} -440 180 0 0 0.2 0.2 {}
 C {nfet7.sym} -400 260 0 0 {name=N6 model=nmos_lvt nfin=60}
 C {lab_pin.sym} -380 230 0 0 {name=l31 lab=dq}

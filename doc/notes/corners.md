@@ -141,11 +141,11 @@ The trim's largest step is 1.11 ps at ss_cold, between codes 31 and 32, against 
 
 ### CTLE low side at ss_cold
 
-Over VREF - 200 mV to VREF the CTLE's gain changes by 1.36 dB at ss_cold against 0.59 dB at ss. At VREF - 200 mV an operating point of the CTLE alone at ss_cold puts the dq device's source at 70 mV and its gate-source voltage at 0.228 V against a threshold of 0.238 V, so the device carries 118 uA, 24% of its 499 uA at VREF (37% at ss). The threshold is 17 mV higher than at ss, which is the compression that review finding R11 foresaw at ss, now at the cold end. The read level at ss_cold sits at VREF - 166 mV, where the small-signal gain is down 0.55 dB and the large-signal gain 0.10 dB, so the gain over the pad's own swing stays within 1 dB.
+Over VREF - 200 mV to VREF the CTLE's gain changes by 1.36 dB at ss_cold against 0.59 dB at ss. At VREF - 200 mV an operating point of the CTLE alone at ss_cold puts the dq device's source at 70 mV and its gate-source voltage at 0.228 V against a threshold of 0.238 V, so the device carries 118 uA, 24% of its 499 uA at VREF (37% at ss). The threshold is 17 mV higher than at ss, which is the compression that review finding R11 foresaw at ss, now at the cold end. The read level at ss_cold sits at VREF - 166 mV, where the small-signal gain is down 0.55 dB and the large-signal gain 0.10 dB, so the gain over the pad's own swing stays within 1 dB. The CTLE now runs 15 % more tail current with 240 ohm loads and 260 ohm degeneration, and its low side at ss_cold changes by 0.74 dB (front-end notes, section Attempts on the open rows).
 
 ## Rows kept
 
-`signoff/crossed.toml` holds the mended case, the clock trim's largest step at ss_cold (row trim_step_cold, at most 1 ps), with the clock trim bench at that corner only, which costs about 250 CPU seconds. The offset DAC's step at ff_hot and the CTLE's low side at ss_cold miss plan budgets with no circuit change, so they stand in the project's pending list (crossed_dac_step, crossed_ctle_low_side) instead of as rows. The DAC's reach at ss_cold (37.0 mV against the 36 mV trim range) and the slicer's resolve time at ss_rc_low (68.1 ps against 75 ps) came within 10% of their limits. They are not rows, because the trim range is read on transistors with mismatch by the mismatch bench at the locked corners.
+`signoff/crossed.toml` holds the mended case, the clock trim's largest step at ss_cold (row trim_step_cold, at most 1 ps), with the clock trim bench at that corner only, which costs about 250 CPU seconds. The offset DAC's step at ff_hot misses a plan budget with no circuit change, so it stands in the project's pending list (crossed_dac_step) instead of as a row. The CTLE's low side at ss_cold missed too until the CTLE's bias was changed, and it is now within the plan's 1 dB on the front-end bench. The DAC's reach at ss_cold (37.0 mV against the 36 mV trim range) and the slicer's resolve time at ss_rc_low (68.1 ps against 75 ps) came within 10% of their limits. They are not rows, because the trim range is read on transistors with mismatch by the mismatch bench at the locked corners.
 
 The corners ff_hot, ss_rc_low and ff_rc_high are not in the configuration, so run a bench there with a header of your own, as shown above.
 
