@@ -470,22 +470,27 @@ def settled_value(waves, node, deck, n, segment):
 def check_windows(waves, deck, level):
     """Every window must open EARLIEST_WINDOW after its slice's clock edge, and the slice's decision must
     hold through it."""
-    time_axis = waves["time"]
     for n in range(SLICES):
         for segment in deck.segments:
-            variables = {"instant": ("rise", "fall"), "offset": ("level",)}.get(segment.kind, ())
-            for variable in variables:
-                for cycle in segment.decisions(variable):
-                    start = deck.decision_time(n, cycle) + WINDOW_START[deck.kind]
-                    edge = clock_edge(waves, n, deck, cycle, level)
-                    if start - edge < EARLIEST_WINDOW:
-                        raise MismatchBenchError(f"seed {deck.seed} slice {n}: a window opens "
-                                                 f"{(start - edge) * 1e12:.1f} ps after the clock edge of cycle "
-                                                 f"{cycle}, under {EARLIEST_WINDOW * 1e12:.0f} ps")
-                    held = np.interp([start, start + WINDOW], time_axis, waves[f"q{n}"])
-                    if np.any(np.abs(held - level) < RESOLVED * 2 * level) or (held[0] > level) != (held[1] > level):
-                        raise UnresolvedError(f"seed {deck.seed} slice {n}: the decision of cycle {cycle} in "
-                                              f"{segment.kind} {segment.name} is not held through its window")
+            check_window(waves, deck, n, segment, level)
+
+
+def check_window(waves, deck, n, segment, level):
+    """The windows of slice n in one segment, as check_windows."""
+    time_axis = waves["time"]
+    variables = {"instant": ("rise", "fall"), "offset": ("level",)}.get(segment.kind, ())
+    for variable in variables:
+        for cycle in segment.decisions(variable):
+            start = deck.decision_time(n, cycle) + WINDOW_START[deck.kind]
+            edge = clock_edge(waves, n, deck, cycle, level)
+            if start - edge < EARLIEST_WINDOW:
+                raise MismatchBenchError(f"seed {deck.seed} slice {n}: a window opens "
+                                         f"{(start - edge) * 1e12:.1f} ps after the clock edge of cycle "
+                                         f"{cycle}, under {EARLIEST_WINDOW * 1e12:.0f} ps")
+            held = np.interp([start, start + WINDOW], time_axis, waves[f"q{n}"])
+            if np.any(np.abs(held - level) < RESOLVED * 2 * level) or (held[0] > level) != (held[1] > level):
+                raise UnresolvedError(f"seed {deck.seed} slice {n}: the decision of cycle {cycle} in "
+                                      f"{segment.kind} {segment.name} is not held through its window")
 
 
 def clock_edge(waves, n, deck, cycle, level):
@@ -523,17 +528,22 @@ def read_chain(waves, deck, vdd, vddq):
         for segment in deck.segments:
             figures.clocks[segment.name] = clock_edge(waves, n, deck, segment.last, vdd / 2) - \
                 deck.decision_time(n, segment.last)
-            figures.instants[segment.name] = {}
-            for variable in ("rise", "fall"):
-                node = f"{variable}{n}_{segment.name}"
-                start = deck.guesses[segment.name][n][variable]
-                value = settled_value(waves, node, deck, n, segment) * 1e-9
-                if not bracketed(start, value, segment.steps):
-                    raise ReachError(f"seed {deck.seed} slice {n}: the {variable} instant search at {segment.name} "
-                                     f"ran to the end of its reach, {(value - start) * 1e12:+.2f} ps from its start")
-                figures.instants[segment.name][variable] = deck.clock[n] + value + \
-                    pad_delay(waves, deck, n, segment, variable, vddq)
+            figures.instants[segment.name] = slice_instants(waves, deck, n, segment, vddq)
     return found
+
+
+def slice_instants(waves, deck, n, segment, vddq):
+    """Slice n's rising and falling edge instants at the pad in one segment, as deck times."""
+    instants = {}
+    for variable in ("rise", "fall"):
+        node = f"{variable}{n}_{segment.name}"
+        start = deck.guesses[segment.name][n][variable]
+        value = settled_value(waves, node, deck, n, segment) * 1e-9
+        if not bracketed(start, value, segment.steps):
+            raise ReachError(f"seed {deck.seed} slice {n}: the {variable} instant search at {segment.name} "
+                             f"ran to the end of its reach, {(value - start) * 1e12:+.2f} ps from its start")
+        instants[variable] = deck.clock[n] + value + pad_delay(waves, deck, n, segment, variable, vddq)
+    return instants
 
 
 def pad_delay(waves, deck, n, segment, variable, vddq):
@@ -553,18 +563,18 @@ def pad_delay(waves, deck, n, segment, variable, vddq):
 def read_offsets(waves, deck, transfer, vdd):
     """Each slice's thresholds at the slicer input against the reference, by segment."""
     check_windows(waves, deck, vdd / 2)
-    found = []
-    for n in range(SLICES):
-        thresholds = {}
-        for segment in deck.segments:
-            start = deck.guesses[segment.name][n]
-            value = settled_value(waves, f"level{n}_{segment.name}", deck, n, segment)
-            if not bracketed(start, value, segment.steps):
-                raise ReachError(f"seed {deck.seed} slice {n}: the threshold search at {segment.name} ran "
-                                 f"to the end of its reach, {(value - start) * 1e3:+.2f} mV from its start")
-            thresholds[segment.name] = transfer.output(value)
-        found.append(thresholds)
-    return found
+    return [{segment.name: slice_threshold(waves, deck, n, segment, transfer) for segment in deck.segments}
+            for n in range(SLICES)]
+
+
+def slice_threshold(waves, deck, n, segment, transfer):
+    """Slice n's threshold at the slicer input against the reference in one segment."""
+    start = deck.guesses[segment.name][n]
+    value = settled_value(waves, f"level{n}_{segment.name}", deck, n, segment)
+    if not bracketed(start, value, segment.steps):
+        raise ReachError(f"seed {deck.seed} slice {n}: the threshold search at {segment.name} ran "
+                         f"to the end of its reach, {(value - start) * 1e3:+.2f} mV from its start")
+    return transfer.output(value)
 
 
 def seed_figures(found):

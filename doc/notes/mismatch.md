@@ -158,3 +158,52 @@ At ss the transistors' instants came 0.1 to 4.9 ps before the searches' start po
 ### A range search that ended on its threshold at ss
 
 The first sign-off run of the shortened bench stopped at ss with "seed 3 slice 0: the decision of cycle 18 in offset bottom is not held through its window". The search at DAC code -31 had come within its last step (0.25 mV) of the slice's threshold, and at ss the slicer did not resolve that overdrive within the window. A second run with the deck's end moved back to two cycles after its last decisions stopped in the same place, so the end of the deck was not the cause. The two cycles stay. A decision that is not held through its window now runs the deck again with every first step doubled, as a search that runs out of reach does, because the wider steps take another path to the same resolution.
+
+## Calibration code sweep
+
+`make cal-sweep` runs `tools/cal_sweep.py`, which shows what the bench at the trained codes can't. For every corner and seed it measures each slice's threshold at all 64 DAC codes and its sampling instant at all 64 trim codes on transistors with the seed's draw, with the interpolators at their trained codes, and sets the best code of the sweep beside the code that training found. You can run a subset with `--corner` and `--seed`. Each corner makes its own block runs and trains its seeds in one byte as this bench does, and writes one result a seed under `build/cal_sweep/`. The table step (`--table`) writes the generated Calibration code sweep table into `doc/` from results of one tree only, and a missing or garbled result stops it. A run that fails, a code with no decision and a trained code more than one code from the sweep's best are each a row of that table.
+
+The sweep reuses this bench's decks and searches. For each seed an anchor chain deck searches the instants at the trained codes and with the trim at 0 and at 63, and this bench's offset deck searches the thresholds at the trained codes and at +31 and -31, all from the model's starts with the bench's first steps. Their misses against the model, interpolated along the codes, correct the start of every sweep search. The sweep decks then take eight codes each, one segment a code, and the four slices search together.
+
+| Deck | Codes | Search steps | Cycles a code |
+|---|---|---|---|
+| Trim sweep, a chain deck at 1.5 ps | 8 trim codes, the DAC and interpolator at their trained codes | 0.375 and 0.1875 ps | 4 |
+| DAC sweep, an offset deck at 3 ps | 8 DAC codes, the trim at its trained code | 2 mV halving to 0.125 mV | 5 |
+
+A code whose search runs out of reach, or whose decision is not held through its window, is searched again from where it stopped with every step doubled, up to twice, and is then a failure. An instant is counted against the centre of the four slices' instants at their trained codes in the anchor deck.
+
+### What the sweep found
+
+Seed 1 has been run at tt, ss and ff with `python3 tools/cal_sweep.py --seed 1 --jobs 3 --no-table`, and the table written with `python3 tools/cal_sweep.py --table --seed 1`, on the tree of commit 7e0ceaa with the sweep's changes. No run failed and every code gave a decision.
+
+| Corner | Worst offset at the trained codes, mV | At the sweep's best codes, mV | Skew at the trained codes, ps | At the best codes, ps | Largest DAC step, mV | Smallest DAC reach, mV | Largest trim step, ps | Smallest trim reach, ps |
+|---|---|---|---|---|---|---|---|---|
+| tt | +1.56 | +0.64 | 0.52 | 0.23 | 3.50 | 50.6 | 0.92 | 15.2 |
+| ss | +3.85 | -0.84 | 0.24 | 0.24 | 3.22 | 47.9 | 0.99 | 11.1 |
+| ff | +0.92 | +0.65 | 0.87 | 0.34 | 3.50 | 52.7 | 0.67 | 9.2 |
+
+Every trained trim code lies within one code of the sweep's best. The best codes would take the skew from 0.52 to 0.23 ps at tt and from 0.87 to 0.34 ps at ff, and at ss training found them. The trim steps about 0.50 ps a code at tt and ss and 0.35 ps at ff, and rises monotonically at tt and ff. At ss its instants fall back by up to 0.26 ps between codes 55 and 59, which is within the searches' grid, so you can't tell monotonicity there from this sweep.
+
+At ss three slices trained to DAC codes two from the sweep's best. Slice 0 trained to +0 and sits at +3.85 mV, where -2 gives +0.30 mV, and slices 1 and 2 trained to +3 where +1 gives -0.73 and -0.84 mV. The best codes at ss are those of tt and ff (-2, +1, +1 and -0), and all four slices sit 2.5 to 3.9 mV high at their trained codes, so the offset that training leaves at ss is common to the slices and not a limit of the DAC. The cal-mode line also sits 1.92 mV above VREF at ss. Whether the two are linked has not been run.
+
+The DAC steps 1.55 to 1.76 mV a code on average and reaches at least 47.9 mV each side of +0. The table's largest steps (up to 3.50 mV) and its steps down (up to 1.84 mV, ff, slice 3, +15 to +16, which make 7 of the 12 transfers non-monotonic) are not the DAC's own, because a code's threshold depends on the deck that reads it (see the design failures below). The same code searched in the anchor deck and in the sweep agreed within 0.66 mV at the trained codes.
+
+The sweep reads the DAC's ends up to 3.5 mV further out than this bench's offset deck does (slice 3 at +31, at every corner). In that deck the searches at +31 and -31 follow the trained code's with a jump of about 50 mV at the slicer input, where in the sweep the level moves one code at a time. `offset_range_mv` may therefore be low by up to that much. The cause was not isolated. The instants at the trained codes and at trim 0 and 63 agreed with the anchor deck's within 0.37 ps.
+
+### Cost
+
+| Corner | CPU s for seed 1 | Projected CPU s for seeds 1 to 8 |
+|---|---|---|
+| tt | 2,152 | about 16,500 |
+| ss | 2,333 | about 18,000 |
+| ff | 2,278 | about 17,500 |
+
+The three corners ran at once, one job each, in 48 minutes of wall time on a shared machine. A seed's trim sweep decks take about 70% of its time. Every trim code needs a rising and a falling edge search of at least two steps, so the floor is 256 chain deck cycles a seed, about 1,100 to 1,300 CPU s. The full sweep would take about 52,000 CPU s, close to 5 hours on 3 cores, against the 60 minutes asked for. With the chain decks at a 3 ps largest step, seed 1 at tt took 1,235 CPU s in place of 2,152, moved instants by up to 0.35 ps (0.15 ps rms), took the skew at the trained codes from 0.52 to 0.69 ps and moved one best code by one. Even then the full sweep would take about 2.6 hours on 3 cores, so no search resolution brings it to 60 minutes without fewer trim codes on transistors.
+
+### Design failures of the sweep
+
+The first DAC sweep started every search with a 1 mV step from the model's DAC table corrected at three codes. The model carries slice 0's table without mismatch, so the starts missed by up to 4 mV, and seed 1 at tt needed five more DAC decks for the codes that had run out of reach. The searches now start with a 2 mV step. At tt ten of slice 3's codes from +15 up still ran again, because its anchor at +31 is the one that the offset deck read 3.5 mV short.
+
+The trim searches start from the model's trim table, corrected at codes 0, the trained code and 63. At ss the table bends away from that line near codes 8 to 15 and from code 36 up, and 64 trim searches ran out of their 0.47 ps reach and ran again in three decks with doubled steps, all of which gave a decision. These decks took about a quarter of the corner's wall time at ss. They were left as they are, because a wider first step would cost every code two more cycles.
+
+A code's threshold depends on the deck that reads it, and this is not fixed. Seed 1 at tt was swept again with five DAC codes a deck in place of eight, everything else alike, and single codes moved by up to 2.9 mV (0.33 to 0.46 mV rms a slice). Slice 3's largest step went from 3.50 to 5.20 mV and its step from +15 to +16 from +0.08 to -2.77 mV, while many codes gave the same figure in both runs. Five of the six codes that moved by more than 1 mV came first in a deck in one of the two runs. A rerun of the same decks gave the same figures to the last digit, so the dependence is on the deck, not on chance. Six warm-up cycles in place of two, with eight codes a deck, moved no code by more than 0.73 mV, so a deck's first code is not short of warm-up. The likely cause is the code change itself, which comes 50 ps before the first decision of the next code and often changes several bits at once (from +15 to +16 all five). With one more cycle between codes and five codes a deck, the largest move against the sweep of eight codes a deck fell to 1.24 mV (0.14 to 0.31 mV rms a slice), and slice 3's largest step to 2.48 mV with no step down beyond 0.14 mV. The fix is that cycle after every DAC code change, which costs about a fifth more in the DAC decks. It is not in the sweep yet, and until it is, you should not read the sweep's DAC steps and monotonicity as the DAC's. The short ends of this bench's offset deck, where the DAC jumps from the trained code to +31 and then to -31, may have the same cause. The trim's instants do not show it to the same degree, since the anchor deck and the sweep agreed within 0.37 ps.
