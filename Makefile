@@ -12,7 +12,7 @@ CELLS := rx_odt ctle strongarm offset_dac pi clkbuf_trim rx_retime rx_demux2 \
          tx_clkdiv tx_retime2 tx_mux4 pod_predriver pod_leg
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane corners pi driver model logic synth model-params test signoff pending \
+.PHONY: all netlists lane corners pi driver model logic synth flow model-params test signoff pending \
         cal scan wireload plots datasheet cal-sweep clean
 
 all: netlists
@@ -44,6 +44,10 @@ logic:
 # large modules and counts cells by module)
 synth:
 	$(PYTHON) tools/synth.py $(if $(filter 1,$(SYNTH_HIERARCHICAL)),--hierarchical)
+
+# the byte logic through the stock OpenROAD flow, one DQ hardened and placed eight times (build/flow)
+flow:
+	$(PYTHON) benches/flow.py
 
 # the logic bench's model parameters, from block runs at tt; rerun after a circuit change
 model-params: netlists
@@ -83,9 +87,11 @@ plots:
 datasheet:
 	$(PYTHON) tools/datasheet.py
 
-# targets of the specification that are not built yet
-cal-sweep:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# every DAC and trim code of every slice, seeds 1 to 8 at tt, ss and ff, on transistors against the trained codes
+# (doc/cal_sweep.md); the corners run at once and share CAL_SWEEP_JOBS
+CAL_SWEEP_JOBS ?= 3
+cal-sweep: netlists
+	$(PYTHON) tools/cal_sweep.py --jobs $(CAL_SWEEP_JOBS) --command "make cal-sweep"
 
 clean:
 	rm -rf build

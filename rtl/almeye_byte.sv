@@ -225,11 +225,18 @@ module almeye_byte (
     end
 
     // tx_rst leaves two core cycles after the core reset and holds only the write retiming
-    logic [1:0] tx_release;
+    logic       core_release;
+    logic [3:0] tx_release;
     always_ff @(posedge clk_core or negedge core_rst_n)
-        if (!core_rst_n) tx_release <= 2'b00;
-        else             tx_release <= {tx_release[0], 1'b1};
-    assign tx_rst = {8{~tx_release[1]}};
+        if (!core_rst_n) core_release <= 1'b0;
+        else             core_release <= 1'b1;
+
+    // Release on tx_clk, four of its cycles after the core's first release cycle, which is the same core edge as
+    // before. Released from clk_core, the reset missed recovery at the lanes by the core tree's extra latency.
+    always_ff @(posedge tx_clk or negedge core_rst_n)
+        if (!core_rst_n) tx_release <= 4'b0000;
+        else             tx_release <= {tx_release[2:0], core_release};
+    assign tx_rst = {8{~tx_release[3]}};
 
     // write words
     logic [31:0]  generated;

@@ -18,7 +18,7 @@ module almeye_dq (
     input  logic [5:0]        common,
     input  logic              scan_here,
     input  logic [1:0]        scan_slice,
-    input  logic signed [4:0] scan_offset,
+    input  logic [4:0]        scan_offset,
 
     output logic [23:0]       pi_gray,
     output logic [5:0]        common_now,
@@ -120,7 +120,7 @@ module almeye_dq (
     logic [5:0] pi_now [0:3];
     always @*
         for (int s = 0; s < 4; s++)
-            pi_now[s] = common_now + 6'(16 * s) + ((scan_here && scan_slice == 2'(s)) ? 6'(scan_offset) : 6'd0);
+            pi_now[s] = common_now + 6'(16 * s) + ((scan_here && scan_slice == 2'(s)) ? 6'($signed(scan_offset)) : 6'd0);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

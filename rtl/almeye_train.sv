@@ -141,13 +141,34 @@ module almeye_train (
     logic [5:0] trim [0:31];
     logic [5:0] target [0:7];
 
+    // The library's flip-flops have only an inverted output, so the DAC and trim codes are held inverted and reach
+    // their ports without an inverter
+    logic [5:0] dac_inverse [0:31];
+    logic [5:0] trim_inverse [0:31];
+    always @*
+        for (int i = 0; i < 32; i++) begin
+            dac[i] = ~dac_inverse[i];
+            trim[i] = ~trim_inverse[i];
+        end
+
     // Slice state of the loops of steps 1 and 3. In the final vote, deviation and saved hold the signed vote sums
-    // of the lower and the upper code.
-    logic [31:0]       slice_done, slice_fail, slice_first, slice_up;
+    // of the lower and the upper code. The state turns as a ring by one place every cycle, so its flip-flops
+    // need no enable. A slice pass starts at the slice that reaches place 0 as its figures are ready, because
+    // the passes of steps 1 and 3 do not depend on the order of the slices.
+    logic [31:0]       slice_done, slice_first, slice_up;
     logic [6:0]        slice_deviation [0:31];
     logic signed [6:0] slice_saved [0:31];
+    logic [4:0]        ring_slice;
+    logic              slices_done;
 
-    // DQ state of steps 2 to 6; the centring keeps its left edge in the magnitude register
+    // Odd places of the ring hold their bits inverted, so each place drives the next without an inverter
+    localparam logic [31:0] INVERTED_PLACES = 32'hAAAA_AAAA;
+    assign slices_done = &(slice_done ^ INVERTED_PLACES);
+
+    // DQ state of steps 2 to 6; the centring keeps its left edge in the magnitude register. Apart from the codes,
+    // the moves and the restores, it turns as a ring by one place for every DQ written, so the DQ in the figure
+    // stage is at place 0. A pass cut short by a flag leaves the ring turned, which does no harm, because a
+    // training writes every entry before it reads it.
     logic [7:0]        dq_done, dq_first, dq_later, dq_found, dq_move, dq_restore, centre_right_side;
     logic [5:0]        code_a [0:7];
     logic [6:0]        dq_magnitude [0:7];
@@ -184,6 +205,7 @@ module almeye_train (
     // eye scan
     logic              scan_en;
     logic signed [4:0] scan_target;
+    logic [5:0]        scan_saved;
 
     // evaluation pipeline: one slice or one DQ a cycle
     logic [5:0]  eval_index;
@@ -221,6 +243,17 @@ module almeye_train (
             if (3'(look[2:0] - marker_frame[d]) > spread) spread = 3'(look[2:0] - marker_frame[d]);
     end
 
+    // The spread is registered and compared a cycle later, because both in one cycle miss setup at the slow corner
+    logic [2:0] spread_held, look_held;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            spread_held <= 3'd0;
+            look_held   <= 3'd0;
+        end else begin
+            spread_held <= spread;
+            look_held   <= look[2:0];
+        end
+
     wire start_now = start || (auto_start && !trained_once);
     assign trained = trained_once;
 
@@ -232,6 +265,20 @@ module almeye_train (
             ST_CHECK:                                                             measure_words = check_words;
             default:                                                              measure_words = {8'd0, count_words};
         endcase
+
+    // shared reads of the counts, the trims and the DAC codes
+    logic [2:0]  count_dq, group_dq;
+    logic [4:0]  read_index, issue_index;
+    logic [47:0] dq_counts;
+    logic [5:0]  trim_group [0:3];
+    always @* begin
+        issue_index = slice_stage ? ring_slice + 5'd2 : {2'b00, eval_index[2:0]};
+        count_dq = (stage == ST_SCAN_END) ? scan_index[4:2] : slice_stage ? issue_index[4:2] : issue_index[2:0];
+        dq_counts = counts[48 * count_dq +: 48];
+        group_dq = slice_stage ? figure_index[4:2] : pipe_index[2:0];
+        for (int s = 0; s < 4; s++) trim_group[s] = trim[4 * group_dq + s];
+        read_index = (stage == ST_SCAN) ? scan_index : figure_index;
+    end
 
     // figures of the slice in the pipeline
     logic [11:0]        slice_count;
@@ -248,7 +295,7 @@ module almeye_train (
     end
 
     // figures of the DQ in the pipeline
-    logic signed [14:0] vote_sum, rising_sum, falling_sum;
+    logic signed [14:0] balance;
     logic signed [8:0]  trim_sum;
     logic               pass;
     logic [1:0]         worst;
@@ -256,18 +303,15 @@ module almeye_train (
 
     always @* begin
 
-        // a slice votes late when it decides the slope it assumes
-        rising_sum = 15'sd0;
-        falling_sum = 15'sd0;
+        // A slice votes late when it decides the slope it assumes. The half windows of the rising and the falling
+        // slices cancel in the summed vote, which is the balance or, with the pattern inverted, its negative.
+        balance = 15'sd0;
         for (int s = 0; s < 4; s++)
-            if (RISING[s]) rising_sum = rising_sum + $signed({3'b000, pipe_counts[12 * s +: 12]}) -
-                                        $signed({4'b0000, half});
-            else           falling_sum = falling_sum + $signed({3'b000, pipe_counts[12 * s +: 12]}) -
-                                         $signed({4'b0000, half});
-        vote_sum = invert ? falling_sum - rising_sum : rising_sum - falling_sum;
+            if (RISING[s]) balance = balance + $signed({3'b000, pipe_counts[12 * s +: 12]});
+            else           balance = balance - $signed({3'b000, pipe_counts[12 * s +: 12]});
 
         trim_sum = -9'sd128;
-        for (int s = 0; s < 4; s++) trim_sum = trim_sum + $signed({3'b000, trim[4 * pipe_index[2:0] + s]});
+        for (int s = 0; s < 4; s++) trim_sum = trim_sum + $signed({3'b000, trim_group[s]});
 
         pass = 1'b1;
         worst = 2'd0;
@@ -304,24 +348,23 @@ module almeye_train (
             figure_pass <= 1'b0;
             figure_worst <= 2'd0;
         end else begin
-            figure_valid <= pipe_valid;
+            // A start drops the figures in flight, which would otherwise land on the state of the new step 1
+            figure_valid <= pipe_valid && !start_now;
             figure_index <= pipe_index;
-            if (slice_stage) begin
-                figure_deviation <= deviation;
-                figure_vote <= vote_clipped;
-                figure_majority <= difference > 0;
-                figure_late <= vote > 0;
-                figure_vote_zero <= vote == 0;
-            end else begin
-                figure_vote_zero <= vote_sum == 0;
-                figure_common_late <= vote_sum > 0;
-                figure_vote_magnitude <= magnitude(vote_sum);
-                figure_trim_magnitude <= magnitude(15'(trim_sum));
-                figure_recentre_up <= trim_sum > 0;
-                figure_recentre_needed <= magnitude(15'(trim_sum)) > {1'b0, trim_per_pi, 1'b0};
-                figure_pass <= pass;
-                figure_worst <= worst;
-            end
+
+            // take the figures of both kinds every cycle, and the pass reads its own kind
+            figure_deviation <= deviation;
+            figure_vote <= vote_clipped;
+            figure_majority <= difference > 0;
+            figure_late <= vote > 0;
+            figure_vote_zero <= slice_stage ? vote == 0 : balance == 0;
+            figure_common_late <= invert ? balance < 0 : balance > 0;
+            figure_vote_magnitude <= magnitude(balance);
+            figure_trim_magnitude <= magnitude(15'(trim_sum));
+            figure_recentre_up <= trim_sum > 0;
+            figure_recentre_needed <= magnitude(15'(trim_sum)) > {1'b0, trim_per_pi, 1'b0};
+            figure_pass <= pass;
+            figure_worst <= worst;
         end
 
     // state of the slice whose figures are ready
@@ -333,26 +376,36 @@ module almeye_train (
     always @* begin
         eval_dq = figure_index[4:2];
         eval_slice = figure_index[1:0];
-        dac_now = dac[figure_index];
-        trim_now = trim[figure_index];
-        saved_now = slice_saved[figure_index];
-        lower_sum = $signed(slice_deviation[figure_index]);
+        dac_now = dac[read_index];
+        trim_now = trim_group[figure_index[1:0]];
+        saved_now = slice_saved[0];
+        lower_sum = $signed(slice_deviation[0]);
         trim_total = {1'b0, trim_now} + {1'b0, saved_now[5:0]};
+    end
+
+    // One adder moves the DAC code, for the scan by the scan's offset and in step 1 toward the majority. On a
+    // reversal the majority points away from the previous move, so the step back is the same sum.
+    logic [5:0] dac_stepped;
+    logic signed [7:0] dac_move;
+    always @* begin
+        if (stage == ST_SCAN) dac_move = 8'(dac_value(scan_en ? scan_saved : dac_now)) + {{3{scan_dac[4]}}, scan_dac};
+        else                  dac_move = 8'(dac_value(dac_now)) + (figure_majority ? 8'sd1 : -8'sd1);
+        dac_stepped = dac_raw(dac_clip(dac_move));
     end
 
     // next state of the slice in the pipeline
     logic [5:0]        next_dac, next_trim;
-    logic              next_done, next_fail, next_first, next_up;
+    logic              next_done, fails_now, next_first, next_up;
     logic [6:0]        next_deviation;
     logic signed [6:0] next_saved;
     always @* begin
         next_dac = dac_now;
         next_trim = trim_now;
-        next_done = slice_done[figure_index];
-        next_fail = slice_fail[figure_index];
-        next_first = slice_first[figure_index];
-        next_up = slice_up[figure_index];
-        next_deviation = slice_deviation[figure_index];
+        next_done = slice_done[0];
+        fails_now = 1'b0;
+        next_first = slice_first[0];
+        next_up = slice_up[0];
+        next_deviation = slice_deviation[0];
         next_saved = saved_now;
         case (stage)
 
@@ -366,17 +419,16 @@ module almeye_train (
                     end
                 end else if (!next_done) begin
                     if (!next_first && figure_majority != next_up) begin
-                        if (figure_deviation > next_deviation)
-                            next_dac = dac_raw(dac_clip(8'(dac_value(dac_now)) + (next_up ? -8'sd1 : 8'sd1)));
+                        if (figure_deviation > next_deviation) next_dac = dac_stepped;
                         next_done = 1'b1;
                     end else if (moves >= {4'd0, track_max}) begin
                         next_done = 1'b1;
-                        next_fail = 1'b1;
+                        fails_now = 1'b1;
                     end else begin
                         next_first = 1'b0;
                         next_up = figure_majority;
                         next_deviation = figure_deviation;
-                        next_dac = dac_raw(dac_clip(8'(dac_value(dac_now)) + (figure_majority ? 8'sd1 : -8'sd1)));
+                        next_dac = dac_stepped;
                     end
                 end
 
@@ -426,7 +478,7 @@ module almeye_train (
                         next_done = 1'b1;
                     end else if (moves >= trim_max || (figure_late && trim_now == 6'd0) || (!figure_late && trim_now == 6'd63)) begin
                         next_done = 1'b1;
-                        next_fail = 1'b1;
+                        fails_now = 1'b1;
                     end else begin
                         next_first = 1'b0;
                         next_up = figure_late;
@@ -435,6 +487,21 @@ module almeye_train (
                     end
                 end
         endcase
+    end
+
+    // The scanned slice's offset code is written into its DAC register and its own code restored when the point
+    // ends, so the DAC outputs need no multiplexer of their own
+    logic       scan_apply, scan_stop, dac_write;
+    logic [4:0] write_index;
+    logic [5:0] write_dac;
+    always @* begin
+        scan_stop = scan_en && state == T_COUNT && words_left == 16'd0 && !counting;
+        scan_apply = (state == T_PREPARE && stage == ST_SCAN) || (scan_en && !scan_stop);
+        dac_write = (figure_valid && slice_stage) || scan_apply || scan_stop;
+        write_index = (scan_apply || scan_stop) ? scan_index : figure_index;
+        if (scan_stop)       write_dac = scan_saved;
+        else if (scan_apply) write_dac = dac_stepped;
+        else                 write_dac = next_dac;
     end
 
     // state of the DQ whose figures are ready
@@ -446,17 +513,34 @@ module almeye_train (
         dq_index = figure_index[2:0];
         target_now = target[dq_index];
         code_now = code_a[dq_index];
-        low_now = centre_low[dq_index];
-        high_now = centre_high[dq_index];
-        left_now = $signed(dq_magnitude[dq_index][5:0]);
-        base = centre_right_side[dq_index] ? 6'sd8 : -6'sd8;
-        common_previous = dq_later[dq_index] ? target_now - 6'd1 : target_now + 6'd1;
-        common_best = (figure_vote_magnitude > dq_magnitude[dq_index]) ? common_previous : target_now;
+        low_now = centre_low[0];
+        high_now = centre_high[0];
+        left_now = $signed(dq_magnitude[0][5:0]);
+        base = centre_right_side[0] ? 6'sd8 : -6'sd8;
+        common_previous = dq_later[0] ? target_now - 6'd1 : target_now + 6'd1;
+        common_best = (figure_vote_magnitude > dq_magnitude[0]) ? common_previous : target_now;
         probe = (low_now + high_now) >>> 1;
-        next_low = (centre_phase[dq_index] == 2'd2) ? (figure_pass ? low_now : probe)
-                                                     : (figure_pass ? probe : low_now);
-        next_high = (centre_phase[dq_index] == 2'd2) ? (figure_pass ? probe : high_now)
-                                                      : (figure_pass ? high_now : probe);
+        next_low = (centre_phase[0] == 2'd2) ? (figure_pass ? low_now : probe)
+                                              : (figure_pass ? probe : low_now);
+        next_high = (centre_phase[0] == 2'd2) ? (figure_pass ? probe : high_now)
+                                               : (figure_pass ? high_now : probe);
+    end
+
+    // One adder moves the common code from the coarse code, to the probes of the centring and halfway back in
+    // the second coarse search
+    logic       narrow;
+    logic [5:0] code_offset, code_moved;
+    always @* begin
+        narrow = next_high - next_low > 6'sd1;
+        if (stage != ST_CENTRE) code_offset = 6'($signed(6'(common_best - code_now)) >>> 1);
+        else
+            case (centre_phase[0])
+                2'd0:    code_offset = figure_pass ? 6'd4 : -6'd8;
+                2'd1:    code_offset = figure_pass ? -6'd12 : 6'd0;
+                default: code_offset = narrow ? 6'((next_low + next_high) >>> 1) :
+                                       (centre_phase[0] == 2'd2) ? 6'(base + 6'sd4) : 6'((left_now + next_low) >>> 1);
+            endcase
+        code_moved = code_now + code_offset;
     end
 
     // next state of the DQ in the pipeline
@@ -469,14 +553,14 @@ module almeye_train (
     always @* begin
         next_target = target_now;
         next_code = code_now;
-        next_dq_done = dq_done[dq_index];
-        next_dq_first = dq_first[dq_index];
-        next_later = dq_later[dq_index];
+        next_dq_done = dq_done[0];
+        next_dq_first = dq_first[0];
+        next_later = dq_later[0];
         next_move = 1'b0;
         next_restore = 1'b0;
-        next_right = centre_right_side[dq_index];
-        next_magnitude = dq_magnitude[dq_index];
-        next_phase = centre_phase[dq_index];
+        next_right = centre_right_side[0];
+        next_magnitude = dq_magnitude[0];
+        next_phase = centre_phase[0];
         next_centre_low = low_now;
         next_centre_high = high_now;
         dq_fail_now = 1'b0;
@@ -490,7 +574,7 @@ module almeye_train (
                         if (stage == ST_COARSE_A) begin
                             next_target = common_best;
                             next_code = common_best;
-                        end else next_target = code_now + 6'($signed(6'(common_best - code_now)) >>> 1);
+                        end else next_target = code_moved;
                         next_dq_done = 1'b1;
                     end else if (moves >= coarse_max) begin
                         next_dq_done = 1'b1;
@@ -530,10 +614,10 @@ module almeye_train (
                                 next_right = 1'b1;
                                 next_centre_low = 6'sd0;
                                 next_centre_high = 6'sd8;
-                                next_target = code_now + 6'd4;
+                                next_target = code_moved;
                                 next_phase = 2'd2;
                             end else begin
-                                next_target = code_now - 6'd8;
+                                next_target = code_moved;
                                 next_phase = 2'd1;
                             end
                         2'd1:
@@ -541,32 +625,32 @@ module almeye_train (
                                 next_right = 1'b0;
                                 next_centre_low = -6'sd16;
                                 next_centre_high = -6'sd8;
-                                next_target = code_now - 6'd12;
+                                next_target = code_moved;
                                 next_phase = 2'd2;
                             end else begin
-                                next_target = code_now;
+                                next_target = code_moved;
                                 next_dq_done = 1'b1;
                                 dq_fail_now = 1'b1;
                             end
                         2'd2:
-                            if (next_high - next_low > 6'sd1) begin
+                            if (narrow) begin
                                 next_centre_low = next_low;
                                 next_centre_high = next_high;
-                                next_target = code_now + 6'((next_low + next_high) >>> 1);
+                                next_target = code_moved;
                             end else begin
                                 next_magnitude = {1'b0, next_high};
                                 next_centre_low = base;
                                 next_centre_high = base + 6'sd8;
-                                next_target = code_now + 6'(base + 6'sd4);
+                                next_target = code_moved;
                                 next_phase = 2'd3;
                             end
                         default:
-                            if (next_high - next_low > 6'sd1) begin
+                            if (narrow) begin
                                 next_centre_low = next_low;
                                 next_centre_high = next_high;
-                                next_target = code_now + 6'((next_low + next_high) >>> 1);
+                                next_target = code_moved;
                             end else begin
-                                next_target = code_now + 6'((left_now + next_low) >>> 1);
+                                next_target = code_moved;
                                 next_dq_done = 1'b1;
                             end
                     endcase
@@ -583,11 +667,10 @@ module almeye_train (
     end
 
     // outputs
-    logic [5:0] scan_code;
     always @* begin
         for (int i = 0; i < 32; i++) begin
             trim_code[6 * i +: 6] = trim[i];
-            dac_code[6 * i +: 6] = (scan_en && scan_index == 5'(i)) ? scan_code : dac[i];
+            dac_code[6 * i +: 6] = dac[i];
         end
         for (int d = 0; d < 8; d++) begin
             common[6 * d +: 6] = target[d];
@@ -607,7 +690,7 @@ module almeye_train (
     logic       fail_now;
     logic [2:0] fail_now_dq, fail_now_slice;
     always @* begin
-        fail_now = figure_valid && (slice_stage ? (next_fail && !slice_fail[figure_index]) : dq_fail_now);
+        fail_now = figure_valid && (slice_stage ? fails_now : dq_fail_now);
         fail_now_dq = slice_stage ? eval_dq : dq_index;
         fail_now_slice = slice_stage ? {1'b0, eval_slice} : dq_fail_slice;
     end
@@ -636,15 +719,15 @@ module almeye_train (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             for (int i = 0; i < 32; i++) begin
-                dac[i] <= 6'd0;
-                trim[i] <= 6'd32;
-                slice_deviation[i] <= 7'd0;
-                slice_saved[i] <= 7'sd0;
+                dac_inverse[i] <= ~6'd0;
+                trim_inverse[i] <= ~6'd32;
+                slice_deviation[i] <= i[0] ? ~7'd0 : 7'd0;
+                slice_saved[i] <= i[0] ? ~7'sd0 : 7'sd0;
             end
-            slice_done <= 32'd0;
-            slice_fail <= 32'd0;
-            slice_first <= 32'd0;
-            slice_up <= 32'd0;
+            slice_done <= INVERTED_PLACES;
+            slice_first <= INVERTED_PLACES;
+            slice_up <= INVERTED_PLACES;
+            ring_slice <= 5'd0;
             for (int d = 0; d < 8; d++) begin
                 code_a[d] <= 6'd0;
                 dq_magnitude[d] <= 7'd0;
@@ -659,37 +742,54 @@ module almeye_train (
             dq_restore <= 8'd0;
             centre_right_side <= 8'd0;
         end else begin
-            if (figure_valid && slice_stage) begin
-                dac[figure_index] <= next_dac;
-                trim[figure_index] <= next_trim;
-                slice_deviation[figure_index] <= next_deviation;
-                slice_saved[figure_index] <= next_saved;
-                slice_done[figure_index] <= next_done;
-                slice_fail[figure_index] <= next_fail;
-                slice_first[figure_index] <= next_first;
-                slice_up[figure_index] <= next_up;
+            if (figure_valid && slice_stage) trim_inverse[figure_index] <= ~next_trim;
+
+            // turn the slice ring, with the new state of the slice at place 0
+            ring_slice <= ring_slice + 5'd1;
+            for (int i = 0; i < 31; i++) begin
+                slice_deviation[i] <= ~slice_deviation[i + 1];
+                slice_saved[i] <= ~slice_saved[i + 1];
             end
+            if (figure_valid && slice_stage) begin
+                slice_deviation[31] <= ~next_deviation;
+                slice_saved[31] <= ~next_saved;
+                slice_done <= ~{next_done, slice_done[31:1]};
+                slice_first <= ~{next_first, slice_first[31:1]};
+                slice_up <= ~{next_up, slice_up[31:1]};
+            end else begin
+                slice_deviation[31] <= ~slice_deviation[0];
+                slice_saved[31] <= ~slice_saved[0];
+                slice_done <= ~{slice_done[0], slice_done[31:1]};
+                slice_first <= ~{slice_first[0], slice_first[31:1]};
+                slice_up <= ~{slice_up[0], slice_up[31:1]};
+            end
+            if (dac_write) dac_inverse[write_index] <= ~write_dac;
             if (figure_valid && !slice_stage) begin
                 code_a[dq_index] <= next_code;
-                dq_magnitude[dq_index] <= next_magnitude;
-                centre_phase[dq_index] <= next_phase;
-                centre_low[dq_index] <= next_centre_low;
-                centre_high[dq_index] <= next_centre_high;
-                dq_done[dq_index] <= next_dq_done;
-                dq_first[dq_index] <= next_dq_first;
-                dq_later[dq_index] <= next_later;
                 dq_move[dq_index] <= next_move;
                 dq_restore[dq_index] <= next_restore;
-                centre_right_side[dq_index] <= next_right;
+                for (int d = 0; d < 7; d++) begin
+                    dq_magnitude[d] <= dq_magnitude[d + 1];
+                    centre_phase[d] <= centre_phase[d + 1];
+                    centre_low[d] <= centre_low[d + 1];
+                    centre_high[d] <= centre_high[d + 1];
+                end
+                dq_magnitude[7] <= next_magnitude;
+                centre_phase[7] <= next_phase;
+                centre_low[7] <= next_centre_low;
+                centre_high[7] <= next_centre_high;
+                dq_done <= {next_dq_done, dq_done[7:1]};
+                dq_first <= {next_dq_first, dq_first[7:1]};
+                dq_later <= {next_later, dq_later[7:1]};
+                centre_right_side <= {next_right, centre_right_side[7:1]};
             end
 
             // start of a sub-step
             if (state == T_STAGE)
                 case (stage)
                     ST_OFFSET, ST_TRIM_A, ST_TRIM_B: begin
-                        slice_done <= 32'd0;
-                        slice_fail <= 32'd0;
-                        slice_first <= 32'hFFFF_FFFF;
+                        slice_done <= INVERTED_PLACES;
+                        slice_first <= ~INVERTED_PLACES;
                         if (stage == ST_TRIM_B)
                             for (int d = 0; d < 8; d++) code_a[d] <= target[d];
                     end
@@ -710,8 +810,8 @@ module almeye_train (
             // a start trains from step 1 with every code at its reset value
             if (start_now)
                 for (int i = 0; i < 32; i++) begin
-                    dac[i] <= 6'd0;
-                    trim[i] <= 6'd32;
+                    dac_inverse[i] <= ~6'd0;
+                    trim_inverse[i] <= ~6'd32;
                 end
         end
 
@@ -758,7 +858,7 @@ module almeye_train (
             scan_offset <= 5'sd0;
             scan_index <= 5'd0;
             scan_result <= 17'd0;
-            scan_code <= 6'd0;
+            scan_saved <= 6'd0;
             eval_index <= 6'd0;
             pipe_valid <= 1'b0;
             pipe_index <= 5'd0;
@@ -777,9 +877,11 @@ module almeye_train (
             frame <= frame + 3'd1;
             timer <= timer + 16'd1;
 
-            // the scanned slice's DAC code, ready before the point applies it
-            scan_code <= dac_raw(dac_clip(8'(dac_value(dac[scan_index])) + {{3{scan_dac[4]}}, scan_dac}));
+            // keep the scanned slice's own DAC code while the scan holds its place
+            if (!scan_en) scan_saved <= dac_now;
             pipe_valid <= 1'b0;
+            pipe_index <= issue_index;
+            pipe_counts <= dq_counts;
             count_start <= 1'b0;
             counting <= 1'b0;
             if (busy && train_time != 16'hFFFF) train_time <= train_time + 16'd1;
@@ -825,7 +927,7 @@ module almeye_train (
                         pattern_now <= pattern_of(stage);
                         timer <= 16'd0;
                         if (stage == ST_SCAN_END) begin
-                            scan_result <= {1'b1, 4'd0, counts[48 * scan_index[4:2] + 12 * scan_index[1:0] +: 12]};
+                            scan_result <= {1'b1, 4'd0, dq_counts[12 * scan_index[1:0] +: 12]};
                             stage <= 4'd0;
                             state <= T_IDLE;
                         end else state <= (stage == ST_END) ? T_DONE : T_PREPARE;
@@ -926,8 +1028,6 @@ module almeye_train (
                 T_EVAL:
                     if (eval_index != (slice_stage ? 6'd32 : 6'd8)) begin
                         pipe_valid <= 1'b1;
-                        pipe_index <= slice_stage ? eval_index[4:0] : {2'b00, eval_index[2:0]};
-                        pipe_counts <= counts[48 * (slice_stage ? eval_index[4:2] : eval_index[2:0]) +: 48];
                         eval_index <= eval_index + 6'd1;
                     end else if (!pipe_valid && !figure_valid) begin
                         eval_index <= 6'd0;
@@ -942,14 +1042,14 @@ module almeye_train (
                             if (!tracking) begin
                                 if (sar_bit == 3'd0) tracking <= 1'b1;
                                 else sar_bit <= sar_bit - 3'd1;
-                            end else if (&slice_done) begin
+                            end else if (slices_done) begin
                                 line_mode <= LINE_OFF;
                                 if (cal_on) state <= T_NEXT;
                                 else end_stage();
                             end else moves <= moves + 8'd1;
                         ST_TRIM_A, ST_TRIM_B: begin
                             moves <= moves + 8'd1;
-                            if (&slice_done) end_stage();
+                            if (slices_done) end_stage();
                         end
                         ST_RECENTRE:
                             case (recentre_phase)
@@ -966,7 +1066,7 @@ module almeye_train (
                                     end
                                 default: begin
                                     moves <= moves + 8'd1;
-                                    if (&slice_done) begin
+                                    if (slices_done) begin
                                         if (fail_seen) end_stage();
                                         else begin
                                             recentre_phase <= 2'd0;
@@ -1031,10 +1131,10 @@ module almeye_train (
                 // Delay every DQ to the latest marker, taken the short way round the eight-word frame. A spread of
                 // four words or more could be read either way round the frame, so it ends training with flag ALIGN.
                 T_LATEST:
-                    if (look != 4'd8) begin
-                        if (spread < latest_spread) begin
-                            latest <= look[2:0];
-                            latest_spread <= spread;
+                    if (look != 4'd9) begin
+                        if (look != 4'd0 && spread_held < latest_spread) begin
+                            latest <= look_held;
+                            latest_spread <= spread_held;
                         end
                         look <= look + 4'd1;
                     end else if (latest_spread[2]) raise_flag(FLAG_ALIGN, 4'd15, 3'd7);

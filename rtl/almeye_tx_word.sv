@@ -27,7 +27,7 @@ module almeye_tx_word (
             seen      <= 1'b0;
             seen_last <= 1'b0;
             quarter   <= 2'd0;
-            idle      <= 3'd4;
+            idle      <= 3'd3;
             tx_data   <= 8'hFF;
         end else begin
             seen      <= toggle;

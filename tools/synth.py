@@ -24,7 +24,7 @@ FLOW_VARIABLES = [
     "ABC_LOAD_IN_FF", "ABC_CLOCK_PERIOD_IN_PS", "ADDER_MAP_FILE", "LATCH_MAP_FILE", "CLKGATE_MAP_FILE",
     "DFF_LIB_FILE", "DFF_MAP_FILE", "TIEHI_CELL_AND_PORT", "TIELO_CELL_AND_PORT", "MIN_BUF_CELL_AND_PORTS",
     "SYNTH_INSBUF", "SYNTH_ARGS", "SYNTH_OPERATIONS_ARGS", "SYNTH_HIERARCHICAL", "SYNTH_MINIMUM_KEEP_SIZE",
-    "SYNTH_WRAPPED_OPERATORS", "SWAP_ARITH_OPERATORS",
+    "SYNTH_WRAPPED_OPERATORS", "SWAP_ARITH_OPERATORS", "ADDITIONAL_LIBS",
 ]
 TIME_UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 
@@ -472,7 +472,8 @@ def main():
     if flow["SYNTH_WRAPPED_OPERATORS"] or flow["SWAP_ARITH_OPERATORS"] or flow["DFF_LIB_FILE"] or \
             flow["DFF_MAP_FILE"]:
         fail("the flow config asks for wrapped operators or its own flip-flop map, which this script does not run")
-    libs = [Path(path) for path in flow["LIB_FILES"]]
+    # The flow's extra Liberty is the hardened DQ's timing model, which a flat synthesis does not use
+    libs = [Path(path) for path in flow["LIB_FILES"] if path not in flow["ADDITIONAL_LIBS"]]
     needed = libs + [Path(flow[name][0]) for name in ("ADDER_MAP_FILE", "LATCH_MAP_FILE")]
     needed += [Path(path) for path in flow["CLKGATE_MAP_FILE"]]
     absent = [str(path) for path in needed if not path.is_file()]

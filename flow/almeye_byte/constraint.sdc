@@ -28,7 +28,7 @@ set core_inputs [get_ports {psel penable pwrite paddr* pwdata* pattern_ack wr_wo
 set_input_delay -clock clk_core [expr $core_period * $io_pct] $core_inputs
 set core_outputs {}
 foreach port [all_outputs] {
-    if {![string match tx_data* [get_full_name $port]]} {
+    if {![regexp {^tx_(data|rst)} [get_full_name $port]]} {
         lappend core_outputs $port
     }
 }
@@ -43,11 +43,14 @@ set_false_path -hold -from [get_ports rst_n]
 for {set bit 0} {$bit < 64} {incr bit} {
     set_input_delay -clock rx_clk[expr $bit / 8] [expr $lane_period * $io_pct] [get_ports "rx_data\[$bit\]"]
 }
-set_output_delay -clock tx_clk [expr $lane_period * $io_pct] [get_ports tx_data*]
+set_output_delay -clock tx_clk [expr $lane_period * $io_pct] [get_ports {tx_data* tx_rst*}]
 
 # Each receive clock is mesochronous to the core and crosses through a Gray-coded FIFO, so the crossing keeps a
 # one-period bound and no hold check. tx_clk shares the core's divider and is timed as a synchronous clock.
+# The receive reset enters each DQ's own reset synchroniser, so like rst_n it is bounded to one core period.
 foreach rx $rx_clocks {
+    set_max_delay $core_period -ignore_clock_latency -from [get_clocks clk_core] -through [get_pins {dq*/rx_rst}] \
+        -to [get_clocks $rx]
     set_max_delay $lane_period -ignore_clock_latency -from [get_clocks $rx] -to [get_clocks clk_core]
     set_max_delay $lane_period -ignore_clock_latency -from [get_clocks clk_core] -to [get_clocks $rx]
     set_false_path -hold -from [get_clocks $rx] -to [get_clocks clk_core]

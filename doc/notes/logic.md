@@ -45,6 +45,28 @@ The clean cases trained in 3.37 to 4.37 us before and train in 3.46 to 4.72 us n
 
 The byte is still more than five times the 10,000 cells of the plan. Before the last two cuts a DQ had 6,316 cells, and a scratch copy of it without the error counts (and so without the checker) gave 5,131, so counting errors cost about 1,190 then. The FIFO and 1:4 stage take 873 and the flip-flops 766, many of them with a multiplexer in front because the library has no enable flip-flop. The eight DQ make 46,768 of the byte's 51,490 cells. Each DQ keeps its own engine because the steps run on all eight DQ at once, and a per-DQ receive path alone (FIFO, slip window and word delay, about 340 flip-flops) is about 2,700 flip-flops in the byte. Reaching the plan's figure needs one calibration engine shared by several DQ, which multiplies the time of each step by the number of DQ that share it.
 
+### The evaluation engine
+
+The engine of the shared evaluation (`rtl/almeye_train.sv`) was cut by 39% with no change in any result of the logic bench. The counts come from `make synth SYNTH_HIERARCHICAL=1` (cells of the module with its submodules, flip-flops from its stat) and from `make synth` for the flat byte.
+
+| Synthesis | Cells before | Flip-flops before | Cells after | Flip-flops after |
+|---|---|---|---|---|
+| almeye_train, hierarchical | 16,039 | 1,677 | 9,759 | 1,650 |
+| almeye_byte, hierarchical | 45,873 | 6,004 | 39,522 | 5,977 |
+| almeye_byte, flat | 45,205 | 5,997 | 38,602 | 5,970 |
+
+* The state of the slice loops (deviation, saved, done, first and up) is a ring that turns one place every cycle, so it needs no 32:1 read and no write enable. A slice pass starts at whichever slice reaches place 0 when its figures are ready, which is allowed because no slice's next state depends on another's. Within a pass the DAC and trim codes therefore change in a rotated order, and every code has its final value when the pass ends, as before.
+* The DQ state of steps 2 to 6, apart from the codes, the moves and the restores, is a ring that turns once for every DQ written.
+* The scan writes its offset code into the scanned slice's DAC register and restores the slice's own code when the point ends, so the 32 DAC outputs lost their multiplexers. The scan and step 1 share one DAC adder.
+* The DAC codes, the trims and the counts each have one read shared by the slice passes, the DQ passes and the scan.
+* A slice's failure is noticed when it happens, so the failed flag of every slice is gone. A failed slice is always done, and no failed slice is restarted before the flag ends training.
+* The summed vote of step 2 adds the counts without the half windows, which cancel. The probes of the centring and the halfway code of step 2 share one adder.
+* The DAC and trim codes and the odd places of the slice ring are held inverted, because the library's flip-flop has only an inverted output. This saves an inverter on most of those bits.
+* The pipeline and figure registers load every cycle, because only figures with a valid flag are used.
+* A start drops the figures in flight. Before, the last figure of a pass cut short by a start was written a cycle later under step 1, which could leave one slice's DAC code off zero when step 1 began.
+
+Every engine path meets setup at the slow corner with 0.26 ns to spare (it was -0.02 ns). The worst path of the byte, from `tx_release` to `tx_rst`, is outside the engine and stays at -0.09 ns.
+
 ## Testbench failures
 
 | What failed | Cause | Fix |
