@@ -144,6 +144,7 @@ def main():
             "energy": figure(rows, "rx_energy", "pJ/bit"),
             "wireload": wireload(ROOT / "doc" / "wireload.md"),
             "trace_run": plot_source(ROOT / "doc" / "training_trace.png"),
+            "layout_run": plot_source(ROOT / "doc" / "flow_layout.png"),
             "pending": pending(ROOT / "signoff" / "pending"),
         }
         text = read(ROOT / "doc" / "datasheet.in.md", "the datasheet source")

@@ -268,6 +268,21 @@ def training_trace(folder, out, run_name, dq=0):
     print(f"plots: {Path(out).name} from {len(time)} rows of DQ {dq}, {time[-1]:.3f} us")
 
 
+def layout(folder, out, run_name):
+    """The routed byte that the flow bench drew, titled with its run."""
+    source = Path(folder) / "layout.png"
+    if not source.is_file():
+        raise FileNotFoundError(f"no layout.png in {folder}")
+    image = plt.imread(source)
+    figure, axes = plt.subplots(figsize=(6, 6.4), dpi=120)
+    axes.imshow(image)
+    axes.set_axis_off()
+    axes.set_title(f"Routed byte logic, eight DQ blocks and the training engine\n{run_name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, metadata={"Title": "Routed byte logic", "Source": run_name})
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--lane", default=str(ROOT / "build/lane/tt"), help="a lane run's folder")
@@ -278,8 +293,18 @@ def main():
     parser.add_argument("--scan-name", default="make scan", help="how the plots name that make scan run")
     parser.add_argument("--trace", help=f"only the training trace, from the {TRACE_FILE} in this model bench run")
     parser.add_argument("--trace-name", help="how the training trace names that model bench run")
+    parser.add_argument("--layout", help="only the routed layout, from the layout.png in this flow bench run")
+    parser.add_argument("--layout-name", help="how the layout plot names that flow bench run")
     args = parser.parse_args()
     folder, out = Path(args.lane), Path(args.out)
+    if args.layout:
+        if not args.layout_name:
+            parser.error("--layout needs --layout-name, the run that made the layout")
+        try:
+            layout(args.layout, out / "flow_layout.png", args.layout_name)
+        except (OSError, ValueError) as error:
+            sys.exit(f"plots: {error}")
+        return
     if args.trace:
         if not args.trace_name:
             parser.error("--trace needs --trace-name, the run that made the trace")

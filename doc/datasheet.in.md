@@ -70,6 +70,14 @@ No analog block is drawn, so the layout step of this slice is a rerun with every
 
 {{wireload}}
 
+## Logic layout
+
+The byte logic goes through the stock OpenROAD flow on ASAP7 with one DQ receive path hardened once and placed eight times, in two rows of four around the training engine and the byte's registers. Its setup and hold slack at the slow and fast corners and its routing violations are rows of the table above, timed by OpenSTA on the whole routed byte with the parasitics that OpenRCX extracted from each routed database.
+
+![Routed byte logic](flow_layout.png)
+
+The layout is drawn from the routed DEF of the run that its title names, {{layout_run}}. `python3 tools/plots.py --layout` with `--layout-name` draws it from a flow run's folder.
+
 ## Plots
 
 ![Channel loss](channel_loss.png) ![Slicer-input eye at tt](read_eye.png) ![Write eye at the DRAM pad, tt](write_eye.png) ![Eye scan](eye_scan.png) ![Bathtub](bathtub.png) ![Training trace of DQ 0](training_trace.png)
