@@ -85,7 +85,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines and its own CPU seconds, about 370 to 400 CPU s at a corner, block runs of seed 1 and training included. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 110 CPU s), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the flag that training ended with, the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` runs the lane, `make cal SEED=1` and the block benches at tt, ss and ff with nominal and with doubled wire loads and writes `doc/wireload.md`, the move of each margin (36 runs, about 20 minutes on 8 cores). `make plots` draws the channel loss and the eyes from a lane run's folder (`LANE=`, `build/lane/tt` by default), and `make datasheet` writes `doc/datasheet.md` from the last sign-off run, the wire-load table and the plots. `make logic` runs the logic bench, `make synth` maps the byte logic onto the slow ASAP7 library with the flow's own synthesis and times it at the slow corner (cells, flip-flops and setup slack, about 4 minutes), and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. Every bench makes its own runs in its own folder, and nothing in the project keeps a cache.
+`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines and its own CPU seconds, about 370 to 400 CPU s at a corner, block runs of seed 1 and training included. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 110 CPU s), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the flag that training ended with, the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` runs the lane, `make cal SEED=1` and the block benches at tt, ss and ff with nominal and with doubled wire loads and writes `doc/wireload.md`, the move of each margin (36 runs, about 20 minutes on 8 cores). `make plots` draws the channel loss and the eyes from a lane run's folder (`LANE=`, `build/lane/tt` by default), and `make datasheet` writes `doc/datasheet.md` from the last sign-off run, the wire-load table and the plots. `make logic` runs the logic bench, `make synth` maps the byte logic onto the slow ASAP7 library with the flow's own synthesis and times it at the slow corner (cells, flip-flops and setup slack, about 2 minutes), `make flow` takes the logic through the stock OpenROAD flow with one DQ hardened once and placed eight times and times the routed byte at the slow and fast corners (about 22 minutes on 8 threads), `make cal-sweep` measures every slice on transistors at all 64 DAC and all 64 trim codes for every corner and mismatch seed and writes `doc/cal_sweep.md` (about 52,000 CPU s; `python3 tools/cal_sweep.py --corner tt --seed 1` runs a part), and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. Every bench makes its own runs in its own folder, and nothing in the project keeps a cache.
 
 ## Codes in the lane
 

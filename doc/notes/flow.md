@@ -49,7 +49,28 @@ Both SDCs are in ps and fF, like the platform's, with a derate of 5 % (0.95 earl
 | `cells`, `block_cells`, `registers` | Routed instances without fill and tap cells (eight blocks and the top), those of one block, and flip-flops |
 | `time_DESIGN_STAGE_s`, `cpu_DESIGN_STAGE_s`, `stage_cpu_seconds` | Wall and CPU seconds of each stage, summed from the step logs, and the CPU of all stages |
 
-FIGURES_TABLE
+A run of `python3 benches/flow.py` on the tree of 47fc1a6, alone on 8 threads of an idle machine, took 21 minutes of wall time. Its figures follow (extracted layout, OpenSTA).
+
+| Figure | Value |
+|---|---|
+| `setup_slack_ns` | +0.0207 (slow corner; +0.1891 at fast) |
+| `hold_slack_ns` | +0.0090 (fast corner; +0.0392 at slow) |
+| `route_violations` | 0 (block and top) |
+| `unclocked_pins`, `unconstrained_endpoints` | 0, 0 |
+| `cells` | 47,406 routed instances: 3,756 in each DQ block and 17,358 in the top |
+| `registers` | 5,977 |
+| `stage_cpu_seconds` | 5,696, of which 4,508 in the top's detailed routing (677 s of wall time) |
+
+| Stage | Block wall, s | Block CPU, s | Top wall, s | Top CPU, s |
+|---|---|---|---|---|
+| synth | 12 | 12 | 32 | 33 |
+| floorplan | 19 | 19 | 20 | 24 |
+| place | 30 | 68 | 57 | 122 |
+| cts | 30 | 76 | 24 | 40 |
+| grt | 48 | 167 | 39 | 91 |
+| route | 133 | 536 | 677 | 4,508 |
+
+The top's detailed routing left 4,558 violations after its first pass, mostly end-of-line keep-outs and shorts on M2 between dense cells, and needed six passes to reach zero. It is the longest step of CI.
 
 ## Layout fault
 
