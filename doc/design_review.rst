@@ -260,9 +260,12 @@ yet, the entry says so and gives the reason, and the item stands in ``signoff/pe
      - One evaluation engine for the byte takes the 32 slices in turn through a three-stage pipeline, each DQ counts
        on the FIFO word before the aligner, the 1:4 stage slips at 8-bit granularity, and the count path has its own
        register stage. The word delay stays a delay line (doc/notes/logic.md, section The shared evaluation engine).
-     - ``make synth`` (flow synthesis onto the slow library, OpenSTA at the slow corner with the 5% derate, no wire
-       load) prints cells, flip-flops and setup slack. The slack is met. The cell count is not, and stands in
-       ``signoff/pending`` as ``logic_area`` with its figure. The flow rows wait for the flow bench.
+     - The bench ``flow`` takes the byte through the stock flow with one DQ hardened and placed eight times, and
+       OpenSTA on the extracted, routed byte at the slow and fast corners meets setup (+0.0207 ns) and hold
+       (+0.0090 ns) with no routing violation (rows flow_setup, flow_hold, flow_route, clean-clone CI run of
+       1b6d5db, extracted layout of the logic). ``make synth`` prints cells, flip-flops and setup slack before the
+       flow. The cell count, 38,602, is not met and stands in ``signoff/pending`` as ``logic_area`` with three
+       recorded attempts.
    * - U3
      - Step 3 trims each slice at a 1010 crossing and step 4 then moves every interpolator about 8 codes to the eye
        centre, where each interpolator's phase error differs. The result was 2.29 ps of skew at ss against 2 ps.

@@ -274,13 +274,24 @@ def layout(folder, out, run_name):
     if not source.is_file():
         raise FileNotFoundError(f"no layout.png in {folder}")
     image = plt.imread(source)
-    figure, axes = plt.subplots(figsize=(6, 6.4), dpi=120)
+    figure, axes = plt.subplots(figsize=(5, 5.3), dpi=100)
     axes.imshow(image)
     axes.set_axis_off()
-    axes.set_title(f"Routed byte logic, eight DQ blocks and the training engine\n{run_name}", fontsize=9)
+    axes.set_title(f"Routed byte logic, eight DQ blocks and the training engine\n{run_name}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, metadata={"Title": "Routed byte logic", "Source": run_name})
     plt.close(figure)
+
+    # Store the picture with a palette of 64 colours, because the routed layout's detail keeps a full-colour PNG
+    # near a megabyte
+    from PIL import Image, PngImagePlugin
+
+    with Image.open(out) as drawn:
+        small = drawn.convert("RGB").quantize(colors=64)
+    text = PngImagePlugin.PngInfo()
+    text.add_text("Title", "Routed byte logic")
+    text.add_text("Source", run_name)
+    small.save(out, pnginfo=text, optimize=True)
 
 
 def main():

@@ -19,57 +19,63 @@ almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and tr
 
 The transistor figures below are from ngspice on the schematic netlists (no layout exists), with junction areas and estimated wire loads. The training time and the model's eye come from the link model, whose every parameter was measured by transistor block runs at the same corner. A short transient proves no low error rate, so each error count is given with the number of bits compared, and an error rate from the model is an estimate that assumes 1 mV rms of noise at the slicer input and 1 ps rms of random jitter.
 
-Each figure was printed by the benches of `signoff run signoff/almeye.toml` in the clean-clone CI run of commit 809b787. The tree of this README differs from it only in the documents, the plots and the pending list that quote that run. The same figures come from `make lane`, `make model`, `make logic` and `make cal` at a corner. Every transistor carries a threshold mismatch of sigma 12 mV/sqrt(nfin). The lane uses mismatch seed 1: its block runs give the link model of that draw, the byte logic trains on it, and the transistor lane runs at the codes that the logic found for DQ 0. The mismatch bench does the same for seeds 1 to 8 and measures each slice again on transistors at its trained codes.
+Each figure was printed by the benches of `signoff run signoff/almeye.toml` in the clean-clone CI run of commit 1b6d5db. The tree of this README differs from it only in the documents, the plots and the pending list that quote that run, and in `tools/plots.py`, which now stores the layout plot with a palette of 64 colours. The same figures come from `make lane`, `make model`, `make logic` and `make cal` at a corner. Every transistor carries a threshold mismatch of sigma 12 mV/sqrt(nfin). The lane uses mismatch seed 1: its block runs give the link model of that draw, the byte logic trains on it, and the transistor lane runs at the codes that the logic found for DQ 0. The mismatch bench does the same for seeds 1 to 8 and measures each slice again on transistors at its trained codes.
 
 | Row of the specification | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 read after trim, errors in bits compared | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | lane, seed 1 | schematic |
 | PRBS7 write, errors in bits compared | 0 in at least 127 | 0 in 130 | 0 in 130 | 0 in 130 | lane, seed 1 | schematic |
-| Eye height at the slicer inputs | at least 60 mV at ss | 266.6 mV | 243.6 mV | 258.9 mV | lane, seed 1 | schematic |
-| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.892 UI | 0.844 UI | 0.824 UI | lane, seed 1 | schematic |
-| Receiver energy, termination excluded | at most 0.8 pJ/bit at tt | 0.149 pJ/bit | 0.133 | 0.183 | lane, seed 1 | schematic |
+| Eye height at the slicer inputs | at least 60 mV at ss | 262.2 mV | 242.3 mV | 251.2 mV | lane, seed 1 | schematic |
+| Eye width at the slicer inputs | at least 0.45 UI at ss | 0.888 UI | 0.848 UI | 0.820 UI | lane, seed 1 | schematic |
+| Receiver energy, termination excluded | at most 0.8 pJ/bit at tt | 0.156 pJ/bit | 0.139 | 0.204 | lane, seed 1 | schematic |
 | Write driver pull-down at its code | 32 to 48 ohm | 40.7 (code 10) | 39.1 (code 13) | 41.3 (code 8) | driver | schematic |
 | Write driver pull-up at its code | 32 to 48 ohm | 40.7 | 38.8 | 41.6 | driver | schematic |
 | Interpolator steps that go backwards | 0 of 64 | 0 | 0 | 0 | pi | schematic |
 | Interpolator INL | at most 15 deg (stretch 8) | 4.3 deg | 3.6 deg | 7.3 deg | pi | schematic |
-| Training from reset, eight DQ | at most 20 us | 6.04 us | 7.48 us | 8.00 us | model, seed 1 | model |
-| Model eye at the trained codes, worst DQ | (compared with the lane) | 271.0 mV, 0.884 UI | 255.8 mV, 0.852 UI | 254.2 mV, 0.836 UI | model, seed 1 | model |
+| Training from reset, eight DQ | at most 20 us | 6.40 us | 7.60 us | 7.98 us | model, seed 1 | model |
+| Model eye at the trained codes, worst DQ | (compared with the lane) | 264.5 mV, 0.884 UI | 253.3 mV, 0.852 UI | 244.9 mV, 0.828 UI | model, seed 1 | model |
 | Logic bench, failed cases of those run | 0, at least 6 cases | 0 of 23 | | | logic | model |
 | Calibration beyond range ends in a flagged time-out | at least 1 | 1 | | | logic | model |
 | Unknown outputs after reset, clk_core still | 0 | 0 | | | logic | Icarus |
-| Offset after trim, worst slice | at most 6 mV (stretch 3) | 2.29 mV (seed 7) | 4.45 mV (seed 3) | 2.67 mV (seed 6) | mismatch, seeds 1 to 8 | schematic |
-| Offset trim range, smaller side of the worst slice | at least 36 mV | 48.2 mV | 45.0 mV | 49.4 mV | mismatch, seeds 1 to 8 | schematic |
-| Skew after trim, worst seed | at most 2 ps | 0.99 ps (seed 6) | 1.37 ps (seed 2) | 1.12 ps (seed 6) | mismatch, seeds 1 to 8 | schematic |
-| Skew trim range, smaller side of the worst slice | at least 6 ps | 13.2 ps | 8.77 ps | 8.18 ps | mismatch, seeds 1 to 8 | schematic |
-| Model against transistors, eye height and width | at most 20% | 0.79%, 0% | 4.98%, 1.91% | 2.91%, 0.97% | lane, seed 1 | model and schematic |
+| Offset after trim, worst slice | at most 6 mV (stretch 3) | 2.01 mV (seed 7) | 4.16 mV (seed 2) | 2.22 mV (seed 5) | mismatch, seeds 1 to 8 | schematic |
+| Offset trim range, smaller side of the worst slice | at least 36 mV | 47.2 mV | 44.6 mV | 48.6 mV | mismatch, seeds 1 to 8 | schematic |
+| Skew after trim, worst seed | at most 2 ps | 1.00 ps (seed 1) | 1.42 ps (seed 3) | 0.99 ps (seed 1) | mismatch, seeds 1 to 8 | schematic |
+| Skew trim range, smaller side of the worst slice | at least 6 ps | 12.6 ps | 8.77 ps | 8.14 ps | mismatch, seeds 1 to 8 | schematic |
+| Model against transistors, eye height and width | at most 20% | 0.01%, 0% | 3.86%, 0.95% | 3.58%, 1.97% | lane, seed 1 | model and schematic |
+| Logic setup slack, slow and fast corners alone, 5% derate | at least 0 ns | +0.0207 ns (slow) | | | flow | extracted layout of the logic |
+| Logic hold slack, slow and fast corners alone, 5% derate | at least 0 ns | +0.0090 ns (fast) | | | flow | extracted layout of the logic |
+| Logic routing violations | 0 | 0 | | | flow | layout of the logic |
 
-The model's smallest decision margin at the trained codes is 77.7, 72.5 and 85.7 times the assumed noise and jitter at tt, ss and ff, so its error-rate estimate rounds to zero, and its bathtub is 0.70, 0.67 and 0.65 UI wide at an estimated 1e-12 (bench `model`, seed 1). The lane read and wrote with the enables that the logic drives after training, (odt_en, tx_en, cal_en) = (1, 0, 0) in read mode and (0, 1, 0) in write mode. With mismatch at R10's cal-mode run from VDDQ, the pad sits -0.02, 1.92 and -0.03 mV from VREF at the end of `cal_settle` (mismatch bench, seed 1). The byte logic maps to 45,257 cells and 5,989 flip-flops with +0.057 ns of setup slack at the slow corner before placement (`make synth` on the same RTL, run before the CI run, not in CI).
+The model's smallest decision margin at the trained codes is 78.6, 69.7 and 66.6 times the assumed noise and jitter at tt, ss and ff, so its error-rate estimate rounds to zero, and its bathtub is 0.69, 0.66 and 0.64 UI wide at an estimated 1e-12 (bench `model`, seed 1). The lane read and wrote with the enables that the logic drives after training, (odt_en, tx_en, cal_en) = (1, 0, 0) in read mode and (0, 1, 0) in write mode. With mismatch at R10's cal-mode run from VDDQ, the pad sits -0.02, 1.92 and -0.03 mV from VREF at the end of `cal_settle` (mismatch bench, seed 1).
+
+The byte logic goes through the kit's stock OpenROAD flow in the bench `flow`: one DQ receive path is hardened once (3,756 cells) and placed eight times around the training engine and the byte's registers (17,358 cells), 47,406 routed cells and 5,977 flip-flops in all. OpenSTA on the whole routed byte, with OpenRCX parasitics, at the slow and the fast corner each alone with a 5% derate, gives +0.0207 ns of setup slack (slow) and +0.0090 ns of hold slack (fast), and detailed routing leaves no violation. The bench's check of the flow's constraints finds no unclocked register and no unconstrained endpoint. `doc/notes/flow.md` describes the flow, and the datasheet shows the routed layout.
 
 The project's own rows hold the retiming and demux timing at every corner (bench `timing`, schematic). With the logic's clock root on clk2g, the demux setup margins are 23.3, 29.7 and 24.5 ps and the hold margins 56.3, 41.6 and 65.4 ps at tt, ss and ff. The retiming margins with a slice moved by 8 PI codes are at least 60.0 ps, the write lane data is stable at least 77.7 ps outside its 4:1 mux window, two write slices of a byte whose ph0 differ by 10 ps put their words in the same UI, and no bit errs through the retiming, demux and write serializer.
 
-Other block figures come from the block benches, which are not sign-off benches, run on the schematic netlists of the circuits of this tree. At tt the CTLE peaks by 5.0 dB at 8 GHz with -0.35 dB of DC gain at 0.99 mW, the termination is 40.3 ohm, the cal switch is at most 165 ohm (243.5 ohm at ss), and the offset DAC spans +/-46.5 mV in steps of at most 1.8 mV (`benches/frontend.py`, `benches/slicer.py`). With a whole slice clock load, the clock trim spans -15.1/+15.5 ps at tt, -19.3/+13.6 ps at ss and -10.5/+11.5 ps at ff in steps of at most 0.71 ps (`benches/clkbuf.py`). Each interpolator's phase error changes over 8 codes by 0.19 ps rms at ss and at most 0.21 ps rms at tt and ff, against the plan's 0.3 ps (`tools/pi_mismatch.py`, seeds 1 and 2).
+Other block figures come from the block benches, which are not sign-off benches, run on the schematic netlists of the circuits of this tree. At tt the CTLE peaks by 4.9 dB at 8 GHz with -0.36 dB of DC gain (before its bias change, 0.99 mW; at most 1.48 mW at ff after it), the termination is 40.3 ohm, the cal switch is at most 165 ohm (243.5 ohm at ss), and the offset DAC spans +/-46.5 mV in steps of at most 1.8 mV (`benches/frontend.py`, `benches/slicer.py`). With a whole slice clock load, the clock trim spans -15.1/+15.5 ps at tt, -19.3/+13.6 ps at ss and -10.5/+11.5 ps at ff in steps of at most 0.71 ps (`benches/clkbuf.py`). Each interpolator's phase error changes over 8 codes by 0.19 ps rms at ss and at most 0.21 ps rms at tt and ff, against the plan's 0.3 ps (`tools/pi_mismatch.py`, seeds 1 and 2).
 
-Every margin was measured again with every estimated wire load doubled (`make wireload` on the tree of c6c6043, whose circuits and bench settings are those of 809b787). No run failed. The eye, the error counts, the driver and the interpolator barely move, the receiver energy rises by at most 0.018 pJ/bit, the skew trim range at ss falls from 9.4 to 7.5 ps (seed 1) and the demux hold margin at ss from 41.6 to 21.4 ps (`doc/wireload.md`).
+Every margin was measured again with every estimated wire load doubled (`make wireload` on the tree of c6c6043, whose circuits and bench settings are those of 809b787, before the CTLE's bias change; not run since). No run failed. The eye, the error counts, the driver and the interpolator barely move, the receiver energy rises by at most 0.018 pJ/bit, the skew trim range at ss falls from 9.4 to 7.5 ps (seed 1) and the demux hold margin at ss from 41.6 to 21.4 ps (`doc/wireload.md`).
 
 ![Slicer-input eye at tt](doc/read_eye.png) ![Write eye at the DRAM pad, tt](doc/write_eye.png) ![Channel loss](doc/channel_loss.png)
 
-The eyes are drawn by `make plots` (`tools/plots.py`) from the lane's read and write runs at tt in the CI run of 809b787, at the codes that training found, and the channel loss from an ac run of the channel. The datasheet, `doc/datasheet.md`, adds the eye scan, the bathtub and the table of margins with doubled wire loads.
+The eyes are drawn by `make plots` (`tools/plots.py`) from the lane's read and write runs at tt in the CI run of 1b6d5db, at the codes that training found, and the channel loss from an ac run of the channel. The datasheet, `doc/datasheet.md`, adds the eye scan, the bathtub, the training trace, the routed logic's layout and the table of margins with doubled wire loads.
 
-The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. In the CI run of 809b787 it ended in `SIGNOFF OPEN`, with 34 of 37 spec items passed and all four planted faults caught, because the rows and parts listed in `signoff/pending` are not met or not built yet. That list gives the reason for each. Not met today: the logic's OpenROAD flow is not yet a sign-off bench, so its three rows have no figure, and the layout fault, `make cal-sweep`, and the datasheet's training trace and layout plot are not built; the byte logic, rebuilt around one shared evaluation engine, is 45,257 cells against the plan's 10,000; the mismatch bench and the logic bench take more CPU than the plan allows; the CTLE's gain above VREF compresses at ss by more than the plan's 1 dB, and the termination spreads by +23% and -17% against +/-15%; the cal-mode line sits 1.92 mV above VREF at ss for a cause not found; at the crossed corners the offset DAC's largest step is 2.34 mV against 2 mV and the CTLE's gain below VREF changes by 1.36 dB against 1 dB; and the stretch row of 3 mV offset after trim is missed at ss (4.45 mV). `signoff/crossed.toml` holds one case from the crossed corners (slow devices at -40 C), and its run ended in `SIGNOFF PASS`.
+The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. In the CI run of 1b6d5db it ended in `SIGNOFF PASS`, with 39 of 39 spec items met and all five planted faults caught, and `signoff/crossed.toml`, which holds one case from the crossed corners (slow devices at -40 C), ended in `SIGNOFF PASS` too. The sign-off judges the rows of the specification, and the project's own list in `signoff/pending` holds what is still not met or not run, each with its reason. Not met today: CI took 36 minutes against the 30 that it aims at, because the logic's flow runs 21 minutes on its own; the byte logic is 38,602 cells by `make synth` against the plan's 10,000, out of reach by three recorded attempts; the full `make cal-sweep` of every seed and corner (about 52,000 CPU s) has not run, and `doc/cal_sweep.md` holds seed 1 at each corner; the mismatch bench and the logic bench take more CPU than the plan allows; the CTLE's gain above VREF compresses at ss by more than the plan's 1 dB, and the termination spreads by +23% and -17% against +/-15%, both out of reach by three recorded attempts each; the cal-mode line sits 1.92 mV above VREF at ss for a cause not found; at the crossed corners the offset DAC's largest step is 2.34 mV against 2 mV; and the stretch row of 3 mV offset after trim is missed at ss (4.16 mV).
 
 ## CI
 
-A clean clone of 809b787 passed `.ci/run` in 15 minutes 10 seconds of wall time on 8 cores (108 CPU minutes), starting from an empty HOME: it installed its packages, 467 tests passed, `signoff/almeye.toml` ended `SIGNOFF OPEN` with 34 of 37 spec items met (faults 4 of 4 caught in 157 s) and `signoff/crossed.toml` `SIGNOFF PASS`. Every bench made its own block runs and read no other bench's results. The CPU seconds that each bench printed in that run are below, against the plan's budget for one corner.
+A clean clone of 1b6d5db passed `.ci/run` in 36 minutes 26 seconds of wall time on 8 cores (222 CPU minutes), starting from an empty HOME: it installed its packages, 511 tests passed, `signoff/almeye.toml` ended `SIGNOFF PASS` with 39 of 39 spec items met (faults 5 of 5 caught in 258 s) and `signoff/crossed.toml` `SIGNOFF PASS`. That is over the 30 minutes that CI aims at, and the flow bench is the reason: the sign-off started it seven minutes in, beside the other benches, and it took 24 minutes, after which the planted faults ran. Every bench made its own block runs and read no other bench's results. The CPU seconds that each bench printed in that run are below, against the plan's budget for one corner.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| lane | 384 | 367 | 402 | 720 |
-| mismatch, seeds 1 to 8 | 999 | 952 | 1,013 | 720 |
-| model | 188 | 174 | 174 | 300 |
-| pi | 48 | 45 | 70 | 120 |
-| driver | 3.5 | 4.4 | 4.7 | 60 |
-| timing | 77 | 76 | 77 | |
-| logic, once | 313 | | | 120 |
+| lane | 382 | 381 | 420 | 720 |
+| mismatch, seeds 1 to 8 | 1,053 | 994 | 1,114 | 720 |
+| model | 173 | 196 | 214 | 300 |
+| pi | 54 | 52 | 52 | 120 |
+| driver | 3.6 | 3.9 | 3.0 | 60 |
+| timing | 97 | 92 | 76 | |
+| logic, once | 353 | | | 120 |
+| flow, once (stages of ORFS only) | 6,186 | | | 900 |
 
 ## Getting started
 

@@ -1,6 +1,6 @@
 # almeye DQ slice
 
-almeye is the DQ slice of a GDDR-style memory controller PHY for 16 Gb/s NRZ on one single-ended pseudo-open-drain pin, on ASAP7 0.7 V FinFETs. It is a pre-layout design on predictive models: every figure below comes from ngspice on the schematic netlists with estimated wire loads, or from the link model built from transistor block runs, as each row says. No layout of the slice exists.
+almeye is the DQ slice of a GDDR-style memory controller PHY for 16 Gb/s NRZ on one single-ended pseudo-open-drain pin, on ASAP7 0.7 V FinFETs. It is a pre-layout design on predictive models: every figure below comes from ngspice on the schematic netlists with estimated wire loads, or from the link model built from transistor block runs, as each row says. No layout of the analog slice exists; the byte logic is laid out by the stock OpenROAD flow (section Logic layout).
 
 The receiver terminates the pin to VDDQ, equalizes it with a CTLE against VREF, and samples it at quarter rate with four time-interleaved StrongARM slicers. Each slicer has a 6-bit capacitive offset DAC, and its clock comes from its own 64-code phase interpolator through a buffer with a 6-bit switched-load delay trim. The write path drives the pin through 15 POD legs at a register-set impedance. The byte logic trains the eight DQ of a byte from reset and moves the data words.
 

@@ -49,7 +49,7 @@ Both SDCs are in ps and fF, like the platform's, with a derate of 5 % (0.95 earl
 | `cells`, `block_cells`, `registers` | Routed instances without fill and tap cells (eight blocks and the top), those of one block, and flip-flops |
 | `time_DESIGN_STAGE_s`, `cpu_DESIGN_STAGE_s`, `stage_cpu_seconds` | Wall and CPU seconds of each stage, summed from the step logs, and the CPU of all stages |
 
-A run of `python3 benches/flow.py` on the tree of 47fc1a6, alone on 8 threads of an idle machine, took 21 minutes of wall time. Its figures follow (extracted layout, OpenSTA).
+A run of `python3 benches/flow.py` on the tree of 47fc1a6, alone on 8 threads of an idle machine, took 21 minutes of wall time. Its figures follow (extracted layout, OpenSTA). The flow bench of the clean-clone CI run of 1b6d5db, whose logic and flow files are those of 47fc1a6, printed the same slacks, violations and cells, and took 24 minutes beside the other benches, 6,186 CPU s in the stages and 691 s of wall time in the top's detailed routing.
 
 | Figure | Value |
 |---|---|
