@@ -263,5 +263,5 @@ The channel loss is from an ac run of the bench channel. The eyes are from the r
 - `logic_cpu`: the logic bench took 353 CPU s for its 23 cases (362 s wall) in the clean-clone CI sign-off run of 1b6d5db, against the plan's 2 CPU minutes; training on the shared evaluation engine simulates up to 9.4 us of model time a case (6.2 us in most), and about half the CPU is the link model's
 - `logic_area`: the byte logic maps to 38,602 cells and 5,970 flip-flops (make synth, flat) against the plan's 10,000 cells. Three attempts (doc/notes/logic.md, section Size): five batches of cuts, 60,953 to 51,490 cells by a generic mapping; the rebuild around one shared evaluation engine, 45,257 cells by make synth; and the engine's slice and DQ state in rings with shared reads, the engine from 16,039 to 9,759 cells and the byte to 38,602. The eight DQ receive paths alone hold about 25,000 cells (a FIFO of four 32-bit words with its 1:4 stage, the PRBS7 and PRBS15 checker, four 12-bit slice counters, the aligner and the three-word delay), so the plan's figure can't be met without dropping functions of the receive path; out of reach
 - `ci_time`: the clean-clone CI run of 1b6d5db took 36 minutes 26 seconds on 8 cores against the 30 minutes that CI aims at; its flow bench started seven minutes into the sign-off and took 24 minutes (6,186 CPU s in ORFS's stages, 4,765 of them in the top's detailed routing), and alone on 8 threads of an idle machine it takes 21 minutes; the logic's size (logic_area) sets the routing time, and the DQ is already hardened once and placed eight times (doc/notes/flow.md)
-- `cal_level`: with the cal switch closed from VDDQ, the pad sits 1.92 mV above VREF at ss (1.65 mV at the slicer input) at the end of cal_settle (200 ns), and -0.02 and -0.03 mV at tt and ff (mismatch bench, transistors with seed 1, clean-clone CI sign-off run of 1b6d5db), so the trained DAC codes carry that offset at ss; the cause is not found
-- `crossed_dac_step`: the offset DAC's largest step is 2.34 mV at ff devices, 0.665 V, 125 C, R and C -15% (benches/slicer.py at 0.45 V common mode, schematic; 2.42 mV at the CTLE's common mode, 2.11 mV at ff) against the plan's 2 mV; its gain follows the input pair's threshold, and a uniform scale of its capacitors cannot meet the step there and the 36 mV reach at ss -40 C together (doc/notes/corners.md); measured before the CTLE's common mode fell by 16 mV with the mend of its low side, and not measured since
+- `cal_level`: with the cal switch closed from VDDQ, the pad sits 1.92 mV above VREF at ss (1.65 mV at the slicer input) at the end of cal_settle (200 ns), and -0.02 and -0.03 mV at tt and ff (mismatch bench, transistors with seed 1, clean-clone CI sign-off run of 1b6d5db), so the trained DAC codes carry that offset at ss. The cause is found by analysis runs (doc/notes/mismatch.md, section The cal-mode line 1.92 mV above VREF at ss): at ss and 125 C the termination's off PMOS and the idle write legs leak about 8 uA into the line, which leaves only through the cal switch's 239 ohm into VREF; the level holds from 52 to 402 ns, so a longer cal_settle does not help. A cal-switch PMOS of 240 fins instead of 60 gives 0.50 mV in that deck; it is not in the design, because its pad capacitance has not been run in the lane, and no attempt has been recorded yet
+- `crossed_dac_step`: the offset DAC's largest step is 2.34 mV at ff devices, 0.665 V, 125 C, R and C -15% at 0.45 V common mode and 2.38 mV at the CTLE's present common mode there, 0.477 V (benches/slicer.py, schematic, measured on the tree of 9ecd8c5 after the CTLE's bias change; 33 of the 62 steps of all codes exceed 2 mV, the mean step is 1.92 mV), against the plan's 2 mV; its reach is 57.4 mV and at ss -40 C 40.4 mV against 36 mV. Its gain follows the input pair's threshold, and a uniform scale of its capacitors cannot meet the step there and the 36 mV reach at ss -40 C together (doc/notes/corners.md); no attempt has been recorded yet

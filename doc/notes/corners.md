@@ -54,6 +54,8 @@ A limit marked (plan) is a block budget of the almeye architecture (section Bloc
 | Kickback at the next slice, mV | 3 (plan) | 0.014 | 0.010 | 0.031 | 0.004 | 0.010 | 0.003 | 0.041 |
 | Cal switch, ohm | 300 (plan) | 165.0 | 243.5 | 110.9 | 209.8 | 144.7 | 243.5 | 110.9 |
 
+The table was measured before the CTLE's tail current rose by 15% with 240 ohm loads. Since then the front-end bench gives a low side of 0.74 dB at ss_cold and an output common mode of 0.477 V at ff_hot and 0.508 V at ss_cold, and the other columns have not been run again.
+
 The high side of the CTLE misses at every corner and is already listed (ctle_linearity). Its large-signal compression at VDDQ, which shapes long runs of ones, is 2.2 dB at ff_hot against 1.6 dB at ss (from the bench's DC sweep). Peaking falls to 3.3 dB at ss_rc_low and rises to 6.7 dB at ff_rc_high. It follows the pair's gm times the degeneration resistor, which is least with slow devices and low R and most with fast devices and high R, so these two corners bound it. No specification row reads the CTLE alone, and the lane was not run at these corners.
 
 ### Write driver (`benches/driver.py`)
@@ -134,6 +136,16 @@ The DAC reaches only 37.0 mV at ss_cold, 1.0 mV above the 36 mV trim range, and 
 | ff | 0.557 V | 53.9 | **2.11** |
 
 The bench's 0.45 V is under the common mode that the CTLE gives at every corner, so it understates the reach and the step. At the CTLE's common mode the 2 mV step is missed at the locked ff corner too. A uniform change of the DAC capacitors cannot meet both limits, because the reach at ss_cold needs a scale of at least 0.97 (0.87 at the CTLE's common mode) and the step at ff_hot at most 0.85 (0.83). The DAC's spread of 1.55 between ss_cold and ff_hot must shrink, or its low codes, whose step at ff_hot is 2.34 mV against a mean of 1.85 mV, must come closer to the mean. A 2.4 mV step still leaves 1.2 mV of quantisation against the 6 mV offset row. The circuit was not changed.
+
+Since the CTLE got its higher tail current and 240 ohm loads, its output common mode is 0.477 V at ff_hot and 0.508 V at ss_cold on the front-end bench, 15 and 13 mV below the figures above. The slicer bench was run again on the schematic netlists of commit 9ecd8c5 with the headers shown earlier and `SLICER_COMMON_MODE` set to 0.45, 0.4774 or 0.5078. The step at ff_hot still misses the plan's 2 mV, and every reach is above the 36 mV trim range.
+
+| Corner | Common mode | Reach above code 0, mV | Reach below code 0, mV | Largest step, mV |
+|---|---|---|---|---|
+| ff_hot | 0.45 V | 57.4 | 57.4 | **2.34** |
+| ff_hot | 0.477 V | 59.5 | 59.6 | **2.38** |
+| ss_cold | 0.508 V | 40.5 | 40.4 | 1.45 |
+
+A run at ff_hot and 0.477 V over all 63 codes (`SLICER_ALL_CODES=1`) gave the same largest step, between codes -1 and 0, and 33 of its 62 steps are above 2 mV against a mean of 1.92 mV. None of these runs found a reversal.
 
 ### Clock trim step from code 31 to 32 at ss_cold
 

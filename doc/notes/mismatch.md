@@ -159,6 +159,21 @@ At ss the transistors' instants came 0.1 to 4.9 ps before the searches' start po
 
 The first sign-off run of the shortened bench stopped at ss with "seed 3 slice 0: the decision of cycle 18 in offset bottom is not held through its window". The search at DAC code -31 had come within its last step (0.25 mV) of the slice's threshold, and at ss the slicer did not resolve that overdrive within the window. A second run with the deck's end moved back to two cycles after its last decisions stopped in the same place, so the end of the deck was not the cause. The two cycles stay. A decision that is not held through its window now runs the deck again with every first step doubled, as a search that runs out of reach does, because the wider steps take another path to the same resolution.
 
+### The cal-mode line 1.92 mV above VREF at ss
+
+The line has settled long before the end of `cal_settle`, and what is left is a DC drop across the cal switch. With the termination off and the DRAM at high impedance, the off devices at the pad leak from VDDQ into the line, and at ss and 125 C that current, 7.9 uA, can only leave through the cal switch into VREF. The switch's 239 ohm turns it into 1.92 mV. The cal-level deck of seed 1 was run at ss to 402 ns, and as an operating point with cal_en high at every corner with a zero-volt source in each branch at the pad, which gave these currents into the pad.
+
+| Corner | Termination | Write legs, net | Channel | Through the cal switch | Pad against VREF |
+|---|---|---|---|---|---|
+| ss, 125 C | +4.07 uA | +4.08 uA | -0.20 uA | 7.94 uA | +1.916 mV |
+| ss at 25 C | +0.07 uA | +0.02 uA | -0.20 uA | -0.11 uA | -0.024 mV |
+| tt | +0.09 uA | +0.02 uA | -0.21 uA | -0.11 uA | -0.017 mV |
+| ff | +0.00 uA | -0.04 uA | -0.22 uA | -0.26 uA | -0.028 mV |
+
+At ss the write legs' 1,380 fins of pull-up leak 5.44 uA in and their 660 fins of pull-down 1.37 uA out, and the termination's 1,000 fins, about 4 nA a fin, leak 4.07 uA, 56 times their leakage at 25 C. The channel's current is the simulator's `rshunt` of 1 Gohm on each of its nodes, since the bench's channel and idle DRAM have no DC path. Without `rshunt` the level is 1.972 mV at ss and +0.023 mV at tt, so the option sets the sign at tt and ff. In the transient the pad stood at 1.917, 1.916, 1.916 and 1.916 mV at 52, 102, 202 and 402 ns, after a time constant of 4.3 ns, and the operating point gave 1.916 mV. A 1 uA injection at the pad moved it by 0.239 mV. Nearly all of the switch's conductance is in its PMOS, because the NMOS gate at VDD is only 0.17 V above VREF at ss. Enlarging the PMOS from 60 to 240 fins in this deck alone took the level to 0.50 mV (63 ohm), and enlarging both halves to 240 fins took it to 0.48 mV.
+
+A longer `cal_settle` will not help. The fix is either a lower switch resistance, which the PMOS sets, with its added pad capacitance carried through the lane, or less leakage into the pad in cal mode. No design change has been made. The same current raised the bench's VREF by 1.59 mV through its 200 ohm source, so the VREF generator has to sink it.
+
 ## Calibration code sweep
 
 `make cal-sweep` runs `tools/cal_sweep.py`, which shows what the bench at the trained codes can't. For every corner and seed it measures each slice's threshold at all 64 DAC codes and its sampling instant at all 64 trim codes on transistors with the seed's draw, with the interpolators at their trained codes, and sets the best code of the sweep beside the code that training found. You can run a subset with `--corner` and `--seed`. Each corner makes its own block runs and trains its seeds in one byte as this bench does, and writes one result a seed under `build/cal_sweep/`. The table step (`--table`) writes the generated Calibration code sweep table into `doc/` from results of one tree only, and a missing or garbled result stops it. A run that fails, a code with no decision and a trained code more than one code from the sweep's best are each a row of that table.
