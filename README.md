@@ -60,7 +60,7 @@ Every margin was measured again with every estimated wire load doubled (`make wi
 
 The eyes are drawn by `make plots` (`tools/plots.py`) from the lane's read and write runs at tt in the CI run of 1b6d5db, at the codes that training found, and the channel loss from an ac run of the channel. The datasheet, `doc/datasheet.md`, adds the eye scan, the bathtub, the training trace, the routed logic's layout and the table of margins with doubled wire loads.
 
-The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. In the CI run of 1b6d5db it ended in `SIGNOFF PASS`, with 39 of 39 spec items met and all five planted faults caught, and `signoff/crossed.toml`, which holds one case from the crossed corners (slow devices at -40 C), ended in `SIGNOFF PASS` too. The sign-off judges the rows of the specification, and the project's own list in `signoff/pending` holds what is still not met or not run, each with its reason. Not met today: CI took 36 minutes against the 30 that it aims at, because the logic's flow runs 21 minutes on its own; the byte logic is 38,602 cells by `make synth` against the plan's 10,000, out of reach by three recorded attempts; the full `make cal-sweep` of every seed and corner (about 52,000 CPU s) has not run, and `doc/cal_sweep.md` holds seed 1 at each corner; the mismatch bench and the logic bench take more CPU than the plan allows; the CTLE's gain above VREF compresses at ss by more than the plan's 1 dB, and the termination spreads by +23% and -17% against +/-15%, both out of reach by three recorded attempts each; the cal-mode line sits 1.92 mV above VREF at ss for a cause not found; at the crossed corners the offset DAC's largest step is 2.34 mV against 2 mV; and the stretch row of 3 mV offset after trim is missed at ss (4.16 mV).
+The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. In the CI run of 1b6d5db it ended in `SIGNOFF PASS`, with 39 of 39 spec items met and all five planted faults caught, and `signoff/crossed.toml`, which holds one case from the crossed corners (slow devices at -40 C), ended in `SIGNOFF PASS` too. The sign-off judges the rows of the specification, and the project's own list in `signoff/pending` holds what is still not met or not run, each with its reason. Not met today: CI took 36 minutes against the 30 that it aims at, because the logic's flow runs 21 minutes on its own; the byte logic is 38,602 cells by `make synth` against the plan's 10,000, out of reach by three recorded attempts; the full `make cal-sweep` of every seed and corner (about 52,000 CPU s) has not run, and `doc/cal_sweep.md` holds seed 1 at each corner; the mismatch bench and the logic bench take more CPU than the plan allows; the CTLE's gain above VREF compresses at ss by more than the plan's 1 dB, and the termination spreads by +23% and -17% against +/-15%, both out of reach by three recorded attempts each; the cal-mode line sits 1.92 mV above VREF at ss, because about 8 uA of leakage at 125 C leaves the line through the cal switch's 239 ohm, and a larger switch has not been tried in the lane; at the crossed corners the offset DAC's largest step is 2.34 mV (2.38 mV at the CTLE's common mode) against 2 mV; and the stretch row of 3 mV offset after trim is missed at ss (4.16 mV).
 
 ## CI
 
