@@ -43,6 +43,11 @@ CHECKS = [
 ]
 
 
+# the same checks on the synthesized netlists and on the routed byte
+CHECK_SETUP = ("check_setup -verbose -no_clock -unconstrained_endpoints -no_input_delay -no_output_delay -loops "
+               "-generated_clocks -multiple_clock\nputs \"check_setup done\"")
+
+
 class FlowError(Exception):
     pass
 
@@ -129,9 +134,7 @@ def check_constraints(design, netlists, corner_variable="WC_NLDM_LIB_FILES"):
 {reads}
 link_design {design.name}
 read_sdc {design.sdc}
-check_setup -verbose -no_clock -unconstrained_endpoints -no_input_delay -no_output_delay -loops \\
-    -generated_clocks -multiple_clock
-puts "check_setup done"
+{CHECK_SETUP}
 """)
     log = FOLDER / f"check_{design.name}.log"
     return setup_warnings(run_tool(["sta", "-no_splash", "-exit"], script, log), log)
@@ -201,9 +204,7 @@ puts "registers = [llength [all_registers]]"
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded > {FOLDER / f'setup_{corner}.rpt'}
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded > {FOLDER / f'hold_{corner}.rpt'}
 report_check_types -max_slew -max_capacitance -max_fanout -violators > {FOLDER / f'electrical_{corner}.rpt'}
-check_setup -verbose -no_clock -unconstrained_endpoints -no_input_delay -no_output_delay -loops \\
-    -generated_clocks -multiple_clock
-puts "check_setup done"
+{CHECK_SETUP}
 """)
     log = FOLDER / f"sta_{corner}.log"
     print(f"flow: OpenSTA at the {corner} corner", flush=True)

@@ -472,8 +472,10 @@ def main():
     if flow["SYNTH_WRAPPED_OPERATORS"] or flow["SWAP_ARITH_OPERATORS"] or flow["DFF_LIB_FILE"] or \
             flow["DFF_MAP_FILE"]:
         fail("the flow config asks for wrapped operators or its own flip-flop map, which this script does not run")
-    # The flow's extra Liberty is the hardened DQ's timing model, which a flat synthesis does not use
-    libs = [Path(path) for path in flow["LIB_FILES"] if path not in flow["ADDITIONAL_LIBS"]]
+    # The flow's extra Liberty is the hardened DQ's timing model, which a flat synthesis does not use, so Yosys and
+    # OpenSTA both read the list without it
+    flow["LIB_FILES"] = [path for path in flow["LIB_FILES"] if path not in flow["ADDITIONAL_LIBS"]]
+    libs = [Path(path) for path in flow["LIB_FILES"]]
     needed = libs + [Path(flow[name][0]) for name in ("ADDER_MAP_FILE", "LATCH_MAP_FILE")]
     needed += [Path(path) for path in flow["CLKGATE_MAP_FILE"]]
     absent = [str(path) for path in needed if not path.is_file()]

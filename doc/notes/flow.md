@@ -95,4 +95,5 @@ The recovery slack is kept apart because before placement the core reset drives 
 | With ABC's area script and placement without its timing-driven passes, the top missed setup by 287 ps at 1,308 endpoints after the tree, and repair stalled at -98 ps after 920 passes | The area script mapped the engine and the glue onto 27 % fewer cells at the same slack before placement, but onto slower ones | The top keeps the flow's speed script and timing-driven placement. The block's area script gave it more cells than the speed script, so the block keeps the speed script too |
 | OpenSTA refused the block's netlist | `input signed` on `scan_offset` | The port is unsigned and the DQ sign-extends it |
 | The first macro placement put a block outside the core | A gap of 4.32 um between blocks | 2.16 um |
+| `make synth` stopped on a missing `almeye_dq_slow.lib` | The top's config adds the DQ's timing model to the flow's Liberty list, and the script dropped it from its own file check but still passed the whole list to Yosys and OpenSTA | The script takes the timing model out of the list once, before any tool reads it. On the flat netlist the byte's SDC then warns that `dq*/rx_rst` is not found (STA-363), so there the receive reset keeps the lane period's bound; the flat run's setup slack is +0.0557 ns on this tree |
 | The fast corner's block view is read as a second library named `almeye_dq` (STA-1140) | The flow writes each corner's timing model under the design's name | A warning only; the sign-off timing reads the block's netlist and parasitics, not its timing model |
