@@ -170,7 +170,8 @@ class Segment:
 
 @dataclass
 class Deck:
-    """One seed's four slices in one transient: their codes, expected clock edges and search starts."""
+    """One seed's four slices in one transient: their codes, expected clock edges and search starts. With
+    code_settle, that many cycles without a counted decision follow every change of a slice's codes."""
     seed: object
     kind: str
     pi: list
@@ -178,12 +179,15 @@ class Deck:
     rows: list
     guesses: dict
     segments: list = field(default_factory=list)
+    code_settle: int = 0
 
     def __post_init__(self):
         cycle = FIRST_CYCLE
         for name, kind, steps, dac, trim in self.rows:
-            if self.segments and kind != self.segments[-1].kind:
-                cycle += SETTLE_CYCLES
+            if self.segments:
+                previous = self.segments[-1]
+                changed = list(dac) != previous.dac or list(trim) != previous.trim
+                cycle += max(SETTLE_CYCLES if kind != previous.kind else 0, self.code_settle if changed else 0)
             cycle += kind == "instant" and cycle % 2
             self.segments.append(Segment(name, kind, list(steps), list(dac), list(trim), cycle))
             cycle += self.segments[-1].cycles

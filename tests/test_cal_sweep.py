@@ -2,13 +2,16 @@
 
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "benches")]
 
 import cal_sweep  # noqa: E402
+import mismatch as bench  # noqa: E402
+from almeye import ngspice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "cal_sweep"
 
@@ -116,3 +119,75 @@ def test_dac_order_runs_from_minus_31_to_plus_31():
     labels = [cal_sweep.dac_label(raw) for raw in cal_sweep.DAC_ORDER]
     assert labels[:2] == ["-31", "-30"] and labels[30:34] == ["-1", "-0", "+0", "+1"] and labels[-1] == "+31"
     assert sorted(cal_sweep.DAC_ORDER) == list(range(64))
+
+
+# sweep decks and records
+def planned_sweep(tmp_path):
+    """A sweep of seed 1 whose runner keeps each deck and fails its run, so that no simulator is needed."""
+    sweep = cal_sweep.CornerSweep(bench, ngspice, "tt", [1], 1, tmp_path)
+    sweep.codes = {1: SimpleNamespace(pi=[5, 21, 37, 53], trim=[30, 33, 35, 29], dac=[3, 35, 0, 40])}
+    sweep.anchors = {1: {"trim": {"clock": [300e-12] * 4}, "dac": {"clock": [330e-12] * 4}}}
+    sweep.decks = []
+
+    def slices(deck, name):
+        sweep.decks.append(deck)
+        raise ngspice.SimulationError(f"ngspice run {name} failed: planted")
+
+    sweep.runner = SimpleNamespace(slices=slices)
+    return sweep
+
+
+@pytest.mark.parametrize("kind, sweep_name, lead", [("offset", "dac", 300e-12), ("instant", "trim", 80e-12)])
+def test_dac_decks_settle_a_cycle_after_each_code_change_and_trim_decks_do_not(tmp_path, kind, sweep_name, lead):
+    sweep = planned_sweep(tmp_path)
+    group = cal_sweep.DAC_ORDER[28:36] if kind == "offset" else cal_sweep.TRIM_ORDER[28:36]
+    starts = {(n, code): {"rise": 0.0, "fall": 0.0} if kind == "instant" else 0.0 for n in range(4) for code in group}
+    found = sweep.sweep_deck(1, kind, group, starts, 0, 3)
+    assert len(found) == 32 and all(entry["failure"]["kind"] == "run" for entry in found.values())
+    assert found[(2, group[0])]["failure"]["sweep"] == sweep_name
+    deck = sweep.decks[0]
+    assert deck.code_settle == cal_sweep.CODE_SETTLE[kind]
+    for n in range(4):
+        changes = deck.changes("dac" if kind == "offset" else "trim", n)
+        assert [code for _, code in changes] == group
+        for (instant, _), segment in zip(changes[1:], deck.segments[1:]):
+            assert deck.decision_time(n, segment.first) - instant == pytest.approx(lead)
+
+
+def test_the_dac_anchor_deck_settles_after_its_code_changes(tmp_path, monkeypatch):
+    sweep = planned_sweep(tmp_path)
+    sweep.params, sweep.transfers = {1: None}, {1: None}
+    levels = {name: [1e-3 * n for n in range(4)] for name in ("after", "zero", "before", "top", "bottom")}
+    monkeypatch.setattr(bench, "offset_guesses", lambda params, codes, transfer: levels)
+    with pytest.raises(ngspice.SimulationError, match="anchors_offsets_seed1"):
+        sweep.dac_anchors(1)
+    deck = sweep.decks[0]
+    assert [(segment.name, segment.first) for segment in deck.segments] == [("after", 2), ("top", 8), ("bottom", 15)]
+    assert [code for _, code in deck.changes("dac", 0)] == [3, 31, 63]
+    assert deck.guesses["top"] == levels["top"]
+
+
+def test_slice_records_keep_both_sweeps_in_order(tmp_path):
+    sweep = planned_sweep(tmp_path)
+    found = {"offset": {(n, code): {"threshold": 1e-3 * (code - 32)} for n in range(4) for code in range(64)},
+             "instant": {(n, code): {"instant": {"rise": 100e-12 + code * 0.5e-12, "fall": 102e-12 + code * 0.5e-12},
+                                     "clock": 3e-12} for n in range(4) for code in range(64)}}
+    found["offset"][(1, 31)] = {"failure": cal_sweep.failure("no decision", "planted", 1, "dac", 31)}
+    found["instant"][(1, 7)] = {"failure": cal_sweep.failure("no decision", "planted", 1, "trim", 7)}
+    del found["instant"][(0, 63)]
+    del found["offset"][(3, 0)]
+    records, failures = sweep.slice_records(1, found)
+    assert [(row["slice"], row["sweep"], row["code"]) for row in failures] == [
+        (0, "trim", 63), (1, "dac", 31), (1, "trim", 7), (3, "dac", 0)]
+    assert failures[0]["detail"] == "no deck read this code" and failures[1]["detail"] == "planted"
+    assert list(records[0]) == ["threshold_mv", "instant_ps", "rise_ps", "fall_ps", "clock_ps"]
+    assert list(records[0]["threshold_mv"]) == [str(code) for code in cal_sweep.DAC_ORDER]
+    assert list(records[0]["instant_ps"]) == [str(code) for code in range(64)]
+    assert records[2]["threshold_mv"]["63"] == pytest.approx(31.0)
+    assert records[2]["threshold_mv"]["5"] == pytest.approx(-27.0)
+    assert records[2]["instant_ps"]["10"] == pytest.approx(106.0)
+    assert records[2]["rise_ps"]["10"] == pytest.approx(105.0) and records[2]["fall_ps"]["10"] == pytest.approx(107.0)
+    assert records[2]["clock_ps"]["10"] == pytest.approx(3.0)
+    assert records[1]["threshold_mv"]["31"] is None and records[3]["threshold_mv"]["0"] is None
+    assert all(records[1][key]["7"] is None for key in ("instant_ps", "rise_ps", "fall_ps", "clock_ps"))
+    assert records[0]["instant_ps"]["63"] is None and records[0]["threshold_mv"]["63"] == pytest.approx(31.0)

@@ -212,6 +212,41 @@ def test_a_deck_stops_after_its_last_window_and_code_change(kind):
     assert deck.stop() <= max(deck.decision_time(n, last.last) for n in range(4)) + 2 * bench.CYCLE * (1 + 1e-9)
 
 
+def test_a_deck_without_code_settle_keeps_its_cycles():
+    offsets = bench.offset_deck(1, codes(), {})
+    assert [segment.first for segment in offsets.segments] == [2, 7, 13]
+    assert offsets.cycles == 20
+    chain = bench.chain_deck(1, codes(), [300e-12] * 4, {}, before=True)
+    assert [segment.first for segment in chain.segments] == [2, 12]
+    assert chain.cycles == 23
+
+
+def settled_rows(kind, steps):
+    return [(f"code{code}", kind, steps, [code] * 4, [32] * 4) for code in (5, 6, 6, 40)]
+
+
+@pytest.mark.parametrize("settle, firsts, lead", [(0, [2, 7, 12, 17], 50e-12), (1, [2, 8, 13, 19], 300e-12)])
+def test_code_settle_leaves_a_cycle_after_each_code_change(settle, firsts, lead):
+    steps = bench.search_steps(2e-3, 0.125e-3)
+    deck = bench.Deck(1, "offset", [0] * 4, [300e-12] * 4, settled_rows("offset", steps), {}, code_settle=settle)
+    assert [segment.first for segment in deck.segments] == firsts
+    changes = deck.changes("dac", 2)
+    assert [code for _, code in changes] == [5, 6, 40]
+
+    # the change to 6 and the change to 40, each against the first counted decision of its code
+    for (instant, _), index in zip(changes[1:], (1, 3)):
+        first = deck.decision_time(2, deck.segments[index].first)
+        assert first - instant == pytest.approx(lead)
+        assert deck.segments[index - 1].last < deck.segments[index].first - settle
+
+
+def test_code_settle_keeps_rising_edges_in_even_cycles():
+    steps = bench.search_steps(0.375e-12, 0.1875e-12)
+    deck = bench.Deck(1, "chain", [0] * 4, [300e-12] * 4, settled_rows("instant", steps), {}, code_settle=1)
+    assert [segment.first for segment in deck.segments] == [2, 8, 12, 18]
+    assert all(cycle % 2 == 0 for segment in deck.segments for cycle in segment.decisions("rise"))
+
+
 def test_codes_change_between_segments_only():
     plan = bench.offset_deck(1, codes(), {name: [0.0] * 4 for name in ("after", "before", "top", "bottom")},
                              before=True)

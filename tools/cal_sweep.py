@@ -44,10 +44,18 @@ SWEEP_OFFSET_RESOLUTION = 0.125e-3
 CODES_PER_DECK = 8
 RETRIES = 2
 
+# Cycles without a counted decision after each code change, by search kind. The DAC decks get one, because a DAC
+# code that changed 50 ps before its first decision moved its threshold by up to 2.6 mV with the deck's grouping.
+# The trim's instants moved by under 0.2 ps, so the trim decks get none.
+CODE_SETTLE = {"offset": 1, "instant": 0}
+
 # largest distance of a trained code from the best
 BEST_DISTANCE = 1
 
 FAILURE_KINDS = ("run", "no decision", "off best")
+
+# a slice record's figures by sweep
+SWEEP_FIGURES = {"dac": ("threshold_mv",), "trim": ("instant_ps", "rise_ps", "fall_ps", "clock_ps")}
 
 
 class SweepError(RuntimeError):
@@ -133,7 +141,8 @@ def settings(bench):
             "anchor_instant_steps_ps": [step * 1e12 for step in
                                         bench.search_steps(bench.INSTANT_FIRST_STEP, bench.INSTANT_RESOLUTION)],
             "chain_max_step_ps": bench.MAX_STEP["chain"] * 1e12, "offset_max_step_ps": bench.MAX_STEP["offset"] * 1e12,
-            "codes_per_deck": CODES_PER_DECK, "retries": RETRIES}
+            "codes_per_deck": CODES_PER_DECK, "retries": RETRIES,
+            "dac_settle_cycles": CODE_SETTLE["offset"], "trim_settle_cycles": CODE_SETTLE["instant"]}
 
 
 def sweep_steps(bench, kind, widen):
@@ -144,6 +153,15 @@ def sweep_steps(bench, kind, widen):
 
 def failure(kind, detail, n=None, sweep=None, code=None):
     return {"kind": kind, "slice": n, "sweep": sweep, "code": code, "detail": str(detail)}
+
+
+def entry_figures(sweep, entry):
+    """A swept code's figures in mV or ps, keyed as in a slice's record."""
+    if sweep == "dac":
+        return {"threshold_mv": entry["threshold"] * 1e3}
+    rise, fall = entry["instant"]["rise"], entry["instant"]["fall"]
+    return {"instant_ps": (rise + fall) / 2 * 1e12, "rise_ps": rise * 1e12, "fall_ps": fall * 1e12,
+            "clock_ps": entry["clock"] * 1e12}
 
 
 def trim_name(code):
@@ -213,10 +231,20 @@ class CornerSweep:
         swept = [seed for seed in self.seeds if seed in self.anchors]
         print(f"cal_sweep: anchors done, sweeping seeds {swept}", flush=True)
 
-        # sweep every code, then widen the codes without a decision
-        found = {seed: {"instant": {}, "offset": {}} for seed in swept}
-        pending = {(seed, kind): (TRIM_ORDER if kind == "instant" else DAC_ORDER, {})
-                   for seed in swept for kind in ("instant", "offset")}
+        # sweep every code
+        found = self.sweep_codes({(seed, kind): TRIM_ORDER if kind == "instant" else DAC_ORDER
+                                  for seed in swept for kind in ("instant", "offset")})
+        for seed in swept:
+            results[seed]["anchors"] = self.anchor_record(seed)
+            results[seed]["slices"], failures = self.slice_records(seed, found[seed])
+            results[seed]["failures"] += failures
+        return results
+
+    def sweep_codes(self, orders):
+        """Sweep the codes of {(seed, kind): codes in order} in decks of CODES_PER_DECK, then widen the codes
+        without a decision. Returns {seed: {kind: {(slice, code): entry}}}."""
+        found = {seed: {"instant": {}, "offset": {}} for seed, _ in orders}
+        pending = {key: (order, {}) for key, order in orders.items()}
         for widen in range(RETRIES + 1):
             jobs = []
             for (seed, kind), (order, starts) in pending.items():
@@ -246,16 +274,10 @@ class CornerSweep:
                             again = " and runs again" if entry.get("retry") and widen < RETRIES else ""
                             print(f"cal_sweep: seed {seed} slice {n} {'trim' if kind == 'instant' else 'dac'} "
                                   f"code {code} has no decision{again}: {entry['failure']['detail']}", flush=True)
-            for (seed, kind), (order, _) in retry.items():
-                full = TRIM_ORDER if kind == "instant" else DAC_ORDER
-                order.sort(key=full.index)
+            for key, (order, _) in retry.items():
+                order.sort(key=orders[key].index)
             pending = retry
-
-        for seed in swept:
-            results[seed]["anchors"] = self.anchor_record(seed)
-            results[seed]["slices"], failures = self.slice_records(seed, found[seed])
-            results[seed]["failures"] += failures
-        return results
+        return found
 
     # anchor decks
     def trim_anchors(self, seed):
@@ -288,17 +310,21 @@ class CornerSweep:
                 "codes": {"after": list(codes.trim), "low": [0] * SLICES, "high": [CODES - 1] * SLICES}}
 
     def dac_anchors(self, seed):
-        """The mismatch bench's offset deck: thresholds at the trained codes and at DAC codes +31 and -31."""
+        """The mismatch bench's offset deck with the sweep's settle cycle: thresholds at the trained codes and at
+        DAC codes +31 and -31."""
         bench = self.bench
         params, codes, transfer = self.params[seed], self.codes[seed], self.transfers[seed]
         guesses = bench.offset_guesses(params, codes, transfer)
 
+        def make(widen):
+            plain = bench.offset_deck(seed, codes, guesses, False, widen)
+            return bench.Deck(seed, plain.kind, plain.pi, plain.clock, plain.rows, plain.guesses,
+                              code_settle=CODE_SETTLE["offset"])
+
         def read(waves, deck):
             return bench.read_offsets(waves, deck, transfer, self.runner.vdd), self.finals(waves, deck)
 
-        figures, finals = bench.measured(
-            self.runner, lambda widen: bench.offset_deck(seed, codes, guesses, False, widen), read,
-            f"anchors_offsets_seed{seed}")
+        figures, finals = bench.measured(self.runner, make, read, f"anchors_offsets_seed{seed}")
         misses = {(n, name): finals[(n, name)] - guesses[name][n] for n in range(SLICES)
                   for name in ("after", "top", "bottom")}
         return {"figures": figures, "misses": misses, "clock": bench.offset_deck(seed, codes, guesses).clock,
@@ -362,9 +388,11 @@ class CornerSweep:
         suffix = f"_wider{widen}" if widen else ""
         name = f"sweep_{sweep}_seed{seed}_{index}{suffix}"
         if kind == "instant":
-            deck = bench.Deck(seed, "chain", list(codes.pi), list(clock), rows, guesses)
+            deck = bench.Deck(seed, "chain", list(codes.pi), list(clock), rows, guesses,
+                              code_settle=CODE_SETTLE[kind])
         else:
-            deck = bench.Deck(seed, "offset", list(codes.pi), self.anchors[seed]["dac"]["clock"], rows, guesses)
+            deck = bench.Deck(seed, "offset", list(codes.pi), self.anchors[seed]["dac"]["clock"], rows, guesses,
+                              code_settle=CODE_SETTLE[kind])
         try:
             waves = self.runner.slices(deck, name)
         except self.errors as error:
@@ -409,30 +437,19 @@ class CornerSweep:
     def slice_records(self, seed, found):
         records, failures = [], []
         for n in range(SLICES):
-            record = {"threshold_mv": {}, "instant_ps": {}, "rise_ps": {}, "fall_ps": {}, "clock_ps": {}}
-            for code in DAC_ORDER:
-                entry = found["offset"].get((n, code))
-                if entry is None:
-                    entry = {"failure": failure("no decision", "no deck read this code", n, "dac", code)}
-                if "failure" in entry:
-                    failures.append(entry["failure"])
-                    record["threshold_mv"][str(code)] = None
-                else:
-                    record["threshold_mv"][str(code)] = entry["threshold"] * 1e3
-            for code in TRIM_ORDER:
-                entry = found["instant"].get((n, code))
-                if entry is None:
-                    entry = {"failure": failure("no decision", "no deck read this code", n, "trim", code)}
-                if "failure" in entry:
-                    failures.append(entry["failure"])
-                    for key in ("instant_ps", "rise_ps", "fall_ps", "clock_ps"):
-                        record[key][str(code)] = None
-                else:
-                    rise, fall = entry["instant"]["rise"], entry["instant"]["fall"]
-                    record["instant_ps"][str(code)] = (rise + fall) / 2 * 1e12
-                    record["rise_ps"][str(code)] = rise * 1e12
-                    record["fall_ps"][str(code)] = fall * 1e12
-                    record["clock_ps"][str(code)] = entry["clock"] * 1e12
+            record = {key: {} for keys in SWEEP_FIGURES.values() for key in keys}
+            for sweep, kind, order in (("dac", "offset", DAC_ORDER), ("trim", "instant", TRIM_ORDER)):
+                for code in order:
+                    entry = found[kind].get((n, code))
+                    if entry is None:
+                        entry = {"failure": failure("no decision", "no deck read this code", n, sweep, code)}
+                    if "failure" in entry:
+                        failures.append(entry["failure"])
+                        figures = dict.fromkeys(SWEEP_FIGURES[sweep])
+                    else:
+                        figures = entry_figures(sweep, entry)
+                    for key, value in figures.items():
+                        record[key][str(code)] = value
             records.append(record)
         return records, failures
 

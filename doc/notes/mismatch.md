@@ -183,13 +183,15 @@ The sweep reuses this bench's decks and searches. For each seed an anchor chain 
 | Deck | Codes | Search steps | Cycles a code |
 |---|---|---|---|
 | Trim sweep, a chain deck at 1.5 ps | 8 trim codes, the DAC and interpolator at their trained codes | 0.375 and 0.1875 ps | 4 |
-| DAC sweep, an offset deck at 3 ps | 8 DAC codes, the trim at its trained code | 2 mV halving to 0.125 mV | 5 |
+| DAC sweep, an offset deck at 3 ps | 8 DAC codes, the trim at its trained code | 2 mV halving to 0.125 mV | 6 |
+
+Every DAC code change in the sweep, in its DAC decks and in its offset anchor deck, is followed by one settle cycle in which the slicers decide at the new code and level but no search counts the decision, so a code changes 300 ps before its first counted decision. The decks take this as the option `code_settle` of this bench's `Deck`, which is 0 in the bench's own decks. The trim decks have no settle cycle (see the design failures below).
 
 A code whose search runs out of reach, or whose decision is not held through its window, is searched again from where it stopped with every step doubled, up to twice, and is then a failure. An instant is counted against the centre of the four slices' instants at their trained codes in the anchor deck.
 
 ### What the sweep found
 
-Seed 1 has been run at tt, ss and ff with `python3 tools/cal_sweep.py --seed 1 --jobs 3 --no-table`, and the table written with `python3 tools/cal_sweep.py --table --seed 1`, on the tree of commit 7e0ceaa with the sweep's changes. No run failed and every code gave a decision.
+Seed 1 has been run at tt, ss and ff with `python3 tools/cal_sweep.py --seed 1 --jobs 3 --no-table`, and the table written with `python3 tools/cal_sweep.py --table --seed 1`, on the tree of commit 7e0ceaa with the sweep's changes, before the settle cycle and before the CTLE's bias change. No run failed and every code gave a decision. That table's DAC figures carry the deck dependence that the settle cycle removes.
 
 | Corner | Worst offset at the trained codes, mV | At the sweep's best codes, mV | Skew at the trained codes, ps | At the best codes, ps | Largest DAC step, mV | Smallest DAC reach, mV | Largest trim step, ps | Smallest trim reach, ps |
 |---|---|---|---|---|---|---|---|---|
@@ -201,9 +203,9 @@ Every trained trim code lies within one code of the sweep's best. The best codes
 
 At ss three slices trained to DAC codes two from the sweep's best. Slice 0 trained to +0 and sits at +3.85 mV, where -2 gives +0.30 mV, and slices 1 and 2 trained to +3 where +1 gives -0.73 and -0.84 mV. The best codes at ss are those of tt and ff (-2, +1, +1 and -0), and all four slices sit 2.5 to 3.9 mV high at their trained codes, so the offset that training leaves at ss is common to the slices and not a limit of the DAC. The cal-mode line also sits 1.92 mV above VREF at ss. Whether the two are linked has not been run.
 
-The DAC steps 1.55 to 1.76 mV a code on average and reaches at least 47.9 mV each side of +0. The table's largest steps (up to 3.50 mV) and its steps down (up to 1.84 mV, ff, slice 3, +15 to +16, which make 7 of the 12 transfers non-monotonic) are not the DAC's own, because a code's threshold depends on the deck that reads it (see the design failures below). The same code searched in the anchor deck and in the sweep agreed within 0.66 mV at the trained codes.
+The DAC steps 1.55 to 1.76 mV a code on average and reaches at least 47.9 mV each side of +0. The table's largest steps (up to 3.50 mV) and its steps down (up to 1.84 mV, ff, slice 3, +15 to +16, which make 7 of the 12 transfers non-monotonic) are not the DAC's own, because a code's threshold depended on the deck that read it (see the design failures below). With the settle cycle, seed 1 at tt steps 1.62 to 1.68 mV a code on average, no step exceeds 2.58 mV, and slice 0 steps down from +15 to +16 (by 0.50 to 0.75 mV) at both groupings of the codes and in both runs at eight codes a deck. The same code searched in the anchor deck and in the sweep agreed within 0.66 mV at the trained codes.
 
-The sweep reads the DAC's ends up to 3.5 mV further out than this bench's offset deck does (slice 3 at +31, at every corner). In that deck the searches at +31 and -31 follow the trained code's with a jump of about 50 mV at the slicer input, where in the sweep the level moves one code at a time. `offset_range_mv` may therefore be low by up to that much. The cause was not isolated. The instants at the trained codes and at trim 0 and 63 agreed with the anchor deck's within 0.37 ps.
+The first sweep read the DAC's ends up to 3.5 mV further out than this bench's offset deck does (slice 3 at +31, at every corner), and the design failure below is the cause. In that deck the searches at +31 and at -31 each follow a code change 50 ps before their first decision. The same deck of seed 1 at tt with one settle cycle after each code change, which is the sweep's anchor deck now, moved seven of the eight ends outward by up to 4.11 mV (slice 3 at +31, from +50.28 to +54.39 mV) and one inward by 0.46 mV (slice 2 at +31), and left the trained codes' thresholds as they were. Its ends then lie within 1.10 mV of the sweep's figures with the cycle. The bench's own offset deck is unchanged, so its `offset_range_mv` reads a slice's reach up to 4.1 mV short, or up to 0.46 mV long, at this seed and corner. The instants at the trained codes and at trim 0 and 63 agreed with the anchor deck's within 0.37 ps.
 
 ### Cost
 
@@ -213,12 +215,32 @@ The sweep reads the DAC's ends up to 3.5 mV further out than this bench's offset
 | ss | 2,333 | about 18,000 |
 | ff | 2,278 | about 17,500 |
 
-The three corners ran at once, one job each, in 48 minutes of wall time on a shared machine. A seed's trim sweep decks take about 70% of its time. Every trim code needs a rising and a falling edge search of at least two steps, so the floor is 256 chain deck cycles a seed, about 1,100 to 1,300 CPU s. The full sweep would take about 52,000 CPU s, close to 5 hours on 3 cores, against the 60 minutes asked for. With the chain decks at a 3 ps largest step, seed 1 at tt took 1,235 CPU s in place of 2,152, moved instants by up to 0.35 ps (0.15 ps rms), took the skew at the trained codes from 0.52 to 0.69 ps and moved one best code by one. Even then the full sweep would take about 2.6 hours on 3 cores, so no search resolution brings it to 60 minutes without fewer trim codes on transistors.
+These runs had no settle cycle. The cycle adds about 16% to the time points of the DAC decks, about 60 CPU s a seed at tt (design failures below), which is under 2,000 CPU s on the full sweep if the other seeds and corners cost alike. The three corners ran at once, one job each, in 48 minutes of wall time on a shared machine. A seed's trim sweep decks take about 70% of its time. Every trim code needs a rising and a falling edge search of at least two steps, so the floor is 256 chain deck cycles a seed, about 1,100 to 1,300 CPU s. The full sweep would take about 52,000 CPU s, close to 5 hours on 3 cores, against the 60 minutes asked for. With the chain decks at a 3 ps largest step, seed 1 at tt took 1,235 CPU s in place of 2,152, moved instants by up to 0.35 ps (0.15 ps rms), took the skew at the trained codes from 0.52 to 0.69 ps and moved one best code by one. Even then the full sweep would take about 2.6 hours on 3 cores, so no search resolution brings it to 60 minutes without fewer trim codes on transistors.
 
 ### Design failures of the sweep
 
-The first DAC sweep started every search with a 1 mV step from the model's DAC table corrected at three codes. The model carries slice 0's table without mismatch, so the starts missed by up to 4 mV, and seed 1 at tt needed five more DAC decks for the codes that had run out of reach. The searches now start with a 2 mV step. At tt ten of slice 3's codes from +15 up still ran again, because its anchor at +31 is the one that the offset deck read 3.5 mV short.
+The first DAC sweep started every search with a 1 mV step from the model's DAC table corrected at three codes. The model carries slice 0's table without mismatch, so the starts missed by up to 4 mV, and seed 1 at tt needed five more DAC decks for the codes that had run out of reach. The searches now start with a 2 mV step. At tt ten of slice 3's codes from +15 up still ran again, because its anchor at +31 is the one that the offset deck read 3.5 mV short. With the settle cycle in the anchor deck as well, none of seed 1's DAC codes at tt ran again, where eight of slice 3's did with the cycle in the sweep decks alone and nine without it.
 
 The trim searches start from the model's trim table, corrected at codes 0, the trained code and 63. At ss the table bends away from that line near codes 8 to 15 and from code 36 up, and 64 trim searches ran out of their 0.47 ps reach and ran again in three decks with doubled steps, all of which gave a decision. These decks took about a quarter of the corner's wall time at ss. They were left as they are, because a wider first step would cost every code two more cycles.
 
-A code's threshold depends on the deck that reads it, and this is not fixed. Seed 1 at tt was swept again with five DAC codes a deck in place of eight, everything else alike, and single codes moved by up to 2.9 mV (0.33 to 0.46 mV rms a slice). Slice 3's largest step went from 3.50 to 5.20 mV and its step from +15 to +16 from +0.08 to -2.77 mV, while many codes gave the same figure in both runs. Five of the six codes that moved by more than 1 mV came first in a deck in one of the two runs. A rerun of the same decks gave the same figures to the last digit, so the dependence is on the deck, not on chance. Six warm-up cycles in place of two, with eight codes a deck, moved no code by more than 0.73 mV, so a deck's first code is not short of warm-up. The likely cause is the code change itself, which comes 50 ps before the first decision of the next code and often changes several bits at once (from +15 to +16 all five). With one more cycle between codes and five codes a deck, the largest move against the sweep of eight codes a deck fell to 1.24 mV (0.14 to 0.31 mV rms a slice), and slice 3's largest step to 2.48 mV with no step down beyond 0.14 mV. The fix is that cycle after every DAC code change, which costs about a fifth more in the DAC decks. It is not in the sweep yet, and until it is, you should not read the sweep's DAC steps and monotonicity as the DAC's. The short ends of this bench's offset deck, where the DAC jumps from the trained code to +31 and then to -31, may have the same cause. The trim's instants do not show it to the same degree, since the anchor deck and the sweep agreed within 0.37 ps.
+A code's threshold depended on the deck that read it. The sweep changed a DAC code 200 ps after the last decision of the code before, 50 ps before the first decision of its own, and a change such as +15 to +16 turns all five magnitude bits at once. The fix is a settle cycle after every DAC code change, in the DAC decks and in the offset anchor deck, and it is in the sweep now.
+
+The DAC decks of seed 1 at tt were run at eight and at five codes a deck, each without and with the settle cycle, through `CornerSweep.sweep_codes` of `tools/cal_sweep.py` with `CODES_PER_DECK` and `CODE_SETTLE` set for the run. The block runs, training and anchors were made once for all four, with the anchor deck still without the cycle. These are schematic netlists with mismatch, on the tree of commit 0d66a09 with the settle cycle's changes.
+
+| DAC decks | Largest move of a code, eight against five codes a deck | rms move a slice | Largest step | Largest step down |
+|---|---|---|---|---|
+| Without the settle cycle | 2.60 mV (slice 3, +16) | 0.27 to 0.45 mV | 4.91 mV (slice 3, +16 to +17, five a deck) | -2.54 mV (slice 3, +15 to +16, five a deck) |
+| With it | 0.73 mV (slice 3, -16) | 0.09 to 0.14 mV | 2.58 mV (slice 3, -17 to -16, five a deck) | -0.75 mV (slice 0, +15 to +16, eight a deck) |
+
+Without the cycle, every code that moved by more than 1 mV (-15, +16 and +24) came first in its deck at eight codes a deck, so no change came before it there, and at five codes a deck it followed a change of four or five bits. With the cycle, every code that came first in a deck without it reads within 0.73 mV of its figure there. In the first sweep's runs, a rerun of the same decks gave the same figures to the last digit, and six warm-up cycles in place of two moved no code by more than 0.73 mV, so neither chance nor warm-up explains the move. The DAC decks were then run once more at eight codes a deck as the tool runs them now, with the cycle in the anchor deck too. Their starts differ from those of the earlier anchors, and their figures lie within 0.98 mV of those with the cycle at five codes a deck (slice 3 at -23, 0.14 to 0.27 mV rms a slice). A step down smaller than about 1 mV can therefore come from the deck, and you should read the DAC's monotonicity from the sweep only at that resolution.
+
+The cycle costs about 6 to 9 CPU s an eight-code deck, about 60 CPU s for a seed's eight DAC decks. Two such decks were each run without and with the cycle side by side, so that both met the same load.
+
+| Eight-code DAC deck | Cycles | Time points | CPU s, +0 to +7 | CPU s, +8 to +15 |
+|---|---|---|---|---|
+| Without the settle cycle | 43 | 3,715 | 73.4 | 87.8 |
+| With it | 50 | 4,303 | 82.0 | 93.5 |
+
+The anchor deck goes from 20 to 22 cycles and from 1,773 to 1,939 time points. The whole DAC sweeps of seed 1 took 654.3 CPU s without the cycle (ten decks, two of them for codes that ran again) and 739.0 CPU s with it in the sweep decks and the anchor deck (eight decks), on a shared machine whose load changed between the runs.
+
+The trim decks were checked before paying for a cycle there, which would cost them two cycles a code, because rising edge searches keep to even cycles. Trim codes 24 to 39 of seed 1 at tt, run without a settle cycle at eight and at five codes a deck in the same way as the DAC decks, gave instants within 0.193 ps of each other (0.07 to 0.12 ps rms a slice) and clock edges within 0.022 ps. Each move is one edge search whose last decision turned. Code 32, which came first in its deck at eight codes a deck and followed a change of all six bits (from 31) at five, moved by at most 0.184 ps. The trim decks therefore keep no settle cycle.
