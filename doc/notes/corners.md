@@ -135,7 +135,7 @@ The DAC reaches only 37.0 mV at ss_cold, 1.0 mV above the 36 mV trim range, and 
 | ff_rc_high | 0.550 V | 51.4 | 1.95 |
 | ff | 0.557 V | 53.9 | **2.11** |
 
-The bench's 0.45 V is under the common mode that the CTLE gives at every corner, so it understates the reach and the step. At the CTLE's common mode the 2 mV step is missed at the locked ff corner too. A uniform change of the DAC capacitors cannot meet both limits, because the reach at ss_cold needs a scale of at least 0.97 (0.87 at the CTLE's common mode) and the step at ff_hot at most 0.85 (0.83). The DAC's spread of 1.55 between ss_cold and ff_hot must shrink, or its low codes, whose step at ff_hot is 2.34 mV against a mean of 1.85 mV, must come closer to the mean. A 2.4 mV step still leaves 1.2 mV of quantisation against the 6 mV offset row. The circuit was not changed.
+The bench's 0.45 V is under the common mode that the CTLE gives at every corner, so it understates the reach and the step. At the CTLE's common mode the 2 mV step is missed at the locked ff corner too. A uniform change of the DAC capacitors cannot meet both limits, because the reach at ss_cold needs a scale of at least 0.97 (0.87 at the CTLE's common mode) and the step at ff_hot at most 0.85 (0.83). The DAC's spread of 1.55 between ss_cold and ff_hot must shrink, or its low codes, whose step at ff_hot is 2.34 mV against a mean of 1.85 mV, must come closer to the mean. A 2.4 mV step still leaves 1.2 mV of quantisation against the 6 mV offset row. The circuit was not changed, and three attempts at the step are recorded in section Attempts at the DAC step at the crossed corner.
 
 Since the CTLE got its higher tail current and 240 ohm loads, its output common mode is 0.477 V at ff_hot and 0.508 V at ss_cold on the front-end bench, 15 and 13 mV below the figures above. The slicer bench was run again on the schematic netlists of commit 9ecd8c5 with the headers shown earlier and `SLICER_COMMON_MODE` set to 0.45, 0.4774 or 0.5078. The step at ff_hot still misses the plan's 2 mV, and every reach is above the 36 mV trim range.
 
@@ -154,6 +154,88 @@ The trim's largest step is 1.11 ps at ss_cold, between codes 31 and 32, against 
 ### CTLE low side at ss_cold
 
 Over VREF - 200 mV to VREF the CTLE's gain changes by 1.36 dB at ss_cold against 0.59 dB at ss. At VREF - 200 mV an operating point of the CTLE alone at ss_cold puts the dq device's source at 70 mV and its gate-source voltage at 0.228 V against a threshold of 0.238 V, so the device carries 118 uA, 24% of its 499 uA at VREF (37% at ss). The threshold is 17 mV higher than at ss, which is the compression that review finding R11 foresaw at ss, now at the cold end. The read level at ss_cold sits at VREF - 166 mV, where the small-signal gain is down 0.55 dB and the large-signal gain 0.10 dB, so the gain over the pad's own swing stays within 1 dB. The CTLE now runs 15 % more tail current with 240 ohm loads and 260 ohm degeneration, and its low side at ss_cold changes by 0.74 dB (front-end notes, section Attempts on the open rows).
+
+## Attempts at the DAC step at the crossed corner
+
+The offset DAC's largest step at ff_hot misses the plan's 2 mV, while its reach at ss_cold must stay at 36 mV or more. The step is the DAC's own and not an effect of the bench's reading, and none of the three design attempts below meets every limit, so `xschem/offset_dac.sch` is unchanged.
+
+Every figure here comes from the schematic netlists of the tree of 0d66a09 (`tools/netlist.py` on copies of `xschem/strongarm.sch` and `xschem/offset_dac.sch`, changed for each attempt), simulated in ngspice with one thread a run, at the crossed corners defined above. Unless a row says otherwise, ff_hot is read at the CTLE's common mode there (0.4774 V) and ss_cold at 0.5078 V.
+
+### How the bench reads a code
+
+`benches/slicer.py` reads each code in its own transient. The code pins are tied to vdd or vss from the operating point on, and a bench integrator searches the threshold by halving steps from 40 mV to 0.0195 mV, one decision a cycle from the second clock edge. No code changes inside a deck, so the hazard of the calibration code sweep, where the code changed 50 ps before the next decision (the mismatch bench design notes, section Calibration code sweep), cannot arise in this bench.
+
+To check for other effects of the reading, the same offset deck was also written with many codes in one transient (a grouped deck). The code bits there come through sources with 15 ps edges, each code is searched from the last one's threshold, and one idle cycle follows each code change. A sequence deck searches one code several times in a row.
+
+| Reading at ff_hot | Code sources | Largest step, mV | Reach, mV |
+|---|---|---|---|
+| Bench, one deck a code, all 63 codes | tied to the rails | 2.38 | +59.5, -59.6 |
+| Grouped, 63 codes in two decks, from +31 down, one idle cycle a change | 1 milliohm | 2.402 | +59.55, -59.47 |
+| Grouped, 63 codes in two decks, from -31 up, one idle cycle a change | 200 ohm | 2.400 | +59.08, -59.01 |
+
+The bench row is the figure of the pending list. The descending grouped decks agreed with the bench's own decks within 0.042 mV at codes -16, -15, -1, 0, +1, +2, +7, +8, +15 and +16, two search steps, so neither the order of the codes nor an idle cycle after each change moves the step. The bench's decks gave the same thresholds to the last digit with a relative tolerance of 1e-4 at codes 0, +1, +15 and +16. In the sequence decks, six searches of one code in 18 ns from the operating point on agreed within 0.04 mV (code +15 from 30.957 to 30.996 mV, code 0 from -0.020 to 0.000 mV), so the bench's first search already reads the settled threshold.
+
+Two effects showed up that leave the bench's figure alone. Through 200 ohm code sources, as the lane and the model drive the codes, every code with bit 4 set reads 0.35 to 0.66 mV nearer 0 than with the pins tied, and the step from +15 to +16 falls from 0.92 to 0.68 mV. The source, not the order, moves them, since code +15 alone in a deck through 200 ohm read 30.957 to 30.996 mV against the bench's 31.152 mV. The largest step does not move, because it lies at the low codes. Without the idle cycle, the first search after a change from +15 to +16 returned 30.956 mV, the threshold of +15, against 31.54 to 31.60 mV in the five searches that followed. Its first decision still saw the old code, and a halving search has no steps left to undo a wrong first decision.
+
+The bench therefore reads the DAC's own transfer, and it was not changed.
+
+### Why the low codes step too far
+
+A least-squares fit of bit weights to the 63 thresholds at ff_hot, with the transfer compressed as x / (1 + a x), gives weights in the ratio 1 : 1.90 : 3.67 : 7.21 : 14.27 and a compression that makes the steps at +31 0.78 times those at 0. Two causes add up.
+
+- Each plate carries the same 0.15 fF wire load whatever its bit, and most of a bit's weight comes from its switch channel, so bit 0 weighs too much against the others.
+- A positive code only adds load to xp, and the threshold grows as that added load over the total, so equal steps of load give smaller steps of threshold at high codes.
+
+With exact binary weights and this compression, the largest step would still be 2.16 mV at the present reach. The DAC's gain also ranks the corners as the input pair's threshold does (section Offset DAC gain follows the slicer's threshold), so any scale that brings the step at ff_hot to 2 mV takes the reach at ss_cold close to 36 mV.
+
+Thermometer coding of bits 3 and 4 was judged by this analysis and not run. The steps that are too large are those of bit 0 at low codes, while the steps at the major carries are short (0.92 mV from +15 to +16), and unit elements for the top bits change neither.
+
+### Attempt 1: plate capacitors matched to the switch and wire loads
+
+Each plate capacitor was reduced by the plate's wire load, so that every bit's plate load is binary, and in a second variant reduced further.
+
+| Capacitors of bits 0 to 4, fF | Largest step at ff_hot, mV | Reach at ff_hot, mV | Codes read |
+|---|---|---|---|
+| 0.25, 0.5, 1.0, 2.0, 4.0 (present) | 2.402 | +59.55, -59.47 | 63 |
+| 0.10, 0.35, 0.85, 1.85, 3.85 | 2.246 | +58.50, -58.50 | 12 |
+| 0.05, 0.15, 0.40, 0.85, 1.85 | 2.168 | +50.37, -50.33 | 12 |
+
+Not kept. Bit 0 weighs at least 2.17 mV with a 1-fin switch and almost no plate, because the switch channel carries the weight, and the compression stays. The second variant already reaches less than the 53 mV at ff_hot that 36 mV at ss_cold needs. It was not run at ss_cold or tt, because it missed at ff_hot.
+
+### Attempt 2: bits 1 to 4 as push-pull plate pairs
+
+Each of bits 1 to 4 got two plates, each with switches of half the bit's fins. One plate rests on xp and one on xn through a new switch driven by an inverter from the bit's switch gate, and a set bit moves one of them across, so xp and xn carry the same total load at every code. Bit 0 kept its one plate, which only the sign places. The leaf grew from 42 to 66 transistors with the same ports.
+
+| Bit 0 plate, fF | Each plate of bits 1 to 4, fF | Largest step at ff_hot, mV | Reach at ff_hot, mV | Largest step at ss_cold, mV | Reach at ss_cold, mV | Codes read |
+|---|---|---|---|---|---|---|
+| 0.05 | 0.05, 0.33, 0.92, 2.03 | 2.324 | +59.02, -59.10 | 1.699 | +40.04, -40.04 | 17 |
+| 0.08 | 0.05, 0.29, 0.81, 1.86 | 2.324 | +58.02, -57.99 | 1.621 | +39.24, -39.40 | 63 |
+
+The compression is gone, and the transfer now bends slightly the other way (the steps at +31 are 1.07 times those at 0 at ff_hot). Not kept, because bit 0 adds load to one side only. At high codes that side already carries every moved plate, so bit 0 weighs 17.5% less at +31 than at 0, and the step that carries into bit 1 at the top grows to 2.32 mV in the second variant. A fit of this behaviour puts the best such design at a largest step of 1.94 mV with a reach of 54.9 mV at ff_hot, which leaves about 1 mV over 36 mV at ss_cold. It was not run at tt.
+
+### Attempt 3: every bit as push-pull plate pairs
+
+Bit 0 got two plates as well. A 1-fin slvt switch gives a plate pair twice the weight of bit 0, so bit 0's switches are lvt where a set bit connects its plate and rvt where the plate rests. The plate capacitors of bits 1 to 4 were trimmed on the fit of attempt 2. The leaf has 72 transistors with the same ports. These decks searched with two more halving steps, down to 0.0049 mV. The table gives the last tuning step, with 0.30 fF on each of bit 0's plates and 0.03, 0.29, 0.81 and 1.86 fF on each plate of bits 1 to 4.
+
+| Corner | Common mode, V | Largest step, mV | Reach, mV | Codes read |
+|---|---|---|---|---|
+| ff_hot | 0.4774 | 1.987 | +57.32, -57.29 | 63 |
+| ff_hot | 0.45 | 1.987 | +55.16, -55.24 | 22 |
+| ss_cold | 0.5078 | 1.773 | +38.57, -38.52 | 63 |
+| ss_cold | 0.45 | 1.675 | +34.96, -35.02 | 22 |
+| tt | 0.45 | 1.714 | +44.38, -44.43 | 22 |
+| ss | 0.45 | **2.085** | +45.41, -45.19 | 22 |
+| ff | 0.45 | 1.567 | +42.82, -42.82 | 22 |
+
+Bits 1 to 4 came out binary within 0.5% at ff_hot, and no step went backwards at any corner. The earlier tuning steps, all read at every code at ff_hot, gave 2.554 mV with lvt switches on both sides of bit 0, then 2.085 and 2.046 mV with lvt and rvt and 0.05 and 0.17 fF on bit 0's plates.
+
+Not kept. The lvt and rvt switches of bit 0 track the process unlike the slvt switches of the other bits. Bit 0 weighs half of bit 1 at ff_hot but about a third at ss and ss_cold, so the steps that carry into bit 1 reach 2.085 mV at ss, against 1.76 mV for the present DAC. The reach at ss_cold is also under 36 mV at the bench's 0.45 V common mode. The step at ff_hot meets 2 mV by 0.013 mV, which is about the resolution of the reading. Resolve time, power and the released bit checks were not run on it.
+
+### What is left
+
+A push-pull DAC removes the compression, but its bit 0 then needs a plate pair of half the weight that the smallest slvt switch gives, and ASAP7 has no device smaller than 1 fin. Switches of another flavour give that weight at one corner only. A design with bit 0 on one plate (attempt 2) keeps one flavour, and by its fit, not run, it would leave about 1 mV of reach over 36 mV at ss_cold and 0.06 mV under the 2 mV step at ff_hot, at the cost of 24 more transistors.
+
+The runs above were made with study scripts outside the tree, which write the bench's offset deck. Each grouped or sequence deck is one ngspice run of up to 63 codes. The three attempts and the check of the reading took 40 ngspice runs and about 7,600 CPU seconds, two at a time.
 
 ## Rows kept
 

@@ -49,3 +49,9 @@ The threshold search moved by two steps (0.04 mV) at ff when it began 1.5 ns lat
 ## Kickback
 
 The slicer's input pair couples the clock edge back onto its inputs. With each input on a 200 ohm source at tt, the peak kickback is 10.26 mV on each input, but only 0.68 mV of it is differential, and one UI later, at the next slice's sampling instant, 0.04 mV remains (`CORNER=tt python3 benches/slicer.py`, schematic, 91 CPU s). The plan allows 3 mV at the next slice's instant, so the common-mode spike needs no further work.
+
+## DAC steps at fast devices and 125 C
+
+At ff devices, 0.665 V, 125 C and R and C -15%, the DAC's largest step is 2.38 mV at the CTLE's common mode, against the plan's 2 mV, and it lies between codes -1 and 0. Bit 0 weighs 1.24 times the mean step. Two causes add up. Every plate carries the same 0.15 fF of wire while most of a bit's weight comes from its switch channel, so bit 0 is heavy against the other bits. A code also adds load to one side only, so the steps shrink towards the ends of the range (0.78 times at code 31).
+
+Plates that rest on one side and move across, with the total load on xp and xn the same at every code, remove the shrinking. Bit 0 then needs a plate pair of half the weight of a 1-fin slvt switch, and switches of another flavour give that only at one corner. No change was made. The attempts and their figures are in the crossed corners notes, section Attempts at the DAC step at the crossed corner.
