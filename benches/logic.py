@@ -351,7 +351,9 @@ def report(case, result, misses):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, default=FOLDER, help="run folder (build/logic)")
-    parser.add_argument("--workers", type=int, default=2, help="simulations at a time (2)")
+    parser.add_argument("--workers", type=int, default=1,
+                        help="simulations at a time (1); a second halves the wall time but adds its own start and "
+                             "model compilation")
     arguments = parser.parse_args()
     folder = arguments.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)

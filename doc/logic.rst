@@ -370,14 +370,15 @@ Testbench
 ---------
 
 The testbench in ``logic_tb/`` trains the RTL on the link model with cocotb and Icarus. It drives ``clk_core``,
-``tx_clk`` and one receive clock from cocotb and gives each DQ's receive clock its own lag of 30 ps. It calls the model
-once per 2 GHz receive cycle for each DQ and reads the packed code buses once per core cycle. Its DRAM answers the
+``tx_clk`` and one receive clock with cocotb's simulator-side clocks, which toggle without a Python call on each edge,
+and gives each DQ's receive clock its own lag of 30 ps. It steps the eight DQ's models in one call per 2 GHz receive
+cycle and decodes the packed code buses again only when they change. Its DRAM answers the
 pattern handshake and drives the requested pattern on every DQ, launched in the same UI. The model takes its
 parameters from ``tests/cases/model_params_tt.json``, which ``make model-params`` writes from the block runs. The bench
 fails when that file is missing or garbled or does not name that tool as its generator.
 
-Run the sign-off bench ``logic`` with ``python3 benches/logic.py``. It runs the cases in two simulations at a time in
-``build/logic`` (``--workers`` and ``--folder`` change both), prints the figures of each case (training time, codes,
+Run the sign-off bench ``logic`` with ``python3 benches/logic.py``. It runs the cases in one simulation in
+``build/logic`` (``--workers`` runs them in more simulations at once, and ``--folder`` moves them), prints the figures of each case (training time, codes,
 flag and trace of steps) and ends with ``failures``, ``cases``, ``timeout_flagged`` and ``reset_unknowns``. A case that
 misses stays in the list and counts in ``failures``. To train once from a parameters file, call ``train(params_path,
 folder, seed)`` from ``logic_tb.train``. It returns the flag, the training time (only when no flag was raised), the

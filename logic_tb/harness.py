@@ -8,7 +8,8 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.handle import Immediate
+from cocotb.triggers import FallingEdge, ReadOnly, ReadWrite, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -44,6 +45,16 @@ def load_model(case):
     return params, links, Codes
 
 
+def link_group(links):
+    """The DQ's links as one group, or None where their responses differ in length and each steps alone."""
+    from model.link import LinkGroup
+
+    try:
+        return LinkGroup(links)
+    except ValueError:
+        return None
+
+
 def value(signal):
     """Unsigned value of a signal, which fails on any x or z bit."""
     level = signal.value
@@ -56,7 +67,9 @@ class Bench:
         self.case = case
         self.params, self.links, self.Codes = load_model(case)
         self.shift = bit_shift(type(self.links[0]).SLICE_OF_BIT)
-        self.previous_bits = [np.zeros(8, dtype=np.int8) for _ in range(DQS)]
+        self.previous_bits = np.zeros((DQS, 8), dtype=np.int8)
+        self.group = link_group(self.links)
+        self.buses = None
         self.dram = Dram(answers=case.get("dram_answers", True), start_words=case.get("dram_start_words", 0))
         self.codes = None
         self.model_codes = None
@@ -65,6 +78,7 @@ class Bench:
         self.gray_violations = 0
         self.core_cycles = 0
         self.release_ps = None
+        self.core_start_ps = None
         self.trace = []
         self.code_trace = [] if case.get("code_trace") else None
         self.traced_codes = [None] * DQS
@@ -80,33 +94,47 @@ class Bench:
         self.armed = True
 
     # stimulus
-    def set_codes(self):
+    def set_codes(self, gray):
+        """Take the code outputs, decoding them again only where a bus moved."""
         dut = self.dut
-        self.codes = slice_codes(value(dut.pi_gray), value(dut.trim_code), value(dut.dac_code), value(dut.drv_code))
-        self.model_codes = [self.Codes(pi=c["pi"], trim=c["trim"], dac=c["dac"]) for c in self.codes]
+        buses = (gray, value(dut.trim_code), value(dut.dac_code), value(dut.drv_code))
+        if buses != self.buses:
+            self.buses = buses
+            self.codes = slice_codes(*buses)
+            self.model_codes = [self.Codes(pi=c["pi"], trim=c["trim"], dac=c["dac"]) for c in self.codes]
         cal = value(dut.cal_en)
         self.cal_en = [bool((cal >> dq) & 1) for dq in range(DQS)]
 
     async def receive(self):
-        """Call the model once per 2 GHz receive cycle per DQ."""
+        """Call the model once per 2 GHz receive cycle for all eight DQ."""
         dut = self.dut
         while True:
             await FallingEdge(dut.rx_clock)
             if self.model_codes is None:
                 continue
+
+            # A falling edge of clk_core comes with every fourth receive edge. Its handshake and the checks may move
+            # the DRAM in that edge, so the bits wait for ReadWrite, after every coroutine woken by the edge.
+            if (cocotb.utils.get_sim_time("ps") - self.core_start_ps) % CORE_PS == 0:
+                await ReadWrite()
             sent = self.dram.launch()
-            ordered = np.empty(8 * DQS, dtype=np.uint8)
+
             # the DRAM drives one pattern on every DQ, so the neighbours carry it too
             neighbours = None if sent is None else np.vstack([sent, sent])
-            for dq in range(DQS):
-                bits = self.links[dq].step(sent, self.model_codes[dq], self.cal_en[dq], neighbours)
-                if self.shift:
-                    ordered[8 * dq:8 * dq + 8 - self.shift] = self.previous_bits[dq][self.shift:]
-                    ordered[8 * dq + 8 - self.shift:8 * dq + 8] = bits[:self.shift]
-                    self.previous_bits[dq] = bits
-                else:
-                    ordered[8 * dq:8 * dq + 8] = bits
-            dut.rx_data.value = int.from_bytes(np.packbits(ordered, bitorder="little").tobytes(), "little")
+            if self.group is None:
+                bits = np.array([link.step(sent, self.model_codes[dq], self.cal_en[dq], neighbours)
+                                 for dq, link in enumerate(self.links)])
+            else:
+                bits = self.group.step(sent, self.model_codes, self.cal_en, neighbours)
+            if self.shift:
+                ordered = np.concatenate([self.previous_bits[:, self.shift:], bits[:, :self.shift]], axis=1)
+                self.previous_bits[:] = bits
+            else:
+                ordered = bits
+
+            # rx_data is sampled a quarter cycle later, so it is written at once rather than in ReadWrite
+            word = int.from_bytes(np.packbits(ordered, axis=1, bitorder="little").tobytes(), "little")
+            dut.rx_data.value = Immediate(word)
 
     async def core(self):
         """Read the codes once per core cycle, answer the pattern handshake and follow the steps."""
@@ -120,7 +148,7 @@ class Bench:
                 self.gray_violations += 1
             self.gray = gray
             self.previous_codes = self.codes
-            self.set_codes()
+            self.set_codes(gray)
             step = value(dut.byte_logic.step_now)
             busy = value(dut.byte_logic.busy)
             cal = value(dut.cal_en)
@@ -504,9 +532,9 @@ async def train_one(dut, case, rx_ready):
     for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "rx_data", "wr_word", "pattern_ack"):
         getattr(dut, name).value = 0
     if not rx_ready:
-        cocotb.start_soon(Clock(dut.rx_clock, RX_PS, unit="ps").start(start_high=False))
+        Clock(dut.rx_clock, RX_PS, unit="ps", impl="gpi").start(start_high=False)
         await Timer(10125, unit="ps")
-        cocotb.start_soon(Clock(dut.tx_clk, RX_PS, unit="ps").start(start_high=False))
+        Clock(dut.tx_clk, RX_PS, unit="ps", impl="gpi").start(start_high=False)
         await Timer(9875, unit="ps")
     else:
         await Timer(20000, unit="ps")
@@ -515,7 +543,8 @@ async def train_one(dut, case, rx_ready):
     dut.rst_n.value = 1
     bench.release_ps = cocotb.utils.get_sim_time("ps")
     await Timer(1000, unit="ps")
-    tasks = [cocotb.start_soon(Clock(dut.clk_core, CORE_PS, unit="ps").start(start_high=False)),
+    bench.core_start_ps = cocotb.utils.get_sim_time("ps")
+    tasks = [Clock(dut.clk_core, CORE_PS, unit="ps", impl="gpi").start(start_high=False),
              cocotb.start_soon(bench.core()), cocotb.start_soon(bench.receive())]
     idle_task = cocotb.start_soon(bench.write_idle())
 

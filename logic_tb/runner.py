@@ -62,7 +62,7 @@ def run_group(folder, name, cases):
     return results
 
 
-def run_cases(folder, cases, workers=2):
+def run_cases(folder, cases, workers=1):
     """Build once, then run the cases in `workers` simulations at a time, one group each."""
     build(folder)
     groups = [cases[index::workers] for index in range(workers)]

@@ -5,7 +5,6 @@ from dataclasses import dataclass
 import numba
 import numpy as np
 
-from almeye import measure
 from almeye.patterns import prbs7, prbs7_state
 from model.params import CODES, CYCLE, SLICES, UI, Parameters
 
@@ -27,6 +26,9 @@ DRIVEN = 0
 TERMINATED = 1
 CAL = 2
 
+# outcomes of a group step
+OK, BAD_BIT, FULL = range(3)
+
 # history sizes, and the columns of the state arrays
 SEGMENTS = 8
 HISTORY = 2048
@@ -45,22 +47,25 @@ class Codes:
         return (*self.pi, *self.trim, *self.dac)
 
 
-@numba.njit(cache=False)
-def _response(table, dt, age):
+# The response is inlined and reads its row in place. Taking the row out as an array of its own cost about half of
+# the model's time in the sum.
+@numba.njit(cache=False, inline="always")
+def _response(responses, row, last, dt, age):
     if age <= 0.0:
         return 0.0
     position = age / dt
     index = int(position)
-    if index >= table.size - 1:
-        return table[-1]
+    if index >= last:
+        return responses[row, last]
     fraction = position - index
-    return table[index] * (1.0 - fraction) + table[index + 1] * fraction
+    return responses[row, index] * (1.0 - fraction) + responses[row, index + 1] * fraction
 
 
 @numba.njit(cache=False)
 def _line(instants, segments, edges, aggressor_edges, counts, responses, constants):
     """Noiseless slicer-input voltage at each instant."""
     dt = constants[DT]
+    last_point = responses.shape[1] - 1
     values = np.empty(instants.size)
     for k in range(instants.size):
         t = instants[k]
@@ -80,14 +85,13 @@ def _line(instants, segments, edges, aggressor_edges, counts, responses, constan
             end = counts[EDGE_COUNT] if s == last else int(segments[s + 1, FIRST])
             for e in range(int(segments[s, FIRST]), end):
                 size = edges[e, 1]
-                table = responses[0] if size > 0.0 else responses[1]
-                level += size * _response(table, dt, t - edges[e, 0])
+                level += size * _response(responses, 0 if size > 0.0 else 1, last_point, dt, t - edges[e, 0])
             value = constants[LOW] + constants[SWING] * level
 
         # add the aggressors' crosstalk
         for e in range(counts[AGGRESSOR_COUNT]):
-            index = 2 + int(aggressor_edges[e, 2])
-            value += aggressor_edges[e, 1] * _response(responses[index], dt, t - aggressor_edges[e, 0])
+            row = 2 + int(aggressor_edges[e, 2])
+            value += aggressor_edges[e, 1] * _response(responses, row, last_point, dt, t - aggressor_edges[e, 0])
         values[k] = value
     return values
 
@@ -200,6 +204,38 @@ def _fold(before, segments, edges, aggressor_edges, counts):
         old += 1
     _shift_rows(aggressor_edges, old, 0, counts[AGGRESSOR_COUNT] - old)
     counts[AGGRESSOR_COUNT] -= old
+
+
+@numba.njit(cache=False)
+def _step_group(modes, sent, aggressor_bits, draws, row, steps, phases, relative, thresholds, launches, delays,
+                jitters, noises, lengths, segments, edges, aggressor_edges, counts, memory, aggressor_levels,
+                responses, tables, constants, bits):
+    """One receive cycle of several links that have all made `steps` steps, with the arithmetic of Link.step in
+    the same order. Returns OK, BAD_BIT or FULL."""
+    instants = np.empty(8)
+    start = steps * WORD
+    for link in range(modes.size):
+
+        # place the instants of this cycle
+        base = 2 * steps * CYCLE + LATENCY + phases[link]
+        for k in range(8):
+            instants[k] = base + relative[link, k]
+
+        # launch and decide
+        decided = _step(modes[link], sent, start, start + launches[link] + delays[link], instants, draws[link, row],
+                        thresholds[link], jitters[link], noises[link], segments[link], edges[link],
+                        aggressor_edges[link], counts[link], memory[link], aggressor_bits, aggressor_levels[link],
+                        responses[tables[link]], constants[link])
+        if decided.size == 0:
+            return BAD_BIT
+        if decided.size != 8:
+            return FULL
+        bits[link] = decided
+
+        # forget what the next samples can't see
+        _fold((steps + 1) * WORD + LATENCY + PHASE_LOW - UI - lengths[link], segments[link], edges[link],
+              aggressor_edges[link], counts[link])
+    return OK
 
 
 def edge_responses(params):
@@ -363,6 +399,9 @@ class Link:
                      self.constants)
 
     def _prbs_eye(self, threshold):
+        # scipy takes seconds to import and only the eye needs it, so the logic bench's simulators never load it
+        from almeye import measure
+
         periods = 4 + int(np.ceil(self.response_length / (PERIOD_BITS * UI)))
         bits = np.tile(np.array(prbs7(PERIOD_BITS), dtype=np.int8), periods)
         first = (periods - 1) * PERIOD_BITS
@@ -397,3 +436,122 @@ class Link:
             self._clock(codes)
         found = self._prbs_eye(float(np.mean(self.thresholds)))
         return found.height * 1e3, found.width
+
+
+class LinkGroup:
+    """Links stepped together in one compiled call a receive cycle, each deciding the bits that its own
+    Link.step would decide. The group takes over the links' line history and noise, so once grouped a link is
+    stepped only through its group."""
+
+    def __init__(self, links, block=512):
+        links = list(links)
+        if not links or any(not isinstance(link, Link) for link in links):
+            raise TypeError("a group needs one or more Link objects")
+        if len({link.responses.shape for link in links}) != 1:
+            raise ValueError("the links' responses differ in length")
+        if len({link.steps for link in links}) != 1:
+            raise ValueError("the links have made different numbers of steps")
+        aggressors = links[0].aggressor_bits
+        if any(not np.array_equal(link.aggressor_bits, aggressors) for link in links):
+            raise ValueError("the links run different aggressor patterns")
+        count = len(links)
+        self.links = links
+        self.steps = links[0].steps
+        self.block = int(block)
+        self.aggressor_bits = aggressors
+
+        # move each link's state into rows of shared arrays, and leave the link a view of its row
+        for name in ("segments", "edges", "aggressor_edges", "counts", "memory", "aggressor_levels", "constants"):
+            stacked = np.stack([getattr(link, name) for link in links])
+            setattr(self, name, stacked)
+            for index, link in enumerate(links):
+                setattr(link, name, stacked[index])
+
+        # keep one copy of equal responses, which the sums then find in the cache
+        unique, tables = [], []
+        for link in links:
+            match = next((number for number, kept in enumerate(unique) if np.array_equal(kept, link.responses)), None)
+            if match is None:
+                match = len(unique)
+                unique.append(link.responses)
+            tables.append(match)
+        self.responses = np.stack(unique)
+        self.tables = np.array(tables, dtype=np.int64)
+
+        # figures of each link, and its clock as its last _clock left it
+        self.launches = np.array([link.params.launch for link in links])
+        self.delays = np.array([link.delay for link in links])
+        self.jitters = np.array([link.jitter for link in links])
+        self.noises = np.array([link.noise for link in links])
+        self.lengths = np.array([link.response_length for link in links])
+        self.phases = np.zeros(count)
+        self.relative = np.zeros((count, 8))
+        self.thresholds = np.zeros((count, 8))
+        self.clocks = [None] * count
+        self.driven = np.full(count, DRIVEN, dtype=np.int64)
+        self.undriven = {}
+        self.bits = np.zeros((count, 8), dtype=np.int8)
+        self.zeros = np.zeros(8, dtype=np.int8)
+
+        # draw the noise of a block of cycles at once, which gives each link the same numbers as a draw a cycle
+        self.draws = np.zeros((count, self.block, 16))
+        self.row = self.block
+
+    def step(self, sent, codes, cal_en, neighbours=None):
+        """Launch 8 bits (or none) on every link and return the rows of 8 bits that rx_demux2 delivers, one row a
+        link, as Link.step does for each with its own codes and cal_en. The returned array is reused by the next
+        step."""
+        links = self.links
+
+        # follow each link's codes, and its clock wherever _clock moved it
+        for index, link in enumerate(links):
+            if codes[index].key() != link.codes_key:
+                link._clock(codes[index])
+            if link.word_relative is not self.clocks[index]:
+                self.clocks[index] = link.word_relative
+                self.phases[index] = link.phase
+                self.relative[index] = link.word_relative
+                self.thresholds[index] = link.word_thresholds
+
+        # set the line mode and the aggressors' bits as Link.step does
+        if sent is None:
+            sent = self.zeros
+            cal = tuple(bool(flag) for flag in cal_en)
+            modes = self.undriven.get(cal)
+            if modes is None:
+                modes = self.undriven[cal] = np.array([CAL if flag else TERMINATED for flag in cal], dtype=np.int64)
+        else:
+            modes = self.driven
+            sent = np.asarray(sent)
+            if sent.shape != (8,):
+                raise ValueError(f"sent must be 8 bits, not {sent!r}")
+        aggressor_bits = self.aggressor_bits
+        if neighbours is not None:
+            aggressor_bits = np.asarray(neighbours, dtype=np.int64)
+            if aggressor_bits.shape != (len(AGGRESSOR_SHIFTS), 8) or not np.all((aggressor_bits == 0) |
+                                                                                 (aggressor_bits == 1)):
+                raise ValueError(f"neighbours must be {len(AGGRESSOR_SHIFTS)} rows of 8 bits, not {neighbours!r}")
+            self.counts[:, AGGRESSOR_POSITION] = 0
+
+        # draw the next block of noise
+        if self.row == self.block:
+            for index, link in enumerate(links):
+                self.draws[index] = link.rng.standard_normal((self.block, 16))
+            self.row = 0
+        outcome = _step_group(modes, sent, aggressor_bits, self.draws, self.row, self.steps, self.phases,
+                              self.relative, self.thresholds, self.launches, self.delays, self.jitters, self.noises,
+                              self.lengths, self.segments, self.edges, self.aggressor_edges, self.counts, self.memory,
+                              self.aggressor_levels, self.responses, self.tables, self.constants, self.bits)
+        self.row += 1
+        if outcome == BAD_BIT:
+            raise ValueError(f"sent must be 8 bits of 0 and 1, not {sent!r}")
+        if outcome == FULL:
+            raise RuntimeError("the link's edge history is full, so the responses are too long for it")
+
+        # advance every link
+        self.steps += 1
+        time_s = self.steps * WORD
+        for link in links:
+            link.steps = self.steps
+            link.time_s = time_s
+        return self.bits

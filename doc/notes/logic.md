@@ -74,12 +74,50 @@ Every engine path meets setup at the slow corner with 0.26 ns to spare (it was -
 | The reset test counted 1009 unknown output bits | The test declared `rst_n` with the initial value 0, which makes no negedge event, so no asynchronous reset ran | `rst_n` starts unknown and falls after 100 ps. The test also counts the unknown bits before the reset and refuses to run if there are none, so it shows that the count sees them |
 | The judge of the bench crashed on the first fault run | A training that ended with an unexpected flag has no residual offsets, and the judge read them | The residuals are judged only after a clean training, and a test covers a flagged result |
 | The case of unequal delays never used the word delay | With delays within one word (0 to 375 ps), all eight DQ saw the marker in the same frame word, and receive clocks 30 ps apart moved no FIFO start | Two DQ get one and two words (2130 and 4310 ps) of extra channel delay, which gives word delays 2, 2, 2, 1, 2, 2, 0, 2 |
-| A case run took 40 s of which about 14 s were model compilation | The model compiles its numba functions in every new process | The cases run in two simulations of several cases each |
+| A case run took 40 s of which about 14 s were model compilation | The model compiles its numba functions in every new process | The cases share one simulation (section The bench's CPU) |
 | cocotb refused a write of `rst_n` between two cases | The first case ended in the ReadOnly phase | Each case ends on a falling edge of `clk_core` |
 | Icarus printed a "sorry: constant selects" line for every `always_comb` | Icarus 13 does not narrow the sensitivity of `always_comb` | Combinational blocks use `always @*`, which both Icarus and read_slang accept |
 | On the tt block-run parameters the nominal case's eye scan counted no error at +8 PI codes (65 at -8 on DQ 2 slice 1), and the scan point of the write check none | The eye is 0.89 UI wide and the interpolator's step runs from 1.47 to 5.19 ps, so 8 codes from the trained code can still lie inside the eye | The scan starts 8 codes out on each side and moves one code further, up to 12, until errors appear. The write check holds the scanned slice two codes beyond the right edge |
 | On the tt block-run parameters five cases ended at 2.28 to 2.83 ps of skew | Trim code 32 of the model's table lies 2.0 ps below the line through codes 31 and 33 (link model design notes, section Design failures), and the mean of the CLK1010 and CLK0101 codes often lands on it | No change in the logic or the harness. A script swept an extra skew on each slice at one set of trained codes (PI 58, 10, 26, 42, trim 36, 33, 31, 31, DAC +1) until its 1010 and 0101 decisions were half ones. The mean of the two gave instants 0, 1.29, 0.55 and 0.78 ps after the nominal spacing, against 0, 1.38, 0.57 and 0.98 ps from the sampling instants that the harness reads, so the harness's figure stands. The same bench on a copy of the parameters with code 32 at the mean of 31 and 33 ended at 1.78 ps or less in every case |
 | The harness read each slice's offset against 0 V | The offset is defined against the line's level at VREF | The harness subtracts the model's `reference` level (below 0.001 mV at tt, so no figure changed) |
+
+## The bench's CPU
+
+The bench runs its 22 cocotb cases one after another in one Icarus simulation by default, then the reset test. `--workers 2` splits the cases over two simulations, which halves the wall time on two free cores but adds a second start and model compilation. The figures below are process CPU of the whole bench (`resource` of the bench and its children, Icarus and the reset test included), printed by `python3 benches/logic.py` on one core of a machine that other runs shared at a load average of 6 to 13 on 8 cores. Under that load the tree of 0d66a09, whose bench, RTL and model are those of 1b6d5db, took 849 and 936 CPU s in two runs, about 2.5 times the 353 CPU s of the clean-clone CI run of 1b6d5db, so two runs of one tree can differ by about 10%.
+
+### Where the CPU goes
+
+A `perf record` of one whole bench run on the tree of 0d66a09 (887 CPU s) split the CPU as below. A cProfile of the case `random_seed2` alone put 23.7 s of the 37.1 s spent in Python into the link model's steps, eight a receive cycle at about 80 us each, and the three clocks, written as Python coroutines, resumed 65,940 times in its 7.2 us of model time.
+
+| Part | Tree of 0d66a09 (887 CPU s) | After the second attempt (698 CPU s) |
+|---|---|---|
+| Icarus (`vvp`, with the `dynamic_cast` and `strcmp` of its loads and stores) | 53% | 67% |
+| Python interpreter in the simulations (cocotb, the harness, numba's compiler) | 25% | 19% |
+| Compiled link model (numba) | 11% | 4.5% |
+| numpy and the rest | 11% | 10% |
+
+The Icarus part is the RTL's own evaluation (part selects with a variable index, loops with `%` in `always @*` blocks), with no VPI call among its largest items, so it does not shrink with anything that the harness does. Each simulation also spends about 4 s starting and 10 to 16 s compiling the model before its first receive cycle.
+
+### Attempts
+
+Each attempt kept every printed line of the bench, apart from the CPU line, equal to the run of 0d66a09 (failures 0, cases 23, timeout_flagged 1, reset_unknowns 0, every training time, code, trace and scan count).
+
+| Attempt | What changed | CPU s (wall s) | Kept |
+|---|---|---|---|
+| None, tree of 0d66a09, two simulations | | 936 (936), again 849 (849) | |
+| 1 | The eight DQ's links step in one compiled call a receive cycle (`LinkGroup` in `model/link.py`), with the noise drawn in blocks of 512 cycles from each link's own generator, one copy of equal responses and the response read in place in the sum. The harness decodes the code buses only when one moved | 726 (726) | yes |
+| 2 | The three clocks run in the simulator (cocotb's `gpi` clocks) instead of Python coroutines, `rx_data` is written at once, and the model no longer imports scipy in the simulations | 673 (718) | yes |
+| 3 | One simulation for all cases instead of two, on the code of attempt 2 | 583 (584), again 654 (656) | yes |
+
+One simulation saves a start and a compilation of the model (about 20 CPU s) and costs the wall time of two. Its two runs, the second on the tree as these changes leave it, differ by more than that, so the gain of the third attempt is within the spread of the machine. The planted fault that flips slice 3's slope sign (`tests/cases/faults/logic_slice3_slope_sign.patch`) still ends the bench with failures = 20 on that tree (657 CPU s).
+
+The link model gives exactly the numbers that it gave before, so the lane and model benches see no change. A comparison of the old and new model over 20,000 receive cycles a parameter set (tt block runs and the analytic parameters, with line mode, pattern and code changes) found no difference in 365,824 line values, in any decided bit, in the eye or in the waveform. `tests/test_link_group.py` holds the group against links stepped alone, bit for bit and state for state. The model bench (`CORNER=tt python3 benches/model.py` in copies of both trees) printed the same figures before and after, training_us = 6.398 and the same codes, eyes, margins and bathtubs, and wrote the same training trace, while its CPU for training and eyes fell from about 115 to 71 s. The lane bench was not run.
+
+With the clocks in the simulator, the order of the callbacks at an edge shared by `rx_clock` and `clk_core` is no longer that of the Python clocks, so the harness sets it itself. The model reads the codes of the last ReadOnly phase before the edge, as before, and at a falling edge of `clk_core` it waits for ReadWrite, so it launches the DRAM's bits after that edge's handshake and after a check that switches the DRAM to user data. A copy of the harness that logged every launch, handshake, data switch and code read gave the same sequence, with the same times and DRAM states, before and after this attempt in the cases `pi_step_sweep`, `step_timeout` and `substep_timeouts`.
+
+Skipping the division for a response age one sample beyond the table's end gave no gain in the sum (11.6 us with it against 11.2 us without, for a PRBS7 cycle of one DQ) and was not kept.
+
+The bench still takes more than the 120 CPU s of the plan. About two thirds of what is left is Icarus evaluating the RTL, which no change of the harness reaches. A compiled simulator for the training cases, with Icarus kept for the reset test and its unknown values, has not been tried.
 
 ## Model interface
 
