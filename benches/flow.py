@@ -10,6 +10,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from almeye import orfs  # noqa: E402
+
 FLOW_DIR = ROOT / "flow" / "almeye_byte"
 FOLDER = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -52,21 +55,19 @@ class FlowError(Exception):
     pass
 
 
-def make(design, *targets, capture=False, extra=()):
+def make(design, *targets, extra=()):
     command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={design.config}", f"WORK_HOME={FOLDER}",
                f"NUM_CORES={THREADS}", *extra, *targets]
-    if capture:
-        return subprocess.run(command, capture_output=True, text=True, check=True).stdout
     with open(FOLDER / "make.log", "a") as log:
         return subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
 
 
 def flow_variable(design, name):
-    for line in make(design, f"print-{name}", capture=True).splitlines():
-        match = re.match(rf"^{name}: ?(.*)$", line)
-        if match and match.group(1).strip():
-            return match.group(1).split()
-    raise FlowError(f"ORFS does not define {name}")
+    try:
+        return orfs.read_variables(FLOW_HOME, design.config, FOLDER, [name], extra=[f"NUM_CORES={THREADS}"],
+                                   defined=True)[name]
+    except orfs.FlowVariableError as error:
+        raise FlowError(f"{design.name}: {error}") from None
 
 
 def seconds(text):

@@ -357,15 +357,3 @@ def test_garbled_timing(units, worst, path, registers, reason):
     print(f"garbled timing must fail: {reason}")
     with pytest.raises(ParseError, match=reason):
         synth.timing_figures(units, worst, path, registers)
-
-
-def test_flow_variables():
-    print("flow variables: values split, empty values kept, missing ones fail")
-    text = ("LIB_FILES: /lib/a.lib.gz /lib/b.lib   \nDONT_USE_CELLS: *x1p*_ASAP7* SDF* ICG*\nSYNTH_ARGS: \n"
-            "make: Nothing to be done\n")
-    values = synth.parse_flow_variables(text, ["LIB_FILES", "DONT_USE_CELLS", "SYNTH_ARGS"])
-    assert values["LIB_FILES"] == ["/lib/a.lib.gz", "/lib/b.lib"]
-    assert values["DONT_USE_CELLS"] == ["*x1p*_ASAP7*", "SDF*", "ICG*"]
-    assert values["SYNTH_ARGS"] == []
-    with pytest.raises(ParseError, match="CORNER"):
-        synth.parse_flow_variables(text, ["LIB_FILES", "CORNER"])

@@ -12,6 +12,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from almeye import orfs  # noqa: E402
+
 FLOW_DIR = ROOT / "flow" / "almeye_byte"
 CONFIG = FLOW_DIR / "config.mk"
 SDC = FLOW_DIR / "constraint.sdc"
@@ -48,31 +51,12 @@ def show_command(command, **env):
 
 # Flow variables
 
-def parse_flow_variables(text, names):
-    """Values of `make print-NAME` lines, split into words."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^(\w+): ?(.*)$", line)
-        if match and match.group(1) in names:
-            values[match.group(1)] = match.group(2).split()
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ParseError("the flow printed no value for " + ", ".join(missing))
-    return values
-
-
 def flow_variables(flow_home, hierarchical):
-    command = ["make", "-s", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={FOLDER / 'flow'}"]
-    if hierarchical:
-        command.append("SYNTH_HIERARCHICAL=1")
-    command += [f"print-{name}" for name in FLOW_VARIABLES]
-    show_command(command)
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode:
-        fail(f"make print in the flow stopped with {result.returncode}: {result.stderr.strip()[-500:]}")
+    extra = ["SYNTH_HIERARCHICAL=1"] if hierarchical else []
+    show_command(orfs.print_command(flow_home, CONFIG, FOLDER / "flow", FLOW_VARIABLES, extra))
     try:
-        return parse_flow_variables(result.stdout, FLOW_VARIABLES)
-    except ParseError as error:
+        return orfs.read_variables(flow_home, CONFIG, FOLDER / "flow", FLOW_VARIABLES, extra)
+    except orfs.FlowVariableError as error:
         fail(str(error))
 
 

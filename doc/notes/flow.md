@@ -1,6 +1,6 @@
 # Byte logic through the OpenROAD flow
 
-The byte logic (`almeye_byte`, every file of `rtl/`) is taken through the kit's stock OpenROAD flow (ORFS, ASAP7 RVT) by `python3 benches/flow.py` (`make flow`, and the sign-off bench `flow`). The eight DQ receive paths are identical, so one DQ (`almeye_dq`) is hardened once as a block and placed eight times, and the top level holds the training engine and the byte's own logic. The design folder `flow/almeye_byte/` holds the top's config, SDC and macro placement, and `flow/almeye_byte/almeye_dq/` those of the block, in the style of the flow's own hierarchical ASAP7 designs. The flow runs in `build/flow/` (or `$SIGNOFF_DIR`) from `$FLOW_HOME` with `NUM_CORES=8` (`FLOW_THREADS`), and nothing of it is copied into the repository.
+The byte logic (`almeye_byte`, every file of `rtl/`) is taken through the kit's stock OpenROAD flow (ORFS, ASAP7 RVT) by `python3 benches/flow.py` (`make flow`, and the sign-off bench `flow`). The eight DQ receive paths are identical, so one DQ (`almeye_dq`) is hardened once as a block and placed eight times, and the top level holds the training engine and the byte's own logic. The design folder `flow/almeye_byte/` holds the top's config, SDC and macro placement, and `flow/almeye_byte/almeye_dq/` the block's config, SDC and pin placement, in the style of the flow's own hierarchical ASAP7 designs. The flow runs in `build/flow/` (or `$SIGNOFF_DIR`) from `$FLOW_HOME` with `NUM_CORES=8` (`FLOW_THREADS`), and nothing of it is copied into the repository. The bench and `make synth` ask the flow for its settings through `almeye/orfs.py`.
 
 ## Steps
 
@@ -72,6 +72,28 @@ A run of `python3 benches/flow.py` on the tree of 47fc1a6, alone on 8 threads of
 
 The top's detailed routing left 4,558 violations after its first pass, mostly end-of-line keep-outs and shorts on M2 between dense cells, and needed six passes to reach zero. It is the longest step of CI.
 
+## Run time
+
+Most of the bench's time goes into detailed routing, the top's above all. Its first two passes each route the whole design, and the later passes work only around the violations that are left, so its cost follows the amount of routing and, less, the number of passes. It stops at the first pass that leaves no violation. The violation count after the first pass is the quick measure of a setting. The top-only runs below reused the block and the top's synthesis from one run of the bench on the committed settings (`base`), and most were stopped once their first pass had given its count.
+
+Every run used 4 threads (`FLOW_THREADS=4`, `NUM_CORES=4`) on a machine that other jobs loaded to between 6 and 15 runnable processes on its 8 cores. Their CPU and wall seconds are therefore up to about twice those of an idle machine and vary by some 20 % from run to run: the block's detailed routing took 1,252 CPU s in `base`, where the CI run of 1b6d5db took 536 CPU s at 8 threads. Violations and passes compare across runs, and seconds compare only roughly.
+
+| Run | Change against the committed settings | Violations after each pass | First pass, CPU s and wall s | Detailed routing, CPU s and wall s | Outcome |
+|---|---|---|---|---|---|
+| `base`, block | none (the bench) | 766, 70, 47, 0 | 417, 121 | 1,252, 454 | Reference |
+| `base`, top | none (the bench) | 4,558 | 3,484, 1,029 | | Reference, stopped in the second pass |
+| `t1`, top | two sites of padding on each side of every cell | 1,949 after 60 % of the first pass (`base` 1,967) | | | No gain, stopped |
+| `t2`, top | layer adjustment of 60 % on M2 and 45 % on M3 | 3,451 | 3,269, 1,176 | | A quarter fewer violations, stopped in the second pass |
+| `b1`, block | the same layer adjustment on the block | 695, 40, 23, 1, 1, 0 | 324, 105 | 1,351, 496 | Not kept. The last violation took another pass over the whole block |
+| `t3`, top | `t2`, a die 127.44 um high, and no port buffers (`DONT_BUFFER_PORTS = 1`) | 3,748, 373, 149, 0 | 3,119, 953 | 7,849, 2,428 | Routed clean, but the bench's timing found three loops (see the failures) |
+| `final`, both | `t2` and the lower die, on the whole bench | 3,501 after the first pass | | | Stopped in the second pass after 17 minutes of detailed routing, so its timing was never read. Not kept |
+
+The padding of `t1` spread the cells without changing the violation count, so the violations do not come from cells that touch. The layer adjustment of `t2` moved two fifths of the top's M2 wiring onto M4 and M5 in global routing (78,157 to 47,763 units of demand), and the first pass left mostly the same kinds of violations, fewer of each. The lower die of `t3` shortened global routing by 3 % (158,357 um against 163,509 um), and its first pass was about 5 % cheaper. The first two passes of `t3` took 107 of the 131 CPU minutes of its detailed routing, so fewer violations shorten only the cheaper tail, unless the second pass leaves none.
+
+The settings of `t3` with the port buffers kept were run through the whole bench as `final`, but that run was stopped in the top's second pass, before its timing and its violation count at the end, so no new setting has been confirmed by the bench. The committed settings are therefore unchanged, and the layer adjustment and the lower die stay measured only by their first passes and by `t3`.
+
+None of these settings reaches the aim of a flow bench of about 12 minutes on 8 threads. The top's two full passes cost about 50 CPU minutes each on this machine whatever the setting, so a shorter bench needs less to route in the top. Of the top's 17,358 routed cells in the CI run of 1b6d5db, 2,236 are `TIEHIx1` cells, one on the unused set pin of each of its flip-flops (the library's only flip-flop with an asynchronous reset has a set pin too), and about 1,380 are port buffers. Ties shared between neighbouring flip-flops, and port buffers only on the ports that share a driver, are the next settings to measure.
+
 ## Layout fault
 
 The fault `dq_block_clock_port` (`tests/cases/faults/dq_block_clock_port.patch`) defines the DQ block's receive clock on `rx_clk[0]`, the name of the byte's first receive clock pin, where the block's own port is `rx_clk`. OpenSTA finds no such port and makes `rx_clk` a virtual clock, so none of the block's receive registers has a clock, and a flow run on it would build no receive clock tree and time none of the receive paths while its slack still looked clean. The bench's check of the block's constraints counts the block's unclocked register pins and unconstrained endpoints (189 and 188 on the synthesized block), prints them, and stops before the layout, so the row `flow_unclocked` fails and the rows of the layout have no figure. The planted run costs the block's synthesis and one OpenSTA run.
@@ -96,4 +118,5 @@ The recovery slack is kept apart because before placement the core reset drives 
 | OpenSTA refused the block's netlist | `input signed` on `scan_offset` | The port is unsigned and the DQ sign-extends it |
 | The first macro placement put a block outside the core | A gap of 4.32 um between blocks | 2.16 um |
 | `make synth` stopped on a missing `almeye_dq_slow.lib` | The top's config adds the DQ's timing model to the flow's Liberty list, and the script dropped it from its own file check but still passed the whole list to Yosys and OpenSTA | The script takes the timing model out of the list once, before any tool reads it. On the flat netlist the byte's SDC then warns that `dq*/rx_rst` is not found (STA-363), so there the receive reset keeps the lane period's bound; the flat run's setup slack is +0.0557 ns on this tree |
+| Without port buffers (`DONT_BUFFER_PORTS = 1`, run `t3` of the run time), OpenSTA found three combinational loops in the routed byte and a worst setup slack of about -3e35 ns, and the bench stopped on the unknown warning | Ports that one register drives shared one net (the eight copies of each bit of `drv_code`), and the routed netlist joined them with `assign` statements that fed three repair buffers from their own outputs | The top keeps its port buffers |
 | The fast corner's block view is read as a second library named `almeye_dq` (STA-1140) | The flow writes each corner's timing model under the design's name | A warning only; the sign-off timing reads the block's netlist and parasitics, not its timing model |
