@@ -254,6 +254,21 @@ def edge_responses(params):
     return mean + difference, mean - difference
 
 
+
+def sent_bits(sent):
+    sent = np.asarray(sent)
+    if sent.shape != (8,):
+        raise ValueError(f"sent must be 8 bits, not {sent!r}")
+    return sent
+
+
+def neighbour_bits(neighbours):
+    bits = np.asarray(neighbours, dtype=np.int64)
+    if bits.shape != (len(AGGRESSOR_SHIFTS), 8) or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError(f"neighbours must be {len(AGGRESSOR_SHIFTS)} rows of 8 bits, not {neighbours!r}")
+    return bits
+
+
 class Link:
     """One DQ of the read path, from the DRAM's bits to the words of rx_demux2."""
 
@@ -347,15 +362,10 @@ class Link:
             sent = np.zeros(8, dtype=np.int8)
         else:
             mode = DRIVEN
-            sent = np.asarray(sent)
-            if sent.shape != (8,):
-                raise ValueError(f"sent must be 8 bits, not {sent!r}")
+            sent = sent_bits(sent)
         aggressor_bits = self.aggressor_bits
         if neighbours is not None:
-            aggressor_bits = np.asarray(neighbours, dtype=np.int64)
-            if aggressor_bits.shape != (len(AGGRESSOR_SHIFTS), 8) or not np.all((aggressor_bits == 0) |
-                                                                                 (aggressor_bits == 1)):
-                raise ValueError(f"neighbours must be {len(AGGRESSOR_SHIFTS)} rows of 8 bits, not {neighbours!r}")
+            aggressor_bits = neighbour_bits(neighbours)
             self.counts[AGGRESSOR_POSITION] = 0
         instants = (2 * self.steps * CYCLE + LATENCY + self.phase) + self.word_relative
         bits = _step(mode, sent, start, start + self.params.launch + self.delay, instants,
@@ -522,15 +532,10 @@ class LinkGroup:
                 modes = self.undriven[cal] = np.array([CAL if flag else TERMINATED for flag in cal], dtype=np.int64)
         else:
             modes = self.driven
-            sent = np.asarray(sent)
-            if sent.shape != (8,):
-                raise ValueError(f"sent must be 8 bits, not {sent!r}")
+            sent = sent_bits(sent)
         aggressor_bits = self.aggressor_bits
         if neighbours is not None:
-            aggressor_bits = np.asarray(neighbours, dtype=np.int64)
-            if aggressor_bits.shape != (len(AGGRESSOR_SHIFTS), 8) or not np.all((aggressor_bits == 0) |
-                                                                                 (aggressor_bits == 1)):
-                raise ValueError(f"neighbours must be {len(AGGRESSOR_SHIFTS)} rows of 8 bits, not {neighbours!r}")
+            aggressor_bits = neighbour_bits(neighbours)
             self.counts[:, AGGRESSOR_POSITION] = 0
 
         # draw the next block of noise
