@@ -191,3 +191,27 @@ def test_slice_records_keep_both_sweeps_in_order(tmp_path):
     assert records[1]["threshold_mv"]["31"] is None and records[3]["threshold_mv"]["0"] is None
     assert all(records[1][key]["7"] is None for key in ("instant_ps", "rise_ps", "fall_ps", "clock_ps"))
     assert records[0]["instant_ps"]["63"] is None and records[0]["threshold_mv"]["63"] == pytest.approx(31.0)
+
+
+def test_a_widened_deck_keeps_every_code_that_decided_beside_one_that_runs_again(tmp_path, monkeypatch):
+    sweep = planned_sweep(tmp_path)
+    monkeypatch.setattr(cal_sweep, "CODES_PER_DECK", 2)
+    calls = []
+
+    def sweep_deck(seed, kind, group, starts, widen, index):
+        calls.append((widen, list(group), sorted(starts)))
+        if widen == 0:
+            return {(n, code): {"retry": True, "start": 0.5, "failure": cal_sweep.failure("no decision", "far", n)}
+                    if code in (58, 59) else {"instant": {"rise": 1e-12, "fall": 1e-12}, "clock": 0.0}
+                    for n in range(4) for code in group}
+        return {(n, code): {"retry": True, "start": 0.7, "failure": cal_sweep.failure("no decision", "farther", n)}
+                if (n, code) == (0, 58) else {"instant": {"rise": 2e-12, "fall": 2e-12}, "clock": 0.0}
+                for n in range(4) for code in group}
+
+    sweep.sweep_deck = sweep_deck
+    found = sweep.sweep_codes({(1, "instant"): [57, 58, 59, 60]})[1]["instant"]
+    assert [call[:2] for call in calls] == [(0, [57, 58]), (0, [59, 60]), (1, [58, 59]), (2, [58])]
+    assert sorted(found) == [(n, code) for n in range(4) for code in (57, 58, 59, 60)]
+    assert all(found[(n, 59)]["instant"]["rise"] == 2e-12 for n in range(4))
+    assert all(found[(n, 58)]["instant"]["rise"] == 2e-12 for n in range(1, 4))
+    assert found[(0, 58)]["failure"]["detail"] == "farther" and found[(0, 57)]["instant"]["rise"] == 1e-12

@@ -263,10 +263,10 @@ class CornerSweep:
                         if widen and (n, code) not in starts:
                             continue
                         if entry.get("retry") and widen < RETRIES:
-                            order, starts = retry.setdefault((seed, kind), ([], {}))
-                            if code not in order:
-                                order.append(code)
-                            starts[(n, code)] = entry["start"]
+                            again_order, again_starts = retry.setdefault((seed, kind), ([], {}))
+                            if code not in again_order:
+                                again_order.append(code)
+                            again_starts[(n, code)] = entry["start"]
                             found[seed][kind].pop((n, code), None)
                         else:
                             found[seed][kind][(n, code)] = entry
