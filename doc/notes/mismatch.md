@@ -191,7 +191,23 @@ A code whose search runs out of reach, or whose decision is not held through its
 
 ### What the sweep found
 
-Seed 1 has been run at tt, ss and ff with `python3 tools/cal_sweep.py --seed 1 --jobs 3 --no-table`, and the table written with `python3 tools/cal_sweep.py --table --seed 1`, on the tree of commit 7e0ceaa with the sweep's changes, before the settle cycle and before the CTLE's bias change. No run failed and every code gave a decision. That table's DAC figures carry the deck dependence that the settle cycle removes.
+`doc/cal_sweep.md` now holds the sweep of seeds 1 to 8 at ss, made with `python3 tools/cal_sweep.py --corner ss --jobs 8 --no-table` and tabled with `python3 tools/cal_sweep.py --table --corner ss`, in a clean clone of commit 97f512e, which has the settle cycle. It took 35,213 CPU s and 8,379 s of wall time at a low priority beside other jobs on 8 cores. tt and ff have not been swept with eight seeds.
+
+| Figure at ss, seeds 1 to 8 | Value |
+|---|---|
+| Offset at the trained DAC code | +1.91 to +4.07 mV, every one of the 32 slices high |
+| Offset at the sweep's best DAC code | -0.94 to +0.84 mV |
+| Trained DAC code against the best | 1 to 3 codes above it, 26 slices 2 or more |
+| Skew at the trained codes, worst seed | 1.45 ps (0.56 ps at the best codes) |
+| Trained trim code against the best | within one code, but for seed 3 slice 1 (two) |
+| DAC largest step, smallest reach | 2.80 mV, 44.54 mV |
+| Trim largest step, smallest reach | 1.27 ps, 11.02 ps |
+
+Every slice of every seed sits 1.91 to 4.07 mV above its threshold at the code that training found, and the best code of the sweep is lower by one to three codes. The offset that training leaves at ss is therefore common to the slices and the seeds, as seed 1 alone had shown, and it is the ss figure of the offset after trim. The cal-mode line sits 1.92 mV above VREF at ss (`cal_level`), which accounts for about half of it.
+
+The table lists 92 failures. 26 are trained DAC codes two or three codes from the sweep's best, and one a trim code two from its best (seed 3, slice 1). The other 65 are trim codes between 49 and 63 of seeds 4, 5, 7 and 8 with no figure. These codes ran in their widened decks, but a tool bug dropped their results (see the design failures below), so they are failures of the tool, not of the circuit, and have to be swept again. The bug is fixed, with a test, after this run.
+
+Before that, seed 1 was run at tt, ss and ff with `python3 tools/cal_sweep.py --seed 1 --jobs 3 --no-table`, and its table written with `python3 tools/cal_sweep.py --table --seed 1`, on the tree of commit 7e0ceaa with the sweep's changes, before the settle cycle and before the CTLE's bias change. No run failed and every code gave a decision. That table's DAC figures carry the deck dependence that the settle cycle removes.
 
 | Corner | Worst offset at the trained codes, mV | At the sweep's best codes, mV | Skew at the trained codes, ps | At the best codes, ps | Largest DAC step, mV | Smallest DAC reach, mV | Largest trim step, ps | Smallest trim reach, ps |
 |---|---|---|---|---|---|---|---|---|
@@ -218,6 +234,8 @@ The first sweep read the DAC's ends up to 3.5 mV further out than this bench's o
 These runs had no settle cycle. The cycle adds about 16% to the time points of the DAC decks, about 60 CPU s a seed at tt (design failures below), which is under 2,000 CPU s on the full sweep if the other seeds and corners cost alike. The three corners ran at once, one job each, in 48 minutes of wall time on a shared machine. A seed's trim sweep decks take about 70% of its time. Every trim code needs a rising and a falling edge search of at least two steps, so the floor is 256 chain deck cycles a seed, about 1,100 to 1,300 CPU s. The full sweep would take about 52,000 CPU s, close to 5 hours on 3 cores, against the 60 minutes asked for. With the chain decks at a 3 ps largest step, seed 1 at tt took 1,235 CPU s in place of 2,152, moved instants by up to 0.35 ps (0.15 ps rms), took the skew at the trained codes from 0.52 to 0.69 ps and moved one best code by one. Even then the full sweep would take about 2.6 hours on 3 cores, so no search resolution brings it to 60 minutes without fewer trim codes on transistors.
 
 ### Design failures of the sweep
+
+The sweep at ss of seeds 1 to 8 left 65 trim codes with no figure ("no deck read this code"), all of them codes that had run again with wider steps. In the loop that gathers a widened deck's codes, the list of codes to run again took the name of the deck's own list of starts, so once one code of a deck was listed to run again, the deck's later codes were compared with that new list, were not found in it and were passed over. The list has its own name now, and a test with a typed deck result checks that every code of a widened deck is kept.
 
 The first DAC sweep started every search with a 1 mV step from the model's DAC table corrected at three codes. The model carries slice 0's table without mismatch, so the starts missed by up to 4 mV, and seed 1 at tt needed five more DAC decks for the codes that had run out of reach. The searches now start with a 2 mV step. At tt ten of slice 3's codes from +15 up still ran again, because its anchor at +31 is the one that the offset deck read 3.5 mV short. With the settle cycle in the anchor deck as well, none of seed 1's DAC codes at tt ran again, where eight of slice 3's did with the cycle in the sweep decks alone and nine without it.
 
