@@ -70,6 +70,12 @@ No analog block is drawn, so the layout step of this slice is a rerun with every
 
 {{wireload}}
 
+## Calibration code sweep
+
+`make cal-sweep` measures every slice of every mismatch seed on transistors at all 64 DAC codes and all 64 trim codes, against the codes that training found on the seed's model, and writes `doc/cal_sweep.md`. A corner that is not in its table has not been swept, and the section What is not met says why a failure stands.
+
+{{cal_sweep}}
+
 ## Logic layout
 
 The byte logic goes through the stock OpenROAD flow on ASAP7 with one DQ receive path hardened once and placed eight times, in two rows of four around the training engine and the byte's registers. Its setup and hold slack at the slow and fast corners and its routing violations are rows of the table above, timed by OpenSTA on the whole routed byte with the parasitics that OpenRCX extracted from each routed database.
