@@ -85,10 +85,10 @@ Every run used 4 threads (`FLOW_THREADS=4`, `NUM_CORES=4`) on a machine that oth
 | `t1`, top | two sites of padding on each side of every cell | 1,949 after 60 % of the first pass (`base` 1,967) | | | No gain, stopped |
 | `t2`, top | layer adjustment of 60 % on M2 and 45 % on M3 | 3,451 | 3,269, 1,176 | | A quarter fewer violations, stopped in the second pass |
 | `b1`, block | the same layer adjustment on the block | 695, 40, 23, 1, 1, 0 | 324, 105 | 1,351, 496 | Not kept. The last violation took another pass over the whole block |
-| `t3`, top | `t2`, a die 127.44 um high, and no port buffers (`DONT_BUFFER_PORTS = 1`) | 3,748, 373, 149, 0 | 3,119, 953 | 7,849, 2,428 | Routed clean, but the bench's timing found three loops (see the failures) |
+| `t3`, top | `t2`, a die 127.44 um high, and no port buffers (`DONT_BUFFER_PORTS = 1`) | 3,748, 373, 149, 0 | 3,119, 953 | 7,849, 2,428 | Routed clean. The bench's timing stopped on three loops (see the failures). With their buffers disabled in OpenSTA, +0.0255 ns of setup slack (slow) and +0.0076 ns of hold slack (fast) |
 | `final`, both | `t2` and the lower die, on the whole bench | 3,501 after the first pass | | | Stopped in the second pass after 17 minutes of detailed routing, so its timing was never read. Not kept |
 
-The padding of `t1` spread the cells without changing the violation count, so the violations do not come from cells that touch. The layer adjustment of `t2` moved two fifths of the top's M2 wiring onto M4 and M5 in global routing (78,157 to 47,763 units of demand), and the first pass left mostly the same kinds of violations, fewer of each. The lower die of `t3` shortened global routing by 3 % (158,357 um against 163,509 um), and its first pass was about 5 % cheaper. The first two passes of `t3` took 107 of the 131 CPU minutes of its detailed routing, so fewer violations shorten only the cheaper tail, unless the second pass leaves none.
+The padding of `t1` spread the cells without changing the violation count, so the violations do not come from cells that touch. The layer adjustment of `t2` moved two fifths of the top's M2 wiring onto M4 and M5 in global routing (78,157 to 47,763 units of demand), and the first pass left mostly the same kinds of violations, fewer of each. The lower die of `t3` shortened global routing by 3 % (158,357 um against 163,509 um), and its first pass was about 5 % cheaper. The top's other stages changed little. In `t3` floorplan, placement, tree and global routing took 73, 285, 70 and 168 CPU s (67, 200, 45 and 92 s of wall time), against 74, 262, 70 and 195 CPU s in `base`. The first two passes of `t3` took 107 of the 131 CPU minutes of its detailed routing, so fewer violations shorten only the cheaper tail, unless the second pass leaves none.
 
 The settings of `t3` with the port buffers kept were run through the whole bench as `final`, but that run was stopped in the top's second pass, before its timing and its violation count at the end, so no new setting has been confirmed by the bench. The committed settings are therefore unchanged, and the layer adjustment and the lower die stay measured only by their first passes and by `t3`.
 
