@@ -92,6 +92,8 @@ The padding of `t1` spread the cells without changing the violation count, so th
 
 The settings of `t3` with the port buffers kept were run through the whole bench as `final`, but that run was stopped in the top's second pass, before its timing and its violation count at the end, so no new setting has been confirmed by the bench. The committed settings are therefore unchanged, and the layer adjustment and the lower die stay measured only by their first passes and by `t3`.
 
+The block spent about 170 s of wall time (4 threads, `base`) in repair on one path, because the block's SDC budget for the feedthrough `marker_seen` leaves it about 131 ps short, which no repair can mend. A budget that the path can meet, checked against the byte's SDC, is another setting to measure.
+
 None of these settings reaches the aim of a flow bench of about 12 minutes on 8 threads. The top's two full passes cost about 50 CPU minutes each on this machine whatever the setting, so a shorter bench needs less to route in the top. Of the top's 17,358 routed cells in the CI run of 1b6d5db, 2,236 are `TIEHIx1` cells, one on the unused set pin of each of its flip-flops (the library's only flip-flop with an asynchronous reset has a set pin too), and about 1,380 are port buffers. Ties shared between neighbouring flip-flops, and port buffers only on the ports that share a driver, are the next settings to measure.
 
 ## Layout fault
