@@ -19,7 +19,7 @@ almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and tr
 
 The transistor figures below are from ngspice on the schematic netlists (no layout exists), with junction areas and estimated wire loads. The training time and the model's eye come from the link model, whose every parameter was measured by transistor block runs at the same corner. A short transient proves no low error rate, so each error count is given with the number of bits compared, and an error rate from the model is an estimate that assumes 1 mV rms of noise at the slicer input and 1 ps rms of random jitter.
 
-Each figure was printed by the benches of `signoff run signoff/almeye.toml` in the clean-clone CI run of commit 1b6d5db. The tree of this README differs from it only in the documents, the plots and the pending list that quote that run, and in `tools/plots.py`, which now stores the layout plot with a palette of 64 colours. The same figures come from `make lane`, `make model`, `make logic` and `make cal` at a corner. Every transistor carries a threshold mismatch of sigma 12 mV/sqrt(nfin). The lane uses mismatch seed 1: its block runs give the link model of that draw, the byte logic trains on it, and the transistor lane runs at the codes that the logic found for DQ 0. The mismatch bench does the same for seeds 1 to 8 and measures each slice again on transistors at its trained codes.
+Each figure was printed by the benches of `signoff run signoff/almeye.toml` in a clean-clone CI run of commit 92b4c89 on 8 cores. That run's sign-off had not ended when this README was written: its flow bench was still running, so the flow rows below are those of the clean-clone CI run of 1b6d5db, whose logic and flow settings are those of 92b4c89, and the planted faults had not run. Every other bench of the run of 92b4c89 printed the same figures as that of 1b6d5db, to the last digit. The tree of this README differs from 92b4c89 in the documents, the pending list, the calibration sweep's tool bug fix and the datasheet's sweep section. The same figures come from `make lane`, `make model`, `make logic` and `make cal` at a corner. Every transistor carries a threshold mismatch of sigma 12 mV/sqrt(nfin). The lane uses mismatch seed 1: its block runs give the link model of that draw, the byte logic trains on it, and the transistor lane runs at the codes that the logic found for DQ 0. The mismatch bench does the same for seeds 1 to 8 and measures each slice again on transistors at its trained codes.
 
 | Row of the specification | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -27,6 +27,8 @@ Each figure was printed by the benches of `signoff run signoff/almeye.toml` in t
 | PRBS7 write, errors in bits compared | 0 in at least 127 | 0 in 130 | 0 in 130 | 0 in 130 | lane, seed 1 | schematic |
 | Eye height at the slicer inputs | at least 60 mV at ss | 262.2 mV | 242.3 mV | 251.2 mV | lane, seed 1 | schematic |
 | Eye width at the slicer inputs | at least 0.45 UI at ss | 0.888 UI | 0.848 UI | 0.820 UI | lane, seed 1 | schematic |
+| Write eye height at the DRAM pad | at least 60 mV | 136.8 mV | 121.9 mV | 125.6 mV | lane, seed 1 | schematic |
+| Write eye width at the DRAM pad | at least 0.45 UI | 0.760 UI | 0.700 UI | 0.804 UI | lane, seed 1 | schematic |
 | Receiver energy, termination excluded | at most 0.8 pJ/bit at tt | 0.156 pJ/bit | 0.139 | 0.204 | lane, seed 1 | schematic |
 | Write driver pull-down at its code | 32 to 48 ohm | 40.7 (code 10) | 39.1 (code 13) | 41.3 (code 8) | driver | schematic |
 | Write driver pull-up at its code | 32 to 48 ohm | 40.7 | 38.8 | 41.6 | driver | schematic |
@@ -60,7 +62,19 @@ Every margin was measured again with every estimated wire load doubled (`make wi
 
 The eyes are drawn by `make plots` (`tools/plots.py`) from the lane's read and write runs at tt in the CI run of 1b6d5db, at the codes that training found, and the channel loss from an ac run of the channel. The datasheet, `doc/datasheet.md`, adds the eye scan, the bathtub, the training trace, the routed logic's layout and the table of margins with doubled wire loads.
 
-The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. In the CI run of 1b6d5db it ended in `SIGNOFF PASS`, with 39 of 39 spec items met and all five planted faults caught, and `signoff/crossed.toml`, which holds one case from the crossed corners (slow devices at -40 C), ended in `SIGNOFF PASS` too. The sign-off judges the rows of the specification, and the project's own list in `signoff/pending` holds what is still not met or not run, each with its reason. Not met today: CI took 36 minutes against the 30 that it aims at, because the logic's flow runs 21 minutes on its own; the byte logic is 38,602 cells by `make synth` against the plan's 10,000, out of reach by three recorded attempts; the full `make cal-sweep` of every seed and corner (about 52,000 CPU s) has not run, and `doc/cal_sweep.md` holds seed 1 at each corner; the mismatch bench and the logic bench take more CPU than the plan allows; the CTLE's gain above VREF compresses at ss by more than the plan's 1 dB, and the termination spreads by +23% and -17% against +/-15%, both out of reach by three recorded attempts each; the cal-mode line sits 1.92 mV above VREF at ss, because about 8 uA of leakage at 125 C leaves the line through the cal switch's 239 ohm, and a larger switch has not been tried in the lane; at the crossed corners the offset DAC's largest step is 2.34 mV (2.38 mV at the CTLE's common mode) against 2 mV; and the stretch row of 3 mV offset after trim is missed at ss (4.16 mV).
+The last line of `signoff run signoff/almeye.toml` is the sign-off verdict, and only `SIGNOFF PASS` is signed off. In the CI run of 1b6d5db it ended in `SIGNOFF PASS`, with 39 of 39 spec items met and all five planted faults caught, and `signoff/crossed.toml`, which holds one case from the crossed corners (slow devices at -40 C), ended in `SIGNOFF PASS` too. The locked limits now add the rows of the impedance calibration (ZQ), the write eye and the write energy. The write eye rows are met at every corner above. The ZQ rows and the write energy have no bench yet, so they stand in `signoff/pending`, and the verdict of this tree can be `SIGNOFF OPEN` at best. The sign-off judges the rows of the specification, and the project's own list in `signoff/pending` holds what is still not met or not run, each with its reason.
+
+Not met today:
+
+- CI took 36 minutes on 8 cores in the run of 1b6d5db against the 30 that it aims at, because the logic's flow runs 21 minutes on its own. Settings that leave a quarter fewer violations after the top's first routing pass were measured, but none was confirmed by a whole flow run, so none is kept (`doc/notes/flow.md`, section Run time). On the machine of the run of 92b4c89, every bench took about twice the CPU seconds of the run of 1b6d5db.
+- The byte logic is 38,602 cells by `make synth` against the plan's 10,000, out of reach by three recorded attempts.
+- `make cal-sweep` has run at ss for seeds 1 to 8 (`doc/cal_sweep.md`) and not at tt and ff. At ss every one of the 32 slices trains 1.91 to 4.07 mV high, one to three DAC codes above the sweep's best, and 65 trim codes lost their figures to a tool bug that is fixed after the run.
+- The mismatch bench and the logic bench take more CPU than the plan allows. Three recorded attempts cut the logic bench's CPU by about a fifth to a third with every printed figure unchanged, and a compiled simulator has not been tried.
+- The CTLE's gain above VREF compresses at ss by more than the plan's 1 dB, and the termination spreads by +23% and -17% against +/-15%, both out of reach by three recorded attempts each.
+- The cal-mode line sits 1.92 mV above VREF at ss, because about 8 uA of leakage at 125 C leaves the line through the cal switch's 239 ohm, and a larger switch has not been tried in the lane.
+- At the crossed corners the offset DAC's largest step is 2.34 mV (2.38 mV at the CTLE's common mode) against 2 mV. Three recorded attempts show it out of reach with this DAC, because its bit 0 would need less than a 1-fin switch.
+- The stretch row of 3 mV offset after trim is missed at ss (4.16 mV).
+- The ZQ calibration and the write energy are not built.
 
 ## CI
 
@@ -77,6 +91,18 @@ A clean clone of 1b6d5db passed `.ci/run` in 36 minutes 26 seconds of wall time 
 | logic, once | 353 | | | 120 |
 | flow, once (stages of ORFS only) | 6,186 | | | 900 |
 
+A clean clone of 92b4c89 started `.ci/run` on 8 cores at 11:48 UTC on 2026-12-21 with an empty HOME. It installed its packages and 530 tests passed in 42 s. For its first four minutes a flow run in another folder shared the machine. Its sign-off started the flow bench 17 minutes in, and the flow bench had not ended at 12:23 UTC, when this README was written, so that run's wall time and verdict are not known here. The benches that had ended printed the figures of the run of 1b6d5db and the CPU seconds below. The same lane took about twice the CPU seconds there, so these figures compare with each other and with the budget only within this run.
+
+| Bench, run of 92b4c89 | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| lane | 786 | 765 | 862 | 720 |
+| mismatch, seeds 1 to 8 | 2,192 | 2,110 | 2,292 | 720 |
+| model | 312 | 344 | 388 | 300 |
+| pi | 122 | 119 | 132 | 120 |
+| driver | 8.1 | 10.0 | 10.1 | 60 |
+| timing | 182 | 177 | 161 | |
+| logic, once | 595 | | | 120 |
+
 ## Getting started
 
 The project needs the EDA tools of its machine (ngspice 45 with the BSIM-CMG OSDI model, xschem, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which judges every figure against the locked limits of the specification. On a fresh machine, set up and run the lane at typical with
@@ -91,7 +117,7 @@ and run the tests with
 make test
 ```
 
-`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines and its own CPU seconds, about 370 to 400 CPU s at a corner, block runs of seed 1 and training included. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 110 CPU s), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the flag that training ended with, the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` runs the lane, `make cal SEED=1` and the block benches at tt, ss and ff with nominal and with doubled wire loads and writes `doc/wireload.md`, the move of each margin (36 runs, about 20 minutes on 8 cores). `make plots` draws the channel loss and the eyes from a lane run's folder (`LANE=`, `build/lane/tt` by default), and `make datasheet` writes `doc/datasheet.md` from the last sign-off run, the wire-load table and the plots. `make logic` runs the logic bench, `make synth` maps the byte logic onto the slow ASAP7 library with the flow's own synthesis and times it at the slow corner (cells, flip-flops and setup slack, about 2 minutes), `make flow` takes the logic through the stock OpenROAD flow with one DQ hardened once and placed eight times and times the routed byte at the slow and fast corners (about 22 minutes on 8 threads), `make cal-sweep` measures every slice on transistors at all 64 DAC and all 64 trim codes for every corner and mismatch seed and writes `doc/cal_sweep.md` (about 52,000 CPU s; `python3 tools/cal_sweep.py --corner tt --seed 1` runs a part), and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. Every bench makes its own runs in its own folder, and nothing in the project keeps a cache.
+`make lane` builds the leaf netlists from the schematics first. A lane run prints its figures as `name = value` lines and its own CPU seconds, about 370 to 400 CPU s at a corner, block runs of seed 1 and training included. `make corners` runs it at tt, ss and ff. `make model CORNER=tt` runs the block runs at the corner with mismatch seed 1 (about 110 CPU s), builds the link model from them, trains the eight DQ of the byte logic on it in Icarus under cocotb, and prints the flag that training ended with, the training time, the trained codes and the model's eye. `make cal SEED=3` prints one seed's offsets and skews before and after trim, slice by slice, on transistors. `make scan` trains the byte on the tt model and prints the eye map of one slice from the logic's eye-scan engine, PRBS7 errors against PI and DAC code offsets from the trained codes (`DQ=0 SLICE=0` by default, about 3 CPU minutes). `make wireload` runs the lane, `make cal SEED=1` and the block benches at tt, ss and ff with nominal and with doubled wire loads and writes `doc/wireload.md`, the move of each margin (36 runs, about 20 minutes on 8 cores). `make plots` draws the channel loss and the eyes from a lane run's folder (`LANE=`, `build/lane/tt` by default), and `make datasheet` writes `doc/datasheet.md` from the last sign-off run, the wire-load table and the plots. `make logic` runs the logic bench, `make synth` maps the byte logic onto the slow ASAP7 library with the flow's own synthesis and times it at the slow corner (cells, flip-flops and setup slack, about 2 minutes), `make flow` takes the logic through the stock OpenROAD flow with one DQ hardened once and placed eight times and times the routed byte at the slow and fast corners (about 22 minutes on 8 threads), `make cal-sweep` measures every slice on transistors at all 64 DAC and all 64 trim codes for every corner and mismatch seed and writes `doc/cal_sweep.md` (about 52,000 CPU s; `python3 tools/cal_sweep.py --corner tt --seed 1` runs a part, and the committed table holds ss, seeds 1 to 8), and `make model-params` remakes the tt parameters that the logic bench reads (`tests/cases/model_params_tt.json`) after a circuit change. `make signoff` runs the whole sign-off on every configuration in `signoff/`, as CI does. Every bench makes its own runs in its own folder, and nothing in the project keeps a cache.
 
 ## Codes in the lane
 
