@@ -230,7 +230,7 @@ def chain_deck(seed, codes, clock, guesses, before=False, widen=0):
     return Deck(seed, "chain", list(codes.pi), list(clock), rows, guesses)
 
 
-def offset_deck(seed, codes, guesses, before=False, widen=0):
+def offset_deck(seed, codes, guesses, before=False, widen=0, code_settle=0):
     """The threshold of every slice at its codes, then at the DAC's two ends with the trim left at its code,
     since the DAC's gain moves with the clock edge that the trim shapes. For make cal also at DAC code 0, with
     the trim at its code and at mid-scale."""
@@ -243,7 +243,7 @@ def offset_deck(seed, codes, guesses, before=False, widen=0):
     rows += [("top", "offset", span, [dac_raw(31)] * SLICES, codes.trim),
              ("bottom", "offset", span, [dac_raw(-31)] * SLICES, codes.trim)]
     clock = [PHASE_START + sources.ramp(sources.EDGE) / 2 + BUFFER_DELAY] * SLICES
-    return Deck(seed, "offset", list(codes.pi), clock, rows, guesses)
+    return Deck(seed, "offset", list(codes.pi), clock, rows, guesses, code_settle=code_settle)
 
 
 # deck text

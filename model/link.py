@@ -254,7 +254,6 @@ def edge_responses(params):
     return mean + difference, mean - difference
 
 
-
 def sent_bits(sent):
     sent = np.asarray(sent)
     if sent.shape != (8,):

@@ -317,9 +317,7 @@ class CornerSweep:
         guesses = bench.offset_guesses(params, codes, transfer)
 
         def make(widen):
-            plain = bench.offset_deck(seed, codes, guesses, False, widen)
-            return bench.Deck(seed, plain.kind, plain.pi, plain.clock, plain.rows, plain.guesses,
-                              code_settle=CODE_SETTLE["offset"])
+            return bench.offset_deck(seed, codes, guesses, False, widen, code_settle=CODE_SETTLE["offset"])
 
         def read(waves, deck):
             return bench.read_offsets(waves, deck, transfer, self.runner.vdd), self.finals(waves, deck)
