@@ -19,7 +19,7 @@ almeye is the DQ slice of a GDDR-style memory controller PHY. It receives and tr
 
 The transistor figures below are from ngspice on the schematic netlists (no layout exists), with junction areas and estimated wire loads. The training time and the model's eye come from the link model, whose every parameter was measured by transistor block runs at the same corner. A short transient proves no low error rate, so each error count is given with the number of bits compared, and an error rate from the model is an estimate that assumes 1 mV rms of noise at the slicer input and 1 ps rms of random jitter.
 
-Each figure was printed by the benches of `signoff run signoff/almeye.toml` in a clean-clone CI run of commit 92b4c89 on 8 cores. That run's sign-off had not ended when this README was written: its flow bench was still running, so the flow rows below are those of the clean-clone CI run of 1b6d5db, whose logic and flow settings are those of 92b4c89, and the planted faults had not run. Every other bench of the run of 92b4c89 printed the same figures as that of 1b6d5db, to the last digit. The tree of this README differs from 92b4c89 in the documents, the pending list, the calibration sweep's tool bug fix and the datasheet's sweep section. The same figures come from `make lane`, `make model`, `make logic` and `make cal` at a corner. Every transistor carries a threshold mismatch of sigma 12 mV/sqrt(nfin). The lane uses mismatch seed 1: its block runs give the link model of that draw, the byte logic trains on it, and the transistor lane runs at the codes that the logic found for DQ 0. The mismatch bench does the same for seeds 1 to 8 and measures each slice again on transistors at its trained codes.
+Each figure was printed by the benches of `signoff run signoff/almeye.toml` in a clean-clone CI run of commit 92b4c89 on 8 cores. That run's sign-off had not ended when this README was written: its flow bench was still running, so the flow rows below are those of the clean-clone CI run of 1b6d5db, whose logic and flow settings are those of 92b4c89, and the planted faults had not run. Every other bench of the run of 92b4c89 printed the same figures as that of 1b6d5db, to the last digit. The tree of this README differs from 92b4c89 in the documents, the pending list, the calibration sweep's tool bug fix, the datasheet's sweep section and a settle-cycle argument of the mismatch bench's offset deck that defaults to its decks as they were. The same figures come from `make lane`, `make model`, `make logic` and `make cal` at a corner. Every transistor carries a threshold mismatch of sigma 12 mV/sqrt(nfin). The lane uses mismatch seed 1: its block runs give the link model of that draw, the byte logic trains on it, and the transistor lane runs at the codes that the logic found for DQ 0. The mismatch bench does the same for seeds 1 to 8 and measures each slice again on transistors at its trained codes.
 
 | Row of the specification | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
